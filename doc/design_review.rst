@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before any code was written, by reviewers who had no part in it and worked real ASAP7 R cells
+through ngspice 45. A second set of cases came later from reading the plan and the specification alone. Each row
+gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet,
+the row says so and names its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Two workers on two cores took 149.5 s each for five INVx2 runs that take 1.3 s alone. libngspice runs two
+       OpenMP threads per run and ignores ``OMP_NUM_THREADS``.
+     - Blocks CI within 60 minutes
+     - Each worker sends ``set num_threads=1`` before its first circuit and writes it to the ``.spiceinit`` of its
+       run folder.
+     - ``cuvol check workers``: each of two workers under 1.5 times the time a run of one worker alone.
+   * - R2
+     - The exp channel's best worst error at four times the input capacitance was 2.94 ps (INVx2_R) and 3.02 ps
+       (NOR2xp33_R), against 2 ps.
+     - Blocks the held-out bound
+     - Both involution families are fitted, and a family is written only where it passes every check.
+     - Not built: ``brief:involution-fits``.
+   * - R3
+     - The exp fit cancelled pulses up to 5.12 ps where the transistors cancel up to 5.92 ps, and a nine-stage
+       replay gave 26 transitions against 24.
+     - Wrong transition counts
+     - The fixed point of each fit is checked against the measured cancellation edge within 1 ps.
+     - Not built: ``brief:involution-fits``, ``brief:circuits``.
+   * - R4
+     - A linear load equal to the Liberty pin capacitance (1.174 fF) made an INVx2_R stage 15.7% slower than a real
+       INVx2 load. The delay-equivalent load is 0.81 fF.
+     - Blocks the chain bound and biases timed paths
+     - Delay functions take their load in delay-equivalent capacitance, measured per pin. Liberty keeps the
+       full-swing charge, which is the definition that signoff checks.
+     - Liberty part built: INVx2_R measures 1.174 fF rise and fall, and signoff's ``arcs`` finds 1.172 to 1.173 fF.
+       Delay-equivalent load not built: ``brief:delayfn-extraction``.
+   * - R5
+     - The NAND2/NOR2 chain gives 10 to 18 ps slews at inner nets and its last stage has no load, both outside a
+       delay-function grid that ends at 8.5 ps.
+     - Blocks the circuits
+     - Grids cover the cases, every primary output ends in a stated load, and lookups within 0.5% of an edge are
+       clamped.
+     - Not built: ``brief:delayfn-extraction``, ``brief:circuits``.
+   * - R6
+     - ``Timestep too small`` stopped pulse-train decks at PWL corners on a multiple of the maximum step, and
+       settled decks at ``tstop``.
+     - Jobs fail at random-looking points
+     - Every PWL corner is placed off the grid of the step and of 0.97 times the step, ``tstop`` lies 20 steps
+       after the settled window, and a simulation error is repeated once at 0.97 times the step, logged, under its
+       own cache key.
+     - Session tests: a deck that stops with ``Timestep too small`` is repeated once and then fails its job;
+       ``measure::stimulus`` tests that every corner is off both grids.
+   * - R7
+     - Near the cancellation edge a 1 ps step moved the delay by 0.22 ps and cancelled a pulse that a 0.02 ps step
+       kept, while a settled edge passed the step check.
+     - Wrong points near the edge
+     - Settled tables run at 1 ps and are checked at their fastest corner. Delay functions are to run at 0.25 ps and
+       be checked on the narrowest surviving pulse.
+     - ``cuvol check steps`` on the fastest corner of every settled arc. The pulse part is not built:
+       ``brief:delayfn-extraction``.
+   * - R8
+     - The CI sample had no Charlie pair and no device table, so those checks had nothing to judge and exited 0.
+     - A gate that cannot fail in CI
+     - A check with no item fails.
+     - Judge tests: an empty item list fails. Device and Charlie checks are not built: ``devices:*``,
+       ``charlie:*``.
+   * - R9
+     - Yosys refused one-cell libraries, and per-cell files under the kit's library name made OpenSTA warn.
+     - Blocks mapping
+     - Per-cell libraries are named ``cuvol_CELL_tt``. A merged library per flavour is to serve Yosys.
+     - signoff's ``liberty`` check reads every written file in OpenSTA and Yosys. Merged libraries are not built:
+       ``brief:merged-libraries``.
+   * - R10
+     - OpenSTA reports no side inputs, so the longest path of c17 had no sensitizing vector.
+     - Blocks timed paths
+     - Vectors are enumerated on the mapped netlist and applied with ``set_case_analysis`` and as DC levels.
+     - Not built: ``brief:timed-paths``.
+   * - R11
+     - NOR2xp33 is nearly balanced, so swapping its rise and fall moved predicted delays by 0.78 ps only.
+     - A fault caught by a weak design
+     - The file's settled tables are checked against direct settled runs within 0.1 ps.
+     - Not built: ``fault:nor2-rise-fall-swapped``.
+   * - R12
+     - The involution residual of the exp formulas is zero for any parameters, so that check could not fail.
+     - A gate that cannot fail
+     - The fixed-point residual against the measured edge is added to the numerical one.
+     - Not built: ``brief:involution-fits``.
+   * - R13
+     - Budgets were three to four times low, and a run without ``destroy`` keeps about 1.75 MB of vectors.
+     - CI time and memory
+     - Budgets recomputed, only watched vectors are saved, ``destroy all`` follows every run, and ccache serves
+       the rebuilds of faults.
+     - ``.ci/run`` prints the time of every stage; the settled report gives runs and core-seconds per cell.
+
+Second review
+-------------
+
+These cases came from reading the plan. Each was worked through, by simulation where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A channel with a cancelled pulse pair loses its history if ``t_last`` falls back to the last transition
+       that remains: a rise 1 ps after a cancelled pulse got the settled delay, 3 ps late.
+     - Wrong replayed times
+     - ``t_last`` is the last computed output time, even when that transition was removed.
+     - Not built: ``brief:replayer``, which carries the rule and the case.
+   * - S2
+     - Held-out points drawn evenly in width almost never fall in the first picosecond above the cancellation edge,
+       where most of the change in delay lies.
+     - A fit wrong near the edge passes
+     - Held-out points are to be drawn evenly in the logarithm of the width offset, at least one between each pair
+       of neighbouring training points.
+     - Not built: ``brief:delayfn-extraction``, which carries the rule.
+   * - S3
+     - A ``paths:`` row let a timed-path miss stand on the list and CI pass.
+     - An accuracy gate could be eased
+     - The list reader refuses any ``paths:`` row, so a timed-path miss always fails CI.
+     - Judge tests: a list holding a ``paths:`` row fails to load. Timed paths are not built:
+       ``brief:timed-paths``.
+   * - S4
+     - ngspice keeps earlier alters, so a run that set only some of its variables could be simulated at an earlier
+       run's load and cached as another. A run of the ngspice binary showed it: after ``alterparam`` of the slew
+       alone and ``reset``, the load of the run before still applied.
+     - Wrong cached results
+     - Each deck declares what its runs alter, every run sends that whole set, and the engine refuses a job that
+       does not. The cache key holds the whole set. The direct runs of the checks bypass the cache.
+     - Session tests: a job with a partial set is refused, and a run after another load equals the same run alone.
+   * - S5
+     - The time-constant fault changes nothing in arcs written as the waveform family, which stores no time
+       constant.
+     - A named fault cannot be caught
+     - The exp parameters of every arc are to be written, and their settled delay checked against the measured one.
+     - Not built: ``fault:tau-factor-1000`` and ``brief:delayfn-file`` carry the rule.
+   * - S6
+     - The predicted pure delay, the time from VDD/2 to the switching threshold, has opposite signs on the two
+       edges and averages to zero.
+     - The device tables explain nothing
+     - The pure delay is to come from the output integrated for a ramp on each edge, less the predicted
+       ``tau ln 2``, averaged over both edges.
+     - Not built: ``brief:prediction`` carries the rule.

@@ -1,0 +1,149 @@
+cuvol reference manual
+======================
+
+cuvol characterises ASAP7 standard cells in ngspice, loaded as libngspice, with the kit's BSIM-CMG models at the
+typical corner (0.7 V, 25 °C). Cells are simulated from the kit's own SPICE netlists with their extracted
+parasitics. All crossings are taken at the thresholds of the kit's Liberty (50% for delay, 10% and 90% for slew).
+Times are in ps, capacitances in fF and voltages in V throughout.
+
+Simulation sessions
+-------------------
+
+A characterisation is a list of jobs. The parent process hands them to workers over pipes and collects the
+results in job order, so the output never depends on scheduling. Each worker is a process of its own that holds one
+libngspice instance, because libngspice keeps global state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Value
+   * - Workers
+     - ``CUVOL_JOBS``, default one per core
+   * - Threads per run
+     - one: ``set num_threads=1`` is sent before the first circuit and written to the run folder's ``.spiceinit``
+   * - Run folder
+     - ``build/runs/wN/`` for worker N, holding the last deck, ``runs.log``, ``failed.log`` and ngspice's own output
+   * - Run limit
+     - 200,000 accepted time points, counted as they arrive; the run is then halted with ``bg_halt`` and fails
+   * - Circuit limit
+     - a worker is restarted after 500 circuits
+   * - Models
+     - ``bsimcmg.osdi`` is loaded once per worker; decks include ``7nm_TT.pm`` and set ``.temp 25`` and
+       ``.options tnom=25``
+
+A deck is loaded once with ``ngSpice_Circ`` and run many times. The second line of every deck template lists
+what each run changes (``* alters: cload @vpin[pwl]``). ngspice keeps every alter of earlier runs, so each run must
+send that whole set and the engine refuses a job that does not. Only the watched vectors are saved, and
+``destroy all`` follows every run.
+
+Waveforms arrive through the SendData callback at every accepted time point. A crossing detector per watched
+vector and threshold records each crossing with its direction, by linear interpolation. A sample that lies exactly
+on the threshold starts a crossing only when the next sample leaves on the other side. Between crossings the
+detector keeps the least and greatest value, so a pulse that never reached the threshold is still seen with its
+height. Integrals of a vector, and its value, are taken at given times (marks).
+
+A run fails when ngspice reports an error or a convergence failure (``Error``, ``Timestep too small``,
+``singular matrix``, ``doAnalyses``), when it calls ControlledExit, when a watched vector is missing, or at the run
+limit. A failed run gives no data and no default. A simulation error is repeated once at 0.97 times the maximum
+step, which is logged in ``runs.log``. A run that fails twice fails its job, and the message names the deck.
+
+Results are cached in ``build/cache/`` under the XXH3-128 hash of the deck text (with every included file replaced
+by the hash of its contents), the alters of the run, the analysis command with its step, the watched vectors and
+marks, the run limit, the ngspice version string, the OSDI library and the result format. An entry carries the hash
+of its own body and is written under a temporary name and renamed. An entry that does not parse or match is removed
+and the run is repeated. Failures are never cached, and the checks' own runs bypass the cache.
+
+Netlists
+--------
+
+``cuvol netlist CELL`` writes ``build/netlists/CELL.sp`` from the kit SPICE of the cell's flavour: the cell's
+``.subckt`` and every ``PM_`` subcircuit that it instantiates. Transistor lines are renamed from ``M...`` to
+``NM...``, because BSIM-CMG is an OSDI device in ngspice, and their ``W=`` is dropped, because ``nfin`` sets the
+width. A missing subcircuit, or a kit other than ``asap7``, is an error.
+
+Settled tables
+--------------
+
+The arcs of a cell follow from its output function in the kit's Liberty. For each input pin, every state of the
+other inputs under which the output follows the pin is one arc. NAND2 and INV have one arc per pin and no ``when``.
+
+Each table point is one run of ``decks/settled.sp``. A straight ramp between the rails, whose 10 to 90% time is
+the slew, drives the pin up and, once the output has settled, down again. The other inputs sit at the arc's state
+and the output drives a capacitor. One run gives both output edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Rule
+   * - Grid
+     - the kit cell's own ``index_1`` and ``index_2`` of the same arc; points added in ``config`` under
+       ``[settled.added.CELL]`` are merged in and listed in the report
+   * - Maximum step
+     - 1 ps (``settled.max_step_ps``)
+   * - PWL corners
+     - 5 ps and more into the run, off the grid of the step and of 0.97 times the step
+   * - Window
+     - first 30 ps plus 25 ps per fF of load after each ramp; the output must lie within 0.5% of VDD of its rail
+       before the next edge and at the end, or the window is doubled, at most three times
+   * - ``tstop``
+     - 20 maximum steps after the second window
+   * - Delay
+     - 50% of the input to 50% of the output
+   * - Slew
+     - 10% to 90% of the output, times ``slew_derate_from_library``
+
+Pin capacitance is the charge drawn through the pin's source over a full rise, and over a full fall, divided by
+VDD, at the first slew and load of the pin's first arc. ``capacitance`` is the mean of the two. Most of that charge
+is Miller charge that flows after the input has crossed VDD/2, so an NLDM stage that drives the pin through this
+capacitance is slower than one that drives the real gate.
+
+Liberty
+-------
+
+``cuvol liberty --config config/ci.toml`` characterises every cell of ``settled.cells`` and writes one library per
+cell and corner, ``build/lib/tt/CELL.lib``, named ``cuvol_CELL_tt``, and the report
+``build/reports/settled.md``.
+
+The header comes from the kit library that holds the cell: units, delay and slew thresholds,
+``slew_derate_from_library``, ``nom_process``, ``nom_voltage``, ``nom_temperature``, ``voltage_map``, the operating
+conditions, ``input_voltage``, ``output_voltage`` and the ``lu_table_template`` that the cell's tables name. A
+missing header attribute is an error. No value table and no driver waveform of the kit is written, so the straight
+ramp of the testbench is the input waveform of the file. Area is the cell's ``SIZE`` in the kit's LEF, and
+``max_capacitance`` is the last load index of the kit's grid.
+
+A cell whose library misses signoff's ``arcs`` or ``reference`` is characterised and reported but not written. It
+stands in ``signoff/pending`` as ``cuvol:liberty:CELL/tt/present`` with its measured error.
+
+Checks
+------
+
+signoff's checks are not repeated here. The project's own checks print every item with its figure and bound, and
+compare misses with ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Item
+     - Bound
+   * - ``cuvol check steps``
+     - every output crossing (10%, 50%, 90%) of the fastest corner of each settled arc, at 1 ps against 0.1 ps
+     - 0.05 ps
+   * - ``cuvol check workers``
+     - the time a run of each of two workers on two cores, against one worker alone, over the same settled runs
+       of ``workers.cell`` at its heaviest load
+     - 1.5 times
+
+A check fails on a miss that is not listed, on a listed item that passes (its row must go), and when it has no item
+to judge. A listed row of the check's own kind that no item matched is printed as not measured in this run.
+
+Open items
+----------
+
+``signoff/pending`` is the one list of what is not met. Each row is a key and its reason. Keys that start with
+``cuvol:`` follow signoff's rules. The project's own keys are ``brief:ITEM`` and ``fault:NAME`` for parts that are
+not built, and ``devices:DEVICE``, ``delayfn:CELL/ARC``, ``charlie:CELL/PAIR``, ``circuits:CASE``, ``steps:ITEM``
+and ``workers:ITEM`` for measured items. A timed path is an accuracy gate: the list reader refuses a ``paths:``
+row, so a missed path fails CI. ``make check`` prints the list.

@@ -1,0 +1,184 @@
+#include "check/own_checks.h"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+
+#include "error.h"
+#include "session/worker.h"
+
+namespace cuvol::check {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+constexpr double step_bound_ps = 0.05;
+constexpr double finer = 10.0;
+
+session::PoolOptions pool_options(const measure::Setup& setup, const fs::path& executable)
+{
+    session::PoolOptions options;
+    options.executable = executable;
+    options.build = setup.build;
+    options.osdi = kit::osdi_library(setup.location, setup.kit);
+    return options;
+}
+
+}
+
+std::map<int, double> worst_shifts(const std::vector<session::Trace>& coarse, const std::vector<session::Trace>& fine,
+                                   const std::string& name)
+{
+    if (coarse.size() != fine.size() || coarse.empty())
+        throw Error(name + ": the two steps watch different crossings");
+    std::map<int, double> worst;
+    for (std::size_t t = 0; t < coarse.size(); ++t) {
+        const session::Trace& a = coarse[t];
+        const session::Trace& b = fine[t];
+        if (a.crossings.size() != b.crossings.size() || a.crossings.empty())
+            throw Error(name + ": the two steps give " + std::to_string(a.crossings.size()) + " and " +
+                        std::to_string(b.crossings.size()) + " crossings of " + a.vector);
+        for (std::size_t c = 0; c < a.crossings.size(); ++c) {
+            if (a.crossings[c].direction != b.crossings[c].direction)
+                throw Error(name + ": the two steps cross in different directions");
+            double shift = std::abs(a.crossings[c].time - b.crossings[c].time);
+            auto found = worst.find(a.crossings[c].direction);
+            if (found == worst.end())
+                worst[a.crossings[c].direction] = shift;
+            else
+                found->second = std::max(found->second, shift);
+        }
+    }
+    return worst;
+}
+
+std::vector<Item> steps_items(const measure::Setup& setup, const measure::Config& config, const fs::path& executable)
+{
+    // the fastest corner of each arc, at the settled step and ten times finer, both run directly
+    std::vector<session::Job> jobs;
+    std::vector<std::string> names;
+    std::vector<const measure::CellPlan*> owners;
+    std::vector<measure::CellPlan> plans;
+    plans.reserve(config.settled_cells.size());
+    for (const std::string& cell : config.settled_cells) {
+        auto added = config.added.find(cell);
+        plans.push_back(measure::plan_cell(setup, cell, added == config.added.end() ? measure::AddedPoints{} : added->second));
+    }
+    for (const measure::CellPlan& plan : plans) {
+        for (const measure::ArcPlan& arc : plan.arcs) {
+            double slew = arc.slews.front();
+            double load = arc.loads.front();
+            for (double step : {setup.max_step, setup.max_step / finer}) {
+                // the same window at both steps, so only the step differs
+                measure::Stimulus shape = measure::stimulus(plan.kit_cell.header, slew, load,
+                                                            measure::first_settle(load), setup.max_step);
+                session::Job job = measure::settled_job(setup, plan, arc, shape, step);
+                job.use_cache = false;
+                jobs.push_back(job);
+            }
+            names.push_back("steps:settled/" + plan.cell + "/" + arc.arc.pin + (arc.arc.when.empty() ? "" : "[" + arc.arc.when + "]"));
+            owners.push_back(&plan);
+        }
+    }
+
+    std::vector<session::Result> results = session::run_jobs(jobs, pool_options(setup, executable));
+    std::vector<Item> items;
+    for (std::size_t i = 0; i < names.size(); ++i) {
+        const session::Result& coarse = results[2 * i];
+        const session::Result& fine = results[2 * i + 1];
+        if (!coarse.ok || !fine.ok)
+            throw Error(names[i] + ": " + (coarse.ok ? fine.failure : coarse.failure));
+        const kit::Header& header = owners[i]->kit_cell.header;
+        double vdd = header.voltage;
+
+        std::vector<session::Trace> coarse_traces;
+        std::vector<session::Trace> fine_traces;
+        for (double share : {header.slew_lower_rise, header.delay_threshold_rise, header.slew_upper_rise}) {
+            coarse_traces.push_back(coarse.trace("v(out)", share / 100 * vdd));
+            fine_traces.push_back(fine.trace("v(out)", share / 100 * vdd));
+        }
+        std::map<int, double> worst = worst_shifts(coarse_traces, fine_traces, names[i]);
+        for (const auto& [direction, shift] : worst) {
+            Item item;
+            item.key = names[i] + (direction > 0 ? "/rise" : "/fall");
+            item.figure = shift;
+            item.bound = step_bound_ps;
+            item.unit = "ps";
+            item.pass = shift <= step_bound_ps;
+            item.note = "output crossings at 1 and 0.1 ps maximum step";
+            items.push_back(item);
+        }
+    }
+    return items;
+}
+
+std::vector<session::Job> worker_jobs(const measure::Setup& setup, const measure::Config& config)
+{
+    auto added = config.added.find(config.workers_cell);
+    measure::CellPlan plan = measure::plan_cell(setup, config.workers_cell,
+                                                added == config.added.end() ? measure::AddedPoints{} : added->second);
+    const measure::ArcPlan& arc = plan.arcs.front();
+    std::vector<session::Job> jobs;
+    for (int i = 0; i < config.workers_runs; ++i) {
+        double slew = arc.slews[static_cast<std::size_t>(i) % arc.slews.size()];
+        double load = arc.loads.back();
+        measure::Stimulus shape = measure::stimulus(plan.kit_cell.header, slew, load, measure::first_settle(load), setup.max_step);
+        session::Job job = measure::settled_job(setup, plan, arc, shape, setup.max_step);
+        job.use_cache = false;
+        jobs.push_back(job);
+    }
+    return jobs;
+}
+
+std::vector<WorkerTimes> time_workers(const std::vector<session::Job>& jobs, int workers, const session::PoolOptions& options)
+{
+    session::PoolOptions own = options;
+    own.workers = workers;
+    std::vector<session::Job> all;
+    for (int copy = 0; copy < workers; ++copy)
+        all.insert(all.end(), jobs.begin(), jobs.end());
+    std::vector<session::Result> results = session::run_jobs(all, own);
+
+    std::vector<WorkerTimes> times(static_cast<std::size_t>(workers));
+    for (int w = 0; w < workers; ++w)
+        times[static_cast<std::size_t>(w)].workers = workers;
+    for (const session::Result& result : results) {
+        if (!result.ok)
+            throw Error("worker timing run failed: " + result.failure);
+        if (result.worker < 0 || result.worker >= workers)
+            throw Error("worker timing run came from an unknown worker");
+        WorkerTimes& slot = times[static_cast<std::size_t>(result.worker)];
+        ++slot.jobs;
+        slot.seconds += result.seconds;
+    }
+    for (WorkerTimes& slot : times) {
+        if (slot.jobs == 0)
+            throw Error("a worker ran no job, so its time cannot be judged");
+        slot.per_job = slot.seconds / slot.jobs;
+    }
+    return times;
+}
+
+std::vector<Item> worker_items(const WorkerTimes& alone, const std::vector<WorkerTimes>& together, double bound)
+{
+    if (alone.jobs == 0 || !(alone.per_job > 0))
+        throw Error("the single worker has no time to compare with");
+    std::vector<Item> items;
+    for (std::size_t w = 0; w < together.size(); ++w) {
+        Item item;
+        item.key = "workers:w" + std::to_string(w);
+        item.figure = together[w].per_job / alone.per_job;
+        item.bound = bound;
+        item.unit = "x";
+        item.pass = item.figure <= bound;
+        char note[160];
+        std::snprintf(note, sizeof note, "%d runs, %.3f s a run, alone %.3f s a run", together[w].jobs,
+                      together[w].per_job, alone.per_job);
+        item.note = note;
+        items.push_back(item);
+    }
+    return items;
+}
+
+}

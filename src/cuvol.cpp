@@ -1,0 +1,190 @@
+#include <chrono>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+
+#include <CLI/CLI.hpp>
+
+#include "check/judge.h"
+#include "check/own_checks.h"
+#include "error.h"
+#include "kit/netlist.h"
+#include "measure/config.h"
+#include "measure/settled.h"
+#include "session/worker.h"
+#include "write/liberty_writer.h"
+#include "write/report.h"
+
+namespace fs = std::filesystem;
+using namespace cuvol;
+
+namespace {
+
+struct Options {
+    fs::path config = "config/ci.toml";
+    fs::path build = "build";
+    fs::path root = ".";
+    fs::path pending = "signoff/pending";
+};
+
+measure::Setup make_setup(const Options& options, const measure::Config& config)
+{
+    measure::Setup setup;
+    setup.location = kit::Location::from_environment();
+    setup.kit = config.kit;
+    setup.corner = config.corner;
+    setup.root = options.root;
+    setup.build = options.build;
+    setup.max_step = config.settled_max_step;
+    return setup;
+}
+
+fs::path self()
+{
+    return fs::read_symlink("/proc/self/exe");
+}
+
+void write_atomically(const fs::path& path, const std::string& text)
+{
+    fs::create_directories(path.parent_path());
+    fs::path temporary = path;
+    temporary += ".tmp";
+    {
+        std::ofstream stream(temporary, std::ios::trunc);
+        stream << text;
+        if (!stream.flush())
+            throw Error("cannot write " + temporary.string());
+    }
+    fs::rename(temporary, path);
+}
+
+int characterise_liberty(const Options& options)
+{
+    auto started = std::chrono::steady_clock::now();
+    measure::Config config = measure::read_config(options.config);
+    measure::Setup setup = make_setup(options, config);
+    check::Pending pending = check::Pending::read(options.pending);
+
+    std::vector<measure::CellPlan> plans;
+    for (const std::string& cell : config.settled_cells) {
+        auto added = config.added.find(cell);
+        plans.push_back(measure::plan_cell(setup, cell, added == config.added.end() ? measure::AddedPoints{} : added->second));
+    }
+    std::vector<measure::CellTables> tables = measure::characterise_cells(setup, plans, self());
+
+    fs::path folder = options.build / "lib" / config.corner.name;
+    std::vector<write::CellReport> reports;
+    for (std::size_t i = 0; i < plans.size(); ++i) {
+        write::CellReport report{&plans[i], &tables[i], false, ""};
+        fs::path target = folder / (plans[i].cell + ".lib");
+        // a cell whose model misses is listed by name and left out of the written library
+        std::string present = "cuvol:liberty:" + plans[i].cell + "/" + config.corner.name + "/present";
+        if (const std::string* reason = pending.reason(present)) {
+            report.withheld = *reason;
+            fs::remove(target);
+            std::cout << "withheld " << plans[i].cell << ": " << *reason << "\n";
+        } else {
+            std::string library = "cuvol_" + plans[i].cell + "_" + config.corner.name;
+            write_atomically(target, write::liberty_text(library, plans[i].kit_cell.header, tables[i].model));
+            report.written = true;
+            std::cout << "wrote " << target.string() << "\n";
+        }
+        reports.push_back(report);
+    }
+
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    fs::path report_path = options.build / "reports" / "settled.md";
+    write_atomically(report_path, write::settled_report(options.config.string(), config.corner, reports, wall,
+                                                        session::default_workers()));
+    std::cout << "wrote " << report_path.string() << "\n";
+    return 0;
+}
+
+int finish(const std::string& check, const std::vector<check::Item>& items, const Options& options)
+{
+    check::Pending pending = check::Pending::read(options.pending);
+    check::Verdict verdict = check::judge(check, items, pending, std::cout);
+    return verdict.passed() ? 0 : 1;
+}
+
+int check_steps(const Options& options)
+{
+    measure::Config config = measure::read_config(options.config);
+    measure::Setup setup = make_setup(options, config);
+    return finish("cuvol check steps", check::steps_items(setup, config, self()), options);
+}
+
+int check_workers(const Options& options)
+{
+    measure::Config config = measure::read_config(options.config);
+    measure::Setup setup = make_setup(options, config);
+    std::vector<session::Job> jobs = check::worker_jobs(setup, config);
+    session::PoolOptions pool;
+    pool.executable = self();
+    pool.build = setup.build;
+    pool.osdi = kit::osdi_library(setup.location, setup.kit);
+
+    check::WorkerTimes alone = check::time_workers(jobs, 1, pool).front();
+    std::vector<check::WorkerTimes> together = check::time_workers(jobs, 2, pool);
+    return finish("cuvol check workers", check::worker_items(alone, together, 1.5), options);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"cuvol: history-dependent gate delay of ASAP7 cells through libngspice"};
+    app.require_subcommand(1);
+    Options options;
+    app.add_option("--build", options.build, "build folder")->capture_default_str();
+    app.add_option("--pending", options.pending, "list of open items")->capture_default_str();
+
+    session::WorkerSetup setup;
+    auto* worker = app.add_subcommand("worker", "one libngspice worker, driven over its standard input");
+    worker->add_option("--index", setup.index)->required();
+    worker->add_option("--build", setup.build)->required();
+    worker->add_option("--osdi", setup.osdi)->required();
+    worker->group("");
+
+    std::string kit_name = "asap7";
+    std::vector<std::string> cells;
+    auto* netlist = app.add_subcommand("netlist", "prepare cell netlists from the kit");
+    netlist->add_option("--kit", kit_name)->capture_default_str();
+    netlist->add_option("cells", cells)->required();
+
+    auto* liberty_command = app.add_subcommand("liberty", "characterise settled tables and write Liberty");
+    liberty_command->add_option("--config", options.config)->capture_default_str();
+
+    auto* check_command = app.add_subcommand("check", "the project's own checks");
+    check_command->require_subcommand(1);
+    auto* steps = check_command->add_subcommand("steps", "crossing times against a ten times finer step");
+    steps->add_option("--config", options.config)->capture_default_str();
+    auto* workers = check_command->add_subcommand("workers", "two workers on two cores against one");
+    workers->add_option("--config", options.config)->capture_default_str();
+
+    CLI11_PARSE(app, argc, argv);
+    try {
+        if (*worker)
+            return session::worker_main(setup);
+        if (*netlist) {
+            kit::Location location = kit::Location::from_environment();
+            for (const std::string& cell : cells) {
+                kit::CellName name = kit::parse_cell_name(kit_name, cell);
+                fs::path path = kit::write_netlist(kit::spice_netlist(location, kit_name, name.flavour), cell,
+                                                   options.build / "netlists");
+                std::cout << "wrote " << path.string() << "\n";
+            }
+            return 0;
+        }
+        if (*liberty_command)
+            return characterise_liberty(options);
+        if (*steps)
+            return check_steps(options);
+        if (*workers)
+            return check_workers(options);
+    } catch (const std::exception& failure) {
+        std::cerr << "cuvol: " << failure.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

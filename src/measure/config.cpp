@@ -1,0 +1,85 @@
+#include "measure/config.h"
+
+#include <toml++/toml.hpp>
+
+#include "error.h"
+
+namespace cuvol::measure {
+
+namespace {
+
+template <typename T>
+T required(const toml::node_view<const toml::node>& node, const std::string& where)
+{
+    auto value = node.value<T>();
+    if (!value)
+        throw Error("configuration lacks " + where + " or it has the wrong type");
+    return *value;
+}
+
+std::vector<double> number_list(const toml::node_view<const toml::node>& node, const std::string& where)
+{
+    const toml::array* array = node.as_array();
+    if (!array)
+        throw Error("configuration lacks the list " + where);
+    std::vector<double> numbers;
+    for (const toml::node& item : *array) {
+        auto value = item.value<double>();
+        if (!value)
+            throw Error("configuration list " + where + " holds a non-number");
+        numbers.push_back(*value);
+    }
+    return numbers;
+}
+
+}
+
+Config read_config(const std::filesystem::path& path)
+{
+    toml::table table;
+    try {
+        table = toml::parse_file(path.string());
+    } catch (const toml::parse_error& failure) {
+        throw Error("cannot read configuration " + path.string() + ": " + std::string(failure.description()));
+    }
+    const toml::node_view<const toml::node> root{static_cast<const toml::node&>(table)};
+
+    Config config;
+    config.path = path;
+    config.kit = required<std::string>(root["kit"], "kit");
+    config.corner.name = required<std::string>(root["corner"]["name"], "corner.name");
+    config.corner.process = required<std::string>(root["corner"]["process"], "corner.process");
+    config.corner.vdd = required<double>(root["corner"]["vdd"], "corner.vdd");
+    config.corner.temperature = required<double>(root["corner"]["temperature"], "corner.temperature");
+
+    const toml::array* cells = root["settled"]["cells"].as_array();
+    if (!cells || cells->empty())
+        throw Error("configuration lists no settled.cells");
+    for (const toml::node& cell : *cells) {
+        auto name = cell.value<std::string>();
+        if (!name)
+            throw Error("settled.cells holds a non-string");
+        config.settled_cells.push_back(*name);
+    }
+    config.settled_max_step = required<double>(root["settled"]["max_step_ps"], "settled.max_step_ps");
+
+    if (const toml::table* added = root["settled"]["added"].as_table()) {
+        for (const auto& [cell, points] : *added) {
+            const toml::node_view<const toml::node> entry{static_cast<const toml::node&>(points)};
+            AddedPoints extra;
+            if (entry["slews"])
+                extra.slews = number_list(entry["slews"], "settled.added." + std::string(cell.str()) + ".slews");
+            if (entry["loads"])
+                extra.loads = number_list(entry["loads"], "settled.added." + std::string(cell.str()) + ".loads");
+            config.added[std::string(cell.str())] = extra;
+        }
+    }
+
+    config.workers_cell = required<std::string>(root["workers"]["cell"], "workers.cell");
+    config.workers_runs = static_cast<int>(required<int64_t>(root["workers"]["runs"], "workers.runs"));
+    if (config.workers_runs < 1)
+        throw Error("workers.runs must be at least 1");
+    return config;
+}
+
+}

@@ -1,0 +1,35 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace cuvol::measure {
+
+struct Corner {
+    std::string name;
+    std::string process;
+    double vdd = 0;
+    double temperature = 0;
+};
+
+struct AddedPoints {
+    std::vector<double> slews;
+    std::vector<double> loads;
+};
+
+struct Config {
+    std::filesystem::path path;
+    std::string kit;
+    Corner corner;
+    std::vector<std::string> settled_cells;
+    double settled_max_step = 0;
+    std::map<std::string, AddedPoints> added;
+    std::string workers_cell;
+    int workers_runs = 0;
+};
+
+Config read_config(const std::filesystem::path& path);
+
+}

@@ -1,0 +1,354 @@
+#include "session/engine.h"
+
+#include <algorithm>
+#include <cctype>
+#include <chrono>
+#include <cstring>
+#include <sstream>
+
+#include <sharedspice.h>
+
+#include "error.h"
+
+namespace cuvol::session {
+
+namespace {
+
+Engine* active = nullptr;
+
+int send_char(char* text, int, void* user)
+{
+    return static_cast<Engine*>(user)->on_char(text ? text : "");
+}
+
+int send_status(char*, int, void*)
+{
+    return 0;
+}
+
+int controlled_exit(int status, NG_BOOL, NG_BOOL, int, void* user)
+{
+    return static_cast<Engine*>(user)->on_exit(status);
+}
+
+int send_data(pvecvaluesall values, int count, int, void* user)
+{
+    return static_cast<Engine*>(user)->on_data(values, count);
+}
+
+int send_init(pvecinfoall vectors, int, void* user)
+{
+    return static_cast<Engine*>(user)->on_init(vectors);
+}
+
+int thread_running(NG_BOOL not_running, int, void* user)
+{
+    return static_cast<Engine*>(user)->on_running(!not_running);
+}
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+}
+
+std::string vector_key(const std::string& name)
+{
+    std::string key = lower(name);
+    key.erase(std::remove(key.begin(), key.end(), ' '), key.end());
+    if (key.size() > 3 && key.compare(0, 2, "v(") == 0 && key.back() == ')')
+        return key.substr(2, key.size() - 3);
+    if (key.size() > 3 && key.compare(0, 2, "i(") == 0 && key.back() == ')')
+        return key.substr(2, key.size() - 3) + "#branch";
+    return key;
+}
+
+Engine::Engine(const std::filesystem::path& osdi)
+{
+    if (active)
+        throw Error("a process holds at most one libngspice instance");
+    active = this;
+    ngSpice_Init(send_char, send_status, controlled_exit, send_data, send_init, thread_running, this);
+
+    // libngspice runs OpenMP threads per simulation and ignores OMP_NUM_THREADS
+    command("set num_threads=1");
+    command("osdi " + osdi.string());
+    if (std::string seen = failure_seen(); !seen.empty())
+        throw Error("loading " + osdi.string() + " failed: " + seen);
+
+    transcript_.clear();
+    command("version -s");
+    std::istringstream lines(transcript_);
+    for (std::string line; std::getline(lines, line);) {
+        auto at = line.find("ngspice-");
+        if (at != std::string::npos) {
+            version_ = line.substr(at);
+            while (!version_.empty() && std::isspace(static_cast<unsigned char>(version_.back())))
+                version_.pop_back();
+            break;
+        }
+    }
+    if (version_.empty())
+        throw Error("libngspice gave no version string");
+}
+
+Engine::~Engine()
+{
+    active = nullptr;
+}
+
+void Engine::command(const std::string& text)
+{
+    std::vector<char> buffer(text.begin(), text.end());
+    buffer.push_back('\0');
+    ngSpice_Command(buffer.data());
+}
+
+int Engine::on_char(const std::string& text)
+{
+    std::lock_guard<std::mutex> lock(guard_);
+    transcript_ += text;
+    transcript_ += '\n';
+    std::string line = lower(text);
+    static const char* patterns[] = {"error", "timestep too small", "singular matrix", "doanalyses"};
+    for (const char* pattern : patterns) {
+        if (line.find(pattern) != std::string::npos) {
+            errors_.push_back(text);
+            break;
+        }
+    }
+    return 0;
+}
+
+int Engine::on_exit(int status)
+{
+    exited_ = true;
+    std::lock_guard<std::mutex> lock(guard_);
+    errors_.push_back("ngspice asked to exit with status " + std::to_string(status));
+    running_ = false;
+    changed_.notify_all();
+    return 0;
+}
+
+int Engine::on_running(bool running)
+{
+    std::lock_guard<std::mutex> lock(guard_);
+    running_ = running;
+    if (running)
+        started_ = true;
+    changed_.notify_all();
+    return 0;
+}
+
+int Engine::on_init(void* data)
+{
+    auto* info = static_cast<pvecinfoall>(data);
+    std::vector<std::string> names;
+    for (int i = 0; i < info->veccount; ++i)
+        names.push_back(vector_key(info->vecs[i]->vecname));
+
+    auto index_of = [&](const std::string& vector) {
+        auto found = std::find(names.begin(), names.end(), vector_key(vector));
+        return found == names.end() ? -1 : static_cast<int>(found - names.begin());
+    };
+    time_index_ = index_of("time");
+    std::string missing;
+    for (Probe& probe : probes_) {
+        probe.index = index_of(probe.vector);
+        if (probe.index < 0)
+            missing += " " + probe.vector;
+    }
+    for (Accumulator& accumulator : accumulators_) {
+        accumulator.index = index_of(accumulator.vector);
+        if (accumulator.index < 0)
+            missing += " " + accumulator.vector;
+    }
+    if (time_index_ < 0)
+        missing += " time";
+    std::lock_guard<std::mutex> lock(guard_);
+    if (!missing.empty()) {
+        data_failure_ = "vectors missing from the run:" + missing;
+        halt_ = true;
+    }
+    initialised_ = true;
+    return 0;
+}
+
+int Engine::on_data(void* data, int)
+{
+    if (halt_ || !data_failure_.empty())
+        return 0;
+    auto* values = static_cast<pvecvaluesall>(data);
+    try {
+        if (!initialised_ || time_index_ >= values->veccount)
+            throw Error("data arrived before the vector list");
+        double time = values->vecsa[time_index_]->creal * 1e12;
+        for (Probe& probe : probes_) {
+            double value = values->vecsa[probe.index]->creal;
+            for (CrossingDetector& detector : probe.detectors)
+                detector.add(time, value);
+        }
+        for (Accumulator& accumulator : accumulators_)
+            accumulator.integrator.add(time, values->vecsa[accumulator.index]->creal);
+    } catch (const std::exception& failure) {
+        std::lock_guard<std::mutex> lock(guard_);
+        data_failure_ = failure.what();
+        halt_ = true;
+        changed_.notify_all();
+        return 0;
+    }
+    if (++points_ > point_limit_) {
+        std::lock_guard<std::mutex> lock(guard_);
+        data_failure_ = "run limit of " + std::to_string(point_limit_) + " accepted points reached";
+        halt_ = true;
+        changed_.notify_all();
+    }
+    return 0;
+}
+
+std::string Engine::failure_seen() const
+{
+    std::string seen;
+    for (const std::string& error : errors_)
+        seen += (seen.empty() ? "" : "; ") + error;
+    return seen;
+}
+
+void Engine::load(const std::string& deck)
+{
+    if (!deck_.empty())
+        command("remcirc");
+    deck_.clear();
+
+    std::vector<std::string> lines;
+    std::istringstream stream(deck);
+    for (std::string line; std::getline(stream, line);)
+        lines.push_back(line);
+    std::vector<char*> pointers;
+    for (std::string& line : lines)
+        pointers.push_back(line.data());
+    pointers.push_back(nullptr);
+    ngSpice_Circ(pointers.data());
+    ++circuits_;
+    deck_ = deck;
+}
+
+Result Engine::attempt(const Job& job, double max_step)
+{
+    auto started = std::chrono::steady_clock::now();
+    Result result;
+    result.max_step = max_step;
+    {
+        std::lock_guard<std::mutex> lock(guard_);
+        transcript_.clear();
+        errors_.clear();
+        data_failure_.clear();
+    }
+    halt_ = false;
+    points_ = 0;
+    point_limit_ = job.point_limit;
+    initialised_ = false;
+    time_index_ = -1;
+
+    probes_.clear();
+    for (const Watch& watch : job.watches) {
+        Probe probe;
+        probe.vector = watch.vector;
+        for (double threshold : watch.thresholds)
+            probe.detectors.emplace_back(threshold);
+        probes_.push_back(std::move(probe));
+    }
+    accumulators_.clear();
+    for (const Integral& integral : job.integrals)
+        accumulators_.push_back({integral.vector, -1, Integrator(integral.marks)});
+
+    retryable_ = false;
+    auto fail = [&](const std::string& why) {
+        result.ok = false;
+        result.failure = why;
+        result.points = points_;
+        result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+        command("destroy all");
+        return result;
+    };
+
+    if (job.deck != deck_) {
+        load(job.deck);
+        if (std::string seen = failure_seen(); !seen.empty()) {
+            deck_.clear();
+            return fail("deck did not load: " + seen);
+        }
+    }
+
+    // ngspice keeps every alter of earlier runs, so each run sets all that its deck declares
+    try {
+        check_alters(job);
+    } catch (const std::exception& refused) {
+        return fail(refused.what());
+    }
+    for (const auto& [target, value] : job.alters)
+        command("alter " + target + " = " + value);
+    if (std::string seen = failure_seen(); !seen.empty())
+        return fail("alter was refused: " + seen);
+
+    {
+        std::lock_guard<std::mutex> lock(guard_);
+        started_ = false;
+        running_ = false;
+    }
+    command("bg_" + analysis_command(job.step, job.stop, max_step));
+    {
+        // the background thread reports its own start, which can come after the command returns
+        std::unique_lock<std::mutex> lock(guard_);
+        if (!changed_.wait_for(lock, std::chrono::seconds(60), [&] { return started_ || exited_; })) {
+            lock.unlock();
+            return fail("the simulation thread did not start: " + failure_seen());
+        }
+        bool halt_sent = false;
+        while (running_ && !exited_) {
+            changed_.wait_for(lock, std::chrono::milliseconds(5));
+            if (halt_ && !halt_sent) {
+                lock.unlock();
+                command("bg_halt");
+                lock.lock();
+                halt_sent = true;
+            }
+        }
+    }
+    result.points = points_;
+
+    if (exited_)
+        return fail("ngspice exited: " + failure_seen());
+    if (!data_failure_.empty())
+        return fail(data_failure_);
+    if (std::string seen = failure_seen(); !seen.empty()) {
+        retryable_ = true;
+        return fail(seen);
+    }
+    if (!initialised_ || points_ == 0)
+        return fail("the run produced no data");
+
+    try {
+        for (Probe& probe : probes_) {
+            for (CrossingDetector& detector : probe.detectors) {
+                detector.finish();
+                result.traces.push_back({probe.vector, detector.threshold(), detector.crossings(), detector.segments()});
+            }
+        }
+        for (Accumulator& accumulator : accumulators_) {
+            result.integrals.push_back(accumulator.integrator.finish());
+            result.levels.push_back(accumulator.integrator.levels());
+        }
+    } catch (const std::exception& failure) {
+        return fail(failure.what());
+    }
+
+    command("destroy all");
+    result.ok = true;
+    result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    return result;
+}
+
+}

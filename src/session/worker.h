@@ -1,0 +1,30 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "session/job.h"
+
+namespace cuvol::session {
+
+struct WorkerSetup {
+    int index = 0;
+    std::filesystem::path build;
+    std::filesystem::path osdi;
+    int circuit_limit = 500;
+};
+
+int worker_main(const WorkerSetup& setup);
+
+struct PoolOptions {
+    std::filesystem::path executable;
+    std::filesystem::path build = "build";
+    std::filesystem::path osdi;
+    int workers = 0;
+};
+
+int default_workers();
+std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& options);
+
+}

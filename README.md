@@ -1,0 +1,54 @@
+# cuvol
+
+cuvol measures history-dependent gate delay of ASAP7 standard cells through libngspice. It is built for the
+involution delay model: the delay functions δ↑(T) and δ↓(T) of single-input switching, where T is the time from the
+previous output crossing to the current input crossing, and the Charlie effect of multi-input gates. The same
+simulations give settled NLDM tables, written as Liberty that OpenSTA and Yosys read.
+
+Every figure comes from cuvol's own ngspice runs on the kit's netlists and BSIM-CMG models. No value table of the
+kit is copied: the kit's Liberty supplies only its header, its index grids and each cell's function.
+
+## Running
+
+| command | does |
+|---|---|
+| `make library` | installs what is missing, builds, characterises `config/ci.toml` (or `CONFIG=...`), writes `build/lib/tt/CELL.lib` and `build/reports/settled.md` |
+| `make check` | `make library`, then the unit tests, `cuvol check workers`, `cuvol check steps` and `signoff run signoff/cuvol.toml`; prints `signoff/pending` |
+
+`make check` is the test command, and `.ci/run` runs it on a clean clone with an empty HOME. Set `CUVOL_JOBS` to
+the number of ngspice workers (default: one per core).
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). `make check` runs
+`signoff run signoff/cuvol.toml` whole on what it has just built. Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of open items, which also
+names every part of the first release that is not built yet.
+
+## Requirements
+
+| item | source |
+|---|---|
+| ngspice 45 shared library and `sharedspice.h` | the machine's install under `/usr/local` (Debian's libngspice is older and is not used) |
+| ASAP7 kit and its Liberty and LEF | `$PDK_ROOT/asap7` and `$FLOW_HOME/platforms/asap7` |
+| `signoff`, OpenSTA (`sta`), Yosys | on the machine's PATH |
+| C++17 compiler, CMake, Ninja, ccache | Debian packages |
+| Eigen 3.4, GoogleTest, nlohmann-json, CLI11, toml++, xxHash, zlib | Debian packages |
+
+`scripts/install-deps` installs the Debian packages (it runs `apt-get update` first) and stops if the ngspice
+library or one of the tools is missing.
+
+## Layout
+
+| path | content |
+|---|---|
+| `src/session/` | libngspice workers, job queue, crossing detector, result cache |
+| `src/kit/` | kit paths, Liberty and LEF readers, cell functions and arcs, netlist preparation |
+| `src/measure/` | run configuration and settled tables |
+| `src/write/` | Liberty writer and reports |
+| `src/check/` | own checks and the comparison with the list of open items |
+| `decks/` | SPICE deck templates |
+| `config/` | `ci.toml`, the fixed sample that CI characterises, and `release.toml` |
+| `signoff/` | `cuvol.toml`, the locked `cuvol.limits.toml` and `pending` |
+| `tests/` | GoogleTest sources, `cases/` for own inputs and `fixtures/` for files from elsewhere |
+| `doc/` | reference manual, design review and results |

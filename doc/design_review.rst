@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any code was written, by reviewers who had no part in it and worked real ASAP7 R cells
-through ngspice 45. A second set of cases came later from reading the plan and the specification alone. Each row
-gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet,
+Two sets of failing cases were raised against the design before and during the first build. The first came from
+real ASAP7 R cells run through ngspice 45, the second from reading the design and the specification alone. Each
+row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet,
 the row says so and names its row in ``signoff/pending``.
 
 First review
@@ -28,7 +28,7 @@ First review
    * - R2
      - The exp channel's best worst error at four times the input capacitance was 2.94 ps (INVx2_R) and 3.02 ps
        (NOR2xp33_R), against 2 ps.
-     - Blocks the held-out bound
+     - Blocks the bound on unseen points
      - Both involution families are fitted, and a family is written only where it passes every check.
      - Not built: ``brief:involution-fits``.
    * - R3
@@ -43,8 +43,8 @@ First review
      - Blocks the chain bound and biases timed paths
      - Delay functions take their load in delay-equivalent capacitance, measured per pin. Liberty keeps the
        full-swing charge, which is the definition that signoff checks.
-     - Liberty part built: INVx2_R measures 1.174 fF rise and fall, and signoff's ``arcs`` finds 1.172 to 1.173 fF.
-       Delay-equivalent load not built: ``brief:delayfn-extraction``.
+     - Liberty part built: signoff's ``arcs`` check compares the full-swing capacitance with its own ngspice runs
+       (figures in the results). Delay-equivalent load not built: ``brief:delayfn-extraction``.
    * - R5
      - The NAND2/NOR2 chain gives 10 to 18 ps slews at inner nets and its last stage has no load, both outside a
        delay-function grid that ends at 8.5 ps.
@@ -106,7 +106,7 @@ First review
 Second review
 -------------
 
-These cases came from reading the plan. Each was worked through, by simulation where the part exists.
+These cases came from reading the design. Each was worked through, by simulation where the part exists.
 
 .. list-table::
    :header-rows: 1
@@ -124,10 +124,10 @@ These cases came from reading the plan. Each was worked through, by simulation w
      - ``t_last`` is the last computed output time, even when that transition was removed.
      - Not built: ``brief:replayer``, which carries the rule and the case.
    * - S2
-     - Held-out points drawn evenly in width almost never fall in the first picosecond above the cancellation edge,
+     - Check points drawn evenly in width almost never fall in the first picosecond above the cancellation edge,
        where most of the change in delay lies.
      - A fit wrong near the edge passes
-     - Held-out points are to be drawn evenly in the logarithm of the width offset, at least one between each pair
+     - Check points are to be drawn evenly in the logarithm of the width offset, at least one between each pair
        of neighbouring training points.
      - Not built: ``brief:delayfn-extraction``, which carries the rule.
    * - S3

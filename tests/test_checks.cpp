@@ -10,48 +10,16 @@
 #include "kit/kit.h"
 #include "measure/config.h"
 #include "measure/settled.h"
+#include "support.h"
 
 namespace {
 
 using namespace cuvol;
+using namespace cuvol::testing;
 namespace fs = std::filesystem;
 
 const fs::path source = CUVOL_SOURCE_DIR;
 const fs::path pending_cases = source / "tests" / "cases" / "pending";
-
-class ScratchFolder {
-public:
-    ScratchFolder()
-    {
-        std::string pattern = (fs::temp_directory_path() / "cuvol-checks-XXXXXX").string();
-        if (!mkdtemp(pattern.data()))
-            throw std::runtime_error("mkdtemp failed");
-        path_ = pattern;
-    }
-    ~ScratchFolder() { fs::remove_all(path_); }
-
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
-};
-
-template <typename Body>
-std::string error_of(Body body)
-{
-    try {
-        body();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no cuvol::Error thrown";
-    return "";
-}
-
-bool contains(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 check::Item step_item(const std::string& key, double figure)
 {
@@ -291,7 +259,7 @@ TEST(Workers, AloneWithoutRunsThrows)
 
 TEST(Workers, TimeExcludesStartUpAndStaysInSeconds)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-checks"};
     measure::Config config = measure::read_config(source / "config" / "ci.toml");
     config.workers_runs = 4;
     measure::Setup setup;

@@ -13,65 +13,18 @@
 #include "kit/kit_library.h"
 #include "kit/liberty_syntax.h"
 #include "kit/netlist.h"
+#include "support.h"
 
 namespace {
 
 using namespace cuvol;
+using namespace cuvol::testing;
 
 const std::filesystem::path cases = std::filesystem::path(CUVOL_SOURCE_DIR) / "tests" / "cases";
-
-class ScratchFolder {
-public:
-    ScratchFolder()
-    {
-        std::string pattern = (std::filesystem::temp_directory_path() / "cuvol-kit-XXXXXX").string();
-        if (!mkdtemp(pattern.data()))
-            throw std::runtime_error("mkdtemp failed");
-        path_ = pattern;
-    }
-    ~ScratchFolder() { std::filesystem::remove_all(path_); }
-
-    const std::filesystem::path& path() const { return path_; }
-
-private:
-    std::filesystem::path path_;
-};
-
-std::string slurp(const std::filesystem::path& path)
-{
-    std::ifstream file(path, std::ios::binary);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-void spill(const std::filesystem::path& path, const std::string& text)
-{
-    std::ofstream file(path, std::ios::binary);
-    file << text;
-}
-
-// message of the thrown error
-template <typename Body>
-std::string error_of(Body body)
-{
-    try {
-        body();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no cuvol::Error thrown";
-    return "";
-}
 
 kit::Location kit_location()
 {
     return kit::Location::from_environment();
-}
-
-bool contains(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
 }
 
 const liberty::Attribute* header_attribute(const kit::Header& header, const std::string& name)
@@ -211,7 +164,7 @@ TEST(LibertySyntax, NumbersRejectNonNumbers)
 
 TEST(LibertySyntax, ReadsGzipAndRejectsCutGzip)
 {
-    ScratchFolder scratch;
+    ScratchFolder scratch{"cuvol-kit"};
     std::string text = slurp(cases / "liberty" / "mini.lib");
     std::filesystem::path packed = scratch.path() / "mini.lib.gz";
     gzFile file = gzopen(packed.c_str(), "wb");
@@ -304,7 +257,7 @@ TEST(KitPaths, FindsKitFiles)
 
 TEST(KitPaths, MissingFilesNameThePath)
 {
-    ScratchFolder scratch;
+    ScratchFolder scratch{"cuvol-kit"};
     kit::Location empty{scratch.path() / "pdk", scratch.path() / "flow"};
     std::string message = error_of([&] { kit::spice_netlist(empty, "asap7", "R"); });
     EXPECT_TRUE(contains(message, (scratch.path() / "pdk" / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp").string()))
@@ -445,7 +398,7 @@ TEST(KitLibrary, MissingHeaderAttributeIsNamed)
         "slew_derate_from_library", "nom_process", "nom_voltage", "nom_temperature", "voltage_map",
         "default_operating_conditions"};
 
-    ScratchFolder scratch;
+    ScratchFolder scratch{"cuvol-kit"};
     std::string text = slurp(cases / "liberty" / "mini.lib");
     ASSERT_NO_THROW(kit::read_kit_cell(cases / "liberty" / "mini.lib", "DEMO_NAND2"));
     for (const std::string& name : required) {
@@ -462,7 +415,7 @@ TEST(KitLibrary, MissingHeaderAttributeIsNamed)
 
 TEST(KitLibrary, MissingHeaderGroupIsNamed)
 {
-    ScratchFolder scratch;
+    ScratchFolder scratch{"cuvol-kit"};
     std::string text = slurp(cases / "liberty" / "mini.lib");
     for (const std::string group : {"input_voltage", "output_voltage", "operating_conditions"}) {
         std::regex block("\n *" + group + " \\([^)]*\\) \\{[^}]*\\}");
@@ -658,7 +611,7 @@ TEST(KitNetlist, MissingParasiticsIsNamed)
 
 TEST(KitNetlist, WritesAtomically)
 {
-    ScratchFolder scratch;
+    ScratchFolder scratch{"cuvol-kit"};
     std::filesystem::path spice = cases / "spice" / "demo_cells.sp";
     std::filesystem::path folder = scratch.path() / "netlists";
     std::filesystem::path written = kit::write_netlist(spice, "DEMO_BUF", folder);

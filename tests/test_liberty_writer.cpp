@@ -13,43 +13,14 @@
 #include "kit/kit_library.h"
 #include "kit/liberty_syntax.h"
 #include "write/liberty_writer.h"
+#include "support.h"
 
 namespace {
 
 using namespace cuvol;
+using namespace cuvol::testing;
 
 const std::filesystem::path cases = std::filesystem::path(CUVOL_SOURCE_DIR) / "tests" / "cases";
-
-class ScratchFolder {
-public:
-    ScratchFolder()
-    {
-        std::string pattern = (std::filesystem::temp_directory_path() / "cuvol-writer-XXXXXX").string();
-        if (!mkdtemp(pattern.data()))
-            throw std::runtime_error("mkdtemp failed");
-        path_ = pattern;
-    }
-    ~ScratchFolder() { std::filesystem::remove_all(path_); }
-
-    const std::filesystem::path& path() const { return path_; }
-
-private:
-    std::filesystem::path path_;
-};
-
-std::string slurp(const std::filesystem::path& path)
-{
-    std::ifstream file(path, std::ios::binary);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-void spill(const std::filesystem::path& path, const std::string& text)
-{
-    std::ofstream file(path, std::ios::binary);
-    file << text;
-}
 
 std::filesystem::path on_path(const std::string& program)
 {
@@ -234,7 +205,7 @@ TEST(LibertyWriter, OpenStaReadsQuietly)
     std::filesystem::path sta = on_path("sta");
     ASSERT_FALSE(sta.empty()) << "OpenSTA (sta) is not on PATH";
 
-    ScratchFolder scratch;
+    ScratchFolder scratch{"cuvol-writer"};
     for (const char* name : {"INVx2_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R", "AOI22xp33_ASAP7_75t_R"}) {
         kit::KitCell source = kit_cell(name);
         std::filesystem::path library = scratch.path() / (std::string(name) + ".lib");
@@ -253,7 +224,7 @@ TEST(LibertyWriter, YosysReads)
     std::filesystem::path yosys = on_path("yosys");
     ASSERT_FALSE(yosys.empty()) << "yosys is not on PATH";
 
-    ScratchFolder scratch;
+    ScratchFolder scratch{"cuvol-writer"};
     for (const char* name : {"INVx2_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R"}) {
         kit::KitCell source = kit_cell(name);
         std::filesystem::path library = scratch.path() / (std::string(name) + ".lib");

@@ -15,61 +15,15 @@
 #include "session/deck.h"
 #include "session/job.h"
 #include "session/worker.h"
+#include "support.h"
 
 namespace {
 
 using namespace cuvol;
+using namespace cuvol::testing;
 namespace fs = std::filesystem;
 
 const fs::path decks = fs::path(CUVOL_SOURCE_DIR) / "tests" / "cases" / "decks";
-
-class ScratchFolder {
-public:
-    ScratchFolder()
-    {
-        std::string pattern = (fs::temp_directory_path() / "cuvol-session-XXXXXX").string();
-        if (!mkdtemp(pattern.data()))
-            throw std::runtime_error("mkdtemp failed");
-        path_ = pattern;
-    }
-    ~ScratchFolder() { fs::remove_all(path_); }
-
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
-};
-
-std::string slurp(const fs::path& path)
-{
-    std::ifstream file(path, std::ios::binary);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-void spill(const fs::path& path, const std::string& text)
-{
-    std::ofstream file(path, std::ios::binary | std::ios::trunc);
-    file << text;
-}
-
-template <typename Body>
-std::string error_of(Body body)
-{
-    try {
-        body();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no cuvol::Error thrown";
-    return "";
-}
-
-bool contains(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 int count_of(const std::string& text, const std::string& part)
 {
@@ -373,7 +327,7 @@ session::Job included_job(const fs::path& included)
 
 TEST(CacheKey, ChangedIncludedFileChangesTheKey)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     fs::path included = folder.path() / "load.inc";
     spill(included, "c1 out 0 1f\n");
     session::Job job = included_job(included);
@@ -390,7 +344,7 @@ TEST(CacheKey, ChangedIncludedFileChangesTheKey)
 
 TEST(CacheKey, SameContentAtAnotherPathGivesTheSameKey)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     fs::create_directories(folder.path() / "elsewhere");
     fs::path first = folder.path() / "load.inc";
     fs::path second = folder.path() / "elsewhere" / "other_name.inc";
@@ -431,7 +385,7 @@ TEST(CacheKey, MaximumStepAndRunSettingsAreInTheKey)
 TEST(CacheKey, NestedIncludeIsReadBesideItsIncluder)
 {
     // ngspice reads a relative .include in an included file from that file's folder
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     fs::create_directories(folder.path() / "models");
     fs::path top = folder.path() / "models" / "top.inc";
     fs::path nested = folder.path() / "models" / "load.inc";
@@ -447,7 +401,7 @@ TEST(CacheKey, NestedIncludeIsReadBesideItsIncluder)
 
 TEST(CacheKey, LibrarySectionsAreReadAndKeyed)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     fs::path sectioned = folder.path() / "loads.lib";
     spill(sectioned, "* two loads\n.lib light\nc1 out 0 1f\n.endl light\n\n.lib heavy\nc1 out 0 2f\n.endl heavy\n");
     fs::path plain = folder.path() / "plain.lib";
@@ -499,7 +453,7 @@ std::string changed_digit(const std::string& text, const std::string& field)
 
 TEST(CacheEntry, StoredResultLoadsBack)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     session::Cache cache(folder.path() / "cache");
     session::Result result = sample_result();
     cache.store(result.key, result);
@@ -516,7 +470,7 @@ TEST(CacheEntry, StoredResultLoadsBack)
 
 TEST(CacheEntry, TruncatedEntryIsDiscarded)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     session::Cache cache(folder.path() / "cache");
     session::Result result = sample_result();
     cache.store(result.key, result);
@@ -530,7 +484,7 @@ TEST(CacheEntry, TruncatedEntryIsDiscarded)
 
 TEST(CacheEntry, ChangedFigureIsDiscarded)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     session::Cache cache(folder.path() / "cache");
     session::Result result = sample_result();
     cache.store(result.key, result);
@@ -546,7 +500,7 @@ TEST(CacheEntry, ChangedFigureIsDiscarded)
 
 TEST(CacheEntry, StoringAFailedRunThrows)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     session::Cache cache(folder.path() / "cache");
     session::Result result = sample_result();
     result.ok = false;
@@ -558,7 +512,7 @@ TEST(CacheEntry, StoringAFailedRunThrows)
 
 TEST(CacheEntry, DamagedEntryIsRunAgain)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     session::PoolOptions options = pool(folder.path(), 1);
     session::Cache cache(folder.path() / "cache");
     std::vector<session::Job> jobs = {rc_job(2)};
@@ -592,7 +546,7 @@ TEST(CacheEntry, DamagedEntryIsRunAgain)
 
 TEST(CacheEntry, FailedRunLeavesNoEntry)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     session::Result result = session::run_jobs({failing_job()}, pool(folder.path(), 1)).at(0);
     ASSERT_FALSE(result.ok);
     ASSERT_FALSE(result.key.empty());
@@ -604,7 +558,7 @@ TEST(CacheEntry, FailedRunLeavesNoEntry)
 
 TEST(Session, DeckErrorFailsNamingItsJob)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     session::Job element = failing_job();
     element.label = "rc with unknown subcircuit";
     element.deck = "* rc with unknown subcircuit\nvin in 0 1\nr1 in out 10k\nc1 out 0 1f\n"
@@ -632,7 +586,7 @@ TEST(Session, DeckErrorFailsNamingItsJob)
 
 TEST(Session, SingularMatrixFails)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     session::Job job = failing_job();
     job.label = "two sources on one node";
     job.deck = "* two sources on one node\nv1 out 0 1\nv2 out 0 2\nr1 out 0 1k\n.save v(out)\n.end\n";
@@ -647,7 +601,7 @@ TEST(Session, SingularMatrixFails)
 
 TEST(Session, WorkerWithoutItsLibraryFailsToStart)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     session::PoolOptions options = pool(folder.path(), 1);
     options.osdi = folder.path() / "absent.osdi";
     std::string message = error_of([&] { session::run_jobs({rc_job(1)}, options); });
@@ -657,7 +611,7 @@ TEST(Session, WorkerWithoutItsLibraryFailsToStart)
 
 TEST(Session, TimestepTooSmallIsRepeatedOnceThenFails)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     session::Job job;
     job.label = "switching source";
     job.deck = session::read_deck(decks / "timestep_too_small.sp");
@@ -690,7 +644,7 @@ TEST(Session, TimestepTooSmallIsRepeatedOnceThenFails)
 
 TEST(Session, PointLimitHaltsTheRun)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     session::Job job = rc_job(2);
     ASSERT_GT(job.stop, 150);
     job.point_limit = 50;
@@ -707,8 +661,8 @@ TEST(Session, PointLimitHaltsTheRun)
 
 TEST(Session, HaltedRunLeavesNothingForTheNextRun)
 {
-    ScratchFolder halted_folder;
-    ScratchFolder fresh_folder;
+    ScratchFolder halted_folder{"cuvol-session"};
+    ScratchFolder fresh_folder{"cuvol-session"};
     session::Job limited = rc_job(2);
     limited.point_limit = 50;
     session::Job missing = rc_job(2);
@@ -732,7 +686,7 @@ TEST(Session, HaltedRunLeavesNothingForTheNextRun)
 
 TEST(Session, UnsavedWatchFailsTheJob)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     session::Job job = rc_job(1);
     job.watches.push_back({"v(tap)", {0.25}});
 
@@ -745,7 +699,7 @@ TEST(Session, UnsavedWatchFailsTheJob)
 
 TEST(Session, MissingWatchFailsTheJob)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     session::Job job = rc_job(1);
     job.watches.push_back({"v(nowhere)", {0.5}});
     session::Job integral = rc_job(1);
@@ -761,7 +715,7 @@ TEST(Session, MissingWatchFailsTheJob)
 
 TEST(Session, ResultsComeBackInJobOrder)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     std::vector<double> loads = {4, 1, 3, 0.5, 2, 1.5};
     std::vector<session::Job> jobs;
     for (double load : loads)
@@ -780,7 +734,7 @@ TEST(Session, ResultsComeBackInJobOrder)
 
 TEST(Session, SecondSubmissionComesFromTheCache)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     std::vector<session::Job> jobs = {rc_job(1), rc_job(3)};
     std::vector<session::Result> first = session::run_jobs(jobs, pool(folder.path(), 2));
     std::vector<session::Result> second = session::run_jobs(jobs, pool(folder.path(), 2));
@@ -800,7 +754,7 @@ TEST(Session, SecondSubmissionComesFromTheCache)
 
 TEST(Session, JobThatDoesNotAlterWhatItsDeckDeclaresIsRefused)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-session"};
     session::Job none = rc_job(1);
     none.label = "rc without its alter";
     none.alters.clear();
@@ -826,8 +780,8 @@ TEST(Session, JobThatDoesNotAlterWhatItsDeckDeclaresIsRefused)
 
 TEST(Session, EarlierAltersDoNotReachLaterRuns)
 {
-    ScratchFolder after_folder;
-    ScratchFolder alone_folder;
+    ScratchFolder after_folder{"cuvol-session"};
+    ScratchFolder alone_folder{"cuvol-session"};
     session::Job heavy = rc_job(2);
     session::Job light = rc_job(1);
     heavy.use_cache = false;

@@ -12,56 +12,15 @@
 #include "kit/kit.h"
 #include "measure/config.h"
 #include "measure/settled.h"
+#include "support.h"
 
 namespace {
 
 using namespace cuvol;
+using namespace cuvol::testing;
 namespace fs = std::filesystem;
 
 const fs::path source = CUVOL_SOURCE_DIR;
-
-class ScratchFolder {
-public:
-    ScratchFolder()
-    {
-        std::string pattern = (fs::temp_directory_path() / "cuvol-settled-XXXXXX").string();
-        if (!mkdtemp(pattern.data()))
-            throw std::runtime_error("mkdtemp failed");
-        path_ = pattern;
-    }
-    ~ScratchFolder() { fs::remove_all(path_); }
-
-    const fs::path& path() const { return path_; }
-
-private:
-    fs::path path_;
-};
-
-std::string slurp(const fs::path& path)
-{
-    std::ifstream file(path, std::ios::binary);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-void spill(const fs::path& path, const std::string& text)
-{
-    std::ofstream file(path, std::ios::binary | std::ios::trunc);
-    file << text;
-}
-
-template <typename Body>
-std::string error_of(Body body)
-{
-    try {
-        body();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no cuvol::Error thrown";
-    return "";
-}
 
 std::string number(double value)
 {
@@ -327,7 +286,7 @@ double measured_charge(const std::string& transcript, const std::string& name)
 
 TEST(SettledPinCapacitance, AgreesWithTheNgspiceProgram)
 {
-    ScratchFolder folder;
+    ScratchFolder folder{"cuvol-settled"};
     measure::Setup setup = ci_setup(folder.path() / "build");
     measure::CellPlan plan = measure::plan_cell(setup, "INVx2_ASAP7_75t_R", {});
     ASSERT_EQ(plan.arcs.size(), 1u);

@@ -1,0 +1,79 @@
+#include <gtest/gtest.h>
+
+#include "measure/config.h"
+#include "support.h"
+
+namespace {
+
+using namespace cuvol;
+using namespace cuvol::testing;
+
+const std::string complete = R"(kit = "asap7"
+
+[corner]
+name = "tt"
+process = "tt"
+vdd = 0.7
+temperature = 25
+
+[settled]
+cells = ["INVx2_ASAP7_75t_R"]
+max_step_ps = 1.0
+
+[settled.added.INVx2_ASAP7_75t_R]
+slews = [240.0]
+loads = [69.12, 0.72]
+
+[workers]
+cell = "INVx2_ASAP7_75t_R"
+runs = 6
+)";
+
+}
+
+TEST(Config, ReadsCornerCellsAndAddedPoints)
+{
+    ScratchFolder folder{"cuvol-config"};
+    spill(folder.path() / "ci.toml", complete);
+    measure::Config config = measure::read_config(folder.path() / "ci.toml");
+
+    EXPECT_EQ(config.kit, "asap7");
+    EXPECT_EQ(config.corner.name, "tt");
+    EXPECT_DOUBLE_EQ(config.corner.vdd, 0.7);
+    EXPECT_DOUBLE_EQ(config.corner.temperature, 25);
+    ASSERT_EQ(config.settled_cells.size(), 1u);
+    EXPECT_DOUBLE_EQ(config.settled_max_step, 1.0);
+    const measure::AddedPoints& added = config.added.at("INVx2_ASAP7_75t_R");
+    EXPECT_EQ(added.slews, std::vector<double>({240.0}));
+    EXPECT_EQ(added.loads, std::vector<double>({69.12, 0.72}));
+    EXPECT_EQ(config.workers_runs, 6);
+}
+
+TEST(Config, MissingOrGarbledEntriesFail)
+{
+    ScratchFolder folder{"cuvol-config"};
+
+    std::string no_step = complete;
+    no_step.replace(no_step.find("max_step_ps = 1.0"), 17, "");
+    spill(folder.path() / "no_step.toml", no_step);
+    EXPECT_TRUE(contains(error_of([&] { measure::read_config(folder.path() / "no_step.toml"); }), "settled.max_step_ps"));
+
+    std::string text_load = complete;
+    text_load.replace(text_load.find("69.12"), 5, "\"69\"");
+    spill(folder.path() / "text_load.toml", text_load);
+    EXPECT_TRUE(contains(error_of([&] { measure::read_config(folder.path() / "text_load.toml"); }), "non-number"));
+
+    spill(folder.path() / "garbled.toml", complete.substr(0, complete.find("[settled]") + 5));
+    EXPECT_TRUE(contains(error_of([&] { measure::read_config(folder.path() / "garbled.toml"); }), "garbled.toml"));
+
+    EXPECT_TRUE(contains(error_of([&] { measure::read_config(folder.path() / "absent.toml"); }), "absent.toml"));
+}
+
+TEST(Config, ProjectConfigurationsLoad)
+{
+    for (const char* name : {"ci.toml", "release.toml"}) {
+        measure::Config config = measure::read_config(std::filesystem::path(CUVOL_SOURCE_DIR) / "config" / name);
+        EXPECT_FALSE(config.settled_cells.empty()) << name;
+        EXPECT_EQ(config.kit, "asap7") << name;
+    }
+}

@@ -1,7 +1,7 @@
 Results
 =======
 
-All figures below come from one run: ``.ci/run`` on a clean clone of commit ``f753cca``, on 2026-12-20, with
+All figures below come from one run: ``.ci/run`` on a clean clone of commit ``29d2bd0``, on 2026-12-20, with
 ``CUVOL_JOBS=2`` on two cores. signoff's figures are read from ``build/signoff/cuvol/report.json`` of that run.
 
 Settled tables against ngspice
@@ -76,9 +76,12 @@ Own checks
    * - Worst crossing shift at 0.1 ps against 1 ps, NAND2xp33_ASAP7_75t_R A and B
      - 0.027 ps
      - 0.05 ps
-   * - Time a run of two workers on two cores, against one alone (0.495 s a run)
-     - 0.83 and 0.96 times
+   * - Time a run of two workers on two cores, against one alone (0.459 s a run)
+     - 1.23 and 1.19 times
      - 1.5 times
+
+The worker figure varies from run to run: the same check on commit ``f753cca`` gave 0.83 and 0.96 times, against
+0.495 s a run alone.
 
 Run time
 --------
@@ -89,16 +92,16 @@ Run time
    * - Stage
      - Seconds
    * - Package install
-     - 7
+     - 5
    * - Build from clean
-     - 161
+     - 157
    * - Characterisation (147 table points, 217 runs, 32 core-seconds)
-     - 18
+     - 17
    * - Unit tests
-     - 7
+     - 8
    * - ``cuvol check workers`` and ``cuvol check steps``
      - 8
    * - ``signoff run``
      - 3
    * - Whole of ``.ci/run``
-     - 204
+     - 198

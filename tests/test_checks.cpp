@@ -259,7 +259,7 @@ TEST(Workers, AloneWithoutRunsThrows)
 
 TEST(Workers, TimeExcludesStartUpAndStaysInSeconds)
 {
-    ScratchFolder folder{"cuvol-checks"};
+    ScratchFolder folder;
     measure::Config config = measure::read_config(source / "config" / "ci.toml");
     config.workers_runs = 4;
     measure::Setup setup;

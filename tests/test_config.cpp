@@ -33,7 +33,7 @@ runs = 6
 
 TEST(Config, ReadsCornerCellsAndAddedPoints)
 {
-    ScratchFolder folder{"cuvol-config"};
+    ScratchFolder folder;
     spill(folder.path() / "ci.toml", complete);
     measure::Config config = measure::read_config(folder.path() / "ci.toml");
 
@@ -51,7 +51,7 @@ TEST(Config, ReadsCornerCellsAndAddedPoints)
 
 TEST(Config, MissingOrGarbledEntriesFail)
 {
-    ScratchFolder folder{"cuvol-config"};
+    ScratchFolder folder;
 
     std::string no_step = complete;
     no_step.replace(no_step.find("max_step_ps = 1.0"), 17, "");

@@ -164,7 +164,7 @@ TEST(LibertySyntax, NumbersRejectNonNumbers)
 
 TEST(LibertySyntax, ReadsGzipAndRejectsCutGzip)
 {
-    ScratchFolder scratch{"cuvol-kit"};
+    ScratchFolder scratch;
     std::string text = slurp(cases / "liberty" / "mini.lib");
     std::filesystem::path packed = scratch.path() / "mini.lib.gz";
     gzFile file = gzopen(packed.c_str(), "wb");
@@ -257,7 +257,7 @@ TEST(KitPaths, FindsKitFiles)
 
 TEST(KitPaths, MissingFilesNameThePath)
 {
-    ScratchFolder scratch{"cuvol-kit"};
+    ScratchFolder scratch;
     kit::Location empty{scratch.path() / "pdk", scratch.path() / "flow"};
     std::string message = error_of([&] { kit::spice_netlist(empty, "asap7", "R"); });
     EXPECT_TRUE(contains(message, (scratch.path() / "pdk" / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp").string()))
@@ -398,7 +398,7 @@ TEST(KitLibrary, MissingHeaderAttributeIsNamed)
         "slew_derate_from_library", "nom_process", "nom_voltage", "nom_temperature", "voltage_map",
         "default_operating_conditions"};
 
-    ScratchFolder scratch{"cuvol-kit"};
+    ScratchFolder scratch;
     std::string text = slurp(cases / "liberty" / "mini.lib");
     ASSERT_NO_THROW(kit::read_kit_cell(cases / "liberty" / "mini.lib", "DEMO_NAND2"));
     for (const std::string& name : required) {
@@ -415,7 +415,7 @@ TEST(KitLibrary, MissingHeaderAttributeIsNamed)
 
 TEST(KitLibrary, MissingHeaderGroupIsNamed)
 {
-    ScratchFolder scratch{"cuvol-kit"};
+    ScratchFolder scratch;
     std::string text = slurp(cases / "liberty" / "mini.lib");
     for (const std::string group : {"input_voltage", "output_voltage", "operating_conditions"}) {
         std::regex block("\n *" + group + " \\([^)]*\\) \\{[^}]*\\}");
@@ -611,7 +611,7 @@ TEST(KitNetlist, MissingParasiticsIsNamed)
 
 TEST(KitNetlist, WritesAtomically)
 {
-    ScratchFolder scratch{"cuvol-kit"};
+    ScratchFolder scratch;
     std::filesystem::path spice = cases / "spice" / "demo_cells.sp";
     std::filesystem::path folder = scratch.path() / "netlists";
     std::filesystem::path written = kit::write_netlist(spice, "DEMO_BUF", folder);

@@ -205,7 +205,7 @@ TEST(LibertyWriter, OpenStaReadsQuietly)
     std::filesystem::path sta = on_path("sta");
     ASSERT_FALSE(sta.empty()) << "OpenSTA (sta) is not on PATH";
 
-    ScratchFolder scratch{"cuvol-writer"};
+    ScratchFolder scratch;
     for (const char* name : {"INVx2_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R", "AOI22xp33_ASAP7_75t_R"}) {
         kit::KitCell source = kit_cell(name);
         std::filesystem::path library = scratch.path() / (std::string(name) + ".lib");
@@ -224,7 +224,7 @@ TEST(LibertyWriter, YosysReads)
     std::filesystem::path yosys = on_path("yosys");
     ASSERT_FALSE(yosys.empty()) << "yosys is not on PATH";
 
-    ScratchFolder scratch{"cuvol-writer"};
+    ScratchFolder scratch;
     for (const char* name : {"INVx2_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_R"}) {
         kit::KitCell source = kit_cell(name);
         std::filesystem::path library = scratch.path() / (std::string(name) + ".lib");

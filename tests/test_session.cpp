@@ -327,7 +327,7 @@ session::Job included_job(const fs::path& included)
 
 TEST(CacheKey, ChangedIncludedFileChangesTheKey)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     fs::path included = folder.path() / "load.inc";
     spill(included, "c1 out 0 1f\n");
     session::Job job = included_job(included);
@@ -344,7 +344,7 @@ TEST(CacheKey, ChangedIncludedFileChangesTheKey)
 
 TEST(CacheKey, SameContentAtAnotherPathGivesTheSameKey)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     fs::create_directories(folder.path() / "elsewhere");
     fs::path first = folder.path() / "load.inc";
     fs::path second = folder.path() / "elsewhere" / "other_name.inc";
@@ -385,7 +385,7 @@ TEST(CacheKey, MaximumStepAndRunSettingsAreInTheKey)
 TEST(CacheKey, NestedIncludeIsReadBesideItsIncluder)
 {
     // ngspice reads a relative .include in an included file from that file's folder
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     fs::create_directories(folder.path() / "models");
     fs::path top = folder.path() / "models" / "top.inc";
     fs::path nested = folder.path() / "models" / "load.inc";
@@ -401,7 +401,7 @@ TEST(CacheKey, NestedIncludeIsReadBesideItsIncluder)
 
 TEST(CacheKey, LibrarySectionsAreReadAndKeyed)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     fs::path sectioned = folder.path() / "loads.lib";
     spill(sectioned, "* two loads\n.lib light\nc1 out 0 1f\n.endl light\n\n.lib heavy\nc1 out 0 2f\n.endl heavy\n");
     fs::path plain = folder.path() / "plain.lib";
@@ -453,7 +453,7 @@ std::string changed_digit(const std::string& text, const std::string& field)
 
 TEST(CacheEntry, StoredResultLoadsBack)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     session::Cache cache(folder.path() / "cache");
     session::Result result = sample_result();
     cache.store(result.key, result);
@@ -470,7 +470,7 @@ TEST(CacheEntry, StoredResultLoadsBack)
 
 TEST(CacheEntry, TruncatedEntryIsDiscarded)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     session::Cache cache(folder.path() / "cache");
     session::Result result = sample_result();
     cache.store(result.key, result);
@@ -484,7 +484,7 @@ TEST(CacheEntry, TruncatedEntryIsDiscarded)
 
 TEST(CacheEntry, ChangedFigureIsDiscarded)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     session::Cache cache(folder.path() / "cache");
     session::Result result = sample_result();
     cache.store(result.key, result);
@@ -500,7 +500,7 @@ TEST(CacheEntry, ChangedFigureIsDiscarded)
 
 TEST(CacheEntry, StoringAFailedRunThrows)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     session::Cache cache(folder.path() / "cache");
     session::Result result = sample_result();
     result.ok = false;
@@ -512,7 +512,7 @@ TEST(CacheEntry, StoringAFailedRunThrows)
 
 TEST(CacheEntry, DamagedEntryIsRunAgain)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     session::PoolOptions options = pool(folder.path(), 1);
     session::Cache cache(folder.path() / "cache");
     std::vector<session::Job> jobs = {rc_job(2)};
@@ -546,7 +546,7 @@ TEST(CacheEntry, DamagedEntryIsRunAgain)
 
 TEST(CacheEntry, FailedRunLeavesNoEntry)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     session::Result result = session::run_jobs({failing_job()}, pool(folder.path(), 1)).at(0);
     ASSERT_FALSE(result.ok);
     ASSERT_FALSE(result.key.empty());
@@ -558,7 +558,7 @@ TEST(CacheEntry, FailedRunLeavesNoEntry)
 
 TEST(Session, DeckErrorFailsNamingItsJob)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     session::Job element = failing_job();
     element.label = "rc with unknown subcircuit";
     element.deck = "* rc with unknown subcircuit\nvin in 0 1\nr1 in out 10k\nc1 out 0 1f\n"
@@ -586,7 +586,7 @@ TEST(Session, DeckErrorFailsNamingItsJob)
 
 TEST(Session, SingularMatrixFails)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     session::Job job = failing_job();
     job.label = "two sources on one node";
     job.deck = "* two sources on one node\nv1 out 0 1\nv2 out 0 2\nr1 out 0 1k\n.save v(out)\n.end\n";
@@ -601,7 +601,7 @@ TEST(Session, SingularMatrixFails)
 
 TEST(Session, WorkerWithoutItsLibraryFailsToStart)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     session::PoolOptions options = pool(folder.path(), 1);
     options.osdi = folder.path() / "absent.osdi";
     std::string message = error_of([&] { session::run_jobs({rc_job(1)}, options); });
@@ -611,7 +611,7 @@ TEST(Session, WorkerWithoutItsLibraryFailsToStart)
 
 TEST(Session, TimestepTooSmallIsRepeatedOnceThenFails)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     session::Job job;
     job.label = "switching source";
     job.deck = session::read_deck(decks / "timestep_too_small.sp");
@@ -644,7 +644,7 @@ TEST(Session, TimestepTooSmallIsRepeatedOnceThenFails)
 
 TEST(Session, PointLimitHaltsTheRun)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     session::Job job = rc_job(2);
     ASSERT_GT(job.stop, 150);
     job.point_limit = 50;
@@ -661,8 +661,8 @@ TEST(Session, PointLimitHaltsTheRun)
 
 TEST(Session, HaltedRunLeavesNothingForTheNextRun)
 {
-    ScratchFolder halted_folder{"cuvol-session"};
-    ScratchFolder fresh_folder{"cuvol-session"};
+    ScratchFolder halted_folder;
+    ScratchFolder fresh_folder;
     session::Job limited = rc_job(2);
     limited.point_limit = 50;
     session::Job missing = rc_job(2);
@@ -686,7 +686,7 @@ TEST(Session, HaltedRunLeavesNothingForTheNextRun)
 
 TEST(Session, UnsavedWatchFailsTheJob)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     session::Job job = rc_job(1);
     job.watches.push_back({"v(tap)", {0.25}});
 
@@ -699,7 +699,7 @@ TEST(Session, UnsavedWatchFailsTheJob)
 
 TEST(Session, MissingWatchFailsTheJob)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     session::Job job = rc_job(1);
     job.watches.push_back({"v(nowhere)", {0.5}});
     session::Job integral = rc_job(1);
@@ -715,7 +715,7 @@ TEST(Session, MissingWatchFailsTheJob)
 
 TEST(Session, ResultsComeBackInJobOrder)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     std::vector<double> loads = {4, 1, 3, 0.5, 2, 1.5};
     std::vector<session::Job> jobs;
     for (double load : loads)
@@ -734,7 +734,7 @@ TEST(Session, ResultsComeBackInJobOrder)
 
 TEST(Session, SecondSubmissionComesFromTheCache)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     std::vector<session::Job> jobs = {rc_job(1), rc_job(3)};
     std::vector<session::Result> first = session::run_jobs(jobs, pool(folder.path(), 2));
     std::vector<session::Result> second = session::run_jobs(jobs, pool(folder.path(), 2));
@@ -754,7 +754,7 @@ TEST(Session, SecondSubmissionComesFromTheCache)
 
 TEST(Session, JobThatDoesNotAlterWhatItsDeckDeclaresIsRefused)
 {
-    ScratchFolder folder{"cuvol-session"};
+    ScratchFolder folder;
     session::Job none = rc_job(1);
     none.label = "rc without its alter";
     none.alters.clear();
@@ -780,8 +780,8 @@ TEST(Session, JobThatDoesNotAlterWhatItsDeckDeclaresIsRefused)
 
 TEST(Session, EarlierAltersDoNotReachLaterRuns)
 {
-    ScratchFolder after_folder{"cuvol-session"};
-    ScratchFolder alone_folder{"cuvol-session"};
+    ScratchFolder after_folder;
+    ScratchFolder alone_folder;
     session::Job heavy = rc_job(2);
     session::Job light = rc_job(1);
     heavy.use_cache = false;

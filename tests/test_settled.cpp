@@ -286,7 +286,7 @@ double measured_charge(const std::string& transcript, const std::string& name)
 
 TEST(SettledPinCapacitance, AgreesWithTheNgspiceProgram)
 {
-    ScratchFolder folder{"cuvol-settled"};
+    ScratchFolder folder;
     measure::Setup setup = ci_setup(folder.path() / "build");
     measure::CellPlan plan = measure::plan_cell(setup, "INVx2_ASAP7_75t_R", {});
     ASSERT_EQ(plan.arcs.size(), 1u);

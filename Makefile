@@ -16,6 +16,7 @@ build: deps
 	@$(STAGE) build sh -c 'mkdir -p $(BUILD) && cmake -S . -B $(BUILD) -G Ninja > $(BUILD)/cmake.txt && ninja -C $(BUILD)'
 
 library: build
+	@$(STAGE) devices $(CUVOL) --build $(BUILD) devices --config $(CONFIG)
 	@$(STAGE) characterise $(CUVOL) --build $(BUILD) liberty --config $(CONFIG)
 
 check: library

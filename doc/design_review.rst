@@ -72,9 +72,9 @@ First review
    * - R8
      - The CI sample had no Charlie pair and no device table, so those checks had nothing to judge and exited 0.
      - A gate that cannot fail in CI
-     - A check with no item fails.
-     - Judge tests: an empty item list fails. Device and Charlie checks are not built: ``devices:*``,
-       ``charlie:*``.
+     - A check with no item fails. The CI sample holds ``nmos_rvt`` and ``pmos_rvt``.
+     - Judge tests: an empty item list fails. ``cuvol check devices`` in CI; device check tests: an empty point
+       list fails, and a configuration without devices fails. The Charlie check is not built: ``charlie:*``.
    * - R9
      - Yosys refused one-cell libraries, and per-cell files under the kit's library name made OpenSTA warn.
      - Blocks mapping

@@ -43,14 +43,19 @@ on the threshold starts a crossing only when the next sample leaves on the other
 detector keeps the least and greatest value, so a pulse that never reached the threshold is still seen with its
 height. Integrals of a vector, and its value, are taken at given times (marks).
 
+A job may run a DC sweep, an AC analysis or an operating point in place of the transient. Such a job watches no
+crossings. It names the vectors that it records, and each arrives through the same callback, sample by sample, with
+its real and imaginary parts.
+
 A run fails when ngspice reports an error or a convergence failure (``Error``, ``Timestep too small``,
 ``singular matrix``, ``doAnalyses``), when it calls ControlledExit, when a watched vector is missing, or at the run
 limit. A failed run gives no data and no default. A simulation error is repeated once at 0.97 times the maximum
-step, which is logged in ``runs.log``. A run that fails twice fails its job, and the message names the deck.
+step, which is logged in ``runs.log``. A run that fails twice fails its job, and the message names the deck. A DC,
+AC or operating-point run has no step to change and fails at its first error.
 
 Results are cached in ``build/cache/`` under the XXH3-128 hash of the deck text (with every included file replaced
 by the hash of its contents), the alters of the run, the analysis command with its step, the watched vectors and
-marks, the run limit, the ngspice version string, the OSDI library and the result format. An entry carries the hash
+marks, the recorded vectors, the run limit, the ngspice version string, the OSDI library and the result format. An entry carries the hash
 of its own body and is written under a temporary name and renamed. An entry that does not parse or match is removed
 and the run is repeated. Failures are never cached, and the checks' own runs bypass the cache.
 
@@ -116,6 +121,46 @@ ramp of the testbench is the input waveform of the file. Area is the cell's ``SI
 A cell whose library misses signoff's ``arcs`` or ``reference`` is characterised and reported but not written. It
 stands in ``signoff/pending`` as ``cuvol:liberty:CELL/tt/present`` with its measured error.
 
+Device tables
+-------------
+
+``cuvol devices --config config/ci.toml`` sweeps every device of ``devices.names`` at the corner of the
+configuration and writes ``build/devices/DEVICE.json`` and the report ``build/reports/devices.md``. The devices are
+the kit's ``nmos`` and ``pmos`` in the ``rvt``, ``lvt`` and ``slvt`` flavours, at L = 20 nm and one fin, simulated
+from ``decks/device.sp`` with the kit's model card of the corner.
+
+The testbench holds the drain at 0 V and moves the source and bulk together, with the gate source referred to the
+source node. The model places 1 mΩ resistors in series with drain and source, so the current of a terminal that
+sits near 0.5 V is resolved only in steps of 2\ :sup:`-43` A (about 0.11 pA), close to 1% of an ``rvt`` off
+current (the results give the run). At a terminal held at 0 V the step is far below any current of interest. The pfet is swept with its own
+signs (gate and drain below the source) and stored by magnitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Analysis
+     - Axes
+     - Interpolation
+   * - ``drain_current`` (mA per fin)
+     - nested DC sweeps of the drain and gate sources, one run per span of the drain axis
+     - |Vgs| 0 to VDD in 10 mV steps; |Vds| 0 to 10 mV in 0.5 mV, to 50 mV in 1 mV, to VDD in 5 mV steps
+     - logarithmic in |Id| along Vgs, linear along Vds
+   * - ``gate_capacitance`` (fF per fin)
+     - one AC run at 1 MHz per point, Cgg = −Im(I\ :sub:`gate`) / (2π f), with the gate source's current
+       flowing into its positive node
+     - |Vgs| as the drain current; |Vds| at 0 and VDD only
+     - linear along both axes
+
+The drain axis is refined toward 0 V because the subthreshold current rises there as 1 − exp(−Vds/vt), and the
+error of a straight line across the first interval grows in proportion to its width. At Vds = 0 only gate leakage flows, of either sign and
+at most about 0.5 pA, so where two neighbouring values along Vgs differ in sign or one is zero, the reading is
+linear. The Cgg table is read between its two rows linearly, and only the rows themselves are checked.
+
+A reading outside the table is refused, with no extrapolation. Currents and capacitances are per fin and are
+multiplied by the fin count of the device that is read. A table file that does not parse, lacks a key, holds a row
+of the wrong length or units other than ``1V``, ``1mA``, ``1ff`` and ``1Hz`` fails to load.
+
 Checks
 ------
 
@@ -135,6 +180,24 @@ compare misses with ``signoff/pending``.
      - the time a run of each of two workers on two cores, against one worker alone, over the same settled runs
        of ``workers.cell`` at its heaviest load
      - 1.5 times
+   * - ``cuvol check devices``
+     - ``id``: the worst error of the table's drain current against a direct operating point at 190 points with
+       Vds > 0, one fin
+     - 2% of the direct current
+   * -
+     - ``id-vds0``: the same at 10 points at Vds = 0
+     - 1 pA
+   * -
+     - ``id-fins``: the same at 10 points with 2 to 4 fins
+     - 2%
+   * -
+     - ``cgg``: the worst error of the table's Cgg against a direct AC run at 20 points, 10 on each row
+     - 2%
+
+The device points are drawn with seed 1 for every device: of the 200 current points, 50 lie in the last Vgs
+interval, 50 in the last Vds interval, 80 anywhere in the table, 10 in the first Vds interval and 10 at Vds = 0. Half
+of the Cgg points lie in the last Vgs interval. The direct runs use the testbench of the tables and bypass the
+cache.
 
 A check fails on a miss that is not listed, on a listed item that passes (its row must go), and when it has no item
 to judge. A listed row of the check's own kind that no item matched is printed as not measured in this run.

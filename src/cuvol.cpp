@@ -5,8 +5,10 @@
 
 #include <CLI/CLI.hpp>
 
+#include "check/device_check.h"
 #include "check/judge.h"
 #include "check/own_checks.h"
+#include "devices/sweep.h"
 #include "error.h"
 #include "kit/netlist.h"
 #include "measure/config.h"
@@ -100,6 +102,31 @@ int characterise_liberty(const Options& options)
     return 0;
 }
 
+int characterise_devices(const Options& options)
+{
+    auto started = std::chrono::steady_clock::now();
+    measure::Config config = measure::read_config(options.config);
+    measure::Setup setup = make_setup(options, config);
+    if (config.devices.empty()) {
+        std::cout << "no devices in " << options.config.string() << "\n";
+        return 0;
+    }
+
+    devices::SweepRun run = devices::sweep_devices(setup, config.devices, self());
+    for (const devices::DeviceTables& tables : run.tables) {
+        fs::path target = options.build / "devices" / (tables.device + ".json");
+        write_atomically(target, devices::to_json(tables).dump() + "\n");
+        std::cout << "wrote " << target.string() << "\n";
+    }
+
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    devices::Grid grid = devices::standard_grid(config.corner.vdd);
+    fs::path report_path = options.build / "reports" / "devices.md";
+    write_atomically(report_path, devices::sweep_report(options.config.string(), config.corner, grid, run, wall));
+    std::cout << "wrote " << report_path.string() << "\n";
+    return 0;
+}
+
 int finish(const std::string& check, const std::vector<check::Item>& items, const Options& options)
 {
     check::Pending pending = check::Pending::read(options.pending);
@@ -112,6 +139,13 @@ int check_steps(const Options& options)
     measure::Config config = measure::read_config(options.config);
     measure::Setup setup = make_setup(options, config);
     return finish("cuvol check steps", check::steps_items(setup, config, self()), options);
+}
+
+int check_devices(const Options& options)
+{
+    measure::Config config = measure::read_config(options.config);
+    measure::Setup setup = make_setup(options, config);
+    return finish("cuvol check devices", check::devices_items(setup, config.devices, self()), options);
 }
 
 int check_workers(const Options& options)
@@ -155,12 +189,17 @@ int main(int argc, char** argv)
     auto* liberty_command = app.add_subcommand("liberty", "characterise settled tables and write Liberty");
     liberty_command->add_option("--config", options.config)->capture_default_str();
 
+    auto* devices_command = app.add_subcommand("devices", "sweep the device tables");
+    devices_command->add_option("--config", options.config)->capture_default_str();
+
     auto* check_command = app.add_subcommand("check", "the project's own checks");
     check_command->require_subcommand(1);
     auto* steps = check_command->add_subcommand("steps", "crossing times against a ten times finer step");
     steps->add_option("--config", options.config)->capture_default_str();
     auto* workers = check_command->add_subcommand("workers", "two workers on two cores against one");
     workers->add_option("--config", options.config)->capture_default_str();
+    auto* device_check = check_command->add_subcommand("devices", "device tables against direct operating points");
+    device_check->add_option("--config", options.config)->capture_default_str();
 
     CLI11_PARSE(app, argc, argv);
     try {
@@ -178,6 +217,10 @@ int main(int argc, char** argv)
         }
         if (*liberty_command)
             return characterise_liberty(options);
+        if (*devices_command)
+            return characterise_devices(options);
+        if (*device_check)
+            return check_devices(options);
         if (*steps)
             return check_steps(options);
         if (*workers)

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -10,6 +11,8 @@
 #include <gtest/gtest.h>
 
 #include "error.h"
+#include "kit/kit.h"
+#include "measure/config.h"
 
 namespace cuvol::testing {
 
@@ -57,6 +60,27 @@ std::string error_of(Body body)
     }
     ADD_FAILURE() << "no cuvol::Error thrown";
     return "";
+}
+
+inline std::string number(double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.12g", value);
+    return text;
+}
+
+// the kit, corner and step of the CI configuration, run in the given build folder
+inline measure::Setup ci_setup(const std::filesystem::path& build)
+{
+    measure::Config config = measure::read_config(std::filesystem::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
+    measure::Setup setup;
+    setup.location = kit::Location::from_environment();
+    setup.kit = config.kit;
+    setup.corner = config.corner;
+    setup.root = CUVOL_SOURCE_DIR;
+    setup.build = build;
+    setup.max_step = config.settled_max_step;
+    return setup;
 }
 
 inline bool contains(const std::string& text, const std::string& part)

@@ -77,3 +77,27 @@ TEST(Config, ProjectConfigurationsLoad)
         EXPECT_EQ(config.kit, "asap7") << name;
     }
 }
+
+TEST(Config, DevicesAreListedByName)
+{
+    ScratchFolder folder;
+    spill(folder.path() / "devices.toml", complete + "\n[devices]\nnames = [\"nmos_rvt\", \"pmos_rvt\"]\n");
+    measure::Config config = measure::read_config(folder.path() / "devices.toml");
+    EXPECT_EQ(config.devices, std::vector<std::string>({"nmos_rvt", "pmos_rvt"}));
+
+    spill(folder.path() / "none.toml", complete);
+    EXPECT_TRUE(measure::read_config(folder.path() / "none.toml").devices.empty());
+
+    spill(folder.path() / "empty.toml", complete + "\n[devices]\nnames = []\n");
+    EXPECT_TRUE(contains(error_of([&] { measure::read_config(folder.path() / "empty.toml"); }), "lists no devices.names"));
+
+    spill(folder.path() / "number.toml", complete + "\n[devices]\nnames = [\"nmos_rvt\", 7]\n");
+    EXPECT_TRUE(contains(error_of([&] { measure::read_config(folder.path() / "number.toml"); }), "non-string"));
+}
+
+TEST(Config, CiHoldsTheRvtDevicesAndReleaseAllSix)
+{
+    const std::filesystem::path folder = std::filesystem::path(CUVOL_SOURCE_DIR) / "config";
+    EXPECT_EQ(measure::read_config(folder / "ci.toml").devices, std::vector<std::string>({"nmos_rvt", "pmos_rvt"}));
+    EXPECT_EQ(measure::read_config(folder / "release.toml").devices.size(), 6u);
+}

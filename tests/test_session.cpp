@@ -81,13 +81,6 @@ double rc_delay(double load_ff)
     return since_start - edge_ramp / 2;
 }
 
-std::string number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.12g", value);
-    return text;
-}
-
 session::Job rc_job(double load_ff)
 {
     session::Job job;
@@ -798,6 +791,174 @@ TEST(Session, EarlierAltersDoNotReachLaterRuns)
     EXPECT_NEAR(measured_delay(after[1]), measured_delay(alone[0]), 1e-9);
     EXPECT_NEAR(measured_delay(after[1]), rc_delay(1), 0.01 * rc_delay(1));
     EXPECT_TRUE(cache_entries(after_folder.path()).empty());
+}
+
+// runs other than transients
+
+constexpr double pi = 3.14159265358979323846;
+
+session::Job divider_job(const std::string& analysis)
+{
+    session::Job job;
+    job.label = "divider " + analysis;
+    job.deck = session::read_deck(decks / "divider.sp");
+    job.alters = {{"vin", "2"}};
+    job.analysis = analysis;
+    job.records = {"v(in)", "v(mid)", "i(vin)"};
+    return job;
+}
+
+TEST(Session, OperatingPointReturnsItsRecords)
+{
+    ScratchFolder folder;
+    session::Result result = session::run_jobs({divider_job("op")}, pool(folder.path(), 1)).at(0);
+    ASSERT_TRUE(result.ok) << result.failure;
+    ASSERT_EQ(result.records.size(), 3u);
+
+    for (const session::Record& record : result.records) {
+        EXPECT_EQ(record.real.size(), 1u) << record.vector;
+        EXPECT_EQ(record.imaginary.size(), 1u) << record.vector;
+    }
+    EXPECT_NEAR(result.record("v(in)").real.at(0), 2, 1e-9);
+    EXPECT_NEAR(result.record("v(mid)").real.at(0), 0.5, 1e-9);
+    EXPECT_NEAR(result.record("i(vin)").real.at(0), -0.5e-3, 1e-12);
+}
+
+TEST(Session, DcSweepReturnsOneSamplePerPointInOrder)
+{
+    ScratchFolder folder;
+    session::Result result = session::run_jobs({divider_job("dc vin 0 1 0.25")}, pool(folder.path(), 1)).at(0);
+    ASSERT_TRUE(result.ok) << result.failure;
+
+    const session::Record& input = result.record("v(in)");
+    const session::Record& middle = result.record("v(mid)");
+    ASSERT_EQ(input.real.size(), 5u);
+    ASSERT_EQ(middle.real.size(), 5u);
+    for (std::size_t i = 0; i < 5; ++i) {
+        EXPECT_NEAR(input.real[i], 0.25 * i, 1e-9) << i;
+        EXPECT_NEAR(middle.real[i], 0.0625 * i, 1e-9) << i;
+    }
+}
+
+TEST(Session, AcRunReturnsTheCapacitorCurrent)
+{
+    ScratchFolder folder;
+    session::Job job = divider_job("ac lin 1 1meg 1meg");
+    job.records = {"i(vsense)"};
+    session::Result result = session::run_jobs({job}, pool(folder.path(), 1)).at(0);
+    ASSERT_TRUE(result.ok) << result.failure;
+
+    const session::Record& current = result.record("i(vsense)");
+    ASSERT_EQ(current.imaginary.size(), 1u);
+    double expected = 2 * pi * 1e6 * 1e-12;
+    EXPECT_NEAR(current.imaginary[0], expected, 1e-3 * expected);
+    EXPECT_NEAR(current.real[0], 0, 1e-3 * expected);
+}
+
+TEST(Session, NonTransientJobWithTransientMeasuresIsRefused)
+{
+    ScratchFolder folder;
+    session::Job watched = divider_job("op");
+    watched.label = "divider op with a watch";
+    watched.watches = {{"v(mid)", {0.25}}};
+    session::Job integrated = divider_job("dc vin 0 1 0.25");
+    integrated.label = "divider dc with an integral";
+    integrated.integrals = {{"i(vin)", {0, 1}}};
+    session::Job noise = divider_job("noise v(mid) vin lin 1 1meg 1meg");
+    noise.label = "divider noise";
+
+    std::vector<session::Result> results =
+        session::run_jobs({watched, integrated, noise, divider_job("op")}, pool(folder.path(), 1));
+    std::vector<std::string> labels = {watched.label, integrated.label, noise.label};
+    for (std::size_t i = 0; i < labels.size(); ++i) {
+        EXPECT_FALSE(results[i].ok) << i;
+        EXPECT_FALSE(results[i].retried) << i;
+        EXPECT_TRUE(contains(results[i].failure, labels[i] + ":")) << results[i].failure;
+    }
+    EXPECT_TRUE(contains(results[0].failure, "need a transient run")) << results[0].failure;
+    EXPECT_TRUE(contains(results[1].failure, "need a transient run")) << results[1].failure;
+    EXPECT_TRUE(contains(results[2].failure, "is not dc, ac or op")) << results[2].failure;
+    ASSERT_TRUE(results[3].ok) << results[3].failure;
+    EXPECT_EQ(cache_entries(folder.path()).size(), 1u);
+}
+
+TEST(Session, FailedDcRunIsNotRepeated)
+{
+    ScratchFolder folder;
+    session::Job job;
+    job.label = "two sources swept";
+    job.deck = session::read_deck(decks / "shorted_sources.sp");
+    job.alters = {{"v1", "1"}};
+    job.analysis = "dc v1 0 1 0.5";
+    job.records = {"v(out)"};
+    job.max_step = 1;
+
+    session::Result result = session::run_jobs({job}, pool(folder.path(), 1)).at(0);
+    EXPECT_FALSE(result.ok);
+    EXPECT_FALSE(result.retried);
+    EXPECT_TRUE(contains(result.failure, "two sources swept")) << result.failure;
+    EXPECT_TRUE(contains(result.failure, "singular matrix")) << result.failure;
+
+    std::string log = slurp(folder.path() / "runs" / "w0" / "runs.log");
+    EXPECT_EQ(count_of(log, " key="), 1) << log;
+    EXPECT_EQ(count_of(log, "repeated at 0.97"), 0) << log;
+    EXPECT_TRUE(cache_entries(folder.path()).empty());
+}
+
+TEST(Session, MissingRecordFailsTheJob)
+{
+    ScratchFolder folder;
+    session::Job absent = divider_job("op");
+    absent.label = "divider op with an absent record";
+    absent.records.push_back("v(nowhere)");
+    session::Job unsaved = divider_job("op");
+    unsaved.label = "divider op with an unsaved record";
+    unsaved.records.push_back("v(top)");
+
+    std::vector<session::Result> results = session::run_jobs({absent, unsaved}, pool(folder.path(), 1));
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_TRUE(contains(results[0].failure, "v(nowhere)")) << results[0].failure;
+    EXPECT_TRUE(contains(results[0].failure, absent.label)) << results[0].failure;
+    EXPECT_FALSE(results[1].ok);
+    EXPECT_TRUE(contains(results[1].failure, "v(top)")) << results[1].failure;
+    EXPECT_TRUE(results[0].records.empty());
+    EXPECT_TRUE(cache_entries(folder.path()).empty());
+}
+
+TEST(CacheKey, AnalysisAndRecordsAreInTheKey)
+{
+    session::Job op = divider_job("op");
+    std::string base = session::cache_key(op, 1, fixed_context);
+    EXPECT_EQ(base, session::cache_key(divider_job("op"), 1, fixed_context));
+
+    session::Job swept = op;
+    swept.analysis = "dc vin 0 1 0.25";
+    EXPECT_NE(base, session::cache_key(swept, 1, fixed_context));
+
+    session::Job fewer = op;
+    fewer.records.pop_back();
+    EXPECT_NE(base, session::cache_key(fewer, 1, fixed_context));
+
+    session::Job transient = rc_job(1);
+    session::Job recorded = transient;
+    recorded.records = {"v(out)"};
+    EXPECT_NE(session::cache_key(transient, 1, fixed_context), session::cache_key(recorded, 1, fixed_context));
+}
+
+TEST(Session, JobWithOtherRecordsIsNotServedFromTheCache)
+{
+    ScratchFolder folder;
+    session::Job fewer = divider_job("op");
+    fewer.records = {"v(mid)"};
+    session::Job more = divider_job("op");
+
+    session::Result first = session::run_jobs({fewer}, pool(folder.path(), 1)).at(0);
+    session::Result second = session::run_jobs({more}, pool(folder.path(), 1)).at(0);
+    ASSERT_TRUE(first.ok) << first.failure;
+    ASSERT_TRUE(second.ok) << second.failure;
+    EXPECT_FALSE(second.from_cache);
+    EXPECT_NE(first.key, second.key);
+    EXPECT_NEAR(second.record("i(vin)").real.at(0), -0.5e-3, 1e-12);
 }
 
 }

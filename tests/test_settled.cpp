@@ -20,14 +20,6 @@ using namespace cuvol;
 using namespace cuvol::testing;
 namespace fs = std::filesystem;
 
-const fs::path source = CUVOL_SOURCE_DIR;
-
-std::string number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.12g", value);
-    return text;
-}
 
 kit::Header plain_header(double derate)
 {
@@ -261,19 +253,6 @@ TEST(SettledStimulus, UnequalThresholdsThrow)
 }
 
 // against the ngspice program
-
-measure::Setup ci_setup(const fs::path& build)
-{
-    measure::Config config = measure::read_config(source / "config" / "ci.toml");
-    measure::Setup setup;
-    setup.location = kit::Location::from_environment();
-    setup.kit = config.kit;
-    setup.corner = config.corner;
-    setup.root = source;
-    setup.build = build;
-    setup.max_step = config.settled_max_step;
-    return setup;
-}
 
 double measured_charge(const std::string& transcript, const std::string& name)
 {

@@ -82,6 +82,20 @@ CellName parse_cell_name(const std::string& kit, const std::string& cell)
     throw Error("cell name '" + cell + "' does not end in _ASAP7_75t_R, _ASAP7_75t_L or _ASAP7_75t_SL");
 }
 
+DeviceName parse_device_name(const std::string& kit, const std::string& device)
+{
+    require_kit(kit);
+    static const std::regex pattern("(n|p)mos_(rvt|lvt|slvt)");
+    std::smatch match;
+    if (!std::regex_match(device, match, pattern))
+        throw Error("device '" + device + "' is not one of nmos_ or pmos_ with rvt, lvt or slvt");
+    DeviceName name;
+    name.full = device;
+    name.flavour = match[2].str();
+    name.polarity = match[1].str() == "n" ? 1 : -1;
+    return name;
+}
+
 std::filesystem::path spice_netlist(const Location& location, const std::string& kit, const std::string& flavour)
 {
     require_kit(kit);

@@ -22,6 +22,14 @@ struct CellName {
 
 CellName parse_cell_name(const std::string& kit, const std::string& cell);
 
+struct DeviceName {
+    std::string full;
+    std::string flavour;
+    int polarity = 1;
+};
+
+DeviceName parse_device_name(const std::string& kit, const std::string& device);
+
 std::filesystem::path spice_netlist(const Location& location, const std::string& kit, const std::string& flavour);
 std::filesystem::path lef_file(const Location& location, const std::string& kit, const std::string& flavour);
 std::vector<std::filesystem::path> liberty_files(const Location& location, const std::string& kit,

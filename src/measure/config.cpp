@@ -32,6 +32,21 @@ std::vector<double> number_list(const toml::node_view<const toml::node>& node, c
     return numbers;
 }
 
+std::vector<std::string> name_list(const toml::node_view<const toml::node>& node, const std::string& where)
+{
+    const toml::array* array = node.as_array();
+    if (!array || array->empty())
+        throw Error("configuration lists no " + where);
+    std::vector<std::string> names;
+    for (const toml::node& item : *array) {
+        auto name = item.value<std::string>();
+        if (!name)
+            throw Error("configuration list " + where + " holds a non-string");
+        names.push_back(*name);
+    }
+    return names;
+}
+
 }
 
 Config read_config(const std::filesystem::path& path)
@@ -52,15 +67,7 @@ Config read_config(const std::filesystem::path& path)
     config.corner.vdd = required<double>(root["corner"]["vdd"], "corner.vdd");
     config.corner.temperature = required<double>(root["corner"]["temperature"], "corner.temperature");
 
-    const toml::array* cells = root["settled"]["cells"].as_array();
-    if (!cells || cells->empty())
-        throw Error("configuration lists no settled.cells");
-    for (const toml::node& cell : *cells) {
-        auto name = cell.value<std::string>();
-        if (!name)
-            throw Error("settled.cells holds a non-string");
-        config.settled_cells.push_back(*name);
-    }
+    config.settled_cells = name_list(root["settled"]["cells"], "settled.cells");
     config.settled_max_step = required<double>(root["settled"]["max_step_ps"], "settled.max_step_ps");
 
     if (const toml::table* added = root["settled"]["added"].as_table()) {
@@ -79,6 +86,9 @@ Config read_config(const std::filesystem::path& path)
     config.workers_runs = static_cast<int>(required<int64_t>(root["workers"]["runs"], "workers.runs"));
     if (config.workers_runs < 1)
         throw Error("workers.runs must be at least 1");
+
+    if (root["devices"])
+        config.devices = name_list(root["devices"]["names"], "devices.names");
     return config;
 }
 

@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "kit/kit.h"
+
 namespace cuvol::measure {
 
 struct Corner {
@@ -28,6 +30,16 @@ struct Config {
     std::map<std::string, AddedPoints> added;
     std::string workers_cell;
     int workers_runs = 0;
+    std::vector<std::string> devices;
+};
+
+struct Setup {
+    kit::Location location;
+    std::string kit;
+    Corner corner;
+    std::filesystem::path root;
+    std::filesystem::path build;
+    double max_step = 1.0;
 };
 
 Config read_config(const std::filesystem::path& path);

@@ -13,15 +13,6 @@
 
 namespace cuvol::measure {
 
-struct Setup {
-    kit::Location location;
-    std::string kit;
-    Corner corner;
-    std::filesystem::path root;
-    std::filesystem::path build;
-    double max_step = 1.0;
-};
-
 struct ArcPlan {
     kit::Arc arc;
     kit::Grid grid;

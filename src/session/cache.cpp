@@ -128,7 +128,7 @@ std::string cache_key(const Job& job, double max_step, const KeyContext& context
     material.precision(17);
     for (const auto& [target, value] : job.alters)
         material << "alter " << target << " = " << value << "\n";
-    material << analysis_command(job.step, job.stop, max_step) << "\n";
+    material << analysis_command(job, max_step) << "\n";
     for (const Watch& watch : job.watches) {
         material << "watch " << watch.vector;
         for (double threshold : watch.thresholds)
@@ -141,6 +141,8 @@ std::string cache_key(const Job& job, double max_step, const KeyContext& context
             material << " " << mark;
         material << "\n";
     }
+    for (const std::string& vector : job.records)
+        material << "record " << vector << "\n";
     material << "point limit " << job.point_limit << "\n";
     return hash_text(material.str());
 }

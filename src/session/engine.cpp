@@ -165,7 +165,13 @@ int Engine::on_init(void* data)
         if (accumulator.index < 0)
             missing += " " + accumulator.vector;
     }
-    if (time_index_ < 0)
+    for (Recorder& recorder : recorders_) {
+        recorder.index = index_of(recorder.record.vector);
+        if (recorder.index < 0)
+            missing += " " + recorder.record.vector;
+    }
+    bool timed = !probes_.empty() || !accumulators_.empty();
+    if (timed && time_index_ < 0)
         missing += " time";
     std::lock_guard<std::mutex> lock(guard_);
     if (!missing.empty()) {
@@ -182,16 +188,28 @@ int Engine::on_data(void* data, int)
         return 0;
     auto* values = static_cast<pvecvaluesall>(data);
     try {
-        if (!initialised_ || time_index_ >= values->veccount)
+        if (!initialised_)
             throw Error("data arrived before the vector list");
-        double time = values->vecsa[time_index_]->creal * 1e12;
-        for (Probe& probe : probes_) {
-            double value = values->vecsa[probe.index]->creal;
-            for (CrossingDetector& detector : probe.detectors)
-                detector.add(time, value);
+        auto value_at = [&](int index) {
+            if (index < 0 || index >= values->veccount)
+                throw Error("a run sent fewer vectors than it announced");
+            return values->vecsa[index];
+        };
+        if (!probes_.empty() || !accumulators_.empty()) {
+            double time = value_at(time_index_)->creal * 1e12;
+            for (Probe& probe : probes_) {
+                double value = value_at(probe.index)->creal;
+                for (CrossingDetector& detector : probe.detectors)
+                    detector.add(time, value);
+            }
+            for (Accumulator& accumulator : accumulators_)
+                accumulator.integrator.add(time, value_at(accumulator.index)->creal);
         }
-        for (Accumulator& accumulator : accumulators_)
-            accumulator.integrator.add(time, values->vecsa[accumulator.index]->creal);
+        for (Recorder& recorder : recorders_) {
+            const auto* value = value_at(recorder.index);
+            recorder.record.real.push_back(value->creal);
+            recorder.record.imaginary.push_back(value->is_complex ? value->cimag : 0.0);
+        }
     } catch (const std::exception& failure) {
         std::lock_guard<std::mutex> lock(guard_);
         data_failure_ = failure.what();
@@ -263,6 +281,9 @@ Result Engine::attempt(const Job& job, double max_step)
     accumulators_.clear();
     for (const Integral& integral : job.integrals)
         accumulators_.push_back({integral.vector, -1, Integrator(integral.marks)});
+    recorders_.clear();
+    for (const std::string& vector : job.records)
+        recorders_.push_back({-1, Record{vector, {}, {}}});
 
     retryable_ = false;
     auto fail = [&](const std::string& why) {
@@ -284,7 +305,7 @@ Result Engine::attempt(const Job& job, double max_step)
 
     // ngspice keeps every alter of earlier runs, so each run sets all that its deck declares
     try {
-        check_alters(job);
+        check_job(job);
     } catch (const std::exception& refused) {
         return fail(refused.what());
     }
@@ -298,7 +319,7 @@ Result Engine::attempt(const Job& job, double max_step)
         started_ = false;
         running_ = false;
     }
-    command("bg_" + analysis_command(job.step, job.stop, max_step));
+    command("bg_" + analysis_command(job, max_step));
     {
         // the background thread reports its own start, which can come after the command returns
         std::unique_lock<std::mutex> lock(guard_);
@@ -341,6 +362,8 @@ Result Engine::attempt(const Job& job, double max_step)
             result.integrals.push_back(accumulator.integrator.finish());
             result.levels.push_back(accumulator.integrator.levels());
         }
+        for (Recorder& recorder : recorders_)
+            result.records.push_back(std::move(recorder.record));
     } catch (const std::exception& failure) {
         return fail(failure.what());
     }

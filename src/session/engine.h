@@ -67,8 +67,13 @@ private:
         int index = -1;
         Integrator integrator;
     };
+    struct Recorder {
+        int index = -1;
+        Record record;
+    };
     std::vector<Probe> probes_;
     std::vector<Accumulator> accumulators_;
+    std::vector<Recorder> recorders_;
     int time_index_ = -1;
     bool initialised_ = false;
 };

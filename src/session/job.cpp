@@ -18,11 +18,46 @@ const Trace& Result::trace(const std::string& vector, double threshold) const
     throw Error("result holds no trace of " + vector + " at " + std::to_string(threshold));
 }
 
+const Record& Result::record(const std::string& vector) const
+{
+    for (const Record& record : records) {
+        if (record.vector == vector)
+            return record;
+    }
+    throw Error("result holds no record of " + vector);
+}
+
 std::string analysis_command(double step, double stop, double max_step)
 {
     char text[160];
     std::snprintf(text, sizeof text, "tran %.6ge-12 %.9ge-12 0 %.6ge-12", step, stop, max_step);
     return text;
+}
+
+bool transient(const Job& job)
+{
+    return job.analysis.empty();
+}
+
+std::string analysis_command(const Job& job, double max_step)
+{
+    return transient(job) ? analysis_command(job.step, job.stop, max_step) : job.analysis;
+}
+
+void check_job(const Job& job)
+{
+    check_alters(job);
+    if (!transient(job)) {
+        std::string verb = job.analysis.substr(0, job.analysis.find(' '));
+        if (verb != "dc" && verb != "ac" && verb != "op")
+            throw Error(job.label + ": analysis '" + job.analysis + "' is not dc, ac or op");
+        if (!job.watches.empty() || !job.integrals.empty())
+            throw Error(job.label + ": crossings and integrals need a transient run");
+    }
+    for (const std::string& vector : job.records) {
+        if (vector.empty())
+            throw Error(job.label + ": a recorded vector has no name");
+    }
 }
 
 std::vector<std::string> declared_alters(const std::string& deck)
@@ -78,6 +113,8 @@ nlohmann::json to_json(const Job& job)
         data["integrals"].push_back({{"vector", integral.vector}, {"marks", integral.marks}});
     data["point_limit"] = job.point_limit;
     data["use_cache"] = job.use_cache;
+    data["analysis"] = job.analysis;
+    data["records"] = job.records;
     return data;
 }
 
@@ -97,6 +134,8 @@ Job job_from_json(const nlohmann::json& data)
         job.integrals.push_back({integral.at("vector").get<std::string>(), integral.at("marks").get<std::vector<double>>()});
     job.point_limit = data.at("point_limit").get<long>();
     job.use_cache = data.at("use_cache").get<bool>();
+    job.analysis = data.at("analysis").get<std::string>();
+    job.records = data.at("records").get<std::vector<std::string>>();
     return job;
 }
 
@@ -119,6 +158,9 @@ nlohmann::json to_json(const Result& result)
     }
     data["integrals"] = result.integrals;
     data["levels"] = result.levels;
+    data["records"] = nlohmann::json::array();
+    for (const Record& record : result.records)
+        data["records"].push_back({{"vector", record.vector}, {"real", record.real}, {"imaginary", record.imaginary}});
     data["points"] = result.points;
     data["max_step"] = result.max_step;
     data["retried"] = result.retried;
@@ -154,6 +196,16 @@ Result result_from_json(const nlohmann::json& data)
     if (result.levels.size() != result.integrals.size())
         throw Error("result has levels for " + std::to_string(result.levels.size()) + " of " +
                     std::to_string(result.integrals.size()) + " integrals");
+    for (const auto& item : data.at("records")) {
+        Record record;
+        record.vector = item.at("vector").get<std::string>();
+        record.real = item.at("real").get<std::vector<double>>();
+        record.imaginary = item.at("imaginary").get<std::vector<double>>();
+        if (record.real.size() != record.imaginary.size())
+            throw Error("record of " + record.vector + " has " + std::to_string(record.real.size()) + " real and " +
+                        std::to_string(record.imaginary.size()) + " imaginary values");
+        result.records.push_back(std::move(record));
+    }
     result.points = data.at("points").get<long>();
     result.max_step = data.at("max_step").get<double>();
     result.retried = data.at("retried").get<bool>();

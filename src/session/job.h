@@ -8,7 +8,7 @@
 
 namespace cuvol::session {
 
-constexpr int result_format = 1;
+constexpr int result_format = 2;
 constexpr long default_point_limit = 200000;
 
 struct Watch {
@@ -32,6 +32,10 @@ struct Job {
     std::vector<Integral> integrals;
     long point_limit = default_point_limit;
     bool use_cache = true;
+
+    // a DC, AC or operating-point command in place of the transient; such a run is never repeated
+    std::string analysis;
+    std::vector<std::string> records;
 };
 
 struct Crossing {
@@ -51,12 +55,19 @@ struct Trace {
     std::vector<Segment> segments;
 };
 
+struct Record {
+    std::string vector;
+    std::vector<double> real;
+    std::vector<double> imaginary;
+};
+
 struct Result {
     bool ok = false;
     std::string failure;
     std::vector<Trace> traces;
     std::vector<std::vector<double>> integrals;
     std::vector<std::vector<double>> levels;
+    std::vector<Record> records;
     long points = 0;
     double max_step = 0;
     bool retried = false;
@@ -66,9 +77,13 @@ struct Result {
     std::string key;
 
     const Trace& trace(const std::string& vector, double threshold) const;
+    const Record& record(const std::string& vector) const;
 };
 
 std::string analysis_command(double step, double stop, double max_step);
+std::string analysis_command(const Job& job, double max_step);
+bool transient(const Job& job);
+void check_job(const Job& job);
 std::vector<std::string> declared_alters(const std::string& deck);
 void check_alters(const Job& job);
 

@@ -134,18 +134,23 @@ int worker_main(const WorkerSetup& setup)
                     deck << job.deck;
                     for (const auto& [target, value] : job.alters)
                         deck << "* alter " << target << " = " << value << "\n";
-                    deck << "* " << analysis_command(job.step, job.stop, max_step) << "\n";
+                    deck << "* " << analysis_command(job, max_step) << "\n";
                 }
                 result = engine->attempt(job, max_step);
                 result.retried = attempt > 0;
-                runs << stamp() << " " << job.label << " max_step=" << max_step << "ps key=" << key << " "
+                runs << stamp() << " " << job.label << " ";
+                if (transient(job))
+                    runs << "max_step=" << max_step << "ps";
+                else
+                    runs << job.analysis;
+                runs << " key=" << key << " "
                      << (result.ok ? "ok" : "failed: " + result.failure) << " points=" << result.points
                      << " seconds=" << result.seconds << std::endl;
                 if (result.ok) {
                     if (job.use_cache)
                         cache.store(key, result);
                     done = true;
-                } else if (engine->exited() || !engine->retryable()) {
+                } else if (engine->exited() || !engine->retryable() || !transient(job)) {
                     break;
                 } else if (attempt == 0) {
                     runs << stamp() << " " << job.label << " repeated at 0.97 times the maximum step" << std::endl;

@@ -2,7 +2,7 @@
 * alters: vgate vsource
 .include "{models}"
 .temp {temperature}
-* the default reltol of 1e-3 leaves swept currents up to 0.15% off a direct operating point
+* at the default reltol of 1e-3 a swept current lay up to 1e-4 off a direct operating point
 .options tnom={temperature} reltol=1e-6
 
 * the drain is held at 0 V and the source and bulk are moved: the model's 1 mohm series resistors

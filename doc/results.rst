@@ -1,8 +1,10 @@
 Results
 =======
 
-All figures below come from one run: ``.ci/run`` on a clean clone of commit ``29d2bd0``, on 2026-12-20, with
-``CUVOL_JOBS=2`` on two cores. signoff's figures are read from ``build/signoff/cuvol/report.json`` of that run.
+Each section names the run that made its figures. The settled tables, their checks and the run time come from
+``.ci/run`` on a clean clone of commit ``29d2bd0``, on 2026-12-20, with ``CUVOL_JOBS=2`` on two cores. signoff's
+figures are read from ``build/signoff/cuvol/report.json`` of that run. The device tables come from commit
+``fa40f55``.
 
 Settled tables against ngspice
 ------------------------------
@@ -83,6 +85,75 @@ Own checks
 The worker figure varies from run to run: the same check on commit ``f753cca`` gave 0.83 and 0.96 times, against
 0.495 s a run alone.
 
+Device tables
+-------------
+
+The figures below come from ``cuvol devices`` and ``cuvol check devices`` with ``--config config/release.toml``,
+run on 2026-12-20 in the build folder of ``.ci/run`` on a clean clone of commit ``fa40f55``. The CI run of the same
+commit judged ``nmos_rvt`` and ``pmos_rvt`` and gave the same figures for them. Each figure is the worst error of the
+table against a direct ngspice operating point or AC run. The grid is the one in the reference manual: 71 points of
+|Vgs| and 191 of |Vds| for the drain current, and the same 71 points of |Vgs| at |Vds| = 0 and VDD for Cgg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Id, 190 points (bound 2%)
+     - Id at Vds = 0, 10 points (bound 1 pA)
+     - Id with 2 to 4 fins, 10 points (bound 2%)
+     - Cgg, 20 points (bound 2%)
+   * - ``nmos_rvt``
+     - 0.92%
+     - 0.00003 pA
+     - 0.20%
+     - 0.038%
+   * - ``pmos_rvt``
+     - 0.68%
+     - 0.0003 pA
+     - 0.17%
+     - 0.090%
+   * - ``nmos_lvt``
+     - 0.67%
+     - 0.00002 pA
+     - 0.17%
+     - 0.059%
+   * - ``pmos_lvt``
+     - 0.66%
+     - 0.0003 pA
+     - 0.12%
+     - 0.029%
+   * - ``nmos_slvt``
+     - 0.56%
+     - 0.00002 pA
+     - 0.093%
+     - 0.082%
+   * - ``pmos_slvt``
+     - 0.45%
+     - 0.0003 pA
+     - 0.14%
+     - 0.11%
+
+The worst drain-current error of every device lies in the first Vds interval (below 0.5 mV), between 0.09 and
+0.19 V of |Vgs|, where the subthreshold current bends fastest. The gate leakage at Vds = 0 is itself below 1 pA
+everywhere in the written tables (at most 0.51 pA, ``nmos_slvt`` at Vgs = VDD), so the 1 pA bound of that row would be
+met by a table of zeros. The note of each row gives the relative
+error too, at most 0.23% (``pmos_rvt``). Currents scale with the fin count within 0.2%, and that error includes the
+interpolation.
+
+Two properties of the kit's model shaped the testbench. The test
+``DeviceTestbench.DrainAtZeroVoltsResolvesTheOffCurrent`` shows the first: with the source at ground and the drain at
+0.5255 V, every off current of ``nmos_rvt`` between 0 and 20 mV of Vgs came out as a whole number of 2\ :sup:`-43` A
+(0.114 pA, 1% of the 11.5 pA at Vgs = 0), while the testbench's drain at 0 V gave a smooth exponential rise that agrees
+within two such steps. The second showed when the test ``DeviceSpice.SweptCurrentAgreesWithDirectOperatingPoints``
+was first run with ngspice's default ``reltol`` of 1e-3: the swept currents at Vgs = 0.5 V lay 4e-5 to 1e-4 from
+direct operating points, against the test's bound of 1e-6, because the model's inner nodes converge only to
+``reltol`` and a sweep starts each point from the one before. The deck sets ``reltol=1e-6``, and the test passes.
+
+The unit tests of the same CI run compare the tables with second simulations in the ngspice program, for
+``nmos_rvt`` and ``pmos_rvt``. At Vgs = 0.5 V and Vds = 0.3 V the table's current agrees within 0.1% with a hand
+reading of the raw file of a DC sweep in the conventional arrangement. At Vgs = 0.4 V and Vds = 0.7 V the table's Cgg
+agrees within 3% with the charge that a 10 mV gate step draws in a transient, divided by the step.
+
 Run time
 --------
 
@@ -105,3 +176,6 @@ Run time
      - 3
    * - Whole of ``.ci/run``
      - 198
+
+On commit ``fa40f55`` the whole of ``.ci/run`` took 243 s on two cores (build 201 s). The device tables of
+``nmos_rvt`` and ``pmos_rvt`` took 1 s (290 runs, 0.9 core-seconds) and their check under 1 s.

@@ -150,8 +150,8 @@ direct operating points, against the test's bound of 1e-6, because the model's i
 ``reltol`` and a sweep starts each point from the one before. The deck sets ``reltol=1e-6``, and the test passes.
 
 The unit tests of the same CI run compare the tables with second simulations in the ngspice program, for
-``nmos_rvt`` and ``pmos_rvt``. At Vgs = 0.5 V and Vds = 0.3 V the table's current agrees within 0.1% with a hand
-reading of the raw file of a DC sweep in the conventional arrangement. At Vgs = 0.4 V and Vds = 0.7 V the table's Cgg
+``nmos_rvt`` and ``pmos_rvt``. At Vgs = 0.5 V and Vds = 0.3 V the table's current agrees within 0.1% with the
+value that the test parses from the raw file of a DC sweep in the conventional arrangement. At Vgs = 0.4 V and Vds = 0.7 V the table's Cgg
 agrees within 3% with the charge that a 10 mV gate step draws in a transient, divided by the step.
 
 Run time

@@ -153,10 +153,7 @@ int check_workers(const Options& options)
     measure::Config config = measure::read_config(options.config);
     measure::Setup setup = make_setup(options, config);
     std::vector<session::Job> jobs = check::worker_jobs(setup, config);
-    session::PoolOptions pool;
-    pool.executable = self();
-    pool.build = setup.build;
-    pool.osdi = kit::osdi_library(setup.location, setup.kit);
+    session::PoolOptions pool = measure::pool_options(setup, self());
 
     check::WorkerTimes alone = check::time_workers(jobs, 1, pool).front();
     std::vector<check::WorkerTimes> together = check::time_workers(jobs, 2, pool);

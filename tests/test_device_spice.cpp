@@ -107,7 +107,7 @@ std::string conventional(const kit::DeviceName& device, const std::string& gate,
            " l=20n nfin=1\n";
 }
 
-// drain current in mA at one bias, read by hand from the raw file of a DC sweep
+// drain current in mA at one bias, parsed by the test from the raw file of a DC sweep
 double raw_drain_current(const measure::Setup& setup, const fs::path& folder, const kit::DeviceName& device,
                          double vgs, double vds)
 {

@@ -199,7 +199,7 @@ devices::DeviceTables assembled(const kit::DeviceName& device, const Tiny& tiny)
 
 // interpolation table
 
-TEST(Table, ReadsBetweenGridPointsByHand)
+TEST(Table, ReadsGeometricAlongGateThenLinearAlongDrain)
 {
     devices::Table table = three_by_three();
 

@@ -172,11 +172,7 @@ std::vector<Item> devices_items(const measure::Setup& setup, const std::vector<s
         plans.push_back(std::move(plan));
     }
 
-    session::PoolOptions pool;
-    pool.executable = executable;
-    pool.build = setup.build;
-    pool.osdi = kit::osdi_library(setup.location, setup.kit);
-    std::vector<session::Result> results = session::run_jobs(jobs, pool);
+    std::vector<session::Result> results = session::run_jobs(jobs, measure::pool_options(setup, executable));
 
     std::vector<Item> items;
     for (const Plan& plan : plans) {

@@ -16,15 +16,6 @@ namespace {
 constexpr double step_bound_ps = 0.05;
 constexpr double finer = 10.0;
 
-session::PoolOptions pool_options(const measure::Setup& setup, const fs::path& executable)
-{
-    session::PoolOptions options;
-    options.executable = executable;
-    options.build = setup.build;
-    options.osdi = kit::osdi_library(setup.location, setup.kit);
-    return options;
-}
-
 }
 
 std::map<int, double> worst_shifts(const std::vector<session::Trace>& coarse, const std::vector<session::Trace>& fine,
@@ -82,7 +73,7 @@ std::vector<Item> steps_items(const measure::Setup& setup, const measure::Config
         }
     }
 
-    std::vector<session::Result> results = session::run_jobs(jobs, pool_options(setup, executable));
+    std::vector<session::Result> results = session::run_jobs(jobs, measure::pool_options(setup, executable));
     std::vector<Item> items;
     for (std::size_t i = 0; i < names.size(); ++i) {
         const session::Result& coarse = results[2 * i];

@@ -63,6 +63,12 @@ std::vector<Applied> applied(const session::Result& result, const kit::DeviceNam
     return points;
 }
 
+// the drain source takes the nfet's current out of the drain and the pfet's into it
+double conduction_current(double source_amperes, const kit::DeviceName& device)
+{
+    return -device.polarity * source_amperes * 1e3;
+}
+
 std::string dc_sweep(const std::string& source, double start, double stop, double step, int polarity)
 {
     // the stop lies a quarter step past the last point, so that summed steps cannot drop it
@@ -153,8 +159,7 @@ double drain_current_of(const session::Result& result, const kit::DeviceName& de
     const session::Record& current = result.record("i(vdrain)");
     if (current.real.size() != 1)
         throw Error("an operating point gave " + std::to_string(current.real.size()) + " drain current samples");
-    // the drain source takes the nfet's current out of the drain and the pfet's into it
-    return -device.polarity * current.real[0] * 1e3;
+    return conduction_current(current.real[0], device);
 }
 
 double gate_capacitance_of(const session::Result& result)
@@ -168,6 +173,8 @@ double gate_capacitance_of(const session::Result& result)
 
 Sweep sweep_jobs(const measure::Setup& setup, const kit::DeviceName& device, const Grid& grid)
 {
+    if (grid.gate_spans.size() != 1)
+        throw Error("a DC sweep takes one gate step");
     Sweep sweep;
     session::Job base = device_job(setup, device, 1);
 
@@ -182,8 +189,6 @@ Sweep sweep_jobs(const measure::Setup& setup, const kit::DeviceName& device, con
         sweep.jobs.push_back(job);
         start = span.end;
     }
-    if (grid.gate_spans.size() != 1)
-        throw Error("a DC sweep takes one gate step");
 
     for (double vds : grid.capacitance_drains) {
         for (double vgs : grid.gate) {
@@ -216,7 +221,7 @@ DeviceTables assemble(const measure::Setup& setup, const kit::DeviceName& device
             std::size_t g = index_on(grid.gate, points[i].vgs, device.full + " vgs");
             std::size_t d = index_on(grid.drain, points[i].vds, device.full + " vds");
             std::size_t cell = g * grid.drain.size() + d;
-            currents[cell] = -device.polarity * current.real[i] * 1e3;
+            currents[cell] = conduction_current(current.real[i], device);
             ++filled[cell];
         }
     }
@@ -262,11 +267,7 @@ SweepRun sweep_devices(const measure::Setup& setup, const std::vector<std::strin
         jobs.insert(jobs.end(), sweeps.back().jobs.begin(), sweeps.back().jobs.end());
     }
 
-    session::PoolOptions pool;
-    pool.executable = executable;
-    pool.build = setup.build;
-    pool.osdi = kit::osdi_library(setup.location, setup.kit);
-    std::vector<session::Result> results = session::run_jobs(jobs, pool);
+    std::vector<session::Result> results = session::run_jobs(jobs, measure::pool_options(setup, executable));
 
     SweepRun run;
     for (std::size_t n = 0; n < names.size(); ++n) {

@@ -92,4 +92,13 @@ Config read_config(const std::filesystem::path& path)
     return config;
 }
 
+session::PoolOptions pool_options(const Setup& setup, const std::filesystem::path& executable)
+{
+    session::PoolOptions options;
+    options.executable = executable;
+    options.build = setup.build;
+    options.osdi = kit::osdi_library(setup.location, setup.kit);
+    return options;
+}
+
 }

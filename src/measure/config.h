@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "kit/kit.h"
+#include "session/worker.h"
 
 namespace cuvol::measure {
 
@@ -43,5 +44,6 @@ struct Setup {
 };
 
 Config read_config(const std::filesystem::path& path);
+session::PoolOptions pool_options(const Setup& setup, const std::filesystem::path& executable);
 
 }

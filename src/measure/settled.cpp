@@ -305,10 +305,7 @@ std::vector<CellTables> characterise_cells(const Setup& setup, const std::vector
         }
     }
 
-    session::PoolOptions options;
-    options.executable = executable;
-    options.build = setup.build;
-    options.osdi = kit::osdi_library(setup.location, setup.kit);
+    session::PoolOptions options = pool_options(setup, executable);
 
     std::vector<CellTables> tables(plans.size());
     std::vector<std::size_t> open(points.size());

@@ -345,7 +345,8 @@ Result Engine::attempt(const Job& job, double max_step)
     if (!data_failure_.empty())
         return fail(data_failure_);
     if (std::string seen = failure_seen(); !seen.empty()) {
-        retryable_ = true;
+        // only a transient has a step to change
+        retryable_ = transient(job);
         return fail(seen);
     }
     if (!initialised_ || points_ == 0)

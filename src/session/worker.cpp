@@ -150,7 +150,7 @@ int worker_main(const WorkerSetup& setup)
                     if (job.use_cache)
                         cache.store(key, result);
                     done = true;
-                } else if (engine->exited() || !engine->retryable() || !transient(job)) {
+                } else if (engine->exited() || !engine->retryable()) {
                     break;
                 } else if (attempt == 0) {
                     runs << stamp() << " " << job.label << " repeated at 0.97 times the maximum step" << std::endl;

@@ -18,6 +18,7 @@ build: deps
 library: build
 	@$(STAGE) devices $(CUVOL) --build $(BUILD) devices --config $(CONFIG)
 	@$(STAGE) characterise $(CUVOL) --build $(BUILD) liberty --config $(CONFIG)
+	@$(STAGE) "delay functions" $(CUVOL) --build $(BUILD) delayfn --config $(CONFIG)
 
 check: library
 	@scripts/check-all $(BUILD) $(CONFIG)

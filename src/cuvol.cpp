@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <chrono>
 #include <cstdlib>
 #include <fstream>
@@ -5,6 +6,7 @@
 
 #include <CLI/CLI.hpp>
 
+#include "check/case_grid.h"
 #include "check/device_check.h"
 #include "check/judge.h"
 #include "check/own_checks.h"
@@ -12,9 +14,12 @@
 #include "error.h"
 #include "kit/netlist.h"
 #include "measure/config.h"
+#include "measure/delay_function.h"
+#include "measure/pin_load.h"
 #include "measure/settled.h"
 #include "session/worker.h"
 #include "write/liberty_writer.h"
+#include "write/points.h"
 #include "write/report.h"
 
 namespace fs = std::filesystem;
@@ -127,6 +132,45 @@ int characterise_devices(const Options& options)
     return 0;
 }
 
+int extract_delay_functions(const Options& options)
+{
+    auto started = std::chrono::steady_clock::now();
+    measure::Config config = measure::read_config(options.config);
+    const measure::DelayFunctionConfig& delay = config.delay_functions;
+    if (delay.cells.empty())
+        throw Error(options.config.string() + " names no cell for delay functions");
+    measure::Setup setup = make_setup(options, config);
+    setup.max_step = delay.max_step;
+
+    std::vector<std::string> measured = delay.cells;
+    for (const std::string& cell : delay.receivers) {
+        if (std::find(measured.begin(), measured.end(), cell) == measured.end())
+            measured.push_back(cell);
+    }
+    std::map<std::string, std::vector<measure::PinLoad>> pins =
+        measure::measure_pin_loads(setup, measured, delay.driver_slew, self());
+    fs::path pin_path = options.build / "delayfn" / "pins" / (config.corner.name + ".json");
+    write_atomically(pin_path, write::pin_loads_json(pins, config.corner, delay.driver_slew).dump(1) + "\n");
+    std::cout << "wrote " << pin_path.string() << "\n";
+
+    std::vector<measure::DelayPlan> plans;
+    for (const std::string& cell : delay.cells)
+        plans.push_back(measure::plan_delay_function(setup, cell, delay));
+    std::vector<measure::CellPoints> cells = measure::extract_cells(setup, plans, pins, self());
+    for (const measure::CellPoints& cell : cells) {
+        fs::path target = options.build / "delayfn" / "points" / config.corner.name / (cell.cell + ".json");
+        write_atomically(target, write::points_json(cell).dump(1) + "\n");
+        std::cout << "wrote " << target.string() << "\n";
+    }
+
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    fs::path report_path = options.build / "reports" / "delayfn_points.md";
+    write_atomically(report_path, write::points_report(options.config.string(), config.corner, cells, wall,
+                                                       session::default_workers()));
+    std::cout << "wrote " << report_path.string() << "\n";
+    return 0;
+}
+
 int finish(const std::string& check, const std::vector<check::Item>& items, const Options& options)
 {
     check::Pending pending = check::Pending::read(options.pending);
@@ -138,7 +182,25 @@ int check_steps(const Options& options)
 {
     measure::Config config = measure::read_config(options.config);
     measure::Setup setup = make_setup(options, config);
-    return finish("cuvol check steps", check::steps_items(setup, config, self()), options);
+    std::vector<check::Item> items = check::steps_items(setup, config, self());
+    if (!config.delay_functions.cells.empty()) {
+        std::vector<check::Item> delay = check::delay_step_items(setup, config, self());
+        items.insert(items.end(), delay.begin(), delay.end());
+    }
+    return finish("cuvol check steps", items, options);
+}
+
+int check_cases(const Options& options)
+{
+    measure::Config config = measure::read_config(options.config);
+    measure::Setup setup = make_setup(options, config);
+    if (config.delay_functions.cells.empty())
+        throw Error(options.config.string() + " measures no delay functions, so no case can be held against a grid");
+    check::CaseGrid grid = check::case_grid_items(setup, config, options.root / "tests" / "cases" / "circuits", self());
+    int status = finish("cuvol check cases", grid.items, options);
+    for (const std::string& gate : grid.not_measured)
+        std::cout << "  not measured in this run: " << gate << "\n";
+    return status;
 }
 
 int check_devices(const Options& options)
@@ -189,6 +251,9 @@ int main(int argc, char** argv)
     auto* devices_command = app.add_subcommand("devices", "sweep the device tables");
     devices_command->add_option("--config", options.config)->capture_default_str();
 
+    auto* delayfn_command = app.add_subcommand("delayfn", "measure delay-function points and delay-equivalent pin loads");
+    delayfn_command->add_option("--config", options.config)->capture_default_str();
+
     auto* check_command = app.add_subcommand("check", "the project's own checks");
     check_command->require_subcommand(1);
     auto* steps = check_command->add_subcommand("steps", "crossing times against a ten times finer step");
@@ -197,6 +262,8 @@ int main(int argc, char** argv)
     workers->add_option("--config", options.config)->capture_default_str();
     auto* device_check = check_command->add_subcommand("devices", "device tables against direct operating points");
     device_check->add_option("--config", options.config)->capture_default_str();
+    auto* case_check = check_command->add_subcommand("cases", "every gate of every case inside its cell's grid");
+    case_check->add_option("--config", options.config)->capture_default_str();
 
     CLI11_PARSE(app, argc, argv);
     try {
@@ -216,8 +283,12 @@ int main(int argc, char** argv)
             return characterise_liberty(options);
         if (*devices_command)
             return characterise_devices(options);
+        if (*delayfn_command)
+            return extract_delay_functions(options);
         if (*device_check)
             return check_devices(options);
+        if (*case_check)
+            return check_cases(options);
         if (*steps)
             return check_steps(options);
         if (*workers)

@@ -331,3 +331,13 @@ TEST(StepShift, DifferentCrossingCountsThrow)
     EXPECT_THROW(check::worst_shifts(coarse, fine, "case"), Error);
     EXPECT_THROW(check::worst_shifts({}, {}, "case"), Error);
 }
+
+TEST(StepShift, DelayFunctionCheckWithoutItsPointsFails)
+{
+    ScratchFolder folder;
+    measure::Setup setup = ci_setup(folder.path() / "build");
+    measure::Config config = measure::read_config(std::filesystem::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
+    std::string message = error_of([&] { check::delay_step_items(setup, config, CUVOL_EXECUTABLE); });
+    EXPECT_TRUE(contains(message, "cannot read")) << message;
+    EXPECT_TRUE(contains(message, "INVx2_ASAP7_75t_R.json")) << message;
+}

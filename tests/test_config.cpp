@@ -101,3 +101,49 @@ TEST(Config, CiHoldsTheRvtDevicesAndReleaseAllSix)
     EXPECT_EQ(measure::read_config(folder / "ci.toml").devices, std::vector<std::string>({"nmos_rvt", "pmos_rvt"}));
     EXPECT_EQ(measure::read_config(folder / "release.toml").devices.size(), 6u);
 }
+
+namespace {
+
+const std::string delay_section = R"(
+[delayfn]
+cells = ["INVx2_ASAP7_75t_R"]
+receivers = ["NAND2xp33_ASAP7_75t_R"]
+max_step_ps = 0.25
+driver_slew_ps = 10.0
+slews_ps = [3.0, 8.7, 25.0]
+
+[delayfn.loads_ff]
+INVx2_ASAP7_75t_R = [0.2, 0.8, 3.3]
+)";
+
+}
+
+TEST(Config, DelayFunctionGridIsRead)
+{
+    ScratchFolder folder;
+    spill(folder.path() / "delay.toml", complete + delay_section);
+    measure::Config config = measure::read_config(folder.path() / "delay.toml");
+    const measure::DelayFunctionConfig& delay = config.delay_functions;
+    EXPECT_EQ(delay.cells, std::vector<std::string>({"INVx2_ASAP7_75t_R"}));
+    EXPECT_EQ(delay.receivers, std::vector<std::string>({"NAND2xp33_ASAP7_75t_R"}));
+    EXPECT_DOUBLE_EQ(delay.max_step, 0.25);
+    EXPECT_EQ(delay.slews, std::vector<double>({3.0, 8.7, 25.0}));
+    EXPECT_EQ(delay.loads.at("INVx2_ASAP7_75t_R"), std::vector<double>({0.2, 0.8, 3.3}));
+}
+
+TEST(Config, DelayFunctionGridThatDoesNotIncreaseOrLacksALoadAxisFails)
+{
+    ScratchFolder folder;
+    auto fails = [&](const std::string& from, const std::string& to, const std::string& expected) {
+        std::string text = complete + delay_section;
+        text.replace(text.find(from), from.size(), to);
+        spill(folder.path() / "bad.toml", text);
+        std::string message = error_of([&] { measure::read_config(folder.path() / "bad.toml"); });
+        EXPECT_TRUE(contains(message, expected)) << message;
+    };
+    fails("[3.0, 8.7, 25.0]", "[3.0, 25.0, 8.7]", "strictly increasing");
+    fails("[3.0, 8.7, 25.0]", "[3.0]", "two values at least");
+    fails("[0.2, 0.8, 3.3]", "[0.0, 0.8, 3.3]", "positive");
+    fails("INVx2_ASAP7_75t_R = [0.2", "NAND2xp33_ASAP7_75t_R = [0.2", "delayfn.loads_ff.INVx2_ASAP7_75t_R");
+    fails("max_step_ps = 0.25", "max_step_ps = 0.0", "must be positive");
+}

@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <cstring>
 #include <cstdlib>
 #include <fstream>
 #include <limits>
@@ -791,6 +792,59 @@ TEST(Session, EarlierAltersDoNotReachLaterRuns)
     EXPECT_NEAR(measured_delay(after[1]), measured_delay(alone[0]), 1e-9);
     EXPECT_NEAR(measured_delay(after[1]), rc_delay(1), 0.01 * rc_delay(1));
     EXPECT_TRUE(cache_entries(after_folder.path()).empty());
+}
+
+// pulses of 40 ps every 100 ps, the line padded to the given length with zeros in the last time
+std::string train_alter(std::size_t length, int& pulses)
+{
+    std::string vector = "[ 0 0";
+    std::string last;
+    pulses = 0;
+    for (double start = 20.013;; start += 100) {
+        char text[160];
+        std::snprintf(text, sizeof text, " %.9ge-12 0 %.9ge-12 1 %.9ge-12 1 %.9ge-12 0", start, start + 1, start + 41, start + 42);
+        if (std::string("alter @vin[pwl] = ").size() + vector.size() + std::strlen(text) + 2 + 40 > length)
+            break;
+        vector += text;
+        ++pulses;
+    }
+    std::string line = "alter @vin[pwl] = " + vector + " ]";
+    std::size_t at = vector.rfind("e-12");
+    vector.insert(at, std::string(length - line.size(), '0'));
+    if (vector.find('.', vector.rfind(' ', at)) == std::string::npos)
+        throw std::runtime_error("last time of the train has no decimal point to pad");
+    return vector + " ]";
+}
+
+session::Job train_job(std::size_t length, int& pulses)
+{
+    session::Job job;
+    job.label = "rc train of " + std::to_string(length) + " characters";
+    job.deck = session::read_deck(decks / "rc_train.sp");
+    job.alters = {{"@vin[pwl]", train_alter(length, pulses)}};
+    job.step = 1;
+    job.stop = 100.0 * pulses + 200;
+    job.max_step = 1;
+    job.watches = {{"v(in)", {0.5}}};
+    job.use_cache = false;
+    return job;
+}
+
+TEST(Session, AlterPastTheCommandLimitFails)
+{
+    ScratchFolder folder;
+    int at_limit = 0;
+    int past_limit = 0;
+    session::Job fits = train_job(session::command_limit, at_limit);
+    session::Job long_one = train_job(session::command_limit + 1, past_limit);
+    ASSERT_EQ(("alter @vin[pwl] = " + fits.alters[0].second).size(), session::command_limit);
+    ASSERT_EQ(("alter @vin[pwl] = " + long_one.alters[0].second).size(), session::command_limit + 1);
+
+    std::vector<session::Result> results = session::run_jobs({fits, long_one}, pool(folder.path(), 1));
+    ASSERT_TRUE(results[0].ok) << results[0].failure;
+    EXPECT_EQ(results[0].trace("v(in)", 0.5).crossings.size(), 2u * static_cast<std::size_t>(at_limit));
+    EXPECT_FALSE(results[1].ok);
+    EXPECT_TRUE(contains(results[1].failure, "past libngspice's 1023")) << results[1].failure;
 }
 
 // runs other than transients

@@ -2,9 +2,12 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <map>
 
 #include "error.h"
+#include "measure/delay_function.h"
+#include "write/points.h"
 #include "session/worker.h"
 
 namespace cuvol::check {
@@ -100,6 +103,78 @@ std::vector<Item> steps_items(const measure::Setup& setup, const measure::Config
             item.note = "output crossings at 1 and 0.1 ps maximum step";
             items.push_back(item);
         }
+    }
+    return items;
+}
+
+std::vector<Item> delay_step_items(const measure::Setup& settled_setup, const measure::Config& config,
+                                   const fs::path& executable)
+{
+    // the narrowest surviving pulse of each direction at each arc's heaviest condition
+    measure::Setup setup = settled_setup;
+    setup.max_step = config.delay_functions.max_step;
+    std::vector<measure::DelayPlan> plans;
+    std::vector<session::Job> jobs;
+    std::vector<std::string> names;
+    for (const std::string& cell : config.delay_functions.cells) {
+        plans.push_back(measure::plan_delay_function(setup, cell, config.delay_functions));
+        const measure::DelayPlan& plan = plans.back();
+        measure::CellPoints points = write::read_points(setup.build / "delayfn" / "points" / setup.corner.name / (cell + ".json"));
+        for (const measure::ArcPoints& arc : points.arcs) {
+            std::size_t index = plan.cell.arcs.size();
+            for (std::size_t a = 0; a < plan.cell.arcs.size(); ++a) {
+                if (plan.cell.arcs[a].arc.pin == arc.arc.pin && plan.cell.arcs[a].arc.when == arc.arc.when)
+                    index = a;
+            }
+            if (index == plan.cell.arcs.size())
+                throw Error(cell + ": the points file holds an arc of " + arc.arc.pin + " that the cell lacks");
+            const measure::ConditionPoints& heaviest = arc.at(arc.slews.size() - 1, arc.loads.size() - 1);
+
+            measure::Train train;
+            train.gap = heaviest.gap;
+            for (const measure::DirectionPoints* direction : {&heaviest.rise, &heaviest.fall}) {
+                measure::Pulse pulse{direction->polarity, direction->bracket_high};
+                (pulse.polarity > 0 ? train.positive : train.negative).push_back(pulse);
+            }
+            measure::TrainSetup bench{heaviest.shapers, heaviest.input_capacitance, heaviest.load};
+            measure::Layout layout = measure::lay_out(train, setup.corner.vdd, {setup.max_step, setup.max_step / finer});
+            for (double step : {setup.max_step, setup.max_step / finer}) {
+                session::Job job = measure::train_job(setup, plan, plan.cell.arcs[index], bench, layout, step,
+                                                      cell + "/" + arc.arc.pin + " narrowest survivors");
+                job.use_cache = false;
+                jobs.push_back(job);
+            }
+            names.push_back("steps:delayfn/" + cell + "/" + arc.arc.pin + (arc.arc.when.empty() ? "" : "[" + arc.arc.when + "]"));
+        }
+    }
+
+    std::vector<session::Result> results = session::run_jobs(jobs, measure::pool_options(setup, executable));
+    std::vector<Item> items;
+    for (std::size_t i = 0; i < names.size(); ++i) {
+        const session::Result& coarse = results[2 * i];
+        const session::Result& fine = results[2 * i + 1];
+        if (!coarse.ok || !fine.ok)
+            throw Error(names[i] + ": " + (coarse.ok ? fine.failure : coarse.failure));
+        double middle = setup.corner.vdd / 2;
+        Item item;
+        item.key = names[i];
+        item.bound = step_bound_ps;
+        item.unit = "ps";
+        item.note = "crossings of the narrowest surviving pulses at " + std::to_string(setup.max_step).substr(0, 4) +
+                    " ps and a ten times finer step";
+        try {
+            std::map<int, double> worst = worst_shifts({coarse.trace("v(drive)", middle), coarse.trace("v(out)", middle)},
+                                                       {fine.trace("v(drive)", middle), fine.trace("v(out)", middle)}, names[i]);
+            for (const auto& [direction, shift] : worst)
+                item.figure = std::max(item.figure, shift);
+            item.pass = item.figure <= step_bound_ps;
+        } catch (const Error& mismatch) {
+            // a pulse that one step keeps and the other cancels is a miss, not an error of the check
+            item.figure = std::numeric_limits<double>::infinity();
+            item.pass = false;
+            item.note = mismatch.what();
+        }
+        items.push_back(item);
     }
     return items;
 }

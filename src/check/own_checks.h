@@ -24,6 +24,9 @@ std::map<int, double> worst_shifts(const std::vector<session::Trace>& coarse, co
 std::vector<Item> steps_items(const measure::Setup& setup, const measure::Config& config,
                               const std::filesystem::path& executable);
 
+std::vector<Item> delay_step_items(const measure::Setup& setup, const measure::Config& config,
+                                   const std::filesystem::path& executable);
+
 std::vector<WorkerTimes> time_workers(const std::vector<session::Job>& jobs, int workers,
                                       const session::PoolOptions& options);
 std::vector<Item> worker_items(const WorkerTimes& alone, const std::vector<WorkerTimes>& together, double bound);

@@ -47,6 +47,18 @@ std::vector<std::string> name_list(const toml::node_view<const toml::node>& node
     return names;
 }
 
+// a grid axis needs two points at least, positive and strictly increasing
+std::vector<double> increasing(const std::vector<double>& axis, const std::string& where)
+{
+    if (axis.size() < 2)
+        throw Error("configuration list " + where + " needs two values at least");
+    for (std::size_t i = 0; i < axis.size(); ++i) {
+        if (!(axis[i] > 0) || (i > 0 && !(axis[i] > axis[i - 1])))
+            throw Error("configuration list " + where + " must be positive and strictly increasing");
+    }
+    return axis;
+}
+
 }
 
 Config read_config(const std::filesystem::path& path)
@@ -89,6 +101,22 @@ Config read_config(const std::filesystem::path& path)
 
     if (root["devices"])
         config.devices = name_list(root["devices"]["names"], "devices.names");
+
+    if (root["delayfn"]) {
+        DelayFunctionConfig& delay = config.delay_functions;
+        delay.cells = name_list(root["delayfn"]["cells"], "delayfn.cells");
+        if (root["delayfn"]["receivers"])
+            delay.receivers = name_list(root["delayfn"]["receivers"], "delayfn.receivers");
+        delay.max_step = required<double>(root["delayfn"]["max_step_ps"], "delayfn.max_step_ps");
+        delay.driver_slew = required<double>(root["delayfn"]["driver_slew_ps"], "delayfn.driver_slew_ps");
+        delay.slews = increasing(number_list(root["delayfn"]["slews_ps"], "delayfn.slews_ps"), "delayfn.slews_ps");
+        for (const std::string& cell : delay.cells) {
+            std::string where = "delayfn.loads_ff." + cell;
+            delay.loads[cell] = increasing(number_list(root["delayfn"]["loads_ff"][cell], where), where);
+        }
+        if (!(delay.max_step > 0) || !(delay.driver_slew > 0))
+            throw Error("delayfn.max_step_ps and delayfn.driver_slew_ps must be positive");
+    }
     return config;
 }
 

@@ -22,6 +22,15 @@ struct AddedPoints {
     std::vector<double> loads;
 };
 
+struct DelayFunctionConfig {
+    std::vector<std::string> cells;
+    std::vector<std::string> receivers;
+    double max_step = 0;
+    double driver_slew = 0;
+    std::vector<double> slews;
+    std::map<std::string, std::vector<double>> loads;
+};
+
 struct Config {
     std::filesystem::path path;
     std::string kit;
@@ -32,6 +41,7 @@ struct Config {
     std::string workers_cell;
     int workers_runs = 0;
     std::vector<std::string> devices;
+    DelayFunctionConfig delay_functions;
 };
 
 struct Setup {

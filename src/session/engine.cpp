@@ -309,6 +309,13 @@ Result Engine::attempt(const Job& job, double max_step)
     } catch (const std::exception& refused) {
         return fail(refused.what());
     }
+    // libngspice cuts a command at 1023 characters without a word, which would run a mangled source
+    for (const auto& [target, value] : job.alters) {
+        std::string line = "alter " + target + " = " + value;
+        if (line.size() > command_limit)
+            return fail("alter of " + target + " is " + std::to_string(line.size()) + " characters, past libngspice's " +
+                        std::to_string(command_limit));
+    }
     for (const auto& [target, value] : job.alters)
         command("alter " + target + " = " + value);
     if (std::string seen = failure_seen(); !seen.empty())

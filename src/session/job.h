@@ -11,6 +11,9 @@ namespace cuvol::session {
 constexpr int result_format = 2;
 constexpr long default_point_limit = 200000;
 
+// longest command that libngspice takes whole
+constexpr std::size_t command_limit = 1023;
+
 struct Watch {
     std::string vector;
     std::vector<double> thresholds;

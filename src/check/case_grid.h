@@ -1,0 +1,32 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "check/judge.h"
+#include "measure/config.h"
+
+namespace cuvol::check {
+
+// a lookup this share of an axis span outside the grid is clamped onto its edge, anything further is refused
+constexpr double clamp_share = 0.005;
+
+struct GateCondition {
+    std::string key;
+    double slew = 0;
+    double rise_load = 0;
+    double fall_load = 0;
+};
+
+Item grid_item(const GateCondition& gate, const std::vector<double>& slews, const std::vector<double>& loads);
+
+struct CaseGrid {
+    std::vector<Item> items;
+    std::vector<std::string> not_measured;
+};
+
+CaseGrid case_grid_items(const measure::Setup& setup, const measure::Config& config,
+                         const std::filesystem::path& cases, const std::filesystem::path& executable);
+
+}

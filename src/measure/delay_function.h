@@ -1,0 +1,245 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "kit/function.h"
+#include "measure/config.h"
+#include "measure/settled.h"
+#include "session/job.h"
+
+namespace cuvol::measure {
+
+// pulse polarity at the DUT input: +1 goes high and back low, -1 low and back high
+struct Pulse {
+    int polarity = 1;
+    double width = 0;
+};
+
+struct Train {
+    std::vector<Pulse> positive;
+    std::vector<Pulse> negative;
+    double gap = 0;
+};
+
+enum class SegmentKind { pulse, step };
+
+struct Segment {
+    SegmentKind kind = SegmentKind::pulse;
+    int polarity = 1;
+    double width = 0;
+    double start = 0;
+    double end = 0;
+};
+
+struct Layout {
+    std::vector<Segment> segments;
+    std::string pwl;
+    double stop = 0;
+    std::vector<double> marks;
+};
+
+constexpr double source_ramp = 1.0;
+
+Layout lay_out(const Train& train, double vdd, const std::vector<double>& steps);
+
+struct Thresholds {
+    double vdd = 0;
+    double middle = 0;
+    double lower = 0;
+    double upper = 0;
+    double derate = 1;
+};
+
+Thresholds thresholds(const kit::Header& header);
+
+struct PulseMeasure {
+    int polarity = 1;
+    double width = 0;
+    bool input_crossed = false;
+    bool survived = false;
+    double input_width = 0;
+    double first_delay = 0;
+    double time = 0;
+    double delay = 0;
+    double output_width = 0;
+};
+
+struct StepMeasure {
+    int input_direction = 1;
+    double delay = 0;
+    double input_slew = 0;
+    double output_slew = 0;
+};
+
+struct TrainMeasure {
+    std::vector<PulseMeasure> pulses;
+    std::vector<StepMeasure> steps;
+    double worst_unsettled = 0;
+};
+
+// output direction of the first edge of a pulse, from the arc's sense
+int first_output(int polarity, const std::string& sense);
+
+TrainMeasure measure_train(const Layout& layout, const Thresholds& levels, const std::string& sense,
+                           const session::Result& result);
+
+struct Selection {
+    double settled = 0;
+    double spread = 0;
+    double minimum = 0;
+};
+
+Selection select(const std::vector<double>& settled, const std::vector<double>& surviving);
+
+struct Probe {
+    double width = 0;
+    bool survived = false;
+    double time = 0;
+    double output_width = 0;
+    bool input_crossed = false;
+    double input_width = 0;
+};
+
+constexpr int search_widths = 8;
+constexpr int search_run_limit = 8;
+constexpr double search_span_limit = 0.05;
+constexpr double first_offset = 0.005;
+
+// bracketed search for the narrowest source width whose second edge still reaches the output
+class EdgeSearch {
+public:
+    explicit EdgeSearch(double first_bracket);
+
+    std::vector<double> widths() const;
+    void take(const std::vector<Probe>& probes);
+    double predicted() const;
+
+    bool done() const { return done_; }
+    int runs() const { return runs_; }
+    double low() const { return low_; }
+    double high() const { return high_; }
+    double span() const { return span_; }
+    const Probe& edge() const { return edge_; }
+    int noise() const { return noise_; }
+
+private:
+    double first_bracket_;
+    double low_ = 0;
+    double high_ = 0;
+    double span_ = 0;
+    int runs_ = 0;
+    bool done_ = false;
+    Probe edge_;
+    Probe low_probe_;
+    bool low_known_ = false;
+    std::vector<Probe> survivors_;
+    int noise_ = 0;
+};
+
+constexpr double settled_within = 0.05;
+
+std::vector<double> training_offsets(double limit);
+std::vector<double> held_out_offsets(const std::vector<double>& training, unsigned seed_tag);
+
+struct Point {
+    double width = 0;
+    double offset = 0;
+    double time = 0;
+    double delay = 0;
+};
+
+struct DirectionPoints {
+    std::string edge;
+    int polarity = 1;
+    double settled_delay = 0;
+    double settled_spread = 0;
+    int settled_edges = 0;
+    double output_slew = 0;
+    double input_slew = 0;
+    double minimum_delay = 0;
+    double edge_time = 0;
+    double bracket_low = 0;
+    double bracket_high = 0;
+    double bracket_span = 0;
+    int search_runs = 0;
+    std::vector<Point> search;
+    std::vector<Point> training;
+    std::vector<Point> held_out;
+};
+
+struct ConditionPoints {
+    double slew = 0;
+    double load = 0;
+    int shapers = 0;
+    double input_capacitance = 0;
+    double input_rise_slew = 0;
+    double input_fall_slew = 0;
+    double gap = 0;
+    DirectionPoints rise;
+    DirectionPoints fall;
+    int calibration_runs = 0;
+    int runs = 0;
+    int retried = 0;
+    long time_points = 0;
+    double seconds = 0;
+};
+
+struct ArcPoints {
+    kit::Arc arc;
+    std::vector<double> slews;
+    std::vector<double> loads;
+    std::vector<ConditionPoints> conditions;
+
+    const ConditionPoints& at(std::size_t slew, std::size_t load) const;
+};
+
+struct PinLoad {
+    std::string pin;
+    double rise = 0;
+    double fall = 0;
+    double rise_charge = 0;
+    double fall_charge = 0;
+    double driver_rise_delay = 0;
+    double driver_fall_delay = 0;
+    int runs = 0;
+};
+
+struct CellPoints {
+    std::string cell;
+    std::string corner;
+    double vdd = 0;
+    double temperature = 0;
+    double max_step = 0;
+    std::string shaper;
+    std::vector<PinLoad> pins;
+    std::vector<ArcPoints> arcs;
+};
+
+struct DelayPlan {
+    CellPlan cell;
+    std::string shaper;
+    std::filesystem::path shaper_netlist;
+    std::vector<std::string> shaper_ports;
+    std::vector<double> slews;
+    std::vector<double> loads;
+};
+
+DelayPlan plan_delay_function(const Setup& setup, const std::string& cell, const DelayFunctionConfig& config);
+
+struct TrainSetup {
+    int shapers = 1;
+    double input_capacitance = 0;
+    double load = 0;
+};
+
+session::Job train_job(const Setup& setup, const DelayPlan& plan, const ArcPlan& arc, const TrainSetup& train,
+                       const Layout& layout, double max_step, const std::string& label);
+
+std::vector<CellPoints> extract_cells(const Setup& setup, const std::vector<DelayPlan>& plans,
+                                      const std::map<std::string, std::vector<PinLoad>>& pins,
+                                      const std::filesystem::path& executable);
+
+}

@@ -1,0 +1,444 @@
+#include "write/points.h"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "error.h"
+
+namespace cuvol::write {
+
+namespace {
+
+using nlohmann::json;
+
+json point_list(const std::vector<measure::Point>& points)
+{
+    json list = json::array();
+    for (const measure::Point& point : points)
+        list.push_back({{"width", point.width}, {"offset", point.offset}, {"T", point.time}, {"delay", point.delay}});
+    return list;
+}
+
+json direction_json(const measure::DirectionPoints& direction)
+{
+    return {{"edge", direction.edge},
+            {"polarity", direction.polarity},
+            {"settled_delay", direction.settled_delay},
+            {"settled_spread", direction.settled_spread},
+            {"settled_edges", direction.settled_edges},
+            {"output_slew", direction.output_slew},
+            {"input_slew", direction.input_slew},
+            {"minimum_delay", direction.minimum_delay},
+            {"edge_time", direction.edge_time},
+            {"bracket", {direction.bracket_low, direction.bracket_high}},
+            {"bracket_span", direction.bracket_span},
+            {"search_runs", direction.search_runs},
+            {"search", point_list(direction.search)},
+            {"training", point_list(direction.training)},
+            {"held_out", point_list(direction.held_out)}};
+}
+
+// strict reading: a missing key, a wrong type or a value that is not finite fails with its place
+class Reader {
+public:
+    explicit Reader(std::string source) : source_(std::move(source)) {}
+
+    const json& at(const json& data, const std::string& key, const std::string& where) const
+    {
+        if (!data.is_object() || !data.contains(key))
+            fail(where + " lacks " + key);
+        return data.at(key);
+    }
+
+    double real(const json& data, const std::string& key, const std::string& where) const
+    {
+        const json& value = at(data, key, where);
+        if (!value.is_number() || !std::isfinite(value.get<double>()))
+            fail(where + "." + key + " is not a finite number");
+        return value.get<double>();
+    }
+
+    int integer(const json& data, const std::string& key, const std::string& where) const
+    {
+        const json& value = at(data, key, where);
+        if (!value.is_number_integer())
+            fail(where + "." + key + " is not an integer");
+        return value.get<int>();
+    }
+
+    std::string text(const json& data, const std::string& key, const std::string& where) const
+    {
+        const json& value = at(data, key, where);
+        if (!value.is_string())
+            fail(where + "." + key + " is not a string");
+        return value.get<std::string>();
+    }
+
+    const json& array(const json& data, const std::string& key, const std::string& where) const
+    {
+        const json& value = at(data, key, where);
+        if (!value.is_array())
+            fail(where + "." + key + " is not a list");
+        return value;
+    }
+
+    std::vector<double> axis(const json& data, const std::string& key, const std::string& where) const
+    {
+        std::vector<double> values;
+        for (const json& item : array(data, key, where)) {
+            if (!item.is_number() || !std::isfinite(item.get<double>()))
+                fail(where + "." + key + " holds a value that is not a finite number");
+            values.push_back(item.get<double>());
+        }
+        for (std::size_t i = 0; i < values.size(); ++i) {
+            if (!(values[i] > 0) || (i > 0 && !(values[i] > values[i - 1])))
+                fail(where + "." + key + " is not positive and strictly increasing");
+        }
+        if (values.size() < 2)
+            fail(where + "." + key + " has fewer than two points");
+        return values;
+    }
+
+    std::vector<measure::Point> points(const json& data, const std::string& key, const std::string& where) const
+    {
+        std::vector<measure::Point> points;
+        std::string place = where + "." + key;
+        for (const json& item : array(data, key, where)) {
+            measure::Point point;
+            point.width = real(item, "width", place);
+            point.offset = real(item, "offset", place);
+            point.time = real(item, "T", place);
+            point.delay = real(item, "delay", place);
+            points.push_back(point);
+        }
+        return points;
+    }
+
+    measure::DirectionPoints direction(const json& data, const std::string& key, const std::string& where) const
+    {
+        const json& item = at(data, key, where);
+        std::string place = where + "." + key;
+        measure::DirectionPoints direction;
+        direction.edge = text(item, "edge", place);
+        if (direction.edge != key)
+            fail(place + " holds the " + direction.edge + " edge");
+        direction.polarity = integer(item, "polarity", place);
+        direction.settled_delay = real(item, "settled_delay", place);
+        direction.settled_spread = real(item, "settled_spread", place);
+        direction.settled_edges = integer(item, "settled_edges", place);
+        direction.output_slew = real(item, "output_slew", place);
+        direction.input_slew = real(item, "input_slew", place);
+        direction.minimum_delay = real(item, "minimum_delay", place);
+        direction.edge_time = real(item, "edge_time", place);
+        const json& bracket = array(item, "bracket", place);
+        if (bracket.size() != 2 || !bracket[0].is_number() || !bracket[1].is_number())
+            fail(place + ".bracket is not a pair of numbers");
+        direction.bracket_low = bracket[0].get<double>();
+        direction.bracket_high = bracket[1].get<double>();
+        direction.bracket_span = real(item, "bracket_span", place);
+        direction.search_runs = integer(item, "search_runs", place);
+        direction.search = points(item, "search", place);
+        direction.training = points(item, "training", place);
+        direction.held_out = points(item, "held_out", place);
+        if (direction.training.empty() || direction.held_out.empty())
+            fail(place + " has no training or no held-out points");
+        if (!(direction.bracket_high > direction.bracket_low) || direction.settled_edges < 1)
+            fail(place + " has an empty bracket or no settled edge");
+        return direction;
+    }
+
+    std::vector<measure::PinLoad> pins(const json& list, const std::string& where) const
+    {
+        if (!list.is_array() || list.empty())
+            fail(where + " lists no pins");
+        std::vector<measure::PinLoad> pins;
+        for (const json& item : list) {
+            measure::PinLoad pin;
+            pin.pin = text(item, "pin", where);
+            std::string place = where + "." + pin.pin;
+            pin.rise = real(item, "rise", place);
+            pin.fall = real(item, "fall", place);
+            pin.rise_charge = real(item, "rise_charge", place);
+            pin.fall_charge = real(item, "fall_charge", place);
+            pin.driver_rise_delay = real(item, "driver_rise_delay", place);
+            pin.driver_fall_delay = real(item, "driver_fall_delay", place);
+            pin.runs = integer(item, "runs", place);
+            if (!(pin.rise > 0) || !(pin.fall > 0))
+                fail(place + " has a delay-equivalent load that is not positive");
+            pins.push_back(pin);
+        }
+        return pins;
+    }
+
+    [[noreturn]] void fail(const std::string& message) const { throw Error(source_ + ": " + message); }
+
+private:
+    std::string source_;
+};
+
+std::string format(const char* pattern, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+}
+
+nlohmann::json points_json(const measure::CellPoints& cell)
+{
+    json data;
+    data["format"] = points_format;
+    data["cell"] = cell.cell;
+    data["corner"] = {{"name", cell.corner}, {"voltage", cell.vdd}, {"temperature", cell.temperature}};
+    data["threshold"] = 0.5;
+    data["units"] = {{"time", "1ps"}, {"capacitance", "1ff"}};
+    data["max_step"] = cell.max_step;
+    data["shaper"] = cell.shaper;
+
+    data["pins"] = json::array();
+    for (const measure::PinLoad& pin : cell.pins) {
+        data["pins"].push_back({{"pin", pin.pin},
+                                {"rise", pin.rise},
+                                {"fall", pin.fall},
+                                {"rise_charge", pin.rise_charge},
+                                {"fall_charge", pin.fall_charge},
+                                {"driver_rise_delay", pin.driver_rise_delay},
+                                {"driver_fall_delay", pin.driver_fall_delay},
+                                {"runs", pin.runs}});
+    }
+
+    data["arcs"] = json::array();
+    for (const measure::ArcPoints& arc : cell.arcs) {
+        json item;
+        item["pin"] = arc.arc.pin;
+        item["when"] = arc.arc.when;
+        item["timing_sense"] = arc.arc.sense;
+        item["side"] = json::object();
+        for (const auto& [pin, level] : arc.arc.side)
+            item["side"][pin] = level ? 1 : 0;
+        item["index_1"] = arc.slews;
+        item["index_2"] = arc.loads;
+        item["conditions"] = json::array();
+        for (const measure::ConditionPoints& condition : arc.conditions) {
+            item["conditions"].push_back({{"slew", condition.slew},
+                                          {"load", condition.load},
+                                          {"shapers", condition.shapers},
+                                          {"input_capacitance", condition.input_capacitance},
+                                          {"input_rise_slew", condition.input_rise_slew},
+                                          {"input_fall_slew", condition.input_fall_slew},
+                                          {"gap", condition.gap},
+                                          {"calibration_runs", condition.calibration_runs},
+                                          {"runs", condition.runs},
+                                          {"retried", condition.retried},
+                                          {"time_points", condition.time_points},
+                                          {"seconds", condition.seconds},
+                                          {"rise", direction_json(condition.rise)},
+                                          {"fall", direction_json(condition.fall)}});
+        }
+        data["arcs"].push_back(item);
+    }
+    return data;
+}
+
+measure::CellPoints points_from_json(const nlohmann::json& data, const std::string& source)
+{
+    Reader read(source);
+    if (read.text(data, "format", "file") != points_format)
+        read.fail("format is not " + std::string(points_format));
+
+    measure::CellPoints cell;
+    cell.cell = read.text(data, "cell", "file");
+    const json& corner = read.at(data, "corner", "file");
+    cell.corner = read.text(corner, "name", "corner");
+    cell.vdd = read.real(corner, "voltage", "corner");
+    cell.temperature = read.real(corner, "temperature", "corner");
+    if (read.real(data, "threshold", "file") != 0.5)
+        read.fail("threshold is not 0.5");
+    cell.max_step = read.real(data, "max_step", "file");
+    cell.shaper = read.text(data, "shaper", "file");
+
+    cell.pins = read.pins(read.at(data, "pins", "file"), "pins");
+
+    for (const json& item : read.array(data, "arcs", "file")) {
+        measure::ArcPoints arc;
+        arc.arc.pin = read.text(item, "pin", "arcs");
+        std::string place = "arcs." + arc.arc.pin;
+        arc.arc.when = read.text(item, "when", place);
+        arc.arc.sense = read.text(item, "timing_sense", place);
+        for (const auto& [pin, level] : read.at(item, "side", place).items()) {
+            if (!level.is_number_integer() || (level.get<int>() != 0 && level.get<int>() != 1))
+                read.fail(place + ".side." + pin + " is not 0 or 1");
+            arc.arc.side[pin] = level.get<int>() == 1;
+        }
+        arc.slews = read.axis(item, "index_1", place);
+        arc.loads = read.axis(item, "index_2", place);
+
+        std::set<std::pair<std::size_t, std::size_t>> seen;
+        for (const json& entry : read.array(item, "conditions", place)) {
+            measure::ConditionPoints condition;
+            condition.slew = read.real(entry, "slew", place);
+            condition.load = read.real(entry, "load", place);
+            std::string where = place + " condition " + format("%g", condition.slew) + "/" + format("%g", condition.load);
+            std::size_t s = arc.slews.size();
+            std::size_t l = arc.loads.size();
+            for (std::size_t i = 0; i < arc.slews.size(); ++i)
+                s = std::abs(arc.slews[i] - condition.slew) < 1e-9 ? i : s;
+            for (std::size_t i = 0; i < arc.loads.size(); ++i)
+                l = std::abs(arc.loads[i] - condition.load) < 1e-9 ? i : l;
+            if (s == arc.slews.size() || l == arc.loads.size())
+                read.fail(where + " lies off the arc's grid");
+            if (!seen.insert({s, l}).second)
+                read.fail(where + " appears twice");
+            condition.shapers = read.integer(entry, "shapers", where);
+            condition.input_capacitance = read.real(entry, "input_capacitance", where);
+            condition.input_rise_slew = read.real(entry, "input_rise_slew", where);
+            condition.input_fall_slew = read.real(entry, "input_fall_slew", where);
+            condition.gap = read.real(entry, "gap", where);
+            condition.calibration_runs = read.integer(entry, "calibration_runs", where);
+            condition.runs = read.integer(entry, "runs", where);
+            condition.retried = read.integer(entry, "retried", where);
+            condition.time_points = static_cast<long>(read.real(entry, "time_points", where));
+            condition.seconds = read.real(entry, "seconds", where);
+            condition.rise = read.direction(entry, "rise", where);
+            condition.fall = read.direction(entry, "fall", where);
+            arc.conditions.push_back(condition);
+        }
+        if (seen.size() != arc.slews.size() * arc.loads.size())
+            read.fail(place + " measures " + std::to_string(seen.size()) + " of its " +
+                      std::to_string(arc.slews.size() * arc.loads.size()) + " conditions");
+        cell.arcs.push_back(arc);
+    }
+    if (cell.arcs.empty())
+        read.fail("lists no arcs");
+    return cell;
+}
+
+measure::CellPoints read_points(const std::filesystem::path& path)
+{
+    std::ifstream stream(path);
+    if (!stream)
+        throw Error("cannot read " + path.string());
+    json data;
+    try {
+        data = json::parse(stream);
+    } catch (const json::parse_error& failure) {
+        throw Error(path.string() + ": " + failure.what());
+    }
+    return points_from_json(data, path.string());
+}
+
+nlohmann::json pin_loads_json(const std::map<std::string, std::vector<measure::PinLoad>>& cells,
+                              const measure::Corner& corner, double driver_slew)
+{
+    json data;
+    data["format"] = pin_loads_format;
+    data["corner"] = {{"name", corner.name}, {"voltage", corner.vdd}, {"temperature", corner.temperature}};
+    data["driver_slew"] = driver_slew;
+    data["cells"] = json::object();
+    for (const auto& [cell, pins] : cells) {
+        measure::CellPoints holder;
+        holder.pins = pins;
+        data["cells"][cell] = points_json(holder)["pins"];
+    }
+    return data;
+}
+
+std::map<std::string, std::vector<measure::PinLoad>> read_pin_loads(const std::filesystem::path& path)
+{
+    std::ifstream stream(path);
+    if (!stream)
+        throw Error("cannot read " + path.string());
+    json data;
+    try {
+        data = json::parse(stream);
+    } catch (const json::parse_error& failure) {
+        throw Error(path.string() + ": " + failure.what());
+    }
+    Reader read(path.string());
+    if (read.text(data, "format", "file") != pin_loads_format)
+        read.fail("format is not " + std::string(pin_loads_format));
+    std::map<std::string, std::vector<measure::PinLoad>> cells;
+    for (const auto& [cell, pins] : read.at(data, "cells", "file").items())
+        cells[cell] = read.pins(pins, "cells." + cell);
+    if (cells.empty())
+        read.fail("lists no cells");
+    return cells;
+}
+
+std::string points_report(const std::string& config, const measure::Corner& corner,
+                          const std::vector<measure::CellPoints>& cells, double wall_seconds, int workers)
+{
+    std::ostringstream out;
+    out << "# Delay-function points\n\n";
+    out << "Written by `cuvol delayfn --config " << config << "` at corner " << corner.name << " ("
+        << format("%g", corner.vdd) << " V, " << format("%g", corner.temperature) << " C) with " << workers
+        << " workers in " << format("%.1f", wall_seconds) << " s. Times are in ps and loads in fF. "
+        << "Each condition's input slew is the mean of its measured rising and falling input slews.\n\n";
+
+    out << "## Delay-equivalent pin loads\n\n";
+    out << "| cell | pin | rise (fF) | fall (fF) | full-swing rise (fF) | full-swing fall (fF) | runs |\n";
+    out << "|---|---|---|---|---|---|---|\n";
+    for (const measure::CellPoints& cell : cells) {
+        for (const measure::PinLoad& pin : cell.pins) {
+            out << "| " << cell.cell << " | " << pin.pin << " | " << format("%.3f", pin.rise) << " | "
+                << format("%.3f", pin.fall) << " | " << format("%.3f", pin.rise_charge) << " | "
+                << format("%.3f", pin.fall_charge) << " | " << pin.runs << " |\n";
+        }
+    }
+
+    auto row = [&](const measure::CellPoints& cell, const measure::ArcPoints& arc, const measure::ConditionPoints& c) {
+        out << "| " << cell.cell << " | " << arc.arc.pin << " | " << format("%g", c.slew) << " | " << format("%g", c.load)
+            << " | " << format("%.2f", c.input_rise_slew) << " / " << format("%.2f", c.input_fall_slew) << " | "
+            << c.shapers << ", " << format("%.3f", c.input_capacitance) << " | ";
+        for (const measure::DirectionPoints* d : {&c.rise, &c.fall}) {
+            out << format("%.3f", d->settled_delay) << " | " << format("%.3f", d->minimum_delay) << " | "
+                << format("%.3f", d->edge_time) << " | " << d->training.size() << "/" << d->held_out.size() << " | ";
+        }
+        out << c.runs << " | " << format("%.1f", c.seconds) << " |\n";
+    };
+    std::string header = "| cell | pin | slew | load | input rise / fall slew | shapers, added C (fF) | "
+                         "δ∞↑ | δmin↑ | T_edge↑ | points↑ | δ∞↓ | δmin↓ | T_edge↓ | points↓ | runs | core-s |\n"
+                         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+
+    out << "\n## Heaviest and lightest conditions\n\n" << header;
+    for (const measure::CellPoints& cell : cells) {
+        for (const measure::ArcPoints& arc : cell.arcs) {
+            row(cell, arc, arc.at(arc.slews.size() - 1, arc.loads.size() - 1));
+            row(cell, arc, arc.at(0, 0));
+        }
+    }
+
+    out << "\n## Every condition\n\nPoints are training and held-out counts per direction.\n\n" << header;
+    for (const measure::CellPoints& cell : cells) {
+        for (const measure::ArcPoints& arc : cell.arcs) {
+            for (std::size_t s = 0; s < arc.slews.size(); ++s) {
+                for (std::size_t l = 0; l < arc.loads.size(); ++l)
+                    row(cell, arc, arc.at(s, l));
+            }
+        }
+    }
+
+    out << "\n## Cancellation edges\n\nThe bracket is in source width; its span bounds the T that the edge can "
+           "still move by.\n\n";
+    out << "| cell | pin | slew | load | edge | bracket (ps) | span in T (ps) | search runs | settled spread (ps) |\n";
+    out << "|---|---|---|---|---|---|---|---|---|\n";
+    for (const measure::CellPoints& cell : cells) {
+        for (const measure::ArcPoints& arc : cell.arcs) {
+            for (const measure::ConditionPoints& c : arc.conditions) {
+                for (const measure::DirectionPoints* d : {&c.rise, &c.fall}) {
+                    out << "| " << cell.cell << " | " << arc.arc.pin << " | " << format("%g", c.slew) << " | "
+                        << format("%g", c.load) << " | " << d->edge << " | " << format("%.5f", d->bracket_low) << " to "
+                        << format("%.5f", d->bracket_high) << " | " << format("%.4f", d->bracket_span) << " | "
+                        << d->search_runs << " | " << format("%.4f", d->settled_spread) << " |\n";
+                }
+            }
+        }
+    }
+    return out.str();
+}
+
+}

@@ -1,0 +1,546 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <functional>
+
+#include "check/case_grid.h"
+#include "measure/delay_function.h"
+#include "measure/pin_load.h"
+#include "support.h"
+#include "write/points.h"
+
+namespace cuvol {
+namespace {
+
+using testing::contains;
+using testing::error_of;
+using testing::ScratchFolder;
+
+// selection
+
+TEST(DelaySelection, SettledIsTheMedianAndMinimumTheLeastInEitherOrder)
+{
+    std::vector<double> settled = {10.02, 10.00, 10.05};
+    std::vector<double> surviving = {3.5, 1.25, 7.0, 1.5};
+    measure::Selection forward = measure::select(settled, surviving);
+    std::reverse(settled.begin(), settled.end());
+    std::reverse(surviving.begin(), surviving.end());
+    measure::Selection backward = measure::select(settled, surviving);
+
+    EXPECT_DOUBLE_EQ(forward.settled, 10.02);
+    EXPECT_DOUBLE_EQ(backward.settled, 10.02);
+    EXPECT_DOUBLE_EQ(forward.minimum, 1.25);
+    EXPECT_DOUBLE_EQ(backward.minimum, 1.25);
+    EXPECT_NEAR(forward.spread, 0.05, 1e-12);
+    EXPECT_NEAR(backward.spread, 0.05, 1e-12);
+}
+
+TEST(DelaySelection, EvenCountTakesTheMiddlePairInEitherOrder)
+{
+    EXPECT_DOUBLE_EQ(measure::select({4.0, 2.0}, {1.0}).settled, 3.0);
+    EXPECT_DOUBLE_EQ(measure::select({2.0, 4.0}, {1.0}).settled, 3.0);
+    EXPECT_DOUBLE_EQ(measure::select({1.0}, {2.0, 0.5}).minimum, 0.5);
+    EXPECT_DOUBLE_EQ(measure::select({1.0}, {0.5, 2.0}).minimum, 0.5);
+}
+
+TEST(DelaySelection, NoSettledEdgeOrNoSurvivorFails)
+{
+    EXPECT_TRUE(contains(error_of([] { measure::select({}, {1.0}); }), "no settled edge"));
+    EXPECT_TRUE(contains(error_of([] { measure::select({1.0}, {}); }), "no surviving pulse"));
+}
+
+// a gate whose output pulse width grows with the square root of the width above its edge
+
+struct SyntheticGate {
+    double edge = 0;
+    double rate = 3.0;
+    double edge_time = -1.2;
+
+    measure::Probe operator()(double width) const
+    {
+        measure::Probe probe;
+        probe.width = width;
+        probe.input_crossed = true;
+        probe.input_width = width - 0.4;
+        probe.survived = width > edge;
+        if (probe.survived) {
+            probe.output_width = rate * std::sqrt(width - edge);
+            probe.time = edge_time + probe.output_width / 2 + (width - edge);
+        }
+        return probe;
+    }
+};
+
+int search(measure::EdgeSearch& search, const std::function<measure::Probe(double)>& gate)
+{
+    int runs = 0;
+    while (!search.done()) {
+        std::vector<measure::Probe> probes;
+        for (double width : search.widths())
+            probes.push_back(gate(width));
+        search.take(probes);
+        ++runs;
+    }
+    return runs;
+}
+
+TEST(EdgeSearch, ConvergesOnAKnownEdgeWithinTheRunLimit)
+{
+    for (double edge : {0.7, 5.3, 17.9, 29.95}) {
+        SyntheticGate gate{edge};
+        measure::EdgeSearch edge_search(30.0);
+        int runs = search(edge_search, gate);
+        EXPECT_LE(runs, measure::search_run_limit) << edge;
+        EXPECT_LT(edge_search.low(), edge + 1e-12) << edge;
+        EXPECT_GT(edge_search.high(), edge) << edge;
+        EXPECT_LT(edge_search.span(), measure::search_span_limit) << edge;
+        EXPECT_NEAR(edge_search.edge().time, gate.edge_time, 0.1) << edge;
+        EXPECT_FALSE(gate(edge_search.low()).survived);
+        EXPECT_TRUE(gate(edge_search.high()).survived);
+    }
+}
+
+TEST(EdgeSearch, FirstRunSpreadsEightWidthsOverTheFirstBracket)
+{
+    measure::EdgeSearch edge_search(16.0);
+    std::vector<double> widths = edge_search.widths();
+    ASSERT_EQ(widths.size(), 8u);
+    EXPECT_DOUBLE_EQ(widths.front(), 2.0);
+    EXPECT_DOUBLE_EQ(widths.back(), 16.0);
+}
+
+TEST(EdgeSearch, EdgeOutsideTheFirstBracketFails)
+{
+    SyntheticGate gate{31.0};
+    measure::EdgeSearch edge_search(30.0);
+    EXPECT_TRUE(contains(error_of([&] { search(edge_search, gate); }), "outside the first bracket"));
+}
+
+TEST(EdgeSearch, EdgeJustInsideTheFirstBracketConverges)
+{
+    SyntheticGate gate{29.99};
+    measure::EdgeSearch edge_search(30.0);
+    EXPECT_LE(search(edge_search, gate), measure::search_run_limit);
+}
+
+TEST(EdgeSearch, SearchThatCannotNarrowFailsAtTheRunLimit)
+{
+    // T leaps by a picosecond between neighbouring widths, so no bracket spans under the limit
+    auto steep = [](double width) {
+        measure::Probe probe;
+        probe.width = width;
+        probe.survived = width > 3.0;
+        probe.output_width = 0.1;
+        probe.time = probe.survived ? 1e6 * (width - 3.0) : 0;
+        return probe;
+    };
+    measure::EdgeSearch edge_search(30.0);
+    std::string message = error_of([&] { search(edge_search, steep); });
+    EXPECT_TRUE(contains(message, "after 8 runs")) << message;
+    EXPECT_EQ(edge_search.runs(), measure::search_run_limit);
+}
+
+TEST(EdgeSearch, SurvivorBelowACancelledWidthIsCountedAsNoise)
+{
+    measure::EdgeSearch edge_search(8.0);
+    std::vector<measure::Probe> probes;
+    for (double width : edge_search.widths()) {
+        measure::Probe probe;
+        probe.width = width;
+        // 2 ps survives, 3 ps does not, and from 4 ps on every pulse survives
+        probe.survived = width == 2.0 || width >= 4.0;
+        probe.output_width = probe.survived ? 1.0 : 0;
+        probe.time = probe.survived ? width - 5 : 0;
+        probes.push_back(probe);
+    }
+    edge_search.take(probes);
+    EXPECT_EQ(edge_search.noise(), 1);
+    EXPECT_DOUBLE_EQ(edge_search.low(), 3.0);
+    EXPECT_DOUBLE_EQ(edge_search.high(), 4.0);
+    for (double width : edge_search.widths()) {
+        EXPECT_GT(width, 3.0);
+        EXPECT_LT(width, 4.0);
+    }
+}
+
+TEST(EdgeSearch, WrongNumberOfPulsesFails)
+{
+    measure::EdgeSearch edge_search(8.0);
+    EXPECT_TRUE(contains(error_of([&] { edge_search.take({}); }), "expects 8 pulses"));
+}
+
+// placement
+
+TEST(Placement, TrainingOffsetsIncreaseFromTheFirstOffsetToPastTheLimit)
+{
+    std::vector<double> offsets = measure::training_offsets(30.0);
+    std::vector<double> expected = {0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50};
+    ASSERT_EQ(offsets.size(), expected.size());
+    for (std::size_t i = 0; i < offsets.size(); ++i)
+        EXPECT_NEAR(offsets[i], expected[i], 1e-12);
+    for (std::size_t i = 1; i < offsets.size(); ++i)
+        EXPECT_GT(offsets[i], offsets[i - 1]);
+    EXPECT_NEAR(measure::training_offsets(20.0).back(), 20.0, 1e-12);
+    EXPECT_NEAR(measure::training_offsets(20.001).back(), 50.0, 1e-12);
+}
+
+TEST(Placement, OneHeldOutWidthInEveryIntervalAndNoneOnATrainingWidth)
+{
+    std::vector<double> training = measure::training_offsets(100.0);
+    for (unsigned tag : {0u, 1u, 77u}) {
+        std::vector<double> held = measure::held_out_offsets(training, tag);
+        ASSERT_EQ(held.size(), training.size());
+        EXPECT_GT(held[0], training[0] / 10);
+        EXPECT_LT(held[0], training[0]);
+        for (std::size_t i = 1; i < held.size(); ++i) {
+            EXPECT_GT(held[i], training[i - 1]);
+            EXPECT_LT(held[i], training[i]);
+        }
+        for (double offset : held) {
+            for (double train : training)
+                EXPECT_NE(offset, train);
+        }
+    }
+}
+
+TEST(Placement, HeldOutDrawsAreFixedAndKeptWhenTheTrainingGrows)
+{
+    std::vector<double> short_list = measure::training_offsets(5.0);
+    std::vector<double> long_list = measure::training_offsets(50.0);
+    std::vector<double> first = measure::held_out_offsets(short_list, 3);
+    std::vector<double> again = measure::held_out_offsets(short_list, 3);
+    std::vector<double> longer = measure::held_out_offsets(long_list, 3);
+    std::vector<double> other = measure::held_out_offsets(short_list, 4);
+    EXPECT_EQ(first, again);
+    for (std::size_t i = 0; i < first.size(); ++i)
+        EXPECT_EQ(first[i], longer[i]);
+    EXPECT_NE(first, other);
+}
+
+TEST(Placement, OffsetsThatDoNotIncreaseFail)
+{
+    EXPECT_TRUE(contains(error_of([] { measure::held_out_offsets({0.1, 0.1}, 0); }), "strictly increasing"));
+    EXPECT_TRUE(contains(error_of([] { measure::training_offsets(0); }), "positive limit"));
+}
+
+// train layout
+
+TEST(TrainLayout, PositivePulsesThenAStepThenNegativePulsesThenAStep)
+{
+    measure::Train train;
+    train.gap = 50;
+    train.positive = {{1, 4.0}, {1, 0.5}};
+    train.negative = {{-1, 7.0}};
+    measure::Layout layout = measure::lay_out(train, 0.7, {0.25, 0.025});
+    ASSERT_EQ(layout.segments.size(), 5u);
+    EXPECT_EQ(layout.segments[0].kind, measure::SegmentKind::pulse);
+    EXPECT_EQ(layout.segments[2].kind, measure::SegmentKind::step);
+    EXPECT_EQ(layout.segments[3].polarity, -1);
+    EXPECT_EQ(layout.segments[4].kind, measure::SegmentKind::step);
+    for (std::size_t i = 1; i < layout.segments.size(); ++i)
+        EXPECT_GE(layout.segments[i].start - layout.segments[i - 1].end, 50.0);
+    EXPECT_EQ(layout.marks.size(), layout.segments.size() + 1);
+    EXPECT_GE(layout.stop - layout.segments.back().end, 50.0 + 20 * 0.25 - 1e-9);
+
+    // a pulse narrower than the source ramp turns back at the width, so it ends at twice the width
+    EXPECT_NEAR(layout.segments[1].end - layout.segments[1].start, 1.0, 1e-9);
+    EXPECT_NEAR(layout.segments[0].end - layout.segments[0].start, 4.0 + measure::source_ramp, 1e-9);
+}
+
+TEST(TrainLayout, EveryCornerLiesOffTheStepGrids)
+{
+    measure::Train train;
+    train.gap = 37.75;
+    for (double width : {0.25, 0.5, 1.0, 2.25, 10.0})
+        train.positive.push_back({1, width});
+    measure::Layout layout = measure::lay_out(train, 0.7, {0.25, 0.025});
+    for (const measure::Segment& segment : layout.segments) {
+        std::vector<double> corners = {segment.start, segment.end};
+        for (double corner : corners) {
+            for (double step : {0.25, 0.25 * 0.97, 0.025, 0.025 * 0.97}) {
+                double fraction = corner / step - std::floor(corner / step);
+                EXPECT_GT(fraction, 1e-3) << corner << " on " << step;
+                EXPECT_LT(fraction, 1 - 1e-3) << corner << " on " << step;
+            }
+        }
+    }
+}
+
+TEST(TrainLayout, NonPositiveWidthOrGapFails)
+{
+    measure::Train train;
+    train.gap = 10;
+    train.positive = {{1, 0.0}};
+    EXPECT_TRUE(contains(error_of([&] { measure::lay_out(train, 0.7, {0.25}); }), "not positive"));
+    train.positive.clear();
+    train.gap = 0;
+    EXPECT_TRUE(contains(error_of([&] { measure::lay_out(train, 0.7, {0.25}); }), "no gap"));
+}
+
+// measurement of a train from its crossings
+
+measure::Thresholds unit_levels()
+{
+    measure::Thresholds levels;
+    levels.vdd = 1;
+    levels.middle = 0.5;
+    levels.lower = 0.1;
+    levels.upper = 0.9;
+    levels.derate = 1;
+    return levels;
+}
+
+session::Trace trace(const std::string& vector, double threshold, std::vector<session::Crossing> crossings)
+{
+    session::Trace trace;
+    trace.vector = vector;
+    trace.threshold = threshold;
+    trace.crossings = std::move(crossings);
+    return trace;
+}
+
+// one positive pulse of 10 ps and the two steps, through an inverter with a delay of 3 ps
+struct TrainCase {
+    measure::Layout layout;
+    session::Result result;
+};
+
+TrainCase inverter_train(bool drop_output_step)
+{
+    measure::Train train;
+    train.gap = 40;
+    train.positive = {{1, 10.0}};
+    TrainCase c;
+    c.layout = measure::lay_out(train, 1.0, {0.25});
+    const auto& s = c.layout.segments;
+    double pulse_in = s[0].start + 2;
+    double step_up = s[1].start + 2;
+    double step_down = s[2].start + 2;
+
+    auto input = [&](double shift) {
+        return std::vector<session::Crossing>{{pulse_in + shift, 1}, {pulse_in + 10 + shift, -1}, {step_up + shift, 1},
+                                              {step_down + shift, -1}};
+    };
+    auto output = [&](double shift) {
+        std::vector<session::Crossing> crossings = {{pulse_in + 3 + shift, -1}, {pulse_in + 13 + shift, 1}};
+        if (!drop_output_step)
+            crossings.push_back({step_up + 3 + shift, -1});
+        crossings.push_back({step_down + 3 + shift, 1});
+        return crossings;
+    };
+    c.result.ok = true;
+    c.result.traces = {trace("v(drive)", 0.1, input(-0.4)), trace("v(drive)", 0.5, input(0)),
+                       trace("v(drive)", 0.9, input(0.4)),  trace("v(out)", 0.1, output(0.6)),
+                       trace("v(out)", 0.5, output(0)),     trace("v(out)", 0.9, output(-0.6))};
+    c.result.levels = {{1, 1, 0, 1}};
+    return c;
+}
+
+TEST(TrainMeasure, PulseAndStepsOfAnInverter)
+{
+    TrainCase c = inverter_train(false);
+    measure::TrainMeasure measure = measure::measure_train(c.layout, unit_levels(), "negative_unate", c.result);
+    ASSERT_EQ(measure.pulses.size(), 1u);
+    ASSERT_EQ(measure.steps.size(), 2u);
+    const measure::PulseMeasure& pulse = measure.pulses[0];
+    EXPECT_TRUE(pulse.survived);
+    EXPECT_NEAR(pulse.time, 7.0, 1e-9);
+    EXPECT_NEAR(pulse.delay, 3.0, 1e-9);
+    EXPECT_NEAR(pulse.first_delay, 3.0, 1e-9);
+    EXPECT_NEAR(pulse.output_width, 10.0, 1e-9);
+    EXPECT_NEAR(measure.steps[0].delay, 3.0, 1e-9);
+    EXPECT_NEAR(measure.steps[0].input_slew, 0.8, 1e-9);
+    EXPECT_EQ(measure.steps[0].input_direction, 1);
+    EXPECT_EQ(measure.steps[1].input_direction, -1);
+    EXPECT_NEAR(measure.worst_unsettled, 0, 1e-12);
+}
+
+TEST(TrainMeasure, MissingOutputCrossingOfAStepFails)
+{
+    TrainCase c = inverter_train(true);
+    std::string message = error_of([&] { measure::measure_train(c.layout, unit_levels(), "negative_unate", c.result); });
+    EXPECT_TRUE(contains(message, "settled step")) << message;
+}
+
+TEST(TrainMeasure, OutputOfTheWrongSenseFails)
+{
+    TrainCase c = inverter_train(false);
+    std::string message = error_of([&] { measure::measure_train(c.layout, unit_levels(), "positive_unate", c.result); });
+    EXPECT_FALSE(message.empty());
+}
+
+TEST(TrainMeasure, FailedRunFails)
+{
+    TrainCase c = inverter_train(false);
+    c.result.ok = false;
+    c.result.failure = "Timestep too small";
+    EXPECT_TRUE(contains(error_of([&] { measure::measure_train(c.layout, unit_levels(), "negative_unate", c.result); }),
+                         "Timestep too small"));
+}
+
+// points file
+
+measure::CellPoints small_points()
+{
+    measure::CellPoints cell;
+    cell.cell = "INVx2_ASAP7_75t_R";
+    cell.corner = "tt";
+    cell.vdd = 0.7;
+    cell.temperature = 25;
+    cell.max_step = 0.25;
+    cell.shaper = "INVx2_ASAP7_75t_R";
+    cell.pins = {{"A", 0.81, 0.82, 1.17, 1.17, 5.0, 4.0, 9}};
+    measure::ArcPoints arc;
+    arc.arc.pin = "A";
+    arc.arc.sense = "negative_unate";
+    arc.slews = {3, 25};
+    arc.loads = {0.2, 3.3};
+    for (double slew : arc.slews) {
+        for (double load : arc.loads) {
+            measure::ConditionPoints condition;
+            condition.slew = slew;
+            condition.load = load;
+            condition.shapers = 1;
+            for (measure::DirectionPoints* direction : {&condition.rise, &condition.fall}) {
+                direction->edge = direction == &condition.rise ? "rise" : "fall";
+                direction->settled_delay = 5 + load;
+                direction->settled_edges = 4;
+                direction->bracket_low = 3;
+                direction->bracket_high = 3.001;
+                direction->training = {{3.006, 0.005, -0.5, 1.0}};
+                direction->held_out = {{3.003, 0.002, -0.6, 0.9}};
+            }
+            arc.conditions.push_back(condition);
+        }
+    }
+    cell.arcs = {arc};
+    return cell;
+}
+
+TEST(PointsFile, WrittenPointsReadBack)
+{
+    measure::CellPoints cell = small_points();
+    measure::CellPoints back = write::points_from_json(write::points_json(cell), "memory");
+    ASSERT_EQ(back.arcs.size(), 1u);
+    ASSERT_EQ(back.arcs[0].conditions.size(), 4u);
+    const measure::ConditionPoints& heavy = back.arcs[0].at(1, 1);
+    EXPECT_DOUBLE_EQ(heavy.rise.settled_delay, 8.3);
+    EXPECT_DOUBLE_EQ(heavy.fall.training[0].time, -0.5);
+    EXPECT_DOUBLE_EQ(back.pins[0].fall, 0.82);
+}
+
+TEST(PointsFile, GarbledFilesFail)
+{
+    nlohmann::json good = write::points_json(small_points());
+    auto broken = [&](const std::function<void(nlohmann::json&)>& change) {
+        nlohmann::json copy = good;
+        change(copy);
+        return error_of([&] { write::points_from_json(copy, "garbled"); });
+    };
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["format"] = "cuvol-delayfn-points 0"; }), "format"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"].erase(3); }), "3 of its 4"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][0]["rise"].erase("training"); }),
+                         "lacks training"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][1]["fall"]["edge"] = "rise"; }),
+                         "holds the rise edge"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][2]["slew"] = 4; }), "off the arc's grid"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["index_1"] = {25, 3}; }), "strictly increasing"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["pins"][0]["rise"] = "0.8"; }), "not a finite number"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][0]["rise"]["held_out"] =
+                                                            nlohmann::json::array(); }),
+                         "no training or no held-out"));
+
+    ScratchFolder folder;
+    testing::spill(folder.path() / "cut.json", good.dump().substr(0, 200));
+    EXPECT_TRUE(contains(error_of([&] { write::read_points(folder.path() / "cut.json"); }), "cut.json"));
+    EXPECT_TRUE(contains(error_of([&] { write::read_points(folder.path() / "missing.json"); }), "cannot read"));
+}
+
+}
+}
+
+namespace cuvol {
+namespace {
+
+TEST(PinLoad, SecantStepsToTheTargetDelay)
+{
+    // delay 2 + 3 C, so 5.5 ps needs 1.1666 fF
+    EXPECT_NEAR(measure::next_capacitance({{0.5, 3.5}, {1.5, 6.5}}, 5.5), 3.5 / 3, 1e-12);
+    EXPECT_NEAR(measure::next_capacitance({{1.5, 6.5}, {0.5, 3.5}}, 5.5), 3.5 / 3, 1e-12);
+}
+
+TEST(PinLoad, DelayThatFallsWithLoadOrTooFewSamplesFails)
+{
+    EXPECT_TRUE(contains(error_of([] { measure::next_capacitance({{0.5, 3.5}, {1.5, 3.0}}, 5.5); }), "does not grow"));
+    EXPECT_TRUE(contains(error_of([] { measure::next_capacitance({{0.5, 3.5}}, 5.5); }), "two samples"));
+}
+
+TEST(PinLoad, PinLoadFileReadsBackAndRefusesAZeroLoad)
+{
+    measure::Corner corner{"tt", "tt", 0.7, 25};
+    std::map<std::string, std::vector<measure::PinLoad>> loads = {
+        {"NAND2xp33_ASAP7_75t_R", {{"A", 0.23, 0.27, 0.33, 0.33, 3, 4, 13}, {"B", 0.22, 0.24, 0.35, 0.35, 3, 4, 13}}}};
+    ScratchFolder folder;
+    testing::spill(folder.path() / "pins.json", write::pin_loads_json(loads, corner, 10).dump());
+    auto back = write::read_pin_loads(folder.path() / "pins.json");
+    ASSERT_EQ(back.at("NAND2xp33_ASAP7_75t_R").size(), 2u);
+    EXPECT_DOUBLE_EQ(back.at("NAND2xp33_ASAP7_75t_R")[1].fall, 0.24);
+
+    loads["NAND2xp33_ASAP7_75t_R"][0].rise = 0;
+    testing::spill(folder.path() / "zero.json", write::pin_loads_json(loads, corner, 10).dump());
+    EXPECT_TRUE(contains(error_of([&] { write::read_pin_loads(folder.path() / "zero.json"); }), "not positive"));
+}
+
+}
+}
+
+namespace cuvol {
+namespace {
+
+// slews 3 to 25 ps (span 22) and loads 0.2 to 3.3 fF (span 3.1)
+const std::vector<double> grid_slews = {3, 8.7, 25};
+const std::vector<double> grid_loads = {0.2, 0.8, 3.3};
+
+check::Item gate_item(double slew, double rise_load, double fall_load)
+{
+    return check::grid_item({"cases:chain/g1", slew, rise_load, fall_load}, grid_slews, grid_loads);
+}
+
+TEST(CaseGrid, GateInsideTheGridPasses)
+{
+    check::Item item = gate_item(7.5, 0.81, 0.82);
+    EXPECT_TRUE(item.pass);
+    EXPECT_DOUBLE_EQ(item.figure, 0);
+}
+
+TEST(CaseGrid, JustInsideTheClampPassesAndJustPastItFailsOnEachSide)
+{
+    EXPECT_TRUE(gate_item(3 - 0.004 * 22, 1, 1).pass);
+    EXPECT_FALSE(gate_item(3 - 0.006 * 22, 1, 1).pass);
+    EXPECT_TRUE(gate_item(25 + 0.004 * 22, 1, 1).pass);
+    EXPECT_FALSE(gate_item(25 + 0.006 * 22, 1, 1).pass);
+    EXPECT_TRUE(gate_item(10, 0.2 - 0.004 * 3.1, 1).pass);
+    EXPECT_FALSE(gate_item(10, 0.2 - 0.006 * 3.1, 1).pass);
+    EXPECT_TRUE(gate_item(10, 1, 3.3 + 0.004 * 3.1).pass);
+    EXPECT_FALSE(gate_item(10, 1, 3.3 + 0.006 * 3.1).pass);
+}
+
+TEST(CaseGrid, WorstEdgeDecidesInEitherOrder)
+{
+    check::Item rise_out = gate_item(10, 3.3 + 0.1 * 3.1, 1.0);
+    check::Item fall_out = gate_item(10, 1.0, 3.3 + 0.1 * 3.1);
+    EXPECT_NEAR(rise_out.figure, 0.1, 1e-12);
+    EXPECT_NEAR(fall_out.figure, 0.1, 1e-12);
+    EXPECT_FALSE(rise_out.pass);
+    EXPECT_FALSE(fall_out.pass);
+}
+
+TEST(CaseGrid, NonFiniteConditionOrFlatAxisFails)
+{
+    EXPECT_TRUE(contains(error_of([] { gate_item(std::nan(""), 1, 1); }), "not a finite number"));
+    EXPECT_TRUE(contains(error_of([] { check::grid_item({"k", 5, 1, 1}, {3}, grid_loads); }), "two increasing"));
+}
+
+}
+}

@@ -1,0 +1,134 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <regex>
+
+#include "measure/delay_function.h"
+#include "measure/pin_load.h"
+#include "session/worker.h"
+#include "support.h"
+
+namespace {
+
+using namespace cuvol;
+using namespace cuvol::testing;
+namespace fs = std::filesystem;
+
+measure::Setup delay_setup(const fs::path& build)
+{
+    measure::Setup setup = ci_setup(build);
+    measure::Config config = measure::read_config(fs::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
+    setup.max_step = config.delay_functions.max_step;
+    return setup;
+}
+
+std::string run_program(const measure::Setup& setup, const fs::path& folder, const std::string& name, const std::string& deck)
+{
+    spill(folder / (name + ".sp"), deck);
+    spill(folder / ".spiceinit", "set num_threads=1\nosdi " + kit::osdi_library(setup.location, setup.kit).string() + "\n");
+    std::string command = "cd '" + folder.string() + "' && ngspice -b " + name + ".sp > " + name + ".log 2>&1";
+    if (std::system(command.c_str()) != 0)
+        throw std::runtime_error("ngspice failed on " + name + ":\n" + slurp(folder / (name + ".log")));
+    return slurp(folder / (name + ".log"));
+}
+
+double measured(const std::string& transcript, const std::string& name)
+{
+    std::smatch match;
+    std::regex pattern("\\b" + name + R"(\s*=\s*([-+0-9.eE]+))");
+    if (!std::regex_search(transcript, match, pattern))
+        throw std::runtime_error("ngspice printed no " + name + ":\n" + transcript);
+    return std::stod(match[1].str());
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to)
+{
+    std::size_t at = text.find(from);
+    if (at == std::string::npos)
+        throw std::runtime_error("deck has no line " + from);
+    return text.replace(at, from.size(), to);
+}
+
+// the settled delays of one condition, from the session and from the ngspice program on the same deck
+TEST(DelayFunctionSpice, SettledDelayMatchesTheProgramOnTheSameDeck)
+{
+    ScratchFolder folder;
+    measure::Setup setup = delay_setup(folder.path() / "build");
+    measure::Config config = measure::read_config(fs::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
+    measure::DelayPlan plan = measure::plan_delay_function(setup, "NOR2xp33_ASAP7_75t_R", config.delay_functions);
+    const measure::ArcPlan& arc = plan.cell.arcs.front();
+
+    measure::TrainSetup train;
+    train.shapers = 1;
+    train.input_capacitance = 1.3;
+    train.load = 0.9;
+    measure::Train steps;
+    steps.gap = 150;
+    measure::Layout layout = measure::lay_out(steps, setup.corner.vdd, {setup.max_step});
+    session::Job job = measure::train_job(setup, plan, arc, train, layout, setup.max_step, "settled steps");
+    job.use_cache = false;
+    session::PoolOptions options = measure::pool_options(setup, CUVOL_EXECUTABLE);
+    options.workers = 1;
+    session::Result result = session::run_jobs({job}, options).front();
+    ASSERT_TRUE(result.ok) << result.failure;
+    measure::TrainMeasure measure =
+        measure::measure_train(layout, measure::thresholds(plan.cell.kit_cell.header), arc.arc.sense, result);
+    ASSERT_EQ(measure.steps.size(), 2u);
+
+    std::string deck = replaced(job.deck, "cin drive 0 1f", "cin drive 0 1.3f");
+    deck = replaced(deck, "cload out 0 1f", "cload out 0 0.9f");
+    deck = replaced(deck, "\n.end", "\n.tran 0.25p " + number(layout.stop) + "p 0 0.25p\n"
+                                     ".meas tran in_rise when v(drive)=0.35 rise=1\n"
+                                     ".meas tran out_fall when v(out)=0.35 fall=1\n"
+                                     ".meas tran in_fall when v(drive)=0.35 fall=1\n"
+                                     ".meas tran out_rise when v(out)=0.35 rise=1\n.end");
+    std::string transcript = run_program(setup, folder.path(), "steps", deck);
+    double fall = (measured(transcript, "out_fall") - measured(transcript, "in_rise")) * 1e12;
+    double rise = (measured(transcript, "out_rise") - measured(transcript, "in_fall")) * 1e12;
+
+    // the input rises first, so the first step gives the falling output of this inverting arc
+    EXPECT_NEAR(measure.steps[0].delay, fall, 0.05);
+    EXPECT_NEAR(measure.steps[1].delay, rise, 0.05);
+    EXPECT_GT(std::abs(rise - fall), 0.1) << "the edges are too close to tell a swap";
+}
+
+// the delay-equivalent load of INVx2_R, and the driver delay it gives in the ngspice program
+TEST(DelayFunctionSpice, DelayEquivalentLoadOfAnInverterMatchesItsReceiver)
+{
+    ScratchFolder folder;
+    measure::Setup setup = delay_setup(folder.path() / "build");
+    std::map<std::string, std::vector<measure::PinLoad>> loads =
+        measure::measure_pin_loads(setup, {"INVx2_ASAP7_75t_R"}, 10.0, CUVOL_EXECUTABLE);
+    const measure::PinLoad& pin = loads.at("INVx2_ASAP7_75t_R").front();
+    EXPECT_NEAR(pin.rise, 0.81, 0.081);
+    EXPECT_NEAR(pin.fall, 0.81, 0.081);
+    EXPECT_NEAR(pin.rise_charge, 1.174, 0.02);
+
+    measure::PinTestbench bench = measure::plan_pin_testbench(setup, "INVx2_ASAP7_75t_R");
+    auto delays = [&](const std::string& name, double capacitance) {
+        session::Job job = measure::pin_job(setup, bench, "A", capacitance, 10.0);
+        std::string deck = replaced(job.deck, "cload pin 0 1f", "cload pin 0 " + number(std::max(capacitance, 0.0)) + "f");
+        deck = replaced(deck, "vsource source 0 pwl(0 0 1p 0)",
+                        "vsource source 0 pwl(" + job.alters[1].second.substr(1, job.alters[1].second.size() - 2) + ")");
+        deck = replaced(deck, "\n.end", "\n.tran 0.25p " + number(job.stop) + "p 0 0.25p\n"
+                                         ".meas tran source_rise when v(source)=0.35 rise=1\n"
+                                         ".meas tran drive_fall when v(drive)=0.35 fall=1\n"
+                                         ".meas tran source_fall when v(source)=0.35 fall=1\n"
+                                         ".meas tran drive_rise when v(drive)=0.35 rise=1\n.end");
+        std::string transcript = run_program(setup, folder.path(), name, deck);
+        return std::make_pair((measured(transcript, "drive_rise") - measured(transcript, "source_fall")) * 1e12,
+                              (measured(transcript, "drive_fall") - measured(transcript, "source_rise")) * 1e12);
+    };
+    auto real = delays("real", -1);
+    auto rising = delays("linear_rise", pin.rise);
+    auto falling = delays("linear_fall", pin.fall);
+    EXPECT_NEAR(rising.first, real.first, 0.1);
+    EXPECT_NEAR(falling.second, real.second, 0.1);
+
+    // the full-swing charge as a load is what the delay-equivalent load corrects
+    auto full = delays("full_swing", pin.rise_charge);
+    EXPECT_GT(full.first - real.first, 0.5);
+}
+
+}

@@ -1,10 +1,10 @@
 Design review
 =============
 
-Two sets of failing cases were raised against the design before and during the first build. The first came from
-real ASAP7 R cells run through ngspice 45, the second from reading the design and the specification alone. Each
-row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet,
-the row says so and names its row in ``signoff/pending``.
+Three sets of failing cases were raised against the design. The first came from real ASAP7 R cells run through
+ngspice 45, the second from reading the design and the specification alone, and the third from building the
+delay-function extraction. Each row gives the failing case, its severity, the fix, and the test or run that covers
+it. Where the part is not built yet, the row says so and names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -44,14 +44,17 @@ First review
      - Delay functions take their load in delay-equivalent capacitance, measured per pin. Liberty keeps the
        full-swing charge, which is the definition that signoff checks.
      - Liberty part built: signoff's ``arcs`` check compares the full-swing capacitance with its own ngspice runs
-       (figures in the results). Delay-equivalent load not built: ``brief:delayfn-extraction``.
+       (figures in the results). ``cuvol delayfn`` measures the delay-equivalent load of every pin (INVx2_R:
+       0.81 and 0.82 fF). A test compares the INVx2_R driver's delay into that capacitor with its delay into a real
+       INVx2_R in the ngspice program, within 0.1 ps.
    * - R5
      - The NAND2/NOR2 chain gives 10 to 18 ps slews at inner nets and its last stage has no load, both outside a
        delay-function grid that ends at 8.5 ps.
      - Blocks the circuits
      - Grids cover the cases, every primary output ends in a stated load, and lookups within 0.5% of an edge are
        clamped.
-     - Not built: ``brief:delayfn-extraction``, ``brief:circuits``.
+     - ``cuvol check cases`` holds every gate of a measured cell in ``tests/cases/circuits`` against its grid,
+       with slews from a transistor-level run of the case. The replayed circuits are not built: ``brief:circuits``.
    * - R6
      - ``Timestep too small`` stopped pulse-train decks at PWL corners on a multiple of the maximum step, and
        settled decks at ``tstop``.
@@ -65,10 +68,10 @@ First review
      - Near the cancellation edge a 1 ps step moved the delay by 0.22 ps and cancelled a pulse that a 0.02 ps step
        kept, while a settled edge passed the step check.
      - Wrong points near the edge
-     - Settled tables run at 1 ps and are checked at their fastest corner. Delay functions are to run at 0.25 ps and
-       be checked on the narrowest surviving pulse.
-     - ``cuvol check steps`` on the fastest corner of every settled arc. The pulse part is not built:
-       ``brief:delayfn-extraction``.
+     - Settled tables run at 1 ps and are checked at their fastest corner. Delay functions run at 0.25 ps and are
+       checked on the narrowest surviving pulse.
+     - ``cuvol check steps`` on the fastest corner of every settled arc and on the narrowest surviving pulses of
+       every arc's heaviest condition. The pulse rows miss and stand in ``signoff/pending`` (row D3).
    * - R8
      - The CI sample had no Charlie pair and no device table, so those checks had nothing to judge and exited 0.
      - A gate that cannot fail in CI
@@ -129,7 +132,7 @@ These cases came from reading the design. Each was worked through, by simulation
      - A fit wrong near the edge passes
      - Check points are to be drawn evenly in the logarithm of the width offset, at least one between each pair
        of neighbouring training points.
-     - Not built: ``brief:delayfn-extraction``, which carries the rule.
+     - Placement tests: one held-out width in every interval, none on a training width.
    * - S3
      - A ``paths:`` row let a timed-path miss stand on the list and CI pass.
      - An accuracy gate could be eased
@@ -157,3 +160,46 @@ These cases came from reading the design. Each was worked through, by simulation
      - The pure delay is to come from the output integrated for a ramp on each edge, less the predicted
        ``tau ln 2``, averaged over both edges.
      - Not built: ``brief:prediction`` carries the rule.
+
+Delay-function extraction
+-------------------------
+
+These cases were found while the extraction of INVx2_R and NOR2xp33_R was built, each by a run of cuvol or of the
+ngspice program.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A pulse train of eight pulses in each direction sent its PWL by ``alter``. libngspice cut the command at
+       1023 characters without a word, so the source started at the wrong rail and every later crossing was lost.
+     - Wrong stimulus, with no error
+     - The engine fails any run whose alter is longer than 1023 characters. The pulse trains and the circuit
+       cases write their stimulus into the deck text.
+     - Session test: a train alter of exactly 1023 characters runs whole, one of 1024 fails.
+   * - D2
+     - One shaping INVx2_R cannot give an INVx2_R input a slew of 3 ps: with no added capacitor the input slew is
+       8.4 ps rising and 6.3 ps falling at a 0.2 fF load, because of the Miller charge of the input.
+     - The grid cannot reach the cases' fastest inputs
+     - The shaping stage is one to eight INVx2 of the DUT's flavour in parallel, the fewest that reach the slew, with a
+       capacitor for the rest.
+     - The points report gives the shaping count and capacitor of every condition.
+   * - D3
+     - Near the cancellation edge a 0.25 ps step does not resolve an output pulse much narrower than its step. At
+       INVx2_R, 25 ps and 3.24 fF, the output pulse jumped from nothing to 0.24 ps wide between source widths
+       0.0001 ps apart, and T at the same width differed by 0.19 ps between two trains. At 0.025 ps the narrowest
+       survivors found at 0.25 ps are cancelled, and 0.006 ps above the edge at 3.3 fF the two steps differ by
+       0.16 ps in T.
+     - Points nearest the edge carry the step's error
+     - The search ends when the width bracket, times the slope of T against width measured over the first training
+       offset, spans under 0.05 ps. A survivor narrower than a cancelled pulse is counted as noise. A 0.1 ps step
+       would take about 2.5 times the time points (reasoned, not run).
+     - Search tests on a gate with a known edge. ``cuvol check steps`` misses on the pulse rows, which stand in
+       ``signoff/pending``.
+

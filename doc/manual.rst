@@ -161,6 +161,133 @@ A reading outside the table is refused, with no extrapolation. Currents and capa
 multiplied by the fin count of the device that is read. A table file that does not parse, lacks a key, holds a row
 of the wrong length or units other than ``1V``, ``1mA``, ``1ff`` and ``1Hz`` fails to load.
 
+Delay functions
+---------------
+
+``cuvol delayfn --config config/ci.toml`` measures the delay functions of every cell of ``delayfn.cells``. For each
+arc and condition it writes the training and held-out points of δ↑(T) and δ↓(T), the settled and least delays,
+and the cancellation edge, to ``build/delayfn/points/tt/CELL.json`` (format ``cuvol-delayfn-points 1``). The
+delay-equivalent pin loads go to the same file and, for the cells of ``delayfn.receivers`` too, to
+``build/delayfn/pins/tt.json``. The report is ``build/reports/delayfn_points.md``. T is the time from an output
+crossing to the next input crossing, negative when the input turns back before the output has crossed, and the
+delay runs from that input crossing to the output crossing it causes.
+
+Pin loads
+~~~~~~~~~
+
+A gate input loads its driver less than its full-swing charge while the driver crosses VDD/2, so the delay
+functions take loads in delay-equivalent capacitance. ``decks/pin_load.sp`` drives the pin from an INVx2 of the
+cell's flavour whose input is a straight ramp of ``delayfn.driver_slew_ps`` (10 ps). The pin's cell drives a copy of
+itself, through the same pin, and the other inputs sit at the state of the pin's first arc. A secant search then
+finds, for each input edge, the linear capacitor that gives the driver the same delay, within 0.002 ps, in at most
+12 runs. The full-swing charge drawn by the pin is reported beside it.
+
+Testbench
+~~~~~~~~~
+
+``decks/delay_function.sp`` drives the DUT's pin from a shaping stage fed by an ideal PWL source with 1 ps ramps. A
+capacitor at the DUT input sets the input slew, and the DUT drives a linear load. The other inputs sit at the arc's
+state. The maximum step is 0.25 ps (``delayfn.max_step_ps``).
+
+The shaping stage is one or more INVx2 of the DUT's flavour in parallel. One INVx2 cannot reach 3 ps at an INVx2
+input, whose Miller charge slows its own input to 8.4 ps rising and 6.3 ps falling at a 0.2 fF load, so the stage
+takes the fewest copies, up to eight, that reach the condition's slew with no capacitor, and the capacitor makes up
+the rest. The slew of a condition is the mean of the measured 10 to 90% rising and falling input slews, within 1% of
+the grid value. Both are recorded.
+
+The PWL of a train is written into the deck text as continuation lines, because an ``alter`` of that length would
+pass libngspice's command limit of 1023 characters. Each train run therefore loads its own deck.
+
+Conditions
+~~~~~~~~~~
+
+Each arc has a grid of input slew (``delayfn.slews_ps``) and delay-equivalent load (``delayfn.loads_ff.CELL``). The
+grid must hold every gate of the circuit cases. Loads run from 0.2 fF, below the lightest fanout, to four times the
+heaviest fanout of the cell in the cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Slews (ps)
+     - Loads (fF)
+     - Heaviest fanout in the cases
+   * - INVx2_ASAP7_75t_R
+     - 3, 8.7, 25
+     - 0.2, 0.8, 3.3
+     - one INVx2_R input, 0.82 fF
+   * - NOR2xp33_ASAP7_75t_R
+     - 3, 8.7, 25
+     - 0.2, 0.5, 1.1
+     - one NAND2xp33_R input, 0.27 fF
+
+Pulse trains
+~~~~~~~~~~~~
+
+A run applies positive pulses at the DUT input, a settled rising step, negative pulses and a settled falling step,
+each segment ten settled delays plus 2.5 input slews after the end of the one before. The output must be within
+0.5% of VDD of its rail before every segment, or the run fails. A positive pulse gives a point of the output edge
+that its second input edge causes, and a negative pulse gives the other edge, so one run measures both delay
+functions. The steps are the settled edges: the settled delay of each output edge is the median of its steps over
+all runs of the condition, and the settled output slew comes from the same steps. The least delay is the least
+delay of any surviving pulse of that edge. Both selections sort their inputs and do not depend on their order.
+
+A condition first calibrates its slew with trains of steps alone, then searches the cancellation edge of both
+directions together, then places its points.
+
+Cancellation edge
+~~~~~~~~~~~~~~~~~
+
+For each direction the search tests eight source widths a run. The first run spreads them up to three times the
+settled delay plus the input slew, and fails if none survives. Each later run spreads them over the bracket
+between the widest cancelled and the narrowest surviving width or, where the squared output widths of the two
+narrowest survivors predict the edge inside the bracket, over a ninth of the bracket around that prediction.
+
+The search ends when the width bracket, times the slope of T against width from the narrowest survivor to the
+first survivor at least 0.005 ps wider, spans less than 0.05 ps, and fails after eight runs. T_edge is the measured
+T of the narrowest survivor. At a 0.25 ps step a survivor narrower than a cancelled pulse can occur within about
+0.0001 ps of the edge. It is counted as noise, and the bracket keeps the widest cancelled width and the narrowest
+survivor above it.
+
+Points
+~~~~~~
+
+Training points are placed at source-width offsets of 0.005, 0.01, 0.02, 0.05 ps and on in 1, 2, 5 steps above the
+narrowest survivor, first up to six settled delays and then further until a point lies within 0.05 ps of the
+settled delay. Training ends at the first such point. One held-out width is drawn in every interval between
+neighbouring training offsets, and one below the first, evenly in the logarithm of the offset, from a generator
+seeded with 2 and the condition and direction. Held-out points are stored apart and are never training widths. Up
+to eight pulses of each direction go into one run.
+
+Circuit cases
+-------------
+
+``tests/cases/circuits`` holds each circuit as structural Verilog over the kit's cell names and a TOML file with its
+stimulus and output loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Circuit
+     - Output load
+   * - ``inv_chain_r``, ``inv_chain_l``, ``inv_chain_sl``
+     - seven INVx2 of one flavour
+     - one INVx2 of the same flavour
+   * - ``nand_nor_chain_r``
+     - NAND2xp33_R and NOR2xp33_R in turn, the signal on pin A and pin B in turn, sides at the non-controlling level
+     - one NAND2xp33_R input
+
+Every input makes a settled edge pair and then positive and negative pulses that shrink from 100 ps to below the
+width that the chain cancels, 300 ps apart, with 5 ps slews. The TOML keys are ``verilog``, ``top``,
+``[inputs.NET]`` with ``slew_ps``, ``initial`` and ``edges`` (pairs of 50% time and level), and ``[outputs.NET]``
+with ``load_cell`` and ``load_pin``. Every primary output needs a load cell, and a key, statement or connection that
+the reader does not know is an error.
+
+At transistor level (``decks/circuit.sp``) each input is a PWL source with the stimulus in the deck text. For the
+settled run each input in turn makes one rise and one fall, in a window of 40 ps plus 20 ps per logic level, doubled
+up to four times until every net lies within 0.5% of VDD of its rail before each edge.
+
 Checks
 ------
 
@@ -176,6 +303,15 @@ compare misses with ``signoff/pending``.
    * - ``cuvol check steps``
      - every output crossing (10%, 50%, 90%) of the fastest corner of each settled arc, at 1 ps against 0.1 ps
      - 0.05 ps
+   * -
+     - every 50% crossing of a train of the narrowest surviving pulse of each direction at each delay-function arc's
+       heaviest condition, at 0.25 ps against 0.025 ps; a pulse that one step keeps and the other cancels misses
+     - 0.05 ps
+   * - ``cuvol check cases``
+     - every gate of a measured cell in ``tests/cases/circuits``: its input slew (the mean of the rising and falling
+       slews of a settled transistor-level run of the case) and its load (the delay-equivalent loads of its fanout
+       pins, each edge), outside its arc's grid as a share of the axis span
+     - 0.5%
    * - ``cuvol check workers``
      - the time a run of each of two workers on two cores, against one worker alone, over the same settled runs
        of ``workers.cell`` at its heaviest load
@@ -207,6 +343,6 @@ Open items
 
 ``signoff/pending`` is the one list of what is not met. Each row is a key and its reason. Keys that start with
 ``cuvol:`` follow signoff's rules. The project's own keys are ``brief:ITEM`` and ``fault:NAME`` for parts that are
-not built, and ``devices:DEVICE``, ``delayfn:CELL/ARC``, ``charlie:CELL/PAIR``, ``circuits:CASE``, ``steps:ITEM``
+not built, and ``devices:DEVICE``, ``delayfn:CELL/ARC``, ``charlie:CELL/PAIR``, ``circuits:CASE``, ``cases:CASE/GATE``, ``steps:ITEM``
 and ``workers:ITEM`` for measured items. A timed path is an accuracy gate: the list reader refuses a ``paths:``
 row, so a missed path fails CI. ``make check`` prints the list.

@@ -265,18 +265,25 @@ TrainMeasure measure_train(const Layout& layout, const Thresholds& levels, const
     return measure;
 }
 
+double median(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw Error("no settled edge to take the settled value from");
+    std::vector<double> sorted = values;
+    std::sort(sorted.begin(), sorted.end());
+    std::size_t middle = sorted.size() / 2;
+    return sorted.size() % 2 ? sorted[middle] : (sorted[middle - 1] + sorted[middle]) / 2;
+}
+
 Selection select(const std::vector<double>& settled, const std::vector<double>& surviving)
 {
     if (settled.empty())
         throw Error("no settled edge to take the settled delay from");
     if (surviving.empty())
         throw Error("no surviving pulse to take the minimum delay from");
-    std::vector<double> sorted = settled;
-    std::sort(sorted.begin(), sorted.end());
-    std::size_t middle = sorted.size() / 2;
     Selection selection;
-    selection.settled = sorted.size() % 2 ? sorted[middle] : (sorted[middle - 1] + sorted[middle]) / 2;
-    selection.spread = sorted.back() - sorted.front();
+    selection.settled = median(settled);
+    selection.spread = *std::max_element(settled.begin(), settled.end()) - *std::min_element(settled.begin(), settled.end());
     selection.minimum = *std::min_element(surviving.begin(), surviving.end());
     return selection;
 }
@@ -363,7 +370,7 @@ void EdgeSearch::take(const std::vector<Probe>& probes)
 
     // T moves with the width at the rate measured from the narrowest survivor to one at the first training
     // offset or beyond; closer pairs give slopes of numerical noise, since T near the edge scatters by
-    // about a tenth of a picosecond from run to run
+    // up to 0.2 ps from one train to the next
     double slope = 1;
     for (const Probe& probe : survivors_) {
         if (probe.width >= edge_.width + first_offset - 1e-12) {

@@ -92,6 +92,7 @@ struct Selection {
     double minimum = 0;
 };
 
+double median(const std::vector<double>& values);
 Selection select(const std::vector<double>& settled, const std::vector<double>& surviving);
 
 struct Probe {
@@ -164,7 +165,9 @@ struct DirectionPoints {
     double bracket_low = 0;
     double bracket_high = 0;
     double bracket_span = 0;
+    double edge_output_width = 0;
     int search_runs = 0;
+    int search_noise = 0;
     std::vector<Point> search;
     std::vector<Point> training;
     std::vector<Point> held_out;

@@ -115,31 +115,30 @@ private:
 
     void absorb(const TrainMeasure& measure)
     {
-
         if (phase_ == Phase::calibrate) {
             calibrate(measure);
             return;
         }
         if (measure.worst_unsettled > unsettled_share * levels_.vdd)
-            throw Error(name() + ": the output is " + number(measure.worst_unsettled) +
+            throw Error("the output is " + number(measure.worst_unsettled) +
                         " V from its rail before a pulse, so the pulses are not settled");
         keep_steps(measure);
 
-        std::size_t next_pulse = 0;
+        std::size_t counted = 0;
         for (Side& side : sides_) {
             std::vector<PulseMeasure> mine;
             for (const PulseMeasure& pulse : measure.pulses) {
                 if (pulse.polarity == side.polarity)
                     mine.push_back(pulse);
             }
-            next_pulse += mine.size();
+            counted += mine.size();
             if (phase_ == Phase::search)
                 take_search(side, mine);
             else
                 take_placement(side, mine);
         }
-        if (next_pulse != measure.pulses.size())
-            throw Error(name() + ": a pulse of the train belongs to no direction");
+        if (counted != measure.pulses.size())
+            throw Error("a pulse of the train belongs to no direction");
 
         if (phase_ == Phase::search && sides_[0].search->done() && sides_[1].search->done())
             start_placement();
@@ -164,19 +163,19 @@ private:
 
     double settled_estimate() const
     {
-        return std::max(select(rise_.delays, {0.0}).settled, select(fall_.delays, {0.0}).settled);
+        return std::max(median(rise_.delays), median(fall_.delays));
     }
 
     double input_slew_estimate() const
     {
-        return std::max(select(rise_.input_slews, {0.0}).settled, select(fall_.input_slews, {0.0}).settled);
+        return std::max(median(rise_.input_slews), median(fall_.input_slews));
     }
 
     void calibrate(const TrainMeasure& measure)
     {
         ++points_.calibration_runs;
         if (points_.calibration_runs > calibration_limit)
-            throw Error(name() + ": input slew not calibrated within " + std::to_string(calibration_limit) + " runs");
+            throw Error("input slew not calibrated within " + std::to_string(calibration_limit) + " runs");
         if (measure.worst_unsettled > unsettled_share * levels_.vdd) {
             window_ *= 2;
             return;
@@ -190,7 +189,7 @@ private:
 
         if (train_.input_capacitance == 0 && slew > target * (1 + slew_tolerance)) {
             if (train_.shapers >= most_shapers)
-                throw Error(name() + ": " + std::to_string(most_shapers) + " shaping stages give " + number(slew) +
+                throw Error(std::to_string(most_shapers) + " shaping stages give " + number(slew) +
                             " ps, slower than the condition");
             ++train_.shapers;
             samples_.clear();
@@ -230,7 +229,7 @@ private:
     {
         if (side.search->done()) {
             if (!pulses.empty())
-                throw Error(name() + ": pulses after the search converged");
+                throw Error("pulses after the search converged");
             return;
         }
         std::vector<Probe> probes;
@@ -274,14 +273,14 @@ private:
     void take_placement(Side& side, const std::vector<PulseMeasure>& pulses)
     {
         if (pulses.size() > side.pending.size())
-            throw Error(name() + ": more placement pulses measured than queued");
+            throw Error("more placement pulses measured than queued");
         for (std::size_t i = 0; i < pulses.size(); ++i) {
             const Pending& pending = side.pending[i];
             const PulseMeasure& pulse = pulses[i];
             if (std::abs(pulse.width - pending.width) > 1e-9)
-                throw Error(name() + ": placement pulses came back out of order");
+                throw Error("placement pulses came back out of order");
             if (!pulse.survived)
-                throw Error(name() + ": a pulse at " + number(pending.offset) + " ps above the narrowest survivor is cancelled");
+                throw Error("a pulse at " + number(pending.offset) + " ps above the narrowest survivor is cancelled");
             Point point{pulse.width, pending.offset, pulse.time, pulse.delay};
             (pending.training ? side.training : side.held_out).push_back(point);
         }
@@ -289,13 +288,13 @@ private:
 
         // extend the training widths until the widest is settled
         if (side.pending.empty()) {
-            double settled = select(edge_of(side.polarity) > 0 ? rise_.delays : fall_.delays, {0.0}).settled;
+            double settled = median(edge_of(side.polarity) > 0 ? rise_.delays : fall_.delays);
             bool reached = false;
             for (const Point& point : side.training)
                 reached = reached || std::abs(point.delay - settled) <= settled_within;
             if (!reached) {
                 if (++side.extensions > 4)
-                    throw Error(name() + ": delay not settled within " + number(settled_within) + " ps at " +
+                    throw Error("delay not settled within " + number(settled_within) + " ps at " +
                                 number(side.offsets.back()) + " ps above the edge");
                 std::size_t first = side.offsets.size();
                 std::vector<double> longer = training_offsets(side.offsets.back() * 4);
@@ -328,7 +327,7 @@ private:
                 }
             }
             if (kept == side.training.size() && std::abs(side.training.back().delay - selection.settled) > settled_within)
-                throw Error(name() + ": no training point settles within " + number(settled_within) + " ps");
+                throw Error("no training point settles within " + number(settled_within) + " ps");
             side.training.resize(kept);
             double last = side.training.back().offset;
             side.held_out.erase(std::remove_if(side.held_out.begin(), side.held_out.end(),
@@ -341,14 +340,16 @@ private:
             direction.settled_delay = selection.settled;
             direction.settled_spread = selection.spread;
             direction.settled_edges = static_cast<int>(own.delays.size());
-            direction.output_slew = select(own.output_slews, {0.0}).settled;
-            direction.input_slew = select(own.input_slews, {0.0}).settled;
+            direction.output_slew = median(own.output_slews);
+            direction.input_slew = median(own.input_slews);
             direction.minimum_delay = selection.minimum;
             direction.edge_time = side.search->edge().time;
             direction.bracket_low = side.search->low();
             direction.bracket_high = side.search->high();
             direction.bracket_span = side.search->span();
+            direction.edge_output_width = side.search->edge().output_width;
             direction.search_runs = side.search->runs();
+            direction.search_noise = side.search->noise();
             direction.search = side.search_points;
             direction.training = side.training;
             direction.held_out = side.held_out;

@@ -35,7 +35,9 @@ json direction_json(const measure::DirectionPoints& direction)
             {"edge_time", direction.edge_time},
             {"bracket", {direction.bracket_low, direction.bracket_high}},
             {"bracket_span", direction.bracket_span},
+            {"edge_output_width", direction.edge_output_width},
             {"search_runs", direction.search_runs},
+            {"search_noise", direction.search_noise},
             {"search", point_list(direction.search)},
             {"training", point_list(direction.training)},
             {"held_out", point_list(direction.held_out)}};
@@ -139,7 +141,9 @@ public:
         direction.bracket_low = bracket[0].get<double>();
         direction.bracket_high = bracket[1].get<double>();
         direction.bracket_span = real(item, "bracket_span", place);
+        direction.edge_output_width = real(item, "edge_output_width", place);
         direction.search_runs = integer(item, "search_runs", place);
+        direction.search_noise = integer(item, "search_noise", place);
         direction.search = points(item, "search", place);
         direction.training = points(item, "training", place);
         direction.held_out = points(item, "held_out", place);
@@ -422,10 +426,12 @@ std::string points_report(const std::string& config, const measure::Corner& corn
         }
     }
 
-    out << "\n## Cancellation edges\n\nThe bracket is in source width; its span bounds the T that the edge can "
-           "still move by.\n\n";
-    out << "| cell | pin | slew | load | edge | bracket (ps) | span in T (ps) | search runs | settled spread (ps) |\n";
-    out << "|---|---|---|---|---|---|---|---|---|\n";
+    out << "\n## Cancellation edges\n\nThe bracket is in source width, and its span is that width times the "
+           "slope of T against width at its surviving end. Noise counts survivors narrower than a cancelled pulse. "
+           "The settled spread is the range of the settled edges' delays.\n\n";
+    out << "| cell | pin | slew | load | edge | bracket (ps) | span in T (ps) | output width at the edge (ps) | "
+           "search runs | noise | settled spread (ps) |\n";
+    out << "|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const measure::CellPoints& cell : cells) {
         for (const measure::ArcPoints& arc : cell.arcs) {
             for (const measure::ConditionPoints& c : arc.conditions) {
@@ -433,7 +439,8 @@ std::string points_report(const std::string& config, const measure::Corner& corn
                     out << "| " << cell.cell << " | " << arc.arc.pin << " | " << format("%g", c.slew) << " | "
                         << format("%g", c.load) << " | " << d->edge << " | " << format("%.5f", d->bracket_low) << " to "
                         << format("%.5f", d->bracket_high) << " | " << format("%.4f", d->bracket_span) << " | "
-                        << d->search_runs << " | " << format("%.4f", d->settled_spread) << " |\n";
+                        << format("%.3f", d->edge_output_width) << " | " << d->search_runs << " | " << d->search_noise
+                        << " | " << format("%.4f", d->settled_spread) << " |\n";
                 }
             }
         }

@@ -12,8 +12,8 @@ kit is copied: the kit's Liberty supplies only its header, its index grids and e
 
 | command | does |
 |---|---|
-| `make library` | installs what is missing, builds, sweeps the device tables and characterises the cells of `config/ci.toml` (or `CONFIG=...`), writes `build/devices/DEVICE.json`, `build/lib/tt/CELL.lib` and the reports `build/reports/devices.md` and `settled.md` |
-| `make check` | `make library`, then the unit tests, `cuvol check workers`, `cuvol check steps`, `cuvol check devices` and `signoff run signoff/cuvol.toml`; prints `signoff/pending` |
+| `make library` | installs what is missing, builds, sweeps the device tables, characterises the cells of `config/ci.toml` (or `CONFIG=...`) and measures their delay-function points; writes `build/devices/DEVICE.json`, `build/lib/tt/CELL.lib`, `build/delayfn/points/tt/CELL.json` and the reports `build/reports/devices.md`, `settled.md` and `delayfn_points.md` |
+| `make check` | `make library`, then the unit tests, `cuvol check workers`, `cuvol check steps`, `cuvol check devices`, `cuvol check cases` and `signoff run signoff/cuvol.toml`; prints `signoff/pending` |
 
 `make check` is the test command, and `.ci/run` runs it on a clean clone with an empty HOME. Set `CUVOL_JOBS` to
 the number of ngspice workers (default: one per core).
@@ -45,8 +45,9 @@ library or one of the tools is missing.
 | `src/session/` | libngspice workers, job queue, crossing detector, result cache |
 | `src/kit/` | kit paths, Liberty and LEF readers, cell functions and arcs, netlist preparation |
 | `src/devices/` | device sweeps, table files and the interpolator |
-| `src/measure/` | run configuration and settled tables |
-| `src/write/` | Liberty writer and reports |
+| `src/measure/` | run configuration, settled tables, delay-function pulse trains and delay-equivalent pin loads |
+| `src/circuits/` | circuit cases: structural Verilog, stimulus and transistor-level runs |
+| `src/write/` | Liberty writer, delay-function points file and reports |
 | `src/check/` | own checks and the comparison with the list of open items |
 | `decks/` | SPICE deck templates |
 | `config/` | `ci.toml`, the fixed sample that CI characterises, and `release.toml` |

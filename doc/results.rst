@@ -4,7 +4,9 @@ Results
 Each section names the run that made its figures. The settled tables, their checks and the run time come from
 ``.ci/run`` on a clean clone of commit ``29d2bd0``, on 2026-12-20, with ``CUVOL_JOBS=2`` on two cores. signoff's
 figures are read from ``build/signoff/cuvol/report.json`` of that run. The device tables come from commit
-``fa40f55``.
+``fa40f55``. The delay-function points, the case grid check and the run time come from ``.ci/run`` on a clean clone
+of commit ``83d731b``, on 2026-12-20, with ``CUVOL_JOBS=2`` on two cores, and are read from
+``build/reports/delayfn_points.md`` and ``build/delayfn/points/tt/CELL.json`` of that run.
 
 Settled tables against ngspice
 ------------------------------
@@ -154,6 +156,129 @@ The unit tests of the same CI run compare the tables with second simulations in 
 value that the test parses from the raw file of a DC sweep in the conventional arrangement. At Vgs = 0.4 V and Vds = 0.7 V the table's Cgg
 agrees within 3% with the charge that a 10 mV gate step draws in a transient, divided by the step.
 
+Delay-function points
+---------------------
+
+``cuvol delayfn`` measured INVx2_ASAP7_75t_R (pin A) and NOR2xp33_ASAP7_75t_R (pins A and B) on 3 × 3 grids:
+27 conditions, 322 runs and 701 core-seconds, 374 s on two cores. Each condition took 11 to 14 runs and 10
+to 47 core-seconds.
+
+Delay-equivalent pin loads, with an INVx2_R driver whose input is a 10 ps ramp:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Rising input (fF)
+     - Falling input (fF)
+     - Full-swing charge (fF)
+   * - INVx2_ASAP7_75t_R
+     - A
+     - 0.808
+     - 0.819
+     - 1.174
+   * - NOR2xp33_ASAP7_75t_R
+     - A
+     - 0.273
+     - 0.232
+     - 0.327 and 0.335
+   * - NOR2xp33_ASAP7_75t_R
+     - B
+     - 0.239
+     - 0.219
+     - 0.356
+   * - NAND2xp33_ASAP7_75t_R
+     - A
+     - 0.230
+     - 0.274
+     - 0.325
+   * - NAND2xp33_ASAP7_75t_R
+     - B
+     - 0.218
+     - 0.241
+     - 0.354
+
+The heaviest and the lightest condition of each arc, in ps (slew in ps, load in fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Slew, load
+     - δ∞↑
+     - δ∞↓
+     - δ_min↑, δ_min↓
+     - T_edge↑, T_edge↓
+     - Training and held-out points a direction
+   * - INVx2_R A
+     - 25, 3.3
+     - 16.160
+     - 16.170
+     - 1.025, 0.856
+     - −1.020, −0.592
+     - 12 to 13
+   * - INVx2_R A
+     - 3, 0.2
+     - 3.105
+     - 3.119
+     - 0.685, 0.797
+     - −0.681, −0.379
+     - 10
+   * - NOR2xp33_R A
+     - 25, 1.1
+     - 24.058
+     - 26.512
+     - 1.165, 2.021
+     - −1.117, −1.992
+     - 14 to 15
+   * - NOR2xp33_R A
+     - 3, 0.2
+     - 8.042
+     - 8.256
+     - 1.203, 1.084
+     - −1.189, −1.054
+     - 12 to 13
+   * - NOR2xp33_R B
+     - 25, 1.1
+     - 25.181
+     - 25.786
+     - 1.144, 1.677
+     - −0.984, −1.656
+     - 13 to 14
+   * - NOR2xp33_R B
+     - 3, 0.2
+     - 8.202
+     - 7.797
+     - 1.043, 1.004
+     - −1.015, −0.985
+     - 12
+
+All 54 edge searches converged: 4 in 3 runs, 32 in 4, 13 in 5, 3 in 6 and 2 in 7, against the limit of 8. Five
+searches, all on the falling edge of NOR2xp33_R pin A, saw one survivor narrower than a cancelled pulse. At 20 of the
+54 edges the narrowest survivor's output pulse is under 0.01 ps wide, and its least delay equals −T_edge within that
+width, as an involution's fixed point requires. The settled edges of a condition agree within 0.0001 ps for
+INVx2_R and 0.01 ps for NOR2xp33_R pin B. For pin A they differ by up to 0.068 ps (3 ps, 1.1 fF, rising output)
+although every pulse starts at a rail. This was not traced further.
+
+``cuvol check steps`` misses on all three arcs. At 0.025 ps the narrowest survivors that the 0.25 ps search found
+are cancelled, both of them on INVx2_R and on NOR2xp33_R pin B and one on pin A. The three rows stand in
+``signoff/pending``. A separate train through cuvol's session layer gave T at the INVx2_R heaviest condition 0.006 ps
+above the edge as −0.571 ps at 0.25 ps and −0.730 ps at 0.025 ps. From 0.06 ps above the edge the two steps agreed
+within 0.05 ps.
+
+``cuvol check cases`` held all 10 gates of measured cells in the R cases inside their grids. The INVx2_R gates of
+``inv_chain_r`` see 5.0 to 7.5 ps and 0.81 to 0.82 fF, and the NOR2xp33_R gates of ``nand_nor_chain_r`` 12.6 to
+14.5 ps and 0.22 to 0.27 fF. The 18 gates of the L and SL chains and of NAND2xp33_R are not measured yet.
+
+Second simulations in the unit tests of the same run, each in the ngspice program on a deck of the test's own:
+
+* the settled rising and falling delays of NOR2xp33_R pin A (1 shaping INVx2, 1.3 fF at its input, 0.9 fF load)
+  against the same deck, within 0.05 ps, with the edges more than 0.1 ps apart;
+* the INVx2_R driver's delay into the delay-equivalent capacitor against its delay into a real INVx2_R driving its
+  copy, within 0.1 ps on each edge, while the full-swing charge as a capacitor is more than 0.5 ps slower;
+* the delay-equivalent load of INVx2_R within 10% of 0.81 fF.
+
 Run time
 --------
 
@@ -179,3 +304,7 @@ Run time
 
 On commit ``fa40f55`` the whole of ``.ci/run`` took 243 s on two cores (build 201 s). The device tables of
 ``nmos_rvt`` and ``pmos_rvt`` took 1 s (290 runs, 0.9 core-seconds) and their check under 1 s.
+
+On commit ``83d731b`` the whole of ``.ci/run`` took 792 s on two cores: build 333 s, characterisation 17 s, delay
+functions 374 s, unit tests 25 s (209 tests), ``cuvol check workers`` 7 s, ``cuvol check steps`` 22 s,
+``cuvol check devices`` under 1 s, ``cuvol check cases`` 5 s and ``signoff run`` 4 s.

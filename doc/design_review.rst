@@ -132,7 +132,8 @@ These cases came from reading the design. Each was worked through, by simulation
      - A fit wrong near the edge passes
      - Check points are to be drawn evenly in the logarithm of the width offset, at least one between each pair
        of neighbouring training points.
-     - Placement tests: one held-out width in every interval, none on a training width.
+     - Placement tests of the offsets that the extraction draws: one held-out offset in every interval between
+       training offsets and none equal to a training offset, with the draws fixed by their seed.
    * - S3
      - A ``paths:`` row let a timed-path miss stand on the list and CI pass.
      - An accuracy gate could be eased

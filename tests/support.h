@@ -4,6 +4,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <regex>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -81,6 +82,30 @@ inline measure::Setup ci_setup(const std::filesystem::path& build)
     setup.build = build;
     setup.max_step = config.settled_max_step;
     return setup;
+}
+
+// the ngspice program in batch mode on a deck of the test's own, with the settings of a worker's run folder
+inline std::string run_program(const measure::Setup& setup, const std::filesystem::path& folder, const std::string& name,
+                               const std::string& deck, const std::string& arguments = "")
+{
+    spill(folder / (name + ".sp"), deck);
+    spill(folder / ".spiceinit", "set num_threads=1\nosdi " + kit::osdi_library(setup.location, setup.kit).string() + "\n");
+    std::string command = "cd '" + folder.string() + "' && ngspice -b " + arguments + " " + name + ".sp > " + name +
+                          ".log 2>&1";
+    std::filesystem::path log = folder / (name + ".log");
+    if (std::system(command.c_str()) != 0)
+        throw std::runtime_error("ngspice failed on " + name + ":\n" + slurp(log));
+    return slurp(log);
+}
+
+// a value that the program printed as NAME = VALUE
+inline double printed(const std::string& transcript, const std::string& name)
+{
+    std::smatch match;
+    std::regex pattern("\\b" + name + R"(\s*=\s*([-+0-9.eE]+))");
+    if (!std::regex_search(transcript, match, pattern))
+        throw std::runtime_error("ngspice printed no " + name + ":\n" + transcript);
+    return std::stod(match[1].str());
 }
 
 inline bool contains(const std::string& text, const std::string& part)

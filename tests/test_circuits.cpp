@@ -575,15 +575,6 @@ struct ProgramSlews {
     double fall = 0;
 };
 
-double measured(const std::string& transcript, const std::string& name)
-{
-    std::smatch match;
-    std::regex pattern(name + R"(\s*=\s*([-+0-9.eE]+))");
-    if (!std::regex_search(transcript, match, pattern))
-        throw std::runtime_error("ngspice printed no " + name + ":\n" + transcript);
-    return std::stod(match[1].str());
-}
-
 ProgramSlews program_chain_slews(const measure::Setup& setup, const fs::path& folder, int stage)
 {
     std::string cell = "INVx2_ASAP7_75t_R";
@@ -615,13 +606,8 @@ ProgramSlews program_chain_slews(const measure::Setup& setup, const fs::path& fo
          << "meas tran falling trig " << node << " val=0.63 fall=1 targ " << node << " val=0.07 fall=1\n"
          << ".endc\n.end\n";
 
-    spill(folder / "chain.sp", deck.str());
-    spill(folder / ".spiceinit", "set num_threads=1\nosdi " + kit::osdi_library(setup.location, setup.kit).string() + "\n");
-    std::string command = "cd '" + folder.string() + "' && ngspice -b chain.sp > chain.log 2>&1";
-    if (std::system(command.c_str()) != 0)
-        throw std::runtime_error("ngspice failed on the chain:\n" + slurp(folder / "chain.log"));
-    std::string transcript = slurp(folder / "chain.log");
-    return {measured(transcript, "rising") * 1e12, measured(transcript, "falling") * 1e12};
+    std::string transcript = run_program(setup, folder, "chain", deck.str());
+    return {printed(transcript, "rising") * 1e12, printed(transcript, "falling") * 1e12};
 }
 
 class CircuitSettled : public ::testing::Test {

@@ -61,8 +61,6 @@ struct SyntheticGate {
     {
         measure::Probe probe;
         probe.width = width;
-        probe.input_crossed = true;
-        probe.input_width = width - 0.4;
         probe.survived = width > edge;
         if (probe.survived) {
             probe.output_width = rate * std::sqrt(width - edge);

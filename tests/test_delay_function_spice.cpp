@@ -23,25 +23,6 @@ measure::Setup delay_setup(const fs::path& build)
     return setup;
 }
 
-std::string run_program(const measure::Setup& setup, const fs::path& folder, const std::string& name, const std::string& deck)
-{
-    spill(folder / (name + ".sp"), deck);
-    spill(folder / ".spiceinit", "set num_threads=1\nosdi " + kit::osdi_library(setup.location, setup.kit).string() + "\n");
-    std::string command = "cd '" + folder.string() + "' && ngspice -b " + name + ".sp > " + name + ".log 2>&1";
-    if (std::system(command.c_str()) != 0)
-        throw std::runtime_error("ngspice failed on " + name + ":\n" + slurp(folder / (name + ".log")));
-    return slurp(folder / (name + ".log"));
-}
-
-double measured(const std::string& transcript, const std::string& name)
-{
-    std::smatch match;
-    std::regex pattern("\\b" + name + R"(\s*=\s*([-+0-9.eE]+))");
-    if (!std::regex_search(transcript, match, pattern))
-        throw std::runtime_error("ngspice printed no " + name + ":\n" + transcript);
-    return std::stod(match[1].str());
-}
-
 std::string replaced(std::string text, const std::string& from, const std::string& to)
 {
     std::size_t at = text.find(from);
@@ -84,8 +65,8 @@ TEST(DelayFunctionSpice, SettledDelayMatchesTheProgramOnTheSameDeck)
                                      ".meas tran in_fall when v(drive)=0.35 fall=1\n"
                                      ".meas tran out_rise when v(out)=0.35 rise=1\n.end");
     std::string transcript = run_program(setup, folder.path(), "steps", deck);
-    double fall = (measured(transcript, "out_fall") - measured(transcript, "in_rise")) * 1e12;
-    double rise = (measured(transcript, "out_rise") - measured(transcript, "in_fall")) * 1e12;
+    double fall = (printed(transcript, "out_fall") - printed(transcript, "in_rise")) * 1e12;
+    double rise = (printed(transcript, "out_rise") - printed(transcript, "in_fall")) * 1e12;
 
     // the input rises first, so the first step gives the falling output of this inverting arc
     EXPECT_NEAR(measure.steps[0].delay, fall, 0.05);
@@ -117,8 +98,8 @@ TEST(DelayFunctionSpice, DelayEquivalentLoadOfAnInverterMatchesItsReceiver)
                                          ".meas tran source_fall when v(source)=0.35 fall=1\n"
                                          ".meas tran drive_rise when v(drive)=0.35 rise=1\n.end");
         std::string transcript = run_program(setup, folder.path(), name, deck);
-        return std::make_pair((measured(transcript, "drive_rise") - measured(transcript, "source_fall")) * 1e12,
-                              (measured(transcript, "drive_fall") - measured(transcript, "source_rise")) * 1e12);
+        return std::make_pair((printed(transcript, "drive_rise") - printed(transcript, "source_fall")) * 1e12,
+                              (printed(transcript, "drive_fall") - printed(transcript, "source_rise")) * 1e12);
     };
     auto real = delays("real", -1);
     auto rising = delays("linear_rise", pin.rise);

@@ -30,29 +30,6 @@ std::string deck_head(const measure::Setup& setup, const std::string& title)
            "\"\n.temp " + temperature + "\n.options tnom=" + temperature + "\n";
 }
 
-std::string run_program(const measure::Setup& setup, const fs::path& folder, const std::string& name,
-                        const std::string& deck, const std::string& arguments)
-{
-    spill(folder / (name + ".sp"), deck);
-    spill(folder / ".spiceinit",
-          "set num_threads=1\nosdi " + kit::osdi_library(setup.location, setup.kit).string() + "\n");
-    std::string command = "cd '" + folder.string() + "' && ngspice -b " + arguments + " " + name + ".sp > " + name +
-                          ".log 2>&1";
-    std::string log = folder / (name + ".log");
-    if (std::system(command.c_str()) != 0)
-        throw std::runtime_error("ngspice failed on " + name + ":\n" + slurp(log));
-    return slurp(log);
-}
-
-double measured(const std::string& transcript, const std::string& name)
-{
-    std::smatch match;
-    std::regex pattern(name + R"(\s*=\s*([-+0-9.eE]+))");
-    if (!std::regex_search(transcript, match, pattern))
-        throw std::runtime_error("ngspice printed no " + name + ":\n" + transcript);
-    return std::stod(match[1].str());
-}
-
 // vectors of a real ascii raw file by name
 std::map<std::string, std::vector<double>> read_raw(const fs::path& path)
 {
@@ -154,9 +131,9 @@ GateStep stepped_capacitance(const measure::Setup& setup, const fs::path& folder
 
     // the source's branch current flows into its positive node, so the gate takes minus the integral
     GateStep step;
-    step.charge = -measured(transcript, "charge");
-    step.leakage = measured(transcript, "leakage");
-    step.tail = measured(transcript, "tail");
+    step.charge = -printed(transcript, "charge");
+    step.leakage = printed(transcript, "leakage");
+    step.tail = printed(transcript, "tail");
     step.capacitance = step.charge / (high - low) * 1e15;
     return step;
 }

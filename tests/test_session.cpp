@@ -1016,3 +1016,15 @@ TEST(Session, JobWithOtherRecordsIsNotServedFromTheCache)
 }
 
 }
+
+TEST(Trace, FirstCrossingInAWindowAndDirection)
+{
+    session::Trace trace;
+    trace.crossings = {{10.0, 1}, {20.0, -1}, {30.0, 1}};
+    ASSERT_NE(trace.first(1, 10.0, 40.0), nullptr);
+    EXPECT_DOUBLE_EQ(trace.first(1, 10.0, 40.0)->time, 10.0);
+    EXPECT_DOUBLE_EQ(trace.first(1, 10.5, 40.0)->time, 30.0);
+    EXPECT_DOUBLE_EQ(trace.first(-1, 0.0, 40.0)->time, 20.0);
+    EXPECT_EQ(trace.first(1, 11.0, 30.0), nullptr);
+    EXPECT_EQ(trace.first(-1, 21.0, 40.0), nullptr);
+}

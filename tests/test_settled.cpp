@@ -254,15 +254,6 @@ TEST(SettledStimulus, UnequalThresholdsThrow)
 
 // against the ngspice program
 
-double measured_charge(const std::string& transcript, const std::string& name)
-{
-    std::smatch match;
-    std::regex pattern(name + R"(\s*=\s*([-+0-9.eE]+))");
-    if (!std::regex_search(transcript, match, pattern))
-        throw std::runtime_error("ngspice printed no " + name + ":\n" + transcript);
-    return std::stod(match[1].str());
-}
-
 TEST(SettledPinCapacitance, AgreesWithTheNgspiceProgram)
 {
     ScratchFolder folder;
@@ -305,15 +296,9 @@ TEST(SettledPinCapacitance, AgreesWithTheNgspiceProgram)
          << "meas tran qrise integ i(vpin) from=0 to=" << ps(shape.fall_start) << "\n"
          << "meas tran qfall integ i(vpin) from=" << ps(shape.fall_start) << " to=" << ps(shape.stop - 10) << "\n"
          << ".endc\n.end\n";
-    spill(folder.path() / "pin.sp", deck.str());
-    spill(folder.path() / ".spiceinit",
-          "set num_threads=1\nosdi " + kit::osdi_library(setup.location, setup.kit).string() + "\n");
-
-    std::string command = "cd '" + folder.path().string() + "' && ngspice -b pin.sp > pin.log 2>&1";
-    ASSERT_EQ(std::system(command.c_str()), 0) << slurp(folder.path() / "pin.log");
-    std::string transcript = slurp(folder.path() / "pin.log");
-    double rise = -measured_charge(transcript, "qrise") / vdd * 1e15;
-    double fall = measured_charge(transcript, "qfall") / vdd * 1e15;
+    std::string transcript = run_program(setup, folder.path(), "pin", deck.str());
+    double rise = -printed(transcript, "qrise") / vdd * 1e15;
+    double fall = printed(transcript, "qfall") / vdd * 1e15;
 
     EXPECT_NEAR(pin.rise_capacitance, rise, 0.02 * rise);
     EXPECT_NEAR(pin.fall_capacitance, fall, 0.02 * fall);

@@ -11,19 +11,13 @@
 
 #include "error.h"
 #include "kit/function.h"
+#include "measure/testbench.h"
 
 namespace cuvol::circuits {
 
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.12g", value);
-    return text;
-}
 
 bool constant(const std::string& net)
 {
@@ -343,15 +337,15 @@ Stimulus stimulus_of(const std::string& input, const toml::table& table, const s
             throw Error(item + " has no time");
         Edge edge{*time, level_of((*pair)[1], item)};
         if (edge.level == level)
-            throw Error(item + " at " + number(edge.time) + " ps does not change the level of " + input);
+            throw Error(item + " at " + measure::deck_number(edge.time) + " ps does not change the level of " + input);
         if (!stimulus.edges.empty()) {
             double previous = stimulus.edges.back().time;
             if (!(edge.time > previous))
-                throw Error(item + " at " + number(edge.time) + " ps does not follow the edge at " + number(previous) +
+                throw Error(item + " at " + measure::deck_number(edge.time) + " ps does not follow the edge at " + measure::deck_number(previous) +
                             " ps");
             if (edge.time - previous < ramp)
-                throw Error(item + ": the pulse of " + number(edge.time - previous) + " ps on " + input +
-                            " is narrower than its full ramp of " + number(ramp) + " ps");
+                throw Error(item + ": the pulse of " + measure::deck_number(edge.time - previous) + " ps on " + input +
+                            " is narrower than its full ramp of " + measure::deck_number(ramp) + " ps");
         }
         level = edge.level;
         stimulus.edges.push_back(edge);

@@ -11,6 +11,7 @@
 #include "error.h"
 #include "kit/netlist.h"
 #include "measure/settled.h"
+#include "measure/testbench.h"
 #include "session/deck.h"
 #include "session/worker.h"
 
@@ -23,52 +24,10 @@ namespace {
 // no ramp of a run starts earlier than this
 constexpr double earliest_corner = 5.0;
 
-std::string number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.12g", value);
-    return text;
-}
-
 std::string lower(std::string text)
 {
     std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
     return text;
-}
-
-std::string read_file(const fs::path& path)
-{
-    std::ifstream stream(path);
-    if (!stream)
-        throw Error("cannot read " + path.string());
-    std::ostringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
-
-bool on_grid(double time, double step)
-{
-    double cells = time / step;
-    double fraction = cells - std::floor(cells);
-    return fraction < 1e-3 || fraction > 1 - 1e-3;
-}
-
-bool off_grids(double time, double step)
-{
-    return !on_grid(time, step) && !on_grid(time, step * 0.97);
-}
-
-// ngspice was seen to stop with a too small step at PWL corners on the step grid, also after a retry at 0.97
-double off_grid_start(double earliest, double ramp, double step)
-{
-    static const double offsets[] = {0.013, 0.029, 0.047, 0.071, 0.089};
-    double base = std::ceil(earliest);
-    for (double offset : offsets) {
-        double start = base + offset;
-        if (off_grids(start, step) && off_grids(start + ramp, step))
-            return start;
-    }
-    throw Error("no start off the step grid for a ramp of " + number(ramp) + " ps");
 }
 
 bool same_header(const kit::Header& a, const kit::Header& b)
@@ -96,12 +55,12 @@ std::vector<Corner> corners_of(const Circuit& circuit, const Stimulus& stimulus,
     double previous = -1e300;
     for (const Edge& edge : stimulus.edges) {
         if (edge.time - previous < ramp - 1e-9)
-            throw Error("case " + circuit.source.name + ": the pulse of " + number(edge.time - previous) + " ps on " +
-                        stimulus.input + " is narrower than its ramp of " + number(ramp) + " ps");
+            throw Error("case " + circuit.source.name + ": the pulse of " + measure::deck_number(edge.time - previous) + " ps on " +
+                        stimulus.input + " is narrower than its ramp of " + measure::deck_number(ramp) + " ps");
         double start = edge.time + shift - ramp / 2;
         if (start < earliest_corner)
             throw Error("case " + circuit.source.name + ": the edge of " + stimulus.input + " at " +
-                        number(edge.time) + " ps starts its ramp before " + number(earliest_corner) + " ps");
+                        measure::deck_number(edge.time) + " ps starts its ramp before " + measure::deck_number(earliest_corner) + " ps");
         if (std::abs(start - corners.back().time) > 1e-6)
             corners.push_back({start, level * vdd});
         corners.push_back({start + ramp, edge.level * vdd});
@@ -123,7 +82,7 @@ std::string source_line(const std::string& input, const std::string& node, const
     for (std::size_t i = 0; i < corners.size(); ++i) {
         if (i % 4 == 0)
             text += "\n+";
-        text += " " + number(corners[i].time) + "p " + number(corners[i].level);
+        text += " " + measure::deck_number(corners[i].time) + "p " + measure::deck_number(corners[i].level);
     }
     return text + ")\n";
 }
@@ -142,15 +101,6 @@ void add_watches(const Circuit& circuit, session::Job& job, const std::vector<do
         job.watches.push_back({node_vector(circuit, net), thresholds(circuit)});
         job.integrals.push_back({node_vector(circuit, net), marks});
     }
-}
-
-const session::Crossing* first_crossing(const session::Trace& trace, int direction, double from, double to)
-{
-    for (const session::Crossing& crossing : trace.crossings) {
-        if (crossing.direction == direction && crossing.time >= from && crossing.time < to)
-            return &crossing;
-    }
-    return nullptr;
 }
 
 int crossings_in(const session::Trace& trace, double from, double to)
@@ -185,8 +135,8 @@ Circuit prepare_circuit(const measure::Setup& setup, const Case& source)
     const kit::Header& header = circuit.header;
     if (std::abs(header.voltage - setup.corner.vdd) > 1e-9 ||
         std::abs(header.temperature - setup.corner.temperature) > 1e-9)
-        throw Error(where + ": the kit library " + header.library_name + " is at " + number(header.voltage) + " V and " +
-                    number(header.temperature) + " C, not at corner " + setup.corner.name);
+        throw Error(where + ": the kit library " + header.library_name + " is at " + measure::deck_number(header.voltage) + " V and " +
+                    measure::deck_number(header.temperature) + " C, not at corner " + setup.corner.name);
     if (std::abs(header.delay_threshold_rise - header.delay_threshold_fall) > 1e-9)
         throw Error(where + ": rise and fall delay thresholds differ in " + header.library_name);
     if (std::abs(header.slew_lower_rise - header.slew_lower_fall) > 1e-9 ||
@@ -210,7 +160,7 @@ Circuit prepare_circuit(const measure::Setup& setup, const Case& source)
         kit::CellName parsed = kit::parse_cell_name(setup.kit, name);
         fs::path netlist = kit::write_netlist(kit::spice_netlist(setup.location, setup.kit, parsed.flavour), name,
                                               setup.build / "netlists");
-        ports[name] = measure::subckt_ports(read_file(netlist), name);
+        ports[name] = measure::subckt_ports(measure::read_text(netlist), name);
         netlists += ".include \"" + fs::absolute(netlist).string() + "\"\n";
     }
 
@@ -273,13 +223,13 @@ Circuit prepare_circuit(const measure::Setup& setup, const Case& source)
     for (const Net& net : circuit.view.nets)
         saves += (saves.empty() ? "" : " ") + std::string("v(") + circuit.nodes.at(net.name) + ")";
 
-    std::string temperature = number(setup.corner.temperature);
+    std::string temperature = measure::deck_number(setup.corner.temperature);
     circuit.deck = session::fill_deck(session::read_deck(setup.root / "decks" / "circuit.sp"),
                                       {{"case", source.name},
                                        {"models", kit::model_card(setup.location, setup.kit, setup.corner.process).string()},
                                        {"netlists", netlists},
                                        {"temperature", temperature},
-                                       {"vdd", number(circuit.vdd)},
+                                       {"vdd", measure::deck_number(circuit.vdd)},
                                        {"instances", instances},
                                        {"loads", loads},
                                        {"saves", saves}});
@@ -326,13 +276,13 @@ double train_shift(const Circuit& circuit, double max_step)
         for (const Stimulus& stimulus : circuit.source.stimuli) {
             std::vector<Corner> corners = corners_of(circuit, stimulus, shift);
             for (std::size_t i = 1; i < corners.size() && clear; ++i)
-                clear = off_grids(corners[i].time, max_step);
+                clear = !measure::on_step_grid(corners[i].time, max_step);
         }
         if (clear)
             return shift;
     }
     throw Error("case " + circuit.source.name + ": no shift of its edges keeps every ramp corner off the grid of a " +
-                number(max_step) + " ps step");
+                measure::deck_number(max_step) + " ps step");
 }
 
 session::Job case_job(const measure::Setup& setup, const Case& source, double max_step)
@@ -376,7 +326,7 @@ std::vector<NetTrace> case_traces(const Circuit& circuit, double max_step, const
         const session::Trace& trace = result.trace(node_vector(circuit, names[i]), middle_threshold(circuit));
         double end = result.levels[i].at(0);
         if (std::abs(end) > settled_share * vdd && std::abs(end - vdd) > settled_share * vdd)
-            throw Error("case " + circuit.source.name + ": net " + names[i] + " is at " + number(end) +
+            throw Error("case " + circuit.source.name + ": net " + names[i] + " is at " + measure::deck_number(end) +
                         " V at the end of the glitch train, not at a rail");
         NetTrace net{names[i], trace.crossings, trace.segments};
         for (session::Crossing& crossing : net.crossings)
@@ -394,7 +344,7 @@ SettledPlan settled_plan(const Circuit& circuit, double window, double max_step)
     for (const Stimulus& stimulus : circuit.source.stimuli) {
         double ramp = input_ramp(circuit, stimulus.slew);
         for (int level : {1 - stimulus.initial, stimulus.initial}) {
-            double start = off_grid_start(earliest, ramp, max_step);
+            double start = measure::off_grid_start(earliest, ramp, max_step);
             plan.edges.push_back({stimulus.input, level, start});
             plan.ramp_end = start + ramp;
             earliest = start + ramp + window;
@@ -414,7 +364,7 @@ session::Job settled_job(const Circuit& circuit, double window, double max_step)
 {
     SettledPlan plan = settled_plan(circuit, window, max_step);
     session::Job job;
-    job.label = "circuit " + circuit.source.name + " settled edges, window " + number(window);
+    job.label = "circuit " + circuit.source.name + " settled edges, window " + measure::deck_number(window);
     std::string sources;
     for (const Stimulus& stimulus : circuit.source.stimuli) {
         double ramp = input_ramp(circuit, stimulus.slew);
@@ -475,14 +425,14 @@ SettledMeasure measure_settled(const Circuit& circuit, double window, double max
         for (std::size_t mark = 0; mark < states.size(); ++mark) {
             double expected = states[mark].at(names[i]) * vdd;
             double other = vdd - expected;
-            std::string when = mark < plan.edges.size() ? "before the edge at " + number(plan.edges[mark].start) + " ps"
+            std::string when = mark < plan.edges.size() ? "before the edge at " + measure::deck_number(plan.edges[mark].start) + " ps"
                                                         : "at the end";
             if (std::abs(levels[mark] - expected) <= settled_share * vdd)
                 continue;
             if (std::abs(levels[mark] - other) <= settled_share * vdd)
-                throw Error(where + ": net " + names[i] + " sits at " + number(levels[mark]) + " V " + when +
+                throw Error(where + ": net " + names[i] + " sits at " + measure::deck_number(levels[mark]) + " V " + when +
                             ", the other rail than the cell functions give");
-            measure.problem = "net " + names[i] + " at " + number(levels[mark]) + " V " + when;
+            measure.problem = "net " + names[i] + " at " + measure::deck_number(levels[mark]) + " V " + when;
             return measure;
         }
     }
@@ -512,8 +462,8 @@ SettledMeasure measure_settled(const Circuit& circuit, double window, double max
                     throw Error(where + ": net " + net + " crosses VDD/2 " + std::to_string(count) + " times on the " +
                                 edge_name + ", not once");
                 int direction = after > before ? 1 : -1;
-                const session::Crossing* low = first_crossing(result.trace(vector, lower), direction, from, to);
-                const session::Crossing* high = first_crossing(result.trace(vector, upper), direction, from, to);
+                const session::Crossing* low = result.trace(vector, lower).first(direction, from, to);
+                const session::Crossing* high = result.trace(vector, upper).first(direction, from, to);
                 if (!low || !high)
                     throw Error(where + ": net " + net + " misses its " + (low ? "upper" : "lower") +
                                 " slew threshold on the " + edge_name);

@@ -10,6 +10,7 @@
 
 #include "error.h"
 #include "kit/netlist.h"
+#include "measure/testbench.h"
 #include "session/deck.h"
 #include "session/worker.h"
 
@@ -19,40 +20,16 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.12g", value);
-    return text;
-}
-
 std::string seconds(double picoseconds)
 {
-    return number(picoseconds * 1e-12);
-}
-
-std::string read_text(const fs::path& path)
-{
-    std::ifstream stream(path);
-    if (!stream)
-        throw Error("cannot read " + path.string());
-    std::ostringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
-
-bool near_grid(double time, double step)
-{
-    double cells = time / step;
-    double fraction = cells - std::floor(cells);
-    return fraction < 1e-3 || fraction > 1 - 1e-3;
+    return deck_number(picoseconds * 1e-12);
 }
 
 bool off_grids(const std::vector<double>& corners, const std::vector<double>& steps)
 {
     for (double corner : corners) {
         for (double step : steps) {
-            if (near_grid(corner, step) || near_grid(corner, step * 0.97))
+            if (on_step_grid(corner, step))
                 return false;
         }
     }
@@ -87,15 +64,6 @@ std::vector<const session::Crossing*> crossings_in(const session::Trace& trace, 
     return found;
 }
 
-const session::Crossing* first_in(const session::Trace& trace, int direction, double from, double to)
-{
-    for (const session::Crossing& crossing : trace.crossings) {
-        if (crossing.direction == direction && crossing.time >= from && crossing.time < to)
-            return &crossing;
-    }
-    return nullptr;
-}
-
 }
 
 Layout lay_out(const Train& train, double vdd, const std::vector<double>& steps)
@@ -106,7 +74,7 @@ Layout lay_out(const Train& train, double vdd, const std::vector<double>& steps)
     std::vector<Segment> order;
     auto add = [&](SegmentKind kind, int polarity, double width) {
         if (kind == SegmentKind::pulse && !(width > 0))
-            throw Error("pulse width " + number(width) + " ps is not positive");
+            throw Error("pulse width " + deck_number(width) + " ps is not positive");
         Segment segment;
         segment.kind = kind;
         segment.polarity = polarity;
@@ -121,7 +89,7 @@ Layout lay_out(const Train& train, double vdd, const std::vector<double>& steps)
     add(SegmentKind::step, -1, 0);
 
     Layout layout;
-    std::vector<std::string> corners_text = {"0 " + number(vdd)};
+    std::vector<std::string> corners_text = {"0 " + deck_number(vdd)};
     double earliest = 5.0;
     for (Segment& segment : order) {
         std::vector<std::pair<double, double>> corners = shape(segment);
@@ -139,9 +107,9 @@ Layout lay_out(const Train& train, double vdd, const std::vector<double>& steps)
             break;
         }
         if (!placed)
-            throw Error("no start off the step grid for a pulse of " + number(segment.width) + " ps");
+            throw Error("no start off the step grid for a pulse of " + deck_number(segment.width) + " ps");
         for (const auto& corner : corners)
-            corners_text.push_back(seconds(segment.start + corner.first) + " " + number(corner.second * vdd));
+            corners_text.push_back(seconds(segment.start + corner.first) + " " + deck_number(corner.second * vdd));
         layout.marks.push_back(segment.start - 0.5);
         layout.segments.push_back(segment);
         earliest = segment.end + train.gap;
@@ -200,10 +168,10 @@ TrainMeasure measure_train(const Layout& layout, const Thresholds& levels, const
 
     auto slew_of = [&](const session::Trace& lower, const session::Trace& upper, int direction, double from, double to,
                        const std::string& what) {
-        const session::Crossing* low = first_in(lower, direction, from, to);
-        const session::Crossing* high = first_in(upper, direction, from, to);
+        const session::Crossing* low = lower.first(direction, from, to);
+        const session::Crossing* high = upper.first(direction, from, to);
         if (!low || !high)
-            throw Error(what + " misses a slew threshold at the step from " + number(from) + " ps");
+            throw Error(what + " misses a slew threshold at the step from " + deck_number(from) + " ps");
         return std::abs(high->time - low->time) * levels.derate;
     };
 
@@ -213,8 +181,8 @@ TrainMeasure measure_train(const Layout& layout, const Thresholds& levels, const
         const Segment& segment = layout.segments[i];
         double from = segment.start;
         double to = i + 1 < layout.segments.size() ? layout.segments[i + 1].start : layout.stop;
-        std::string where = (segment.kind == SegmentKind::step ? "step" : "pulse of " + number(segment.width) + " ps") +
-                            " at " + number(segment.start) + " ps";
+        std::string where = (segment.kind == SegmentKind::step ? "step" : "pulse of " + deck_number(segment.width) + " ps") +
+                            " at " + deck_number(segment.start) + " ps";
 
         // the output must sit at its rail before every segment
         int output_level = first_output(input_level, sense);
@@ -337,7 +305,7 @@ void EdgeSearch::take(const std::vector<Probe>& probes)
                     std::to_string(probes.size()));
     for (const Probe& probe : probes) {
         if (runs_ > 0 && (probe.width <= low_ || probe.width >= high_))
-            throw Error("pulse of " + number(probe.width) + " ps lies outside the bracket");
+            throw Error("pulse of " + deck_number(probe.width) + " ps lies outside the bracket");
     }
 
     std::vector<Probe> sorted = probes;
@@ -348,11 +316,8 @@ void EdgeSearch::take(const std::vector<Probe>& probes)
     // a survivor narrower than a cancelled pulse is numerical noise at the edge; it is counted, and the
     // bracket keeps the widest cancelled pulse and the narrowest survivor above it
     for (const Probe& probe : probes) {
-        if (!probe.survived && probe.width > low_) {
-            low_ = probe.width;
-            low_probe_ = probe;
-            low_known_ = true;
-        }
+        if (!probe.survived)
+            low_ = std::max(low_, probe.width);
     }
     survivors_.clear();
     for (const Probe& probe : sorted) {
@@ -362,7 +327,7 @@ void EdgeSearch::take(const std::vector<Probe>& probes)
             ++noise_;
     }
     if (survivors_.empty())
-        throw Error("no pulse up to " + number(runs_ == 0 ? first_bracket_ : high_) +
+        throw Error("no pulse up to " + deck_number(runs_ == 0 ? first_bracket_ : high_) +
                     " ps survives: the cancellation edge lies outside the first bracket");
     high_ = survivors_.front().width;
     edge_ = survivors_.front();
@@ -381,9 +346,9 @@ void EdgeSearch::take(const std::vector<Probe>& probes)
     span_ = (high_ - low_) * slope;
     done_ = span_ < search_span_limit;
     if (!done_ && runs_ >= search_run_limit)
-        throw Error("cancellation edge not within " + number(search_span_limit) + " ps in T after " +
-                    std::to_string(runs_) + " runs (bracket " + number(low_) + " to " + number(high_) +
-                    " ps, span " + number(span_) + " ps)");
+        throw Error("cancellation edge not within " + deck_number(search_span_limit) + " ps in T after " +
+                    std::to_string(runs_) + " runs (bracket " + deck_number(low_) + " to " + deck_number(high_) +
+                    " ps, span " + deck_number(span_) + " ps)");
 }
 
 std::vector<double> training_offsets(double limit)
@@ -431,8 +396,8 @@ const ConditionPoints& ArcPoints::at(std::size_t slew, std::size_t load) const
         if (std::abs(condition.slew - slews.at(slew)) < 1e-9 && std::abs(condition.load - loads.at(load)) < 1e-9)
             return condition;
     }
-    throw Error("arc " + arc.pin + " has no condition at slew " + number(slews.at(slew)) + " ps and load " +
-                number(loads.at(load)) + " fF");
+    throw Error("arc " + arc.pin + " has no condition at slew " + deck_number(slews.at(slew)) + " ps and load " +
+                deck_number(loads.at(load)) + " fF");
 }
 
 DelayPlan plan_delay_function(const Setup& setup, const std::string& cell, const DelayFunctionConfig& config)
@@ -463,35 +428,22 @@ session::Job train_job(const Setup& setup, const DelayPlan& plan, const ArcPlan&
         throw Error(label + ": a pulse train needs one shaping stage at least");
 
     std::map<std::string, std::string> shaper_nodes = {{"A", "source"}, {"Y", "drive"}, {"VDD", "supply"}, {"VSS", "ground"}};
+    std::string shaper_ports = port_nodes(plan.shaper_ports, shaper_nodes, plan.shaper);
     std::string shaping;
-    for (int i = 1; i <= train.shapers; ++i) {
-        std::string ports;
-        for (const std::string& port : plan.shaper_ports) {
-            auto found = shaper_nodes.find(port);
-            if (found == shaper_nodes.end())
-                throw Error(plan.shaper + ": port " + port + " has no testbench node");
-            ports += (ports.empty() ? "" : " ") + found->second;
-        }
-        shaping += "xshape" + std::to_string(i) + " " + ports + " " + plan.shaper + "\n";
-    }
+    for (int i = 1; i <= train.shapers; ++i)
+        shaping += "xshape" + std::to_string(i) + " " + shaper_ports + " " + plan.shaper + "\n";
 
     std::map<std::string, std::string> nodes;
     std::string sides;
     for (const auto& [pin, level] : arc.arc.side) {
         nodes[pin] = "side_" + pin;
-        sides += "vside_" + pin + " side_" + pin + " 0 " + number(level ? vdd : 0.0) + "\n";
+        sides += "vside_" + pin + " side_" + pin + " 0 " + deck_number(level ? vdd : 0.0) + "\n";
     }
     nodes[arc.arc.pin] = "drive";
     nodes[plan.cell.kit_cell.output] = "out";
     nodes["VDD"] = "supply";
     nodes["VSS"] = "ground";
-    std::string ports;
-    for (const std::string& port : plan.cell.ports) {
-        auto found = nodes.find(port);
-        if (found == nodes.end())
-            throw Error(plan.cell.cell + ": port " + port + " has no testbench node");
-        ports += (ports.empty() ? "" : " ") + found->second;
-    }
+    std::string ports = port_nodes(plan.cell.ports, nodes, plan.cell.cell);
 
     std::set<std::string> netlists = {fs::absolute(plan.cell.netlist).string(), fs::absolute(plan.shaper_netlist).string()};
     std::string includes;
@@ -505,8 +457,8 @@ session::Job train_job(const Setup& setup, const DelayPlan& plan, const ArcPlan&
                                            {"shaper", plan.shaper},
                                            {"models", kit::model_card(setup.location, setup.kit, setup.corner.process).string()},
                                            {"netlists", includes},
-                                           {"temperature", number(setup.corner.temperature)},
-                                           {"vdd", number(vdd)},
+                                           {"temperature", deck_number(setup.corner.temperature)},
+                                           {"vdd", deck_number(vdd)},
                                            {"shaping", shaping},
                                            {"pwl", layout.pwl},
                                            {"sides", sides},
@@ -516,7 +468,7 @@ session::Job train_job(const Setup& setup, const DelayPlan& plan, const ArcPlan&
     session::Job job;
     job.label = label;
     job.deck = deck;
-    job.alters = {{"cin", number(train.input_capacitance * 1e-15)}, {"cload", number(train.load * 1e-15)}};
+    job.alters = {{"cin", deck_number(train.input_capacitance * 1e-15)}, {"cload", deck_number(train.load * 1e-15)}};
     job.step = max_step;
     job.stop = layout.stop;
     job.max_step = max_step;

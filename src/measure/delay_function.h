@@ -100,8 +100,6 @@ struct Probe {
     bool survived = false;
     double time = 0;
     double output_width = 0;
-    bool input_crossed = false;
-    double input_width = 0;
 };
 
 constexpr int search_widths = 8;
@@ -134,8 +132,6 @@ private:
     int runs_ = 0;
     bool done_ = false;
     Probe edge_;
-    Probe low_probe_;
-    bool low_known_ = false;
     std::vector<Probe> survivors_;
     int noise_ = 0;
 };

@@ -239,8 +239,6 @@ private:
             probe.survived = pulse.survived;
             probe.time = pulse.time;
             probe.output_width = pulse.output_width;
-            probe.input_crossed = pulse.input_crossed;
-            probe.input_width = pulse.input_width;
             probes.push_back(probe);
             if (pulse.survived)
                 side.search_points.push_back({pulse.width, 0, pulse.time, pulse.delay});

@@ -9,6 +9,7 @@
 
 #include "error.h"
 #include "kit/netlist.h"
+#include "measure/testbench.h"
 #include "session/deck.h"
 #include "session/worker.h"
 
@@ -21,40 +22,10 @@ namespace {
 constexpr double first_edge = 10.013;
 constexpr double window = 120.0;
 
-std::string number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.12g", value);
-    return text;
-}
-
-std::string read_text(const fs::path& path)
-{
-    std::ifstream stream(path);
-    if (!stream)
-        throw Error("cannot read " + path.string());
-    std::ostringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
-
-std::string node_list(const std::vector<std::string>& ports, const std::map<std::string, std::string>& nodes,
-                      const std::string& cell)
-{
-    std::string line;
-    for (const std::string& port : ports) {
-        auto found = nodes.find(port);
-        if (found == nodes.end())
-            throw Error(cell + ": port " + port + " has no testbench node");
-        line += (line.empty() ? "" : " ") + found->second;
-    }
-    return line;
-}
-
 std::string instance(const std::string& name, const std::vector<std::string>& ports,
                      const std::map<std::string, std::string>& nodes, const std::string& cell)
 {
-    return name + " " + node_list(ports, nodes, cell) + " " + cell + "\n";
+    return name + " " + port_nodes(ports, nodes, cell) + " " + cell + "\n";
 }
 
 const kit::Arc& first_arc(const CellPlan& cell, const std::string& pin)
@@ -105,7 +76,7 @@ session::Job pin_job(const Setup& setup, const PinTestbench& bench, const std::s
         receivers = instance("xreceiver", bench.cell.ports, dut, bench.cell.cell) +
                     instance("xcopy", bench.cell.ports, copy, bench.cell.cell);
     }
-    std::string driver = node_list(bench.driver_ports, {{"A", "source"}, {"Y", "drive"}, {"VDD", "supply"}, {"VSS", "ground"}},
+    std::string driver = port_nodes(bench.driver_ports, {{"A", "source"}, {"Y", "drive"}, {"VDD", "supply"}, {"VSS", "ground"}},
                                    bench.driver);
 
     std::set<std::string> netlists = {fs::absolute(bench.cell.netlist).string(), fs::absolute(bench.driver_netlist).string()};
@@ -118,21 +89,21 @@ session::Job pin_job(const Setup& setup, const PinTestbench& bench, const std::s
                                            {"receiver", real ? bench.cell.cell + " pin " + pin : "a linear capacitor"},
                                            {"models", kit::model_card(setup.location, setup.kit, setup.corner.process).string()},
                                            {"netlists", includes},
-                                           {"temperature", number(setup.corner.temperature)},
-                                           {"vdd", number(vdd)},
+                                           {"temperature", deck_number(setup.corner.temperature)},
+                                           {"vdd", deck_number(vdd)},
                                            {"driver_ports", driver},
                                            {"receivers", receivers}});
 
     // the driver's input rises first, so the pin falls first
     double second = first_edge + ramp + window;
     double stop = second + ramp + window;
-    auto seconds = [](double picoseconds) { return number(picoseconds * 1e-12); };
+    auto seconds = [](double picoseconds) { return deck_number(picoseconds * 1e-12); };
     session::Job job;
-    job.label = bench.cell.cell + "/" + pin + (real ? " real receiver" : " linear " + number(capacitance) + " fF");
+    job.label = bench.cell.cell + "/" + pin + (real ? " real receiver" : " linear " + deck_number(capacitance) + " fF");
     job.deck = deck;
-    job.alters = {{"cload", number(std::max(capacitance, 0.0) * 1e-15)},
+    job.alters = {{"cload", deck_number(std::max(capacitance, 0.0) * 1e-15)},
                   {"@vsource[pwl]", "[ 0 0 " + seconds(first_edge) + " 0 " + seconds(first_edge + ramp) + " " +
-                                        number(vdd) + " " + seconds(second) + " " + number(vdd) + " " +
+                                        deck_number(vdd) + " " + seconds(second) + " " + deck_number(vdd) + " " +
                                         seconds(second + ramp) + " 0 ]"}};
     job.step = setup.max_step;
     job.stop = stop;
@@ -178,8 +149,8 @@ double next_capacitance(const std::vector<std::pair<double, double>>& samples, d
     const auto& b = samples.back();
     double slope = (b.second - a.second) / (b.first - a.first);
     if (!(slope > 0) || !std::isfinite(slope))
-        throw Error("driver delay does not grow with its load (" + number(a.first) + " fF: " + number(a.second) +
-                    " ps, " + number(b.first) + " fF: " + number(b.second) + " ps)");
+        throw Error("driver delay does not grow with its load (" + deck_number(a.first) + " fF: " + deck_number(a.second) +
+                    " ps, " + deck_number(b.first) + " fF: " + deck_number(b.second) + " ps)");
     return std::max(0.0, b.first + (target - b.second) / slope);
 }
 

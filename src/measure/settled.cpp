@@ -10,6 +10,7 @@
 
 #include "error.h"
 #include "kit/netlist.h"
+#include "measure/testbench.h"
 #include "session/deck.h"
 #include "session/worker.h"
 
@@ -23,13 +24,6 @@ namespace {
 constexpr double settled_share = 0.005;
 constexpr int settle_rounds = 4;
 
-std::string number(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.12g", value);
-    return text;
-}
-
 std::vector<double> merged(const std::vector<double>& grid, const std::vector<double>& added)
 {
     std::vector<double> axis = grid;
@@ -38,46 +32,6 @@ std::vector<double> merged(const std::vector<double>& grid, const std::vector<do
     axis.erase(std::unique(axis.begin(), axis.end(), [](double a, double b) { return std::abs(a - b) < 1e-9; }),
                axis.end());
     return axis;
-}
-
-bool on_grid(double time, double step)
-{
-    double cells = time / step;
-    double fraction = cells - std::floor(cells);
-    return fraction < 1e-3 || fraction > 1 - 1e-3;
-}
-
-// every PWL corner is placed off the step grid, where ngspice was seen to stop with a too small step
-double off_grid_start(double earliest, double ramp, double step)
-{
-    static const double offsets[] = {0.013, 0.029, 0.047, 0.071, 0.089};
-    double base = std::ceil(earliest);
-    for (double offset : offsets) {
-        double start = base + offset;
-        if (!on_grid(start, step) && !on_grid(start + ramp, step) && !on_grid(start, step * 0.97) &&
-            !on_grid(start + ramp, step * 0.97))
-            return start;
-    }
-    throw Error("no start off the step grid for a ramp of " + number(ramp) + " ps");
-}
-
-std::string read_file(const fs::path& path)
-{
-    std::ifstream stream(path);
-    if (!stream)
-        throw Error("cannot read " + path.string());
-    std::ostringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
-
-const session::Crossing* crossing_in(const session::Trace& trace, int direction, double from, double to)
-{
-    for (const session::Crossing& crossing : trace.crossings) {
-        if (crossing.direction == direction && crossing.time >= from && crossing.time < to)
-            return &crossing;
-    }
-    return nullptr;
 }
 
 }
@@ -113,13 +67,13 @@ CellPlan plan_cell(const Setup& setup, const std::string& cell, const AddedPoint
     plan.kit_cell = kit::read_kit_cell(setup.location, setup.kit, cell, setup.corner.process);
     const kit::Header& header = plan.kit_cell.header;
     if (std::abs(header.voltage - setup.corner.vdd) > 1e-9 || std::abs(header.temperature - setup.corner.temperature) > 1e-9)
-        throw Error(cell + ": the kit library " + header.library_name + " is at " + number(header.voltage) + " V and " +
-                    number(header.temperature) + " C, not at corner " + setup.corner.name);
+        throw Error(cell + ": the kit library " + header.library_name + " is at " + deck_number(header.voltage) + " V and " +
+                    deck_number(header.temperature) + " C, not at corner " + setup.corner.name);
 
     kit::CellName name = kit::parse_cell_name(setup.kit, cell);
     plan.netlist = kit::write_netlist(kit::spice_netlist(setup.location, setup.kit, name.flavour), cell,
                                       setup.build / "netlists");
-    plan.ports = subckt_ports(read_file(plan.netlist), cell);
+    plan.ports = subckt_ports(read_text(plan.netlist), cell);
     plan.area = kit::lef_area(kit::lef_file(setup.location, setup.kit, name.flavour), cell);
 
     kit::Expression function = kit::Expression::parse(plan.kit_cell.function);
@@ -168,39 +122,33 @@ session::Job settled_job(const Setup& setup, const CellPlan& plan, const ArcPlan
     std::string sides;
     for (const auto& [pin, level] : arc.arc.side) {
         nodes[pin] = "side_" + pin;
-        sides += "vside_" + pin + " side_" + pin + " 0 " + number(level ? vdd : 0.0) + "\n";
+        sides += "vside_" + pin + " side_" + pin + " 0 " + deck_number(level ? vdd : 0.0) + "\n";
     }
     nodes[arc.arc.pin] = "drive";
     nodes[plan.kit_cell.output] = "out";
     nodes["VDD"] = "supply";
     nodes["VSS"] = "ground";
-    std::string ports;
-    for (const std::string& port : plan.ports) {
-        auto found = nodes.find(port);
-        if (found == nodes.end())
-            throw Error(plan.cell + ": port " + port + " has no testbench node");
-        ports += (ports.empty() ? "" : " ") + found->second;
-    }
+    std::string ports = port_nodes(plan.ports, nodes, plan.cell);
 
     std::string deck = session::fill_deck(session::read_deck(setup.root / "decks" / "settled.sp"),
                                           {{"cell", plan.cell},
                                            {"pin", arc.arc.pin},
                                            {"models", kit::model_card(setup.location, setup.kit, setup.corner.process).string()},
                                            {"netlist", fs::absolute(plan.netlist).string()},
-                                           {"temperature", number(setup.corner.temperature)},
-                                           {"vdd", number(vdd)},
+                                           {"temperature", deck_number(setup.corner.temperature)},
+                                           {"vdd", deck_number(vdd)},
                                            {"sides", sides},
                                            {"ports", ports}});
 
-    auto seconds = [](double picoseconds) { return number(picoseconds * 1e-12); };
+    auto seconds = [](double picoseconds) { return deck_number(picoseconds * 1e-12); };
     session::Job job;
     job.label = plan.cell + "/" + arc.arc.pin + (arc.arc.when.empty() ? "" : "[" + arc.arc.when + "]") +
-                " slew=" + number(stimulus.slew) + " load=" + number(stimulus.load) + " settle=" + number(stimulus.settle);
+                " slew=" + deck_number(stimulus.slew) + " load=" + deck_number(stimulus.load) + " settle=" + deck_number(stimulus.settle);
     job.deck = deck;
-    job.alters = {{"cload", number(stimulus.load * 1e-15)},
+    job.alters = {{"cload", deck_number(stimulus.load * 1e-15)},
                   {"@vpin[pwl]", "[ 0 0 " + seconds(stimulus.rise_start) + " 0 " +
-                                     seconds(stimulus.rise_start + stimulus.ramp) + " " + number(vdd) + " " +
-                                     seconds(stimulus.fall_start) + " " + number(vdd) + " " +
+                                     seconds(stimulus.rise_start + stimulus.ramp) + " " + deck_number(vdd) + " " +
+                                     seconds(stimulus.fall_start) + " " + deck_number(vdd) + " " +
                                      seconds(stimulus.fall_start + stimulus.ramp) + " 0 ]"}};
     job.step = max_step;
     job.stop = stimulus.stop;
@@ -229,8 +177,8 @@ PointMeasure measure_point(const kit::Header& header, const ArcPlan& arc, const 
 
     const session::Trace& input_rise = result.trace("v(drive)", header.delay_threshold_rise / 100 * vdd);
     const session::Trace& input_fall = result.trace("v(drive)", header.delay_threshold_fall / 100 * vdd);
-    const session::Crossing* in_up = crossing_in(input_rise, 1, 0, stimulus.fall_start);
-    const session::Crossing* in_down = crossing_in(input_fall, -1, stimulus.fall_start, stimulus.stop);
+    const session::Crossing* in_up = input_rise.first(1, 0, stimulus.fall_start);
+    const session::Crossing* in_down = input_fall.first(-1, stimulus.fall_start, stimulus.stop);
     if (!in_up || !in_down || input_rise.crossings.size() != 2 || input_fall.crossings.size() != 2)
         throw Error("input ramp of " + arc.arc.pin + " does not cross its threshold once each way");
 
@@ -242,16 +190,16 @@ PointMeasure measure_point(const kit::Header& header, const ArcPlan& arc, const 
     double low_rail = positive ? at_end : before_fall;
     if (std::abs(high_rail - vdd) > settled_share * vdd || std::abs(low_rail) > settled_share * vdd) {
         measure.settled = false;
-        measure.problem = "output at " + number(before_fall) + " V before the second edge and " + number(at_end) +
+        measure.problem = "output at " + deck_number(before_fall) + " V before the second edge and " + deck_number(at_end) +
                           " V at the end";
         return measure;
     }
 
     auto edge = [&](int direction, double from, double to, double& delay, double& slew, const session::Crossing& input) {
         double threshold = (direction > 0 ? header.delay_threshold_rise : header.delay_threshold_fall) / 100 * vdd;
-        const session::Crossing* middle = crossing_in(result.trace("v(out)", threshold), direction, from, to);
-        const session::Crossing* lower = crossing_in(result.trace("v(out)", header.slew_lower_rise / 100 * vdd), direction, from, to);
-        const session::Crossing* upper = crossing_in(result.trace("v(out)", header.slew_upper_rise / 100 * vdd), direction, from, to);
+        const session::Crossing* middle = result.trace("v(out)", threshold).first(direction, from, to);
+        const session::Crossing* lower = result.trace("v(out)", header.slew_lower_rise / 100 * vdd).first(direction, from, to);
+        const session::Crossing* upper = result.trace("v(out)", header.slew_upper_rise / 100 * vdd).first(direction, from, to);
         if (!middle || !lower || !upper)
             throw Error("output of " + arc.arc.pin + " misses a " + (direction > 0 ? "rising" : "falling") + " crossing");
         delay = middle->time - input.time;
@@ -398,8 +346,8 @@ std::vector<CellTables> characterise_cells(const Setup& setup, const std::vector
             double rise = first->measure.input_rise_charge / setup.corner.vdd * 1000;
             double fall = first->measure.input_fall_charge / setup.corner.vdd * 1000;
             if (!(rise > 0) || !(fall > 0))
-                throw Error(plan.cell + ": input " + pin + " drew no positive charge (" + number(rise) + " and " +
-                            number(fall) + " fF)");
+                throw Error(plan.cell + ": input " + pin + " drew no positive charge (" + deck_number(rise) + " and " +
+                            deck_number(fall) + " fF)");
             tables[c].model.inputs.push_back({pin, rise, fall});
         }
     }

@@ -9,6 +9,15 @@
 
 namespace cuvol::session {
 
+const Crossing* Trace::first(int direction, double from, double to) const
+{
+    for (const Crossing& crossing : crossings) {
+        if (crossing.direction == direction && crossing.time >= from && crossing.time < to)
+            return &crossing;
+    }
+    return nullptr;
+}
+
 const Trace& Result::trace(const std::string& vector, double threshold) const
 {
     for (const Trace& trace : traces) {

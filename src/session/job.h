@@ -56,6 +56,9 @@ struct Trace {
     double threshold = 0;
     std::vector<Crossing> crossings;
     std::vector<Segment> segments;
+
+    // the first crossing in the given direction within [from, to), or none
+    const Crossing* first(int direction, double from, double to) const;
 };
 
 struct Record {

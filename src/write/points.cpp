@@ -43,6 +43,34 @@ json direction_json(const measure::DirectionPoints& direction)
             {"held_out", point_list(direction.held_out)}};
 }
 
+json pins_json(const std::vector<measure::PinLoad>& pins)
+{
+    json list = json::array();
+    for (const measure::PinLoad& pin : pins) {
+        list.push_back({{"pin", pin.pin},
+                        {"rise", pin.rise},
+                        {"fall", pin.fall},
+                        {"rise_charge", pin.rise_charge},
+                        {"fall_charge", pin.fall_charge},
+                        {"driver_rise_delay", pin.driver_rise_delay},
+                        {"driver_fall_delay", pin.driver_fall_delay},
+                        {"runs", pin.runs}});
+    }
+    return list;
+}
+
+json read_json(const std::filesystem::path& path)
+{
+    std::ifstream stream(path);
+    if (!stream)
+        throw Error("cannot read " + path.string());
+    try {
+        return json::parse(stream);
+    } catch (const json::parse_error& failure) {
+        throw Error(path.string() + ": " + failure.what());
+    }
+}
+
 // strict reading: a missing key, a wrong type or a value that is not finite fails with its place
 class Reader {
 public:
@@ -203,17 +231,7 @@ nlohmann::json points_json(const measure::CellPoints& cell)
     data["max_step"] = cell.max_step;
     data["shaper"] = cell.shaper;
 
-    data["pins"] = json::array();
-    for (const measure::PinLoad& pin : cell.pins) {
-        data["pins"].push_back({{"pin", pin.pin},
-                                {"rise", pin.rise},
-                                {"fall", pin.fall},
-                                {"rise_charge", pin.rise_charge},
-                                {"fall_charge", pin.fall_charge},
-                                {"driver_rise_delay", pin.driver_rise_delay},
-                                {"driver_fall_delay", pin.driver_fall_delay},
-                                {"runs", pin.runs}});
-    }
+    data["pins"] = pins_json(cell.pins);
 
     data["arcs"] = json::array();
     for (const measure::ArcPoints& arc : cell.arcs) {
@@ -323,16 +341,7 @@ measure::CellPoints points_from_json(const nlohmann::json& data, const std::stri
 
 measure::CellPoints read_points(const std::filesystem::path& path)
 {
-    std::ifstream stream(path);
-    if (!stream)
-        throw Error("cannot read " + path.string());
-    json data;
-    try {
-        data = json::parse(stream);
-    } catch (const json::parse_error& failure) {
-        throw Error(path.string() + ": " + failure.what());
-    }
-    return points_from_json(data, path.string());
+    return points_from_json(read_json(path), path.string());
 }
 
 nlohmann::json pin_loads_json(const std::map<std::string, std::vector<measure::PinLoad>>& cells,
@@ -343,25 +352,14 @@ nlohmann::json pin_loads_json(const std::map<std::string, std::vector<measure::P
     data["corner"] = {{"name", corner.name}, {"voltage", corner.vdd}, {"temperature", corner.temperature}};
     data["driver_slew"] = driver_slew;
     data["cells"] = json::object();
-    for (const auto& [cell, pins] : cells) {
-        measure::CellPoints holder;
-        holder.pins = pins;
-        data["cells"][cell] = points_json(holder)["pins"];
-    }
+    for (const auto& [cell, pins] : cells)
+        data["cells"][cell] = pins_json(pins);
     return data;
 }
 
 std::map<std::string, std::vector<measure::PinLoad>> read_pin_loads(const std::filesystem::path& path)
 {
-    std::ifstream stream(path);
-    if (!stream)
-        throw Error("cannot read " + path.string());
-    json data;
-    try {
-        data = json::parse(stream);
-    } catch (const json::parse_error& failure) {
-        throw Error(path.string() + ": " + failure.what());
-    }
+    json data = read_json(path);
     Reader read(path.string());
     if (read.text(data, "format", "file") != pin_loads_format)
         read.fail("format is not " + std::string(pin_loads_format));

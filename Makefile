@@ -3,11 +3,13 @@ BUILD ?= build
 CUVOL = $(BUILD)/cuvol
 STAGE = scripts/stage
 
-# a fault's copy of the project recompiles only what its patch touched
+# a fault's copy of the project recompiles only what its patch touched; a -g build hashes its
+# working folder unless told not to
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_DIR ?= $(CURDIR)/$(BUILD)/ccache
+export CCACHE_NOHASHDIR := 1
 
-.PHONY: library check deps build
+.PHONY: library check deps build fault fault-check
 
 deps:
 	@$(STAGE) deps scripts/install-deps --if-missing
@@ -22,3 +24,19 @@ library: build
 
 check: library
 	@scripts/check-all $(BUILD) $(CONFIG)
+
+# a planted fault builds into a fresh folder at the depth of build/, since CMake keeps absolute paths,
+# and its binary reuses the result cache of build/
+FAULT ?= fault
+
+fault:
+	@rm -rf $(FAULT)
+	@$(STAGE) "fault build" sh -c 'mkdir -p $(FAULT) && cmake -S . -B $(FAULT) -G Ninja > $(FAULT)/cmake.txt && ninja -C $(FAULT) cuvol cuvol_tests'
+	-@ccache --show-stats | grep -i -E "hit|miss"
+
+# the delay-function writer of the fault's build, judged on the sample's points and on a synthetic file
+fault-check:
+	@test -x $(FAULT)/cuvol_tests || $(MAKE) --no-print-directory fault
+	@$(STAGE) "fault delay functions" $(FAULT)/cuvol --build $(BUILD) delayfn --config $(CONFIG)
+	@$(STAGE) "fault writer test" $(FAULT)/cuvol_tests --gtest_filter='DelayfnWriter.*'
+	@$(STAGE) "fault check delayfn" $(FAULT)/cuvol --build $(BUILD) check delayfn --config $(CONFIG)

@@ -7,9 +7,11 @@
 #include <CLI/CLI.hpp>
 
 #include "check/case_grid.h"
+#include "check/delayfn_check.h"
 #include "check/device_check.h"
 #include "check/judge.h"
 #include "check/own_checks.h"
+#include "circuits/operating.h"
 #include "devices/sweep.h"
 #include "error.h"
 #include "kit/netlist.h"
@@ -18,6 +20,8 @@
 #include "measure/pin_load.h"
 #include "measure/settled.h"
 #include "session/worker.h"
+#include "write/delay_file.h"
+#include "write/delay_model.h"
 #include "write/liberty_writer.h"
 #include "write/points.h"
 #include "write/report.h"
@@ -153,9 +157,15 @@ int extract_delay_functions(const Options& options)
     write_atomically(pin_path, write::pin_loads_json(pins, config.corner, delay.driver_slew).dump(1) + "\n");
     std::cout << "wrote " << pin_path.string() << "\n";
 
+    circuits::CaseOperation cases =
+        circuits::operate_cases(setup, delay.cells, pins, options.root / "tests" / "cases" / "circuits", self());
     std::vector<measure::DelayPlan> plans;
-    for (const std::string& cell : delay.cells)
-        plans.push_back(measure::plan_delay_function(setup, cell, delay));
+    for (const std::string& cell : delay.cells) {
+        measure::DelayPlan plan = measure::plan_delay_function(setup, cell, delay);
+        for (std::size_t a = 0; a < plan.cell.arcs.size(); ++a)
+            plan.off_grid[a].push_back(circuits::most_used(cases.gates, cell, plan.cell.arcs[a].arc.pin));
+        plans.push_back(plan);
+    }
     std::vector<measure::CellPoints> cells = measure::extract_cells(setup, plans, pins, self());
     for (const measure::CellPoints& cell : cells) {
         fs::path target = options.build / "delayfn" / "points" / config.corner.name / (cell.cell + ".json");
@@ -168,6 +178,23 @@ int extract_delay_functions(const Options& options)
     write_atomically(report_path, write::points_report(options.config.string(), config.corner, cells, wall,
                                                        session::default_workers()));
     std::cout << "wrote " << report_path.string() << "\n";
+
+    // fits, their judgement and the delay-function files
+    std::string generator = "cuvol delayfn --config " + options.config.string();
+    std::vector<write::DelayModels> models;
+    for (const measure::CellPoints& cell : cells) {
+        models.push_back(write::model_cell(cell, config.corner, generator));
+        fs::path target = options.build / "delayfn" / config.corner.name / (cell.cell + ".json");
+        write::write_delay_file(models.back().file, target);
+        std::cout << "wrote " << target.string() << "\n";
+        for (const write::ArcVerdict& arc : models.back().arcs) {
+            std::cout << "  " << cell.cell << "/" << arc.name << ": "
+                      << (arc.model.family.empty() ? "left out, no family passes" : arc.model.family + " written") << "\n";
+        }
+    }
+    fs::path model_report = options.build / "reports" / "delayfn.md";
+    write_atomically(model_report, write::delay_model_report(options.config.string(), cells, models));
+    std::cout << "wrote " << model_report.string() << "\n";
     return 0;
 }
 
@@ -200,6 +227,25 @@ int check_cases(const Options& options)
     int status = finish("cuvol check cases", grid.items, options);
     for (const std::string& gate : grid.not_measured)
         std::cout << "  not measured in this run: " << gate << "\n";
+    return status;
+}
+
+int check_delay_functions(const Options& options)
+{
+    measure::Config config = measure::read_config(options.config);
+    if (config.delay_functions.cells.empty())
+        throw Error(options.config.string() + " measures no delay functions, so there is no file to judge");
+    std::vector<check::Item> items = check::delayfn_items(config, options.build);
+    int status = finish("cuvol check delayfn", items, options);
+
+    // failing items by kind of check, so a planted fault can be told by what it breaks
+    std::map<std::string, int> failing;
+    for (const check::Item& item : items) {
+        if (!item.pass)
+            ++failing[item.key.substr(item.key.rfind('/') + 1)];
+    }
+    for (const auto& [kind, count] : failing)
+        std::cout << "  failing " << kind << ": " << count << " items\n";
     return status;
 }
 
@@ -264,6 +310,8 @@ int main(int argc, char** argv)
     device_check->add_option("--config", options.config)->capture_default_str();
     auto* case_check = check_command->add_subcommand("cases", "every gate of every case inside its cell's grid");
     case_check->add_option("--config", options.config)->capture_default_str();
+    auto* delayfn_check = check_command->add_subcommand("delayfn", "the delay-function files against their points");
+    delayfn_check->add_option("--config", options.config)->capture_default_str();
 
     CLI11_PARSE(app, argc, argv);
     try {
@@ -289,6 +337,8 @@ int main(int argc, char** argv)
             return check_devices(options);
         if (*case_check)
             return check_cases(options);
+        if (*delayfn_check)
+            return check_delay_functions(options);
         if (*steps)
             return check_steps(options);
         if (*workers)

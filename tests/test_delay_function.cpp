@@ -320,17 +320,24 @@ TrainCase inverter_train(bool drop_output_step)
         return std::vector<session::Crossing>{{pulse_in + shift, 1}, {pulse_in + 10 + shift, -1}, {step_up + shift, 1},
                                               {step_down + shift, -1}};
     };
-    auto output = [&](double shift) {
-        std::vector<session::Crossing> crossings = {{pulse_in + 3 + shift, -1}, {pulse_in + 13 + shift, 1}};
+    // the output moves 1 V in 1.5 ps, so a level v is crossed (v - 0.5) * 1.5 ps from the middle on a rise
+    auto output = [&](double volts) {
+        double away = (volts - 0.5) * 1.5;
+        std::vector<session::Crossing> crossings = {{pulse_in + 3 - away, -1}, {pulse_in + 13 + away, 1}};
         if (!drop_output_step)
-            crossings.push_back({step_up + 3 + shift, -1});
-        crossings.push_back({step_down + 3 + shift, 1});
+            crossings.push_back({step_up + 3 - away, -1});
+        crossings.push_back({step_down + 3 + away, 1});
         return crossings;
     };
     c.result.ok = true;
     c.result.traces = {trace("v(drive)", 0.1, input(-0.4)), trace("v(drive)", 0.5, input(0)),
-                       trace("v(drive)", 0.9, input(0.4)),  trace("v(out)", 0.1, output(0.6)),
-                       trace("v(out)", 0.5, output(0)),     trace("v(out)", 0.9, output(-0.6))};
+                       trace("v(drive)", 0.9, input(0.4))};
+    for (double volts : {0.1, 0.5, 0.9})
+        c.result.traces.push_back(trace("v(out)", volts, output(volts)));
+    for (double level : measure::waveform_levels) {
+        if (std::abs(level - 0.1) > 1e-9 && std::abs(level - 0.5) > 1e-9 && std::abs(level - 0.9) > 1e-9)
+            c.result.traces.push_back(trace("v(out)", level, output(level)));
+    }
     c.result.levels = {{1, 1, 0, 1}};
     return c;
 }
@@ -349,6 +356,15 @@ TEST(TrainMeasure, PulseAndStepsOfAnInverter)
     EXPECT_NEAR(pulse.output_width, 10.0, 1e-9);
     EXPECT_NEAR(measure.steps[0].delay, 3.0, 1e-9);
     EXPECT_NEAR(measure.steps[0].input_slew, 0.8, 1e-9);
+    EXPECT_NEAR(measure.steps[0].output_slew, 1.2, 1e-9);
+
+    // settled waveforms from the input crossing, for the falling output of the first step and the rising one
+    ASSERT_EQ(measure.steps[0].waveform.size(), measure::waveform_levels.size());
+    for (std::size_t i = 0; i < measure::waveform_levels.size(); ++i) {
+        double expected = 3 + (measure::waveform_levels[i] - 0.5) * 1.5;
+        EXPECT_NEAR(measure.steps[0].waveform[i], expected, 1e-9);
+        EXPECT_NEAR(measure.steps[1].waveform[i], expected, 1e-9);
+    }
     EXPECT_EQ(measure.steps[0].input_direction, 1);
     EXPECT_EQ(measure.steps[1].input_direction, -1);
     EXPECT_NEAR(measure.worst_unsettled, 0, 1e-12);
@@ -359,6 +375,17 @@ TEST(TrainMeasure, MissingOutputCrossingOfAStepFails)
     TrainCase c = inverter_train(true);
     std::string message = error_of([&] { measure::measure_train(c.layout, unit_levels(), "negative_unate", c.result); });
     EXPECT_TRUE(contains(message, "settled step")) << message;
+}
+
+TEST(TrainMeasure, StepThatStopsShortOfALevelFails)
+{
+    TrainCase c = inverter_train(false);
+    for (session::Trace& trace : c.result.traces) {
+        if (trace.vector == "v(out)" && std::abs(trace.threshold - 0.99) < 1e-9)
+            trace.crossings.clear();
+    }
+    std::string message = error_of([&] { measure::measure_train(c.layout, unit_levels(), "negative_unate", c.result); });
+    EXPECT_TRUE(contains(message, "does not reach 0.01 of its swing")) << message;
 }
 
 TEST(TrainMeasure, OutputOfTheWrongSenseFails)
@@ -408,6 +435,8 @@ measure::CellPoints small_points()
                 direction->bracket_high = 3.001;
                 direction->training = {{3.006, 0.005, -0.5, 1.0}};
                 direction->held_out = {{3.003, 0.002, -0.6, 0.9}};
+                for (std::size_t i = 0; i < measure::waveform_levels.size(); ++i)
+                    direction->waveform.push_back(1.0 + 0.5 * static_cast<double>(i));
             }
             arc.conditions.push_back(condition);
         }
@@ -444,6 +473,13 @@ TEST(PointsFile, GarbledFilesFail)
                          "holds the rise edge"));
     EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][2]["slew"] = 4; }), "off the arc's grid"));
     EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["index_1"] = {25, 3}; }), "strictly increasing"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][0]["rise"]["waveform"][4] = 0.1; }),
+                         "waveform is not strictly increasing"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][0]["fall"]["waveform"].erase(0); }),
+                         "26 levels"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][1]["role"] = "cases"; }),
+                         "among the grid conditions"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0].erase("off_grid"); }), "lacks off_grid"));
     EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["pins"][0]["rise"] = "0.8"; }), "not a finite number"));
     EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][0]["rise"]["held_out"] =
                                                             nlohmann::json::array(); }),

@@ -2,11 +2,14 @@
 
 #include <cmath>
 #include <cstdlib>
+#include <iostream>
 #include <regex>
 
 #include "measure/delay_function.h"
 #include "measure/pin_load.h"
 #include "session/worker.h"
+#include "write/delay_model.h"
+#include "write/points.h"
 #include "support.h"
 
 namespace {
@@ -110,6 +113,74 @@ TEST(DelayFunctionSpice, DelayEquivalentLoadOfAnInverterMatchesItsReceiver)
     // the full-swing charge as a load is what the delay-equivalent load corrects
     auto full = delays("full_swing", pin.rise_charge);
     EXPECT_GT(full.first - real.first, 0.5);
+}
+
+// the time constants that the fits give, at the condition of the sample where the settled edges differ most,
+// against (δ∞ - δ_p) / ln 2 with δ∞ from the ngspice program on that condition's settled edges; the points
+// come from the sample's own extraction in this build folder
+TEST(DelayFunctionSpice, TimeConstantsAgreeWithSettledEdgesOfTheProgram)
+{
+    fs::path build = fs::path(CUVOL_EXECUTABLE).parent_path();
+    measure::Config config = measure::read_config(fs::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
+    ASSERT_FALSE(config.delay_functions.cells.empty());
+
+    std::vector<measure::CellPoints> cells;
+    for (const std::string& cell : config.delay_functions.cells)
+        cells.push_back(write::read_points(build / "delayfn" / "points" / config.corner.name / (cell + ".json")));
+    std::size_t chosen_cell = 0;
+    std::size_t chosen_arc = 0;
+    const measure::ConditionPoints* chosen = nullptr;
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        for (std::size_t a = 0; a < cells[c].arcs.size(); ++a) {
+            for (const measure::ConditionPoints& condition : cells[c].arcs[a].conditions) {
+                double apart = std::abs(condition.rise.settled_delay - condition.fall.settled_delay);
+                if (!chosen || apart > std::abs(chosen->rise.settled_delay - chosen->fall.settled_delay)) {
+                    chosen = &condition;
+                    chosen_cell = c;
+                    chosen_arc = a;
+                }
+            }
+        }
+    }
+    ASSERT_NE(chosen, nullptr);
+    const measure::CellPoints& cell = cells[chosen_cell];
+    write::DelayModels models = write::model_cell(cell, config.corner, "test");
+    const write::ArcVerdict& verdict = models.arcs.at(chosen_arc);
+    ASSERT_TRUE(verdict.complete) << verdict.failure;
+    write::ArcAt at = write::arc_at(verdict.model, chosen->slew, chosen->load);
+
+    ScratchFolder folder;
+    measure::Setup setup = delay_setup(folder.path() / "build");
+    measure::DelayPlan plan = measure::plan_delay_function(setup, cell.cell, config.delay_functions);
+    const measure::ArcPlan& arc = plan.cell.arcs.at(chosen_arc);
+    measure::TrainSetup train;
+    train.shapers = chosen->shapers;
+    train.input_capacitance = chosen->input_capacitance;
+    train.load = chosen->load;
+    measure::Train steps;
+    steps.gap = chosen->gap;
+    measure::Layout layout = measure::lay_out(steps, setup.corner.vdd, {setup.max_step});
+    session::Job job = measure::train_job(setup, plan, arc, train, layout, setup.max_step, "settled steps");
+    std::string deck = replaced(job.deck, "cin drive 0 1f", "cin drive 0 " + number(chosen->input_capacitance) + "f");
+    deck = replaced(deck, "cload out 0 1f", "cload out 0 " + number(chosen->load) + "f");
+    deck = replaced(deck, "\n.end", "\n.tran 0.25p " + number(layout.stop) + "p 0 0.25p\n"
+                                     ".meas tran in_rise when v(drive)=0.35 rise=1\n"
+                                     ".meas tran out_fall when v(out)=0.35 fall=1\n"
+                                     ".meas tran in_fall when v(drive)=0.35 fall=1\n"
+                                     ".meas tran out_rise when v(out)=0.35 rise=1\n.end");
+    ASSERT_EQ(arc.arc.sense, "negative_unate");
+    std::string transcript = run_program(setup, folder.path(), "settled", deck);
+    double settled_fall = (printed(transcript, "out_fall") - printed(transcript, "in_rise")) * 1e12;
+    double settled_rise = (printed(transcript, "out_rise") - printed(transcript, "in_fall")) * 1e12;
+
+    double tau_rise = (settled_rise - at.exp.delay_pure) / std::log(2.0);
+    double tau_fall = (settled_fall - at.exp.delay_pure) / std::log(2.0);
+    std::cout << cell.cell << " " << arc.arc.pin << " at " << chosen->slew << " ps, " << chosen->load << " fF: fitted tau "
+              << at.exp.tau_rise << " / " << at.exp.tau_fall << " ps, from the program's settled edges " << tau_rise
+              << " / " << tau_fall << " ps\n";
+    EXPECT_NEAR(at.exp.tau_rise, tau_rise, 0.25 * tau_rise);
+    EXPECT_NEAR(at.exp.tau_fall, tau_fall, 0.25 * tau_fall);
+    EXPECT_EQ(at.exp.tau_rise > at.exp.tau_fall, settled_rise > settled_fall);
 }
 
 }

@@ -6,8 +6,7 @@
 #include <map>
 #include <set>
 
-#include "circuits/case.h"
-#include "circuits/reference.h"
+#include "circuits/operating.h"
 #include "error.h"
 #include "write/points.h"
 
@@ -42,9 +41,9 @@ Item grid_item(const GateCondition& gate, const std::vector<double>& slews, cons
     Item item;
     item.key = gate.key;
     item.figure = std::max({excess(gate.slew, slews), excess(gate.rise_load, loads), excess(gate.fall_load, loads)});
-    item.bound = clamp_share;
+    item.bound = write::clamp_share;
     item.unit = "of span";
-    item.pass = item.figure <= clamp_share;
+    item.pass = item.figure <= write::clamp_share;
     item.note = "slew " + format("%.2f", gate.slew) + " ps in " + format("%g", slews.front()) + " to " +
                 format("%g", slews.back()) + ", load " + format("%.3f", gate.rise_load) + " / " +
                 format("%.3f", gate.fall_load) + " fF in " + format("%g", loads.front()) + " to " +
@@ -64,73 +63,26 @@ CaseGrid case_grid_items(const measure::Setup& settled_setup, const measure::Con
     for (const std::string& cell : config.delay_functions.cells)
         points[cell] = write::read_points(points_folder / (cell + ".json"));
 
-    std::vector<circuits::Case> sources = circuits::read_cases(cases);
-    std::vector<circuits::Circuit> prepared;
-    for (const circuits::Case& source : sources)
-        prepared.push_back(circuits::prepare_circuit(setup, source));
-    std::vector<std::vector<circuits::NetSlew>> slews = circuits::settled_slews(setup, prepared, executable);
-
-    auto pin_load = [&](const circuits::Pin& pin) {
-        auto cell = pins.find(pin.cell);
-        if (cell != pins.end()) {
-            for (const measure::PinLoad& load : cell->second) {
-                if (load.pin == pin.pin)
-                    return load;
-            }
-        }
-        throw Error("no delay-equivalent load of " + pin.cell + " pin " + pin.pin + " (it drives a measured cell's net)");
-    };
-
+    circuits::CaseOperation operation =
+        circuits::operate_cases(setup, config.delay_functions.cells, pins, cases, executable);
     CaseGrid grid;
-    std::set<std::string> skipped;
-    for (std::size_t c = 0; c < prepared.size(); ++c) {
-        const circuits::Circuit& circuit = prepared[c];
-        std::map<std::string, const circuits::NetSlew*> net_slews;
-        for (const circuits::NetSlew& slew : slews[c])
-            net_slews[slew.net] = &slew;
-
-        for (const circuits::Net& net : circuit.view.nets) {
-            for (const circuits::Pin& receiver : net.receivers) {
-                if (receiver.load)
-                    continue;
-                auto measured = points.find(receiver.cell);
-                if (measured == points.end()) {
-                    skipped.insert(sources[c].name + "/" + receiver.instance + " (" + receiver.cell + ")");
-                    continue;
-                }
-                const measure::ArcPoints* arc = nullptr;
-                for (const measure::ArcPoints& candidate : measured->second.arcs) {
-                    if (candidate.arc.pin == receiver.pin)
-                        arc = &candidate;
-                }
-                if (!arc)
-                    throw Error(sources[c].name + "/" + receiver.instance + ": " + receiver.cell + " has no measured arc of pin " +
-                                receiver.pin);
-                auto slew = net_slews.find(net.name);
-                if (slew == net_slews.end())
-                    throw Error(sources[c].name + ": net " + net.name + " has no settled slew");
-
-                GateCondition gate;
-                gate.key = "cases:" + sources[c].name + "/" + receiver.instance;
-                gate.slew = (slew->second->rise + slew->second->fall) / 2;
-                bool found = false;
-                for (const circuits::Net& output : circuit.view.nets) {
-                    if (output.driver.instance != receiver.instance || output.primary_input)
-                        continue;
-                    found = true;
-                    for (const circuits::Pin& fanout : output.receivers) {
-                        measure::PinLoad load = pin_load(fanout);
-                        gate.rise_load += load.rise;
-                        gate.fall_load += load.fall;
-                    }
-                }
-                if (!found)
-                    throw Error(sources[c].name + "/" + receiver.instance + " drives no net");
-                grid.items.push_back(grid_item(gate, arc->slews, arc->loads));
-            }
+    for (const circuits::GateOperation& operated : operation.gates) {
+        const measure::ArcPoints* arc = nullptr;
+        for (const measure::ArcPoints& candidate : points.at(operated.cell).arcs) {
+            if (candidate.arc.pin == operated.pin)
+                arc = &candidate;
         }
+        if (!arc)
+            throw Error(operated.case_name + "/" + operated.instance + ": " + operated.cell +
+                        " has no measured arc of pin " + operated.pin);
+        GateCondition gate;
+        gate.key = "cases:" + operated.case_name + "/" + operated.instance;
+        gate.slew = operated.slew;
+        gate.rise_load = operated.rise_load;
+        gate.fall_load = operated.fall_load;
+        grid.items.push_back(grid_item(gate, arc->slews, arc->loads));
     }
-    grid.not_measured.assign(skipped.begin(), skipped.end());
+    grid.not_measured = operation.not_measured;
     return grid;
 }
 

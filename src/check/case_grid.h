@@ -6,11 +6,9 @@
 
 #include "check/judge.h"
 #include "measure/config.h"
+#include "write/delay_file.h"
 
 namespace cuvol::check {
-
-// a lookup this share of an axis span outside the grid is clamped onto its edge, anything further is refused
-constexpr double clamp_share = 0.005;
 
 struct GateCondition {
     std::string key;

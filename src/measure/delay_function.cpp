@@ -66,6 +66,10 @@ std::vector<const session::Crossing*> crossings_in(const session::Trace& trace, 
 
 }
 
+const std::vector<double> waveform_levels = {0.01, 0.02, 0.03, 0.05, 0.075, 0.1,  0.15, 0.2,  0.25,
+                                             0.3,  0.35, 0.4,  0.45, 0.5,   0.55, 0.6,  0.65, 0.7,
+                                             0.75, 0.8,  0.85, 0.9,  0.925, 0.95, 0.97, 0.98, 0.99};
+
 Layout lay_out(const Train& train, double vdd, const std::vector<double>& steps)
 {
     if (!(train.gap > 0))
@@ -203,6 +207,26 @@ TrainMeasure measure_train(const Layout& layout, const Thresholds& levels, const
             step.delay = out[0]->time - in[0]->time;
             step.input_slew = slew_of(input_lower, input_upper, in_first, from, to, "input of " + where);
             step.output_slew = slew_of(output_lower, output_upper, out_first, from, to, "output of " + where);
+
+            // levels before the threshold take their last crossing ahead of it, later levels their first
+            // after it, so a kick the wrong way at the start or a slow tail still gives one time a level
+            double middle_time = out[0]->time;
+            for (double level : waveform_levels) {
+                double volts = (out_first > 0 ? level : 1 - level) * levels.vdd;
+                const session::Trace& trace = result.trace("v(out)", volts);
+                const session::Crossing* found = nullptr;
+                if (level < 0.5) {
+                    for (const session::Crossing& crossing : trace.crossings) {
+                        if (crossing.direction == out_first && crossing.time >= from && crossing.time <= middle_time)
+                            found = &crossing;
+                    }
+                } else {
+                    found = trace.first(out_first, middle_time, to);
+                }
+                if (!found)
+                    throw Error("output of " + where + " does not reach " + deck_number(level) + " of its swing");
+                step.waveform.push_back(found->time - in[0]->time);
+            }
             measure.steps.push_back(step);
             input_level = segment.polarity;
             continue;
@@ -400,6 +424,17 @@ const ConditionPoints& ArcPoints::at(std::size_t slew, std::size_t load) const
                 deck_number(loads.at(load)) + " fF");
 }
 
+OffGridCondition last_cell_centre(const std::vector<double>& slews, const std::vector<double>& loads)
+{
+    if (slews.size() < 2 || loads.size() < 2)
+        throw Error("a grid needs two slews and two loads to have a last cell");
+    OffGridCondition centre;
+    centre.role = "last cell centre";
+    centre.slew = (slews[slews.size() - 2] + slews.back()) / 2;
+    centre.load = (loads[loads.size() - 2] + loads.back()) / 2;
+    return centre;
+}
+
 DelayPlan plan_delay_function(const Setup& setup, const std::string& cell, const DelayFunctionConfig& config)
 {
     DelayPlan plan;
@@ -417,6 +452,7 @@ DelayPlan plan_delay_function(const Setup& setup, const std::string& cell, const
     if (loads == config.loads.end())
         throw Error(cell + " has no load grid for its delay functions");
     plan.loads = loads->second;
+    plan.off_grid.assign(plan.cell.arcs.size(), {last_cell_centre(plan.slews, plan.loads)});
     return plan;
 }
 
@@ -473,7 +509,16 @@ session::Job train_job(const Setup& setup, const DelayPlan& plan, const ArcPlan&
     job.stop = layout.stop;
     job.max_step = max_step;
     std::vector<double> watched = {levels.lower, levels.middle, levels.upper};
-    job.watches = {{"v(drive)", watched}, {"v(out)", watched}};
+    std::vector<double> output_levels = watched;
+    for (double level : waveform_levels) {
+        double volts = level * vdd;
+        bool known = false;
+        for (double present : output_levels)
+            known = known || std::abs(present - volts) < 1e-12;
+        if (!known)
+            output_levels.push_back(volts);
+    }
+    job.watches = {{"v(drive)", watched}, {"v(out)", output_levels}};
     job.integrals = {{"v(out)", layout.marks}};
     return job;
 }

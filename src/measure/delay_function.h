@@ -67,11 +67,15 @@ struct PulseMeasure {
     double output_width = 0;
 };
 
+// progress levels of the output's settled waveforms, as shares of the swing
+extern const std::vector<double> waveform_levels;
+
 struct StepMeasure {
     int input_direction = 1;
     double delay = 0;
     double input_slew = 0;
     double output_slew = 0;
+    std::vector<double> waveform;
 };
 
 struct TrainMeasure {
@@ -167,9 +171,11 @@ struct DirectionPoints {
     std::vector<Point> search;
     std::vector<Point> training;
     std::vector<Point> held_out;
+    std::vector<double> waveform;
 };
 
 struct ConditionPoints {
+    std::string role = "grid";
     double slew = 0;
     double load = 0;
     int shapers = 0;
@@ -191,6 +197,7 @@ struct ArcPoints {
     std::vector<double> slews;
     std::vector<double> loads;
     std::vector<ConditionPoints> conditions;
+    std::vector<ConditionPoints> off_grid;
 
     const ConditionPoints& at(std::size_t slew, std::size_t load) const;
 };
@@ -208,6 +215,7 @@ struct PinLoad {
 
 struct CellPoints {
     std::string cell;
+    std::string output;
     std::string corner;
     double vdd = 0;
     double temperature = 0;
@@ -217,6 +225,15 @@ struct CellPoints {
     std::vector<ArcPoints> arcs;
 };
 
+struct OffGridCondition {
+    std::string role;
+    double slew = 0;
+    double load = 0;
+};
+
+// the centre of the grid's last cell
+OffGridCondition last_cell_centre(const std::vector<double>& slews, const std::vector<double>& loads);
+
 struct DelayPlan {
     CellPlan cell;
     std::string shaper;
@@ -224,6 +241,7 @@ struct DelayPlan {
     std::vector<std::string> shaper_ports;
     std::vector<double> slews;
     std::vector<double> loads;
+    std::vector<std::vector<OffGridCondition>> off_grid;
 };
 
 DelayPlan plan_delay_function(const Setup& setup, const std::string& cell, const DelayFunctionConfig& config);

@@ -28,6 +28,28 @@ std::string number(double value)
     return text;
 }
 
+// the median time of each level over the settled edges, kept strictly increasing
+std::vector<double> median_waveform(const std::vector<std::vector<double>>& waveforms)
+{
+    if (waveforms.empty())
+        throw Error("no settled edge to take the output waveform from");
+    std::vector<double> times;
+    for (std::size_t level = 0; level < waveform_levels.size(); ++level) {
+        std::vector<double> values;
+        for (const std::vector<double>& waveform : waveforms) {
+            if (waveform.size() != waveform_levels.size())
+                throw Error("a settled waveform has " + std::to_string(waveform.size()) + " levels, not " +
+                            std::to_string(waveform_levels.size()));
+            values.push_back(waveform[level]);
+        }
+        double time = median(values);
+        if (!times.empty())
+            time = std::max(time, times.back() + 1e-6);
+        times.push_back(time);
+    }
+    return times;
+}
+
 std::string edge_name(int direction)
 {
     return direction > 0 ? "rise" : "fall";
@@ -52,9 +74,11 @@ struct Side {
 
 class ConditionRun {
 public:
-    ConditionRun(const Setup& setup, const DelayPlan& plan, std::size_t arc, double slew, double load, unsigned tag)
+    ConditionRun(const Setup& setup, const DelayPlan& plan, std::size_t arc, const std::string& role, double slew,
+                 double load, unsigned tag)
         : setup_(setup), plan_(plan), arc_(arc), tag_(tag)
     {
+        points_.role = role;
         points_.slew = slew;
         points_.load = load;
         train_.load = load;
@@ -158,6 +182,7 @@ private:
             settled.delays.push_back(step.delay);
             settled.output_slews.push_back(step.output_slew);
             settled.input_slews.push_back(step.input_slew);
+            settled.waveforms.push_back(step.waveform);
         }
     }
 
@@ -351,6 +376,7 @@ private:
             direction.search = side.search_points;
             direction.training = side.training;
             direction.held_out = side.held_out;
+            direction.waveform = median_waveform(own.waveforms);
         }
         phase_ = Phase::done;
     }
@@ -359,6 +385,7 @@ private:
         std::vector<double> delays;
         std::vector<double> output_slews;
         std::vector<double> input_slews;
+        std::vector<std::vector<double>> waveforms;
     };
 
     const Setup& setup_;
@@ -388,6 +415,7 @@ std::vector<CellPoints> extract_cells(const Setup& setup, const std::vector<Dela
     struct Owner {
         std::size_t cell;
         std::size_t arc;
+        bool grid;
     };
     std::vector<Owner> owners;
 
@@ -395,6 +423,7 @@ std::vector<CellPoints> extract_cells(const Setup& setup, const std::vector<Dela
         const DelayPlan& plan = plans[c];
         CellPoints cell;
         cell.cell = plan.cell.cell;
+        cell.output = plan.cell.kit_cell.output;
         cell.corner = setup.corner.name;
         cell.vdd = setup.corner.vdd;
         cell.temperature = setup.corner.temperature;
@@ -422,8 +451,16 @@ std::vector<CellPoints> extract_cells(const Setup& setup, const std::vector<Dela
             }
             for (const auto& [s, l] : order) {
                 unsigned tag = static_cast<unsigned>((c * 64 + a) * 4096 + s * 64 + l);
-                runs.push_back(std::make_unique<ConditionRun>(setup, plan, a, plan.slews[s], plan.loads[l], tag));
-                owners.push_back({c, a});
+                runs.push_back(std::make_unique<ConditionRun>(setup, plan, a, "grid", plan.slews[s], plan.loads[l], tag));
+                owners.push_back({c, a, true});
+            }
+            if (plan.off_grid.size() != plan.cell.arcs.size())
+                throw Error(plan.cell.cell + ": the off-grid conditions do not match its arcs");
+            for (std::size_t o = 0; o < plan.off_grid[a].size(); ++o) {
+                const OffGridCondition& off = plan.off_grid[a][o];
+                unsigned tag = static_cast<unsigned>((c * 64 + a) * 4096 + 63 * 64 + o);
+                runs.push_back(std::make_unique<ConditionRun>(setup, plan, a, off.role, off.slew, off.load, tag));
+                owners.push_back({c, a, false});
             }
         }
         cells.push_back(cell);
@@ -446,8 +483,10 @@ std::vector<CellPoints> extract_cells(const Setup& setup, const std::vector<Dela
             runs[active[j]]->take(results[j]);
     }
 
-    for (std::size_t i = 0; i < runs.size(); ++i)
-        cells[owners[i].cell].arcs[owners[i].arc].conditions.push_back(runs[i]->points());
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        ArcPoints& arc = cells[owners[i].cell].arcs[owners[i].arc];
+        (owners[i].grid ? arc.conditions : arc.off_grid).push_back(runs[i]->points());
+    }
     return cells;
 }
 

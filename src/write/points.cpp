@@ -14,6 +14,13 @@ namespace {
 
 using nlohmann::json;
 
+std::string format(const char* pattern, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
 json point_list(const std::vector<measure::Point>& points)
 {
     json list = json::array();
@@ -40,7 +47,27 @@ json direction_json(const measure::DirectionPoints& direction)
             {"search_noise", direction.search_noise},
             {"search", point_list(direction.search)},
             {"training", point_list(direction.training)},
-            {"held_out", point_list(direction.held_out)}};
+            {"held_out", point_list(direction.held_out)},
+            {"waveform", direction.waveform}};
+}
+
+json condition_json(const measure::ConditionPoints& condition)
+{
+    return {{"role", condition.role},
+            {"slew", condition.slew},
+            {"load", condition.load},
+            {"shapers", condition.shapers},
+            {"input_capacitance", condition.input_capacitance},
+            {"input_rise_slew", condition.input_rise_slew},
+            {"input_fall_slew", condition.input_fall_slew},
+            {"gap", condition.gap},
+            {"calibration_runs", condition.calibration_runs},
+            {"runs", condition.runs},
+            {"retried", condition.retried},
+            {"time_points", condition.time_points},
+            {"seconds", condition.seconds},
+            {"rise", direction_json(condition.rise)},
+            {"fall", direction_json(condition.fall)}};
 }
 
 json pins_json(const std::vector<measure::PinLoad>& pins)
@@ -177,9 +204,43 @@ public:
         direction.held_out = points(item, "held_out", place);
         if (direction.training.empty() || direction.held_out.empty())
             fail(place + " has no training or no held-out points");
+        for (const json& time : array(item, "waveform", place)) {
+            if (!time.is_number() || !std::isfinite(time.get<double>()))
+                fail(place + ".waveform holds something that is not a finite number");
+            direction.waveform.push_back(time.get<double>());
+        }
+        if (direction.waveform.size() != measure::waveform_levels.size())
+            fail(place + ".waveform has " + std::to_string(direction.waveform.size()) + " levels, not " +
+                 std::to_string(measure::waveform_levels.size()));
+        for (std::size_t i = 1; i < direction.waveform.size(); ++i) {
+            if (!(direction.waveform[i] > direction.waveform[i - 1]))
+                fail(place + ".waveform is not strictly increasing");
+        }
         if (!(direction.bracket_high > direction.bracket_low) || direction.settled_edges < 1)
             fail(place + " has an empty bracket or no settled edge");
         return direction;
+    }
+
+    measure::ConditionPoints condition(const json& entry, const std::string& place) const
+    {
+        measure::ConditionPoints condition;
+        condition.role = text(entry, "role", place);
+        condition.slew = real(entry, "slew", place);
+        condition.load = real(entry, "load", place);
+        std::string where = place + " condition " + format("%g", condition.slew) + "/" + format("%g", condition.load);
+        condition.shapers = integer(entry, "shapers", where);
+        condition.input_capacitance = real(entry, "input_capacitance", where);
+        condition.input_rise_slew = real(entry, "input_rise_slew", where);
+        condition.input_fall_slew = real(entry, "input_fall_slew", where);
+        condition.gap = real(entry, "gap", where);
+        condition.calibration_runs = integer(entry, "calibration_runs", where);
+        condition.runs = integer(entry, "runs", where);
+        condition.retried = integer(entry, "retried", where);
+        condition.time_points = static_cast<long>(real(entry, "time_points", where));
+        condition.seconds = real(entry, "seconds", where);
+        condition.rise = direction(entry, "rise", where);
+        condition.fall = direction(entry, "fall", where);
+        return condition;
     }
 
     std::vector<measure::PinLoad> pins(const json& list, const std::string& where) const
@@ -211,13 +272,6 @@ private:
     std::string source_;
 };
 
-std::string format(const char* pattern, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
 }
 
 nlohmann::json points_json(const measure::CellPoints& cell)
@@ -225,6 +279,7 @@ nlohmann::json points_json(const measure::CellPoints& cell)
     json data;
     data["format"] = points_format;
     data["cell"] = cell.cell;
+    data["output"] = cell.output;
     data["corner"] = {{"name", cell.corner}, {"voltage", cell.vdd}, {"temperature", cell.temperature}};
     data["threshold"] = 0.5;
     data["units"] = {{"time", "1ps"}, {"capacitance", "1ff"}};
@@ -245,22 +300,11 @@ nlohmann::json points_json(const measure::CellPoints& cell)
         item["index_1"] = arc.slews;
         item["index_2"] = arc.loads;
         item["conditions"] = json::array();
-        for (const measure::ConditionPoints& condition : arc.conditions) {
-            item["conditions"].push_back({{"slew", condition.slew},
-                                          {"load", condition.load},
-                                          {"shapers", condition.shapers},
-                                          {"input_capacitance", condition.input_capacitance},
-                                          {"input_rise_slew", condition.input_rise_slew},
-                                          {"input_fall_slew", condition.input_fall_slew},
-                                          {"gap", condition.gap},
-                                          {"calibration_runs", condition.calibration_runs},
-                                          {"runs", condition.runs},
-                                          {"retried", condition.retried},
-                                          {"time_points", condition.time_points},
-                                          {"seconds", condition.seconds},
-                                          {"rise", direction_json(condition.rise)},
-                                          {"fall", direction_json(condition.fall)}});
-        }
+        for (const measure::ConditionPoints& condition : arc.conditions)
+            item["conditions"].push_back(condition_json(condition));
+        item["off_grid"] = json::array();
+        for (const measure::ConditionPoints& condition : arc.off_grid)
+            item["off_grid"].push_back(condition_json(condition));
         data["arcs"].push_back(item);
     }
     return data;
@@ -274,6 +318,7 @@ measure::CellPoints points_from_json(const nlohmann::json& data, const std::stri
 
     measure::CellPoints cell;
     cell.cell = read.text(data, "cell", "file");
+    cell.output = read.text(data, "output", "file");
     const json& corner = read.at(data, "corner", "file");
     cell.corner = read.text(corner, "name", "corner");
     cell.vdd = read.real(corner, "voltage", "corner");
@@ -301,10 +346,10 @@ measure::CellPoints points_from_json(const nlohmann::json& data, const std::stri
 
         std::set<std::pair<std::size_t, std::size_t>> seen;
         for (const json& entry : read.array(item, "conditions", place)) {
-            measure::ConditionPoints condition;
-            condition.slew = read.real(entry, "slew", place);
-            condition.load = read.real(entry, "load", place);
+            measure::ConditionPoints condition = read.condition(entry, place);
             std::string where = place + " condition " + format("%g", condition.slew) + "/" + format("%g", condition.load);
+            if (condition.role != "grid")
+                read.fail(where + " has the role " + condition.role + " among the grid conditions");
             std::size_t s = arc.slews.size();
             std::size_t l = arc.loads.size();
             for (std::size_t i = 0; i < arc.slews.size(); ++i)
@@ -315,19 +360,13 @@ measure::CellPoints points_from_json(const nlohmann::json& data, const std::stri
                 read.fail(where + " lies off the arc's grid");
             if (!seen.insert({s, l}).second)
                 read.fail(where + " appears twice");
-            condition.shapers = read.integer(entry, "shapers", where);
-            condition.input_capacitance = read.real(entry, "input_capacitance", where);
-            condition.input_rise_slew = read.real(entry, "input_rise_slew", where);
-            condition.input_fall_slew = read.real(entry, "input_fall_slew", where);
-            condition.gap = read.real(entry, "gap", where);
-            condition.calibration_runs = read.integer(entry, "calibration_runs", where);
-            condition.runs = read.integer(entry, "runs", where);
-            condition.retried = read.integer(entry, "retried", where);
-            condition.time_points = static_cast<long>(read.real(entry, "time_points", where));
-            condition.seconds = read.real(entry, "seconds", where);
-            condition.rise = read.direction(entry, "rise", where);
-            condition.fall = read.direction(entry, "fall", where);
             arc.conditions.push_back(condition);
+        }
+        for (const json& entry : read.array(item, "off_grid", place)) {
+            measure::ConditionPoints condition = read.condition(entry, place + ".off_grid");
+            if (condition.role == "grid")
+                read.fail(place + ".off_grid holds a grid condition");
+            arc.off_grid.push_back(condition);
         }
         if (seen.size() != arc.slews.size() * arc.loads.size())
             read.fail(place + " measures " + std::to_string(seen.size()) + " of its " +
@@ -420,6 +459,19 @@ std::string points_report(const std::string& config, const measure::Corner& corn
             for (std::size_t s = 0; s < arc.slews.size(); ++s) {
                 for (std::size_t l = 0; l < arc.loads.size(); ++l)
                     row(cell, arc, arc.at(s, l));
+            }
+        }
+    }
+
+    out << "\n## Off-grid conditions\n\nEach arc is also measured at the centre of its grid's last cell and where "
+           "the circuit cases operate it most (the median input slew and delay-equivalent load of its gates there).\n\n"
+        << header;
+    for (const measure::CellPoints& cell : cells) {
+        for (const measure::ArcPoints& arc : cell.arcs) {
+            for (const measure::ConditionPoints& c : arc.off_grid) {
+                measure::ArcPoints named = arc;
+                named.arc.pin = arc.arc.pin + " (" + c.role + ")";
+                row(cell, named, c);
             }
         }
     }

@@ -1,0 +1,187 @@
+#include "check/delayfn_check.h"
+
+#include <cmath>
+#include <cstdio>
+#include <optional>
+
+#include "error.h"
+#include "write/delay_model.h"
+#include "write/points.h"
+
+namespace cuvol::check {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string format(const char* pattern, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+std::string condition_label(const measure::ConditionPoints& condition)
+{
+    if (condition.role == "grid")
+        return format("%g", condition.slew) + "x" + format("%g", condition.load);
+    if (condition.role == "last cell centre")
+        return "centre";
+    return condition.role;
+}
+
+Item item(const std::string& key, double figure, double bound, const std::string& unit, const std::string& note)
+{
+    Item made;
+    made.key = key;
+    made.figure = figure;
+    made.bound = bound;
+    made.unit = unit;
+    made.pass = figure <= bound;
+    made.note = note;
+    return made;
+}
+
+void condition_items(std::vector<Item>& items, const std::string& prefix, const write::ArcModel& arc,
+                     const measure::ConditionPoints& direct, bool on_grid)
+{
+    std::string key = prefix + "/" + condition_label(direct);
+    std::string where = format("%.3g", direct.slew) + " ps, " + format("%.3g", direct.load) + " fF";
+
+    write::FamilyVerdict written = write::judge_family(arc, arc.family, direct);
+    if (!written.judged) {
+        items.push_back(item(key + "/judged", 1, 0, "", arc.family + " could not be judged: " + written.failure));
+        return;
+    }
+    const fit::Figures& f = written.figures;
+    items.push_back(item(key + "/held-out", f.held_out.error, f.held_out.bound, "ps",
+                         arc.family + ", worst at T " + format("%.3f", f.held_out.time) + " ps " +
+                             (f.held_out.direction > 0 ? "rise" : "fall") + ", " + where));
+    items.push_back(item(key + "/involution", f.involution, fit::involution_bound, "ps",
+                         arc.family + ", " + std::to_string(f.involution_skipped) + " T cancelled by the channel"));
+    items.push_back(item(key + "/fixed-point", f.fixed_point, fit::fixed_point_bound, "ps", arc.family));
+
+    // settled limit of both families, so a wrong time constant shows where exp is not replayed too
+    for (const std::string family : {"exp", "waveform"}) {
+        write::FamilyVerdict verdict = family == arc.family ? written : write::judge_family(arc, family, direct);
+        if (!verdict.judged) {
+            items.push_back(item(key + "/settled-" + family, 1, 0, "", family + " could not be judged: " + verdict.failure));
+            continue;
+        }
+        double bound = verdict.figures.settled_ratio > 0 ? verdict.figures.settled_error / verdict.figures.settled_ratio
+                                                         : fit::delay_bound(direct.rise.settled_delay);
+        items.push_back(item(key + "/settled-" + family, verdict.figures.settled_error, bound, "ps",
+                             family == "exp" ? "δ_p + τ ln 2 against δ∞" : "δ_p + r⁻¹(½) against δ∞"));
+    }
+
+    TableFigure table = table_figure(arc, direct, on_grid);
+    items.push_back(item(key + "/table", table.error, table.bound, "ps", table.which + ", " + where));
+}
+
+}
+
+TableFigure table_figure(const write::ArcModel& arc, const measure::ConditionPoints& direct, bool on_grid)
+{
+    write::Lookup lookup(arc.index_1, arc.index_2, direct.slew, direct.load);
+    struct Entry {
+        const char* name;
+        const write::Values* table;
+        double direct;
+    };
+    const Entry entries[] = {{"settled_rise", &arc.settled_rise, direct.rise.settled_delay},
+                             {"settled_fall", &arc.settled_fall, direct.fall.settled_delay},
+                             {"slew_rise", &arc.slew_rise, direct.rise.output_slew},
+                             {"slew_fall", &arc.slew_fall, direct.fall.output_slew}};
+    TableFigure worst;
+    double worst_share = -1;
+    for (const Entry& entry : entries) {
+        double error = std::abs(lookup(*entry.table) - entry.direct);
+        double bound = on_grid ? table_bound_ps : fit::delay_bound(entry.direct);
+        if (!std::isfinite(error))
+            throw Error(std::string(entry.name) + " of " + arc.pin + " is not a finite number");
+        if (error / bound > worst_share) {
+            worst_share = error / bound;
+            worst = {error, bound, entry.name};
+        }
+    }
+    return worst;
+}
+
+std::vector<Item> delayfn_cell_items(const measure::CellPoints& points, const write::DelayFile& file)
+{
+    if (file.cell != points.cell)
+        throw Error("the delay-function file of " + points.cell + " is written for " + file.cell);
+    std::vector<Item> items;
+    std::optional<write::DelayModels> refit;
+
+    for (const measure::ArcPoints& arc : points.arcs) {
+        std::string name = write::arc_name(arc);
+        std::string prefix = "delayfn:" + points.cell + "/" + name;
+        const write::ArcModel* written = nullptr;
+        for (const write::ArcModel& model : file.arcs) {
+            if (model.pin == arc.arc.pin && model.when == arc.arc.when)
+                written = &model;
+        }
+
+        // an arc left out of the file is fitted afresh, so a listed miss that now passes is seen
+        if (!written) {
+            if (!refit)
+                refit = write::model_cell(points, file.corner, file.generator);
+            for (const write::ArcVerdict& verdict : refit->arcs) {
+                if (verdict.name != name)
+                    continue;
+                auto exp = verdict.worst("exp");
+                auto waveform = verdict.worst("waveform");
+                std::string note = "not in the file; worst held-out exp " + format("%.2f", exp.second) + " ps, waveform " +
+                                   format("%.2f", waveform.second) + " ps" +
+                                   (verdict.failure.empty() ? "" : "; " + verdict.failure);
+                bool passes = verdict.complete && (verdict.exp_pass || verdict.waveform_pass);
+                Item missing = item(prefix, std::min(exp.first, waveform.first), 1, "of bound", note);
+                missing.pass = false;
+                if (passes)
+                    missing.note = "passes on a fresh fit but is missing from the file";
+                items.push_back(missing);
+            }
+            continue;
+        }
+
+        if (written->family != "exp" && written->family != "waveform")
+            throw Error(prefix + " has the family " + written->family);
+        std::size_t first = items.size();
+        for (const measure::ConditionPoints& condition : arc.conditions)
+            condition_items(items, prefix, *written, condition, true);
+        for (const measure::ConditionPoints& condition : arc.off_grid)
+            condition_items(items, prefix, *written, condition, false);
+        if (arc.off_grid.empty())
+            throw Error(prefix + " has no off-grid condition to judge its interpolation on");
+
+        bool all = true;
+        for (std::size_t i = first; i < items.size(); ++i)
+            all = all && items[i].pass;
+        Item summary = item(prefix, all ? 0 : 1, 0, "misses", written->family + " written");
+        items.insert(items.begin() + static_cast<long>(first), summary);
+    }
+    for (const write::ArcModel& model : file.arcs) {
+        bool known = false;
+        for (const measure::ArcPoints& arc : points.arcs)
+            known = known || (arc.arc.pin == model.pin && arc.arc.when == model.when);
+        if (!known)
+            throw Error("the delay-function file of " + points.cell + " holds an arc of pin " + model.pin + " with no points");
+    }
+    return items;
+}
+
+std::vector<Item> delayfn_items(const measure::Config& config, const fs::path& build)
+{
+    std::vector<Item> items;
+    for (const std::string& cell : config.delay_functions.cells) {
+        measure::CellPoints points =
+            write::read_points(build / "delayfn" / "points" / config.corner.name / (cell + ".json"));
+        write::DelayFile file = write::read_delay_file(build / "delayfn" / config.corner.name / (cell + ".json"));
+        std::vector<Item> cell_items = delayfn_cell_items(points, file);
+        items.insert(items.end(), cell_items.begin(), cell_items.end());
+    }
+    return items;
+}
+
+}

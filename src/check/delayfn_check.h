@@ -1,0 +1,27 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "check/judge.h"
+#include "measure/config.h"
+#include "measure/delay_function.h"
+#include "write/delay_file.h"
+
+namespace cuvol::check {
+
+constexpr double table_bound_ps = 0.1;
+
+// the file's settled delay and slew tables at a condition against the direct runs there, worst of the four
+struct TableFigure {
+    double error = 0;
+    double bound = 0;
+    std::string which;
+};
+TableFigure table_figure(const write::ArcModel& arc, const measure::ConditionPoints& direct, bool on_grid);
+
+std::vector<Item> delayfn_cell_items(const measure::CellPoints& points, const write::DelayFile& file);
+std::vector<Item> delayfn_items(const measure::Config& config, const std::filesystem::path& build);
+
+}

@@ -1,0 +1,105 @@
+#include "circuits/operating.h"
+
+#include <algorithm>
+#include <set>
+
+#include "circuits/case.h"
+#include "circuits/reference.h"
+#include "error.h"
+
+namespace cuvol::circuits {
+
+namespace fs = std::filesystem;
+
+CaseOperation operate_cases(const measure::Setup& setup, const std::vector<std::string>& cells,
+                            const std::map<std::string, std::vector<measure::PinLoad>>& pins, const fs::path& cases,
+                            const fs::path& executable)
+{
+    std::vector<Case> sources = read_cases(cases);
+    std::vector<Circuit> prepared;
+    for (const Case& source : sources)
+        prepared.push_back(prepare_circuit(setup, source));
+    std::vector<std::vector<NetSlew>> slews = settled_slews(setup, prepared, executable);
+
+    auto pin_load = [&](const Pin& pin) {
+        auto cell = pins.find(pin.cell);
+        if (cell != pins.end()) {
+            for (const measure::PinLoad& load : cell->second) {
+                if (load.pin == pin.pin)
+                    return load;
+            }
+        }
+        throw Error("no delay-equivalent load of " + pin.cell + " pin " + pin.pin + " (it drives a measured cell's net)");
+    };
+
+    CaseOperation operation;
+    std::set<std::string> skipped;
+    for (std::size_t c = 0; c < prepared.size(); ++c) {
+        const Circuit& circuit = prepared[c];
+        std::map<std::string, const NetSlew*> net_slews;
+        for (const NetSlew& slew : slews[c])
+            net_slews[slew.net] = &slew;
+
+        for (const Net& net : circuit.view.nets) {
+            for (const Pin& receiver : net.receivers) {
+                if (receiver.load)
+                    continue;
+                if (std::find(cells.begin(), cells.end(), receiver.cell) == cells.end()) {
+                    skipped.insert(sources[c].name + "/" + receiver.instance + " (" + receiver.cell + ")");
+                    continue;
+                }
+                auto slew = net_slews.find(net.name);
+                if (slew == net_slews.end())
+                    throw Error(sources[c].name + ": net " + net.name + " has no settled slew");
+
+                GateOperation gate;
+                gate.case_name = sources[c].name;
+                gate.instance = receiver.instance;
+                gate.cell = receiver.cell;
+                gate.pin = receiver.pin;
+                gate.slew = (slew->second->rise + slew->second->fall) / 2;
+                bool found = false;
+                for (const Net& output : circuit.view.nets) {
+                    if (output.driver.instance != receiver.instance || output.primary_input)
+                        continue;
+                    found = true;
+                    for (const Pin& fanout : output.receivers) {
+                        measure::PinLoad load = pin_load(fanout);
+                        gate.rise_load += load.rise;
+                        gate.fall_load += load.fall;
+                    }
+                }
+                if (!found)
+                    throw Error(sources[c].name + "/" + receiver.instance + " drives no net");
+                operation.gates.push_back(gate);
+            }
+        }
+    }
+    operation.not_measured.assign(skipped.begin(), skipped.end());
+    return operation;
+}
+
+measure::OffGridCondition most_used(const std::vector<GateOperation>& gates, const std::string& cell, const std::string& pin)
+{
+    std::vector<double> slews;
+    std::vector<double> loads;
+    for (bool any_pin : {false, true}) {
+        for (const GateOperation& gate : gates) {
+            if (gate.cell == cell && (any_pin || gate.pin == pin)) {
+                slews.push_back(gate.slew);
+                loads.push_back((gate.rise_load + gate.fall_load) / 2);
+            }
+        }
+        if (!slews.empty())
+            break;
+    }
+    if (slews.empty())
+        throw Error("no case uses " + cell + ", so it has no condition where the cases operate it");
+    measure::OffGridCondition condition;
+    condition.role = "cases";
+    condition.slew = measure::median(slews);
+    condition.load = measure::median(loads);
+    return condition;
+}
+
+}

@@ -1,0 +1,365 @@
+#include "write/delay_file.h"
+
+#include <unistd.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <limits>
+
+#include "error.h"
+
+namespace cuvol::write {
+
+namespace {
+
+using nlohmann::json;
+namespace fs = std::filesystem;
+
+using Waveforms = std::vector<std::vector<std::vector<double>>>;
+
+std::string format(double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%g", value);
+    return text;
+}
+
+bool increasing(const std::vector<double>& values)
+{
+    for (std::size_t i = 1; i < values.size(); ++i)
+        if (!(values[i] > values[i - 1]))
+            return false;
+    return true;
+}
+
+constexpr std::size_t any = static_cast<std::size_t>(-1);
+
+// strict reading: every failure names the source and the key
+class Reader {
+public:
+    explicit Reader(std::string source) : source_(std::move(source)) {}
+
+    [[noreturn]] void fail(const std::string& message) const { throw Error(source_ + ": " + message); }
+
+    const json& at(const json& data, const std::string& key, const std::string& where) const
+    {
+        if (!data.is_object())
+            fail(where + " is not an object");
+        if (!data.contains(key))
+            fail(where + " lacks " + key);
+        return data.at(key);
+    }
+
+    double number(const json& value, const std::string& place) const
+    {
+        if (!value.is_number() || !std::isfinite(value.get<double>()))
+            fail(place + " is not a finite number");
+        return value.get<double>();
+    }
+
+    double real(const json& data, const std::string& key, const std::string& where) const
+    {
+        return number(at(data, key, where), where + "." + key);
+    }
+
+    std::string text(const json& data, const std::string& key, const std::string& where) const
+    {
+        const json& value = at(data, key, where);
+        if (!value.is_string())
+            fail(where + "." + key + " is not a string");
+        return value.get<std::string>();
+    }
+
+    const json& list(const json& value, const std::string& place, std::size_t size = any,
+                     const std::string& what = "entries") const
+    {
+        if (!value.is_array())
+            fail(place + " is not a list");
+        if (size != any && value.size() != size)
+            fail(place + " has " + std::to_string(value.size()) + " " + what + ", not " + std::to_string(size));
+        return value;
+    }
+
+    std::vector<double> numbers(const json& value, const std::string& place, std::size_t size = any,
+                                const std::string& what = "entries") const
+    {
+        std::vector<double> values;
+        for (const json& item : list(value, place, size, what))
+            values.push_back(number(item, place + "[" + std::to_string(values.size()) + "]"));
+        return values;
+    }
+
+    std::vector<double> axis(const json& data, const std::string& key, const std::string& where) const
+    {
+        std::vector<double> values = numbers(at(data, key, where), where + "." + key);
+        if (values.size() < 2 || !increasing(values))
+            fail(where + "." + key + " is not at least two strictly increasing points");
+        return values;
+    }
+
+    Values table(const json& data, const std::string& key, const std::string& where, std::size_t rows,
+                std::size_t columns) const
+    {
+        std::string place = where + "." + key;
+        Values table;
+        for (const json& row : list(at(data, key, where), place, rows, "rows (index_1)"))
+            table.push_back(numbers(row, place + "[" + std::to_string(table.size()) + "]", columns, "columns (index_2)"));
+        return table;
+    }
+
+    Waveforms waveforms(const json& data, const std::string& key, const std::string& where, std::size_t rows,
+                        std::size_t columns, std::size_t levels) const
+    {
+        std::string place = where + "." + key;
+        Waveforms waveforms;
+        for (const json& row : list(at(data, key, where), place, rows, "rows (index_1)")) {
+            std::string row_place = place + "[" + std::to_string(waveforms.size()) + "]";
+            waveforms.emplace_back();
+            for (const json& times : list(row, row_place, columns, "columns (index_2)")) {
+                std::string cell = row_place + "[" + std::to_string(waveforms.back().size()) + "]";
+                waveforms.back().push_back(numbers(times, cell, levels, "times (waveform_levels)"));
+            }
+        }
+        return waveforms;
+    }
+
+private:
+    std::string source_;
+};
+
+ArcModel arc_from_json(const Reader& read, const json& item, const std::string& where)
+{
+    ArcModel arc;
+    arc.pin = read.text(item, "pin", where);
+    arc.output = read.text(item, "output", where);
+    arc.when = read.text(item, "when", where);
+    arc.timing_sense = read.text(item, "timing_sense", where);
+    arc.family = read.text(item, "family", where);
+    if (arc.family != "exp" && arc.family != "waveform")
+        read.fail(where + ".family is \"" + arc.family + "\", not exp or waveform");
+    arc.index_1 = read.axis(item, "index_1", where);
+    arc.index_2 = read.axis(item, "index_2", where);
+    std::size_t rows = arc.index_1.size();
+    std::size_t columns = arc.index_2.size();
+    for (auto [key, table] : {std::pair{"settled_rise", &arc.settled_rise}, {"settled_fall", &arc.settled_fall},
+                              {"slew_rise", &arc.slew_rise}, {"slew_fall", &arc.slew_fall},
+                              {"delay_pure", &arc.delay_pure}, {"tau_rise", &arc.tau_rise},
+                              {"tau_fall", &arc.tau_fall}, {"exp_delay_pure", &arc.exp_delay_pure},
+                              {"waveform_delay_pure", &arc.waveform_delay_pure}})
+        *table = read.table(item, key, where, rows, columns);
+    const json& replay = read.at(item, "exp_for_replay", where);
+    if (!replay.is_boolean())
+        read.fail(where + ".exp_for_replay is not true or false");
+    arc.exp_for_replay = replay.get<bool>();
+    arc.waveform_levels = read.numbers(read.at(item, "waveform_levels", where), where + ".waveform_levels");
+    if (!increasing(arc.waveform_levels) ||
+        (!arc.waveform_levels.empty() && !(arc.waveform_levels.front() > 0 && arc.waveform_levels.back() < 1)))
+        read.fail(where + ".waveform_levels are not strictly increasing within (0, 1)");
+    std::size_t levels = arc.waveform_levels.size();
+    arc.waveform_rise = read.waveforms(item, "waveform_rise", where, rows, columns, levels);
+    arc.waveform_fall = read.waveforms(item, "waveform_fall", where, rows, columns, levels);
+    arc.worst_error = read.real(item, "worst_error_ps", where);
+    const json& points = read.at(item, "points", where);
+    if (!points.is_number_integer() || points.get<long long>() < std::numeric_limits<int>::min() ||
+        points.get<long long>() > std::numeric_limits<int>::max())
+        read.fail(where + ".points is not an integer");
+    arc.points = points.get<int>();
+    return arc;
+}
+
+json read_json(const fs::path& path)
+{
+    std::ifstream stream(path);
+    if (!stream)
+        throw Error("cannot read " + path.string());
+    try {
+        return json::parse(stream);
+    } catch (const json::exception& failure) {
+        throw Error(path.string() + ": not valid JSON: " + failure.what());
+    }
+}
+
+// the cell of an axis that holds a value, clamped onto the edge within clamp_share of the span
+void place(const std::vector<double>& axis, double value, const char* name, std::size_t& cell, double& along)
+{
+    if (axis.size() < 2 || !increasing(axis))
+        throw Error(std::string(name) + " is not at least two strictly increasing points");
+    double margin = clamp_share * (axis.back() - axis.front());
+    if (!(value >= axis.front() - margin && value <= axis.back() + margin))
+        throw Error("value " + format(value) + " lies outside " + name + " " + format(axis.front()) + " to " +
+                    format(axis.back()) + " by more than " + format(100 * clamp_share) + "% of its span");
+    value = std::clamp(value, axis.front(), axis.back());
+    cell = std::min<std::size_t>(std::upper_bound(axis.begin(), axis.end(), value) - axis.begin() - 1, axis.size() - 2);
+    along = (value - axis[cell]) / (axis[cell + 1] - axis[cell]);
+}
+
+// bilinear blend of a cell's corners: first index over index_1, second over index_2
+double blend(double along_1, double along_2, double low_low, double low_high, double high_low, double high_high)
+{
+    return (1 - along_1) * ((1 - along_2) * low_low + along_2 * low_high) +
+           along_1 * ((1 - along_2) * high_low + along_2 * high_high);
+}
+
+}
+
+nlohmann::json delay_file_json(const DelayFile& file)
+{
+    json data;
+    data["format"] = delay_file_format;
+    data["generator"] = file.generator;
+    data["cell"] = file.cell;
+    data["corner"] = {{"name", file.corner.name},
+                      {"process", file.corner.process},
+                      {"voltage", file.corner.vdd},
+                      {"temperature", file.corner.temperature}};
+    data["threshold"] = file.threshold;
+    data["units"] = {{"time", "1ps"}, {"capacitance", "1ff"}};
+    data["pins"] = json::object();
+    for (const PinCapacitance& pin : file.pins) {
+        if (data["pins"].contains(pin.pin))
+            throw Error(file.cell + ": pin " + pin.pin + " listed twice");
+        data["pins"][pin.pin] = {{"rise", pin.rise}, {"fall", pin.fall}};
+    }
+    data["arcs"] = json::array();
+    for (const ArcModel& arc : file.arcs) {
+        data["arcs"].push_back({{"pin", arc.pin},
+                                {"output", arc.output},
+                                {"when", arc.when},
+                                {"timing_sense", arc.timing_sense},
+                                {"family", arc.family},
+                                {"index_1", arc.index_1},
+                                {"index_2", arc.index_2},
+                                {"settled_rise", arc.settled_rise},
+                                {"settled_fall", arc.settled_fall},
+                                {"slew_rise", arc.slew_rise},
+                                {"slew_fall", arc.slew_fall},
+                                {"delay_pure", arc.delay_pure},
+                                {"tau_rise", arc.tau_rise},
+                                {"tau_fall", arc.tau_fall},
+                                {"exp_delay_pure", arc.exp_delay_pure},
+                                {"exp_for_replay", arc.exp_for_replay},
+                                {"waveform_levels", arc.waveform_levels},
+                                {"waveform_rise", arc.waveform_rise},
+                                {"waveform_fall", arc.waveform_fall},
+                                {"waveform_delay_pure", arc.waveform_delay_pure},
+                                {"worst_error_ps", arc.worst_error},
+                                {"points", arc.points}});
+    }
+    return data;
+}
+
+DelayFile delay_file_from_json(const nlohmann::json& data, const std::string& source)
+{
+    Reader read(source);
+    if (read.text(data, "format", "file") != delay_file_format)
+        read.fail("format is not \"" + std::string(delay_file_format) + "\"");
+    DelayFile file;
+    file.generator = read.text(data, "generator", "file");
+    file.cell = read.text(data, "cell", "file");
+    const json& corner = read.at(data, "corner", "file");
+    file.corner.name = read.text(corner, "name", "corner");
+    file.corner.process = read.text(corner, "process", "corner");
+    file.corner.vdd = read.real(corner, "voltage", "corner");
+    file.corner.temperature = read.real(corner, "temperature", "corner");
+    file.threshold = read.real(data, "threshold", "file");
+    if (file.threshold != 0.5)
+        read.fail("threshold is not 0.5");
+    const json& units = read.at(data, "units", "file");
+    if (read.text(units, "time", "units") != "1ps")
+        read.fail("units.time is not 1ps");
+    if (read.text(units, "capacitance", "units") != "1ff")
+        read.fail("units.capacitance is not 1ff");
+    const json& pins = read.at(data, "pins", "file");
+    if (!pins.is_object())
+        read.fail("pins is not an object");
+    for (const auto& [name, item] : pins.items())
+        file.pins.push_back({name, read.real(item, "rise", "pins." + name), read.real(item, "fall", "pins." + name)});
+    for (const json& item : read.list(read.at(data, "arcs", "file"), "arcs")) {
+        std::string where = "arcs[" + std::to_string(file.arcs.size()) + "]";
+        file.arcs.push_back(arc_from_json(read, item, where));
+    }
+    return file;
+}
+
+DelayFile read_delay_file(const fs::path& path)
+{
+    return delay_file_from_json(read_json(path), path.string());
+}
+
+void write_delay_file(const DelayFile& file, const fs::path& path)
+{
+    json data = delay_file_json(file);
+    delay_file_from_json(data, path.string());  // write nothing that could not be read back
+    std::error_code code;
+    if (path.has_parent_path())
+        fs::create_directories(path.parent_path(), code);
+    if (code)
+        throw Error("cannot create " + path.parent_path().string() + ": " + code.message());
+    fs::path temporary = path;
+    temporary += ".tmp." + std::to_string(::getpid());
+    {
+        std::ofstream stream(temporary, std::ios::binary | std::ios::trunc);
+        stream << data.dump(1) << "\n";
+        if (!stream.flush())
+            throw Error("cannot write " + temporary.string());
+    }
+    fs::rename(temporary, path, code);
+    if (code) {
+        fs::remove(temporary, code);
+        throw Error("cannot rename " + temporary.string() + " to " + path.string());
+    }
+}
+
+Lookup::Lookup(const std::vector<double>& index_1, const std::vector<double>& index_2, double slew, double load)
+{
+    place(index_1, slew, "index_1", row_, along_1_);
+    place(index_2, load, "index_2", column_, along_2_);
+}
+
+double Lookup::operator()(const Values& table) const
+{
+    auto at = [&](std::size_t i, std::size_t j) {
+        if (i >= table.size() || j >= table[i].size())
+            throw Error("a table is smaller than the grid of its lookup");
+        return table[i][j];
+    };
+    return blend(along_1_, along_2_, at(row_, column_), at(row_, column_ + 1), at(row_ + 1, column_),
+                 at(row_ + 1, column_ + 1));
+}
+
+std::vector<double> Lookup::operator()(const std::vector<std::vector<std::vector<double>>>& tables) const
+{
+    auto at = [&](std::size_t i, std::size_t j) -> const std::vector<double>& {
+        if (i >= tables.size() || j >= tables[i].size() || tables[i][j].size() != tables[row_][column_].size())
+            throw Error("a waveform table is smaller than the grid of its lookup or its level counts differ");
+        return tables[i][j];
+    };
+    const std::vector<double>& low_low = at(row_, column_);
+    const std::vector<double>& low_high = at(row_, column_ + 1);
+    const std::vector<double>& high_low = at(row_ + 1, column_);
+    const std::vector<double>& high_high = at(row_ + 1, column_ + 1);
+    std::vector<double> times;
+    for (std::size_t k = 0; k < low_low.size(); ++k)
+        times.push_back(blend(along_1_, along_2_, low_low[k], low_high[k], high_low[k], high_high[k]));
+    return times;
+}
+
+ArcAt arc_at(const ArcModel& arc, double slew, double load)
+{
+    Lookup look(arc.index_1, arc.index_2, slew, load);
+    ArcAt at;
+    at.settled_rise = look(arc.settled_rise);
+    at.settled_fall = look(arc.settled_fall);
+    at.slew_rise = look(arc.slew_rise);
+    at.slew_fall = look(arc.slew_fall);
+    at.delay_pure = look(arc.delay_pure);
+    at.exp = {look(arc.tau_rise), look(arc.tau_fall), look(arc.exp_delay_pure)};
+    at.waveform_rise = {arc.waveform_levels, look(arc.waveform_rise)};
+    at.waveform_fall = {arc.waveform_levels, look(arc.waveform_fall)};
+    at.waveform_delay_pure = look(arc.waveform_delay_pure);
+    return at;
+}
+
+}

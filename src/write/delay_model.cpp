@@ -1,0 +1,314 @@
+#include "write/delay_model.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <memory>
+#include <sstream>
+
+#include "error.h"
+
+namespace cuvol::write {
+
+namespace {
+
+std::string format(const char* pattern, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+Values sized(std::size_t rows, std::size_t columns)
+{
+    return Values(rows, std::vector<double>(columns, 0.0));
+}
+
+void judge_families(ArcVerdict& verdict, ConditionVerdict& condition)
+{
+    condition.exp = judge_family(verdict.model, "exp", *condition.points);
+    condition.waveform = judge_family(verdict.model, "waveform", *condition.points);
+}
+
+}
+
+fit::DirectionData training_of(const measure::DirectionPoints& direction)
+{
+    fit::DirectionData data;
+    for (const measure::Point& point : direction.training)
+        data.points.push_back({point.time, point.delay});
+    data.settled = direction.settled_delay;
+    data.minimum = direction.minimum_delay;
+    data.edge_time = direction.edge_time;
+    return data;
+}
+
+fit::Direct direct_of(const measure::DirectionPoints& direction)
+{
+    if (direction.training.empty())
+        throw Error("the " + direction.edge + " edge has no training point to end the settled range");
+    fit::Direct direct;
+    for (const measure::Point& point : direction.held_out)
+        direct.held_out.push_back({point.time, point.delay});
+    direct.settled = direction.settled_delay;
+    direct.edge_time = direction.edge_time;
+    direct.settled_time = direction.training.front().time;
+    for (const measure::Point& point : direction.training)
+        direct.settled_time = std::max(direct.settled_time, point.time);
+    return direct;
+}
+
+fit::Waveform waveform_of(const measure::DirectionPoints& direction)
+{
+    if (direction.waveform.size() != measure::waveform_levels.size())
+        throw Error("the " + direction.edge + " edge has no settled waveform");
+    return {measure::waveform_levels, direction.waveform};
+}
+
+FamilyVerdict judge_family(const ArcModel& model, const std::string& family, const measure::ConditionPoints& direct)
+{
+    FamilyVerdict verdict;
+    try {
+        ArcAt at = arc_at(model, direct.slew, direct.load);
+        std::unique_ptr<fit::Channel> channel;
+        if (family == "exp")
+            channel = std::make_unique<fit::ExpChannel>(at.exp);
+        else if (family == "waveform")
+            channel = std::make_unique<fit::WaveformChannel>(at.waveform_rise, at.waveform_fall, at.waveform_delay_pure);
+        else
+            throw Error("unknown family " + family);
+        verdict.figures = fit::judge_channel(*channel, direct_of(direct.rise), direct_of(direct.fall));
+        verdict.judged = true;
+        verdict.pass = fit::passes(verdict.figures);
+    } catch (const Error& failure) {
+        verdict.failure = failure.what();
+    }
+    return verdict;
+}
+
+std::pair<double, double> ArcVerdict::worst(const std::string& family) const
+{
+    std::pair<double, double> worst{0, 0};
+    for (const std::vector<ConditionVerdict>* list : {&grid, &off_grid}) {
+        for (const ConditionVerdict& condition : *list) {
+            const FamilyVerdict& verdict = family == "exp" ? condition.exp : condition.waveform;
+            if (!verdict.judged)
+                return {INFINITY, INFINITY};
+            if (verdict.figures.held_out.ratio > worst.first)
+                worst = {verdict.figures.held_out.ratio, verdict.figures.held_out.error};
+        }
+    }
+    return worst;
+}
+
+std::string arc_name(const measure::ArcPoints& arc)
+{
+    return arc.arc.pin + (arc.arc.when.empty() ? "" : "[" + arc.arc.when + "]");
+}
+
+DelayModels model_cell(const measure::CellPoints& points, const measure::Corner& corner, const std::string& generator)
+{
+    DelayModels models;
+    DelayFile& file = models.file;
+    file.cell = points.cell;
+    file.corner = corner;
+    file.threshold = 0.5;
+    file.generator = generator;
+    for (const measure::PinLoad& pin : points.pins)
+        file.pins.push_back({pin.pin, pin.rise, pin.fall});
+
+    for (const measure::ArcPoints& arc : points.arcs) {
+        ArcVerdict verdict;
+        verdict.name = arc_name(arc);
+        ArcModel& model = verdict.model;
+        model.pin = arc.arc.pin;
+        model.output = points.output;
+        model.when = arc.arc.when;
+        model.timing_sense = arc.arc.sense;
+        model.index_1 = arc.slews;
+        model.index_2 = arc.loads;
+        std::size_t rows = arc.slews.size();
+        std::size_t columns = arc.loads.size();
+        for (Values* table : {&model.settled_rise, &model.settled_fall, &model.slew_rise, &model.slew_fall,
+                             &model.delay_pure, &model.tau_rise, &model.tau_fall, &model.exp_delay_pure,
+                             &model.waveform_delay_pure})
+            *table = sized(rows, columns);
+        model.waveform_levels = measure::waveform_levels;
+        model.waveform_rise.assign(rows, std::vector<std::vector<double>>(columns));
+        model.waveform_fall.assign(rows, std::vector<std::vector<double>>(columns));
+
+        // fits at every grid condition
+        std::vector<std::string> failures;
+        for (std::size_t s = 0; s < rows; ++s) {
+            for (std::size_t l = 0; l < columns; ++l) {
+                const measure::ConditionPoints& points_at = arc.at(s, l);
+                ConditionVerdict condition;
+                condition.points = &points_at;
+                model.settled_rise[s][l] = points_at.rise.settled_delay;
+                model.settled_fall[s][l] = points_at.fall.settled_delay;
+                model.slew_rise[s][l] = points_at.rise.output_slew;
+                model.slew_fall[s][l] = points_at.fall.output_slew;
+                model.waveform_rise[s][l] = points_at.rise.waveform;
+                model.waveform_fall[s][l] = points_at.fall.waveform;
+                std::string where = verdict.name + " at " + format("%g", points_at.slew) + " ps, " +
+                                    format("%g", points_at.load) + " fF: ";
+                fit::DirectionData rise = training_of(points_at.rise);
+                fit::DirectionData fall = training_of(points_at.fall);
+                try {
+                    condition.exp_fit = fit::fit_exp(rise, fall);
+                } catch (const Error& failure) {
+                    condition.exp_fit.failure = failure.what();
+                }
+                try {
+                    condition.waveform_fit = fit::fit_waveform(waveform_of(points_at.rise), waveform_of(points_at.fall), rise, fall);
+                } catch (const Error& failure) {
+                    condition.waveform_fit.failure = failure.what();
+                }
+                if (!condition.exp_fit.converged)
+                    failures.push_back(where + "exp fit: " + condition.exp_fit.failure);
+                if (!condition.waveform_fit.converged)
+                    failures.push_back(where + "waveform fit: " + condition.waveform_fit.failure);
+                model.tau_rise[s][l] = condition.exp_fit.parameters.tau_rise;
+                model.tau_fall[s][l] = condition.exp_fit.parameters.tau_fall;
+                model.exp_delay_pure[s][l] = condition.exp_fit.parameters.delay_pure;
+                model.waveform_delay_pure[s][l] = condition.waveform_fit.delay_pure;
+                verdict.grid.push_back(condition);
+            }
+        }
+        for (const measure::ConditionPoints& off : arc.off_grid) {
+            ConditionVerdict condition;
+            condition.points = &off;
+            verdict.off_grid.push_back(condition);
+        }
+
+        // a fit that did not converge leaves a hole in its tables, so the arc cannot be written
+        if (!failures.empty()) {
+            verdict.failure = failures.front();
+            models.arcs.push_back(verdict);
+            continue;
+        }
+        verdict.complete = true;
+        verdict.exp_pass = true;
+        verdict.waveform_pass = true;
+        for (std::vector<ConditionVerdict>* list : {&verdict.grid, &verdict.off_grid}) {
+            for (ConditionVerdict& condition : *list) {
+                judge_families(verdict, condition);
+                verdict.exp_pass = verdict.exp_pass && condition.exp.pass;
+                verdict.waveform_pass = verdict.waveform_pass && condition.waveform.pass;
+            }
+        }
+
+        model.family = verdict.exp_pass ? "exp" : verdict.waveform_pass ? "waveform" : "";
+        model.exp_for_replay = verdict.exp_pass;
+        model.delay_pure = model.family == "waveform" ? model.waveform_delay_pure : model.exp_delay_pure;
+        if (!model.family.empty())
+            model.worst_error = verdict.worst(model.family).second;
+        model.points = 0;
+        for (const measure::ConditionPoints& condition : arc.conditions) {
+            for (const measure::DirectionPoints* direction : {&condition.rise, &condition.fall})
+                model.points += static_cast<int>(direction->training.size() + direction->held_out.size());
+        }
+        if (!model.family.empty())
+            file.arcs.push_back(model);
+        models.arcs.push_back(verdict);
+    }
+    return models;
+}
+
+std::string delay_model_report(const std::string& config, const std::vector<measure::CellPoints>& cells,
+                               const std::vector<DelayModels>& models)
+{
+    std::ostringstream out;
+    out << "# Delay functions\n\n";
+    out << "Written by `cuvol delayfn --config " << config << "` from the points of the same run. Times are in ps. "
+        << "A held-out figure is the worst |model - direct| as a share of its bound (5% of the direct delay or 2 ps, "
+           "whichever is larger), with the error in ps. The involution residual is the worst "
+           "|-δ↓(-δ↑(T)) - T| over " << fit::involution_samples << " T per direction and order, and the fixed point "
+        << "|T_edge + δ_p| per direction, both against 1 ps. Every figure comes from the model as the file's reader "
+           "interpolates it.\n\n";
+
+    auto figures = [&](const FamilyVerdict& verdict) {
+        if (!verdict.judged)
+            return std::string("not judged: " + verdict.failure + " | | | ");
+        const fit::Figures& f = verdict.figures;
+        return format("%.2f", f.held_out.ratio) + " (" + format("%.2f", f.held_out.error) + ") | " +
+               format("%.2f", f.settled_error) + " | " + format("%.3g", f.involution) + " | " +
+               format("%.2f", f.fixed_point) + " | ";
+    };
+    std::string header = "| cell | arc | condition | exp held-out | exp settled | exp involution | exp fixed point | "
+                         "waveform held-out | waveform settled | waveform involution | waveform fixed point |\n"
+                         "|---|---|---|---|---|---|---|---|---|---|---|\n";
+    auto row = [&](const std::string& cell, const ArcVerdict& arc, const ConditionVerdict& condition) {
+        const measure::ConditionPoints& p = *condition.points;
+        out << "| " << cell << " | " << arc.name << " | " << (p.role == "grid" ? "" : p.role + " ") << format("%.3g", p.slew)
+            << " ps, " << format("%.3g", p.load) << " fF | " << figures(condition.exp) << figures(condition.waveform) << "\n";
+    };
+
+    out << "## Written families\n\n";
+    out << "| cell | arc | written | exp worst held-out | waveform worst held-out | note |\n|---|---|---|---|---|---|\n";
+    for (std::size_t c = 0; c < models.size(); ++c) {
+        for (const ArcVerdict& arc : models[c].arcs) {
+            auto exp = arc.worst("exp");
+            auto waveform = arc.worst("waveform");
+            out << "| " << cells[c].cell << " | " << arc.name << " | "
+                << (arc.model.family.empty() ? "none (left out)" : arc.model.family) << " | "
+                << format("%.2f", exp.first) << " (" << format("%.2f", exp.second) << " ps) | "
+                << format("%.2f", waveform.first) << " (" << format("%.2f", waveform.second) << " ps) | "
+                << arc.failure << " |\n";
+        }
+    }
+
+    out << "\n## Heaviest and lightest conditions\n\n" << header;
+    for (std::size_t c = 0; c < models.size(); ++c) {
+        for (const ArcVerdict& arc : models[c].arcs) {
+            if (!arc.complete)
+                continue;
+            row(cells[c].cell, arc, arc.grid.back());
+            row(cells[c].cell, arc, arc.grid.front());
+        }
+    }
+
+    out << "\n## Off-grid conditions\n\nThe model comes from bilinear interpolation of the grid's tables, and the "
+           "direct points from an extraction at the condition itself.\n\n" << header;
+    for (std::size_t c = 0; c < models.size(); ++c) {
+        for (const ArcVerdict& arc : models[c].arcs) {
+            for (const ConditionVerdict& condition : arc.off_grid) {
+                if (arc.complete)
+                    row(cells[c].cell, arc, condition);
+            }
+        }
+    }
+
+    out << "\n## Every grid condition\n\n" << header;
+    for (std::size_t c = 0; c < models.size(); ++c) {
+        for (const ArcVerdict& arc : models[c].arcs) {
+            for (const ConditionVerdict& condition : arc.grid) {
+                if (arc.complete)
+                    row(cells[c].cell, arc, condition);
+            }
+        }
+    }
+
+    out << "\n## Fitted parameters\n\nLevenberg-Marquardt iterations are summed over the reweighting rounds.\n\n";
+    out << "| cell | arc | condition | τ↑ | τ↓ | δ_p exp | δ_p + τ↑ ln 2 | δ∞↑ | δ_p + τ↓ ln 2 | δ∞↓ | exp iterations | "
+           "δ_p waveform | waveform iterations |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    for (std::size_t c = 0; c < models.size(); ++c) {
+        for (const ArcVerdict& arc : models[c].arcs) {
+            for (const ConditionVerdict& condition : arc.grid) {
+                const measure::ConditionPoints& p = *condition.points;
+                const fit::ExpParameters& e = condition.exp_fit.parameters;
+                out << "| " << cells[c].cell << " | " << arc.name << " | " << format("%g", p.slew) << " ps, "
+                    << format("%g", p.load) << " fF | " << format("%.3f", e.tau_rise) << " | " << format("%.3f", e.tau_fall)
+                    << " | " << format("%.3f", e.delay_pure) << " | " << format("%.3f", e.delay_pure + e.tau_rise * std::log(2.0))
+                    << " | " << format("%.3f", p.rise.settled_delay) << " | "
+                    << format("%.3f", e.delay_pure + e.tau_fall * std::log(2.0)) << " | "
+                    << format("%.3f", p.fall.settled_delay) << " | " << condition.exp_fit.iterations << " | "
+                    << format("%.3f", condition.waveform_fit.delay_pure) << " | " << condition.waveform_fit.iterations
+                    << " |\n";
+            }
+        }
+    }
+    return out.str();
+}
+
+}

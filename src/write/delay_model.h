@@ -1,0 +1,60 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "fit/channel.h"
+#include "fit/judge.h"
+#include "measure/delay_function.h"
+#include "write/delay_file.h"
+
+namespace cuvol::write {
+
+fit::DirectionData training_of(const measure::DirectionPoints& direction);
+fit::Direct direct_of(const measure::DirectionPoints& direction);
+fit::Waveform waveform_of(const measure::DirectionPoints& direction);
+
+struct FamilyVerdict {
+    bool judged = false;
+    std::string failure;
+    fit::Figures figures;
+    bool pass = false;
+};
+
+// one family at one condition, from the model's tables as a reader sees them
+FamilyVerdict judge_family(const ArcModel& model, const std::string& family, const measure::ConditionPoints& direct);
+
+struct ConditionVerdict {
+    const measure::ConditionPoints* points = nullptr;
+    fit::ExpFit exp_fit;
+    fit::WaveformFit waveform_fit;
+    FamilyVerdict exp;
+    FamilyVerdict waveform;
+};
+
+struct ArcVerdict {
+    std::string name;
+    ArcModel model;
+    bool complete = false;
+    std::string failure;
+    std::vector<ConditionVerdict> grid;
+    std::vector<ConditionVerdict> off_grid;
+    bool exp_pass = false;
+    bool waveform_pass = false;
+
+    // worst held-out ratio and error of a family over every condition
+    std::pair<double, double> worst(const std::string& family) const;
+};
+
+struct DelayModels {
+    DelayFile file;
+    std::vector<ArcVerdict> arcs;
+};
+
+std::string arc_name(const measure::ArcPoints& arc);
+DelayModels model_cell(const measure::CellPoints& points, const measure::Corner& corner, const std::string& generator);
+
+std::string delay_model_report(const std::string& config, const std::vector<measure::CellPoints>& cells,
+                               const std::vector<DelayModels>& models);
+
+}

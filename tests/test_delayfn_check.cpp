@@ -1,0 +1,306 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <iostream>
+#include <map>
+#include <optional>
+
+#include "check/delayfn_check.h"
+#include "fit/judge.h"
+#include "write/delay_model.h"
+#include "support.h"
+
+namespace {
+
+using namespace cuvol;
+using namespace cuvol::testing;
+
+// fixed delays per direction, whatever T
+class SteadyChannel : public fit::Channel {
+public:
+    SteadyChannel(double rise, double fall, double pure) : rise_(rise), fall_(fall), pure_(pure) {}
+    std::optional<double> delay(int direction, double) const override { return direction > 0 ? rise_ : fall_; }
+    double settled(int direction) const override { return direction > 0 ? rise_ : fall_; }
+    double delay_pure() const override { return pure_; }
+
+private:
+    double rise_;
+    double fall_;
+    double pure_;
+};
+
+// δ↑ of one exp channel and δ↓ of another, which is no involution
+class MixedChannel : public fit::Channel {
+public:
+    MixedChannel(const fit::ExpParameters& up, const fit::ExpParameters& down) : up_(up), down_(down) {}
+    std::optional<double> delay(int direction, double time) const override
+    {
+        return direction > 0 ? up_.delay(direction, time) : down_.delay(direction, time);
+    }
+    double settled(int direction) const override { return direction > 0 ? up_.settled(1) : down_.settled(-1); }
+    double delay_pure() const override { return up_.delay_pure(); }
+
+private:
+    fit::ExpChannel up_;
+    fit::ExpChannel down_;
+};
+
+fit::Direct direct(std::vector<fit::TrainingPoint> held_out, double settled)
+{
+    fit::Direct made;
+    made.held_out = std::move(held_out);
+    made.settled = settled;
+    made.edge_time = -1;
+    made.settled_time = 60;
+    return made;
+}
+
+TEST(DelayfnJudge, HeldOutTakesTheWorstPointInEitherOrder)
+{
+    SteadyChannel channel(10, 10, 1);
+    fit::Direct small = direct({{5, 10.5}}, 10);
+    fit::Direct large = direct({{5, 11.5}}, 10);
+
+    fit::HeldOut first = fit::held_out_error(channel, small, large);
+    fit::HeldOut second = fit::held_out_error(channel, large, small);
+    EXPECT_NEAR(first.error, 1.5, 1e-12);
+    EXPECT_EQ(first.direction, -1);
+    EXPECT_NEAR(second.error, 1.5, 1e-12);
+    EXPECT_EQ(second.direction, 1);
+}
+
+TEST(DelayfnJudge, HeldOutBoundIsFivePercentOrTwoPicoseconds)
+{
+    // 2 ps holds up to 40 ps, 5% above
+    SteadyChannel channel(10, 62.9, 1);
+    fit::Figures inside = fit::judge_channel(channel, direct({{5, 12.0}}, 10), direct({{5, 60.0}}, 62.9));
+    EXPECT_LE(inside.held_out.ratio, 1.0);
+    EXPECT_NEAR(inside.held_out.bound, 2.0, 1e-12);
+
+    fit::Figures outside = fit::judge_channel(channel, direct({{5, 12.01}}, 10), direct({{5, 60.0}}, 62.9));
+    EXPECT_GT(outside.held_out.ratio, 1.0);
+    EXPECT_FALSE(fit::passes(outside));
+
+    SteadyChannel wide(10, 63.1, 1);
+    EXPECT_GT(fit::judge_channel(wide, direct({{5, 10}}, 10), direct({{5, 60.0}}, 62.9)).held_out.ratio, 1.0);
+}
+
+TEST(DelayfnJudge, CancelledHeldOutPointIsAMiss)
+{
+    fit::ExpChannel channel({3, 3, 1});
+    fit::HeldOut worst = fit::held_out_error(channel, direct({{-5, 2}}, 3), direct({{5, 3}}, 3));
+    EXPECT_TRUE(std::isinf(worst.error));
+}
+
+TEST(DelayfnJudge, NonInvolutivePairFailsTheResidual)
+{
+    fit::ExpChannel exp({4, 3, 1});
+    EXPECT_LT(fit::involution_residual(exp, 1, -0.9, 40, 400).worst, 1e-9);
+    EXPECT_LT(fit::involution_residual(exp, -1, -0.9, 40, 400).worst, 1e-9);
+
+    MixedChannel mixed({4, 3, 1}, {4, 6, 1});
+    EXPECT_GT(fit::involution_residual(mixed, 1, -0.9, 40, 400).worst, 1.0);
+}
+
+TEST(DelayfnJudge, FixedPointJustPastOnePicosecondFails)
+{
+    EXPECT_NEAR(fit::fixed_point_residual(1.0, -2.01, -1.2), 1.01, 1e-12);
+    EXPECT_NEAR(fit::fixed_point_residual(1.0, -1.2, -2.01), 1.01, 1e-12);
+    EXPECT_LE(fit::fixed_point_residual(1.0, -1.99, -0.5), fit::fixed_point_bound);
+
+    SteadyChannel channel(10, 10, 1.0);
+    fit::Direct rise = direct({{5, 10}}, 10);
+    fit::Direct fall = direct({{5, 10}}, 10);
+    rise.edge_time = -2.01;
+    EXPECT_GT(fit::judge_channel(channel, rise, fall).fixed_point, fit::fixed_point_bound);
+}
+
+TEST(DelayfnJudge, GarbledDirectPointsFail)
+{
+    SteadyChannel channel(10, 10, 1);
+    EXPECT_THROW(fit::held_out_error(channel, direct({}, 10), direct({}, 10)), Error);
+    EXPECT_THROW(fit::held_out_error(channel, direct({{NAN, 10}}, 10), direct({{5, 10}}, 10)), Error);
+    EXPECT_THROW(fit::involution_residual(channel, 1, 5, 5, 400), Error);
+}
+
+// parameters that move linearly with slew and load, so bilinear interpolation is exact for them
+fit::ExpParameters parameters_at(double slew, double load)
+{
+    return {2 + 0.1 * slew + 3 * load, 1.8 + 0.12 * slew + 2.6 * load, 0.5 + 0.02 * slew + 0.1 * load};
+}
+
+measure::DirectionPoints direction_points(const fit::ExpChannel& channel, int direction)
+{
+    measure::DirectionPoints points;
+    points.edge = direction > 0 ? "rise" : "fall";
+    points.polarity = -direction;
+    points.settled_delay = channel.settled(direction);
+    points.output_slew = 1.5 * channel.settled(direction);
+    points.edge_time = -channel.delay_pure();
+    points.settled_edges = 4;
+    double tau = direction > 0 ? channel.parameters().tau_rise : channel.parameters().tau_fall;
+    double other = direction > 0 ? channel.parameters().tau_fall : channel.parameters().tau_rise;
+    for (int i = 0; i < 12; ++i) {
+        double time = -channel.delay_pure() + 0.05 * std::pow(1.8, i);
+        double held = -channel.delay_pure() + 0.05 * std::pow(1.8, i + 0.5);
+        points.training.push_back({0, 0, time, *channel.delay(direction, time)});
+        if (i < 11)
+            points.held_out.push_back({0, 0, held, *channel.delay(direction, held)});
+        if (time > 8 * other)
+            break;
+    }
+    points.minimum_delay = points.training.front().delay;
+    for (double level : measure::waveform_levels)
+        points.waveform.push_back(channel.delay_pure() - tau * std::log(1 - level));
+    return points;
+}
+
+measure::ConditionPoints condition_points(const std::string& role, double slew, double load)
+{
+    fit::ExpChannel channel(parameters_at(slew, load));
+    measure::ConditionPoints condition;
+    condition.role = role;
+    condition.slew = slew;
+    condition.load = load;
+    condition.rise = direction_points(channel, 1);
+    condition.fall = direction_points(channel, -1);
+    return condition;
+}
+
+measure::CellPoints synthetic_cell(const std::string& name = "INVx2_ASAP7_75t_R")
+{
+    measure::CellPoints cell;
+    cell.cell = name;
+    cell.output = "Y";
+    cell.corner = "tt";
+    cell.pins = {{"A", 0.81, 0.82}};
+    measure::ArcPoints arc;
+    arc.arc.pin = "A";
+    arc.arc.sense = "negative_unate";
+    arc.slews = {3, 25};
+    arc.loads = {0.2, 3.3};
+    for (double slew : arc.slews) {
+        for (double load : arc.loads)
+            arc.conditions.push_back(condition_points("grid", slew, load));
+    }
+    arc.off_grid.push_back(condition_points("last cell centre", 14, 1.75));
+    arc.off_grid.push_back(condition_points("cases", 6, 0.81));
+    cell.arcs.push_back(arc);
+    return cell;
+}
+
+int failing(const std::vector<check::Item>& items, const std::string& kind)
+{
+    int count = 0;
+    for (const check::Item& item : items) {
+        if (!item.pass && item.key.size() >= kind.size() && item.key.compare(item.key.size() - kind.size(), kind.size(), kind) == 0)
+            ++count;
+    }
+    return count;
+}
+
+TEST(DelayfnCheck, ExpChannelPointsGiveAnExpArcThatPassesEveryItem)
+{
+    measure::CellPoints cell = synthetic_cell();
+    write::DelayModels models = write::model_cell(cell, {"tt", "tt", 0.7, 25}, "test");
+    ASSERT_EQ(models.file.arcs.size(), 1u) << models.arcs.front().failure;
+    EXPECT_EQ(models.file.arcs.front().family, "exp");
+    EXPECT_TRUE(models.file.arcs.front().exp_for_replay);
+
+    std::vector<check::Item> items = check::delayfn_cell_items(cell, models.file);
+    ASSERT_GT(items.size(), 30u);
+    for (const check::Item& item : items)
+        EXPECT_TRUE(item.pass) << item.key << " " << item.figure << " " << item.note;
+}
+
+TEST(DelayfnCheck, TimeConstantsInFemtosecondsFailTheSettledLimit)
+{
+    measure::CellPoints cell = synthetic_cell();
+    write::DelayModels models = write::model_cell(cell, {"tt", "tt", 0.7, 25}, "test");
+    ASSERT_EQ(models.file.arcs.size(), 1u);
+    for (write::Values* table : {&models.file.arcs[0].tau_rise, &models.file.arcs[0].tau_fall}) {
+        for (auto& row : *table) {
+            for (double& value : row)
+                value *= 1000;
+        }
+    }
+    std::vector<check::Item> items = check::delayfn_cell_items(cell, models.file);
+    EXPECT_EQ(failing(items, "/settled-exp"), 6);
+    EXPECT_EQ(failing(items, "/held-out"), 6);
+}
+
+TEST(DelayfnCheck, SwappedEdgesFailTheSettledTables)
+{
+    measure::CellPoints cell = synthetic_cell();
+    write::DelayModels models = write::model_cell(cell, {"tt", "tt", 0.7, 25}, "test");
+    ASSERT_EQ(models.file.arcs.size(), 1u);
+    write::ArcModel& arc = models.file.arcs[0];
+    std::swap(arc.settled_rise, arc.settled_fall);
+    std::swap(arc.slew_rise, arc.slew_fall);
+    std::vector<check::Item> items = check::delayfn_cell_items(cell, models.file);
+    EXPECT_EQ(failing(items, "/table"), 4) << "on the grid, where the bound is 0.1 ps";
+}
+
+TEST(DelayfnCheck, ArcMissingFromTheFileIsAMiss)
+{
+    measure::CellPoints cell = synthetic_cell();
+    write::DelayModels models = write::model_cell(cell, {"tt", "tt", 0.7, 25}, "test");
+    models.file.arcs.clear();
+    std::vector<check::Item> items = check::delayfn_cell_items(cell, models.file);
+    ASSERT_EQ(items.size(), 1u);
+    EXPECT_EQ(items.front().key, "delayfn:INVx2_ASAP7_75t_R/A");
+    EXPECT_FALSE(items.front().pass);
+    EXPECT_NE(items.front().note.find("missing from the file"), std::string::npos);
+}
+
+TEST(DelayfnCheck, TableFigurePicksTheWorstOfFourAndHoldsPointOnePicosecondOnTheGrid)
+{
+    measure::CellPoints cell = synthetic_cell();
+    write::DelayModels models = write::model_cell(cell, {"tt", "tt", 0.7, 25}, "test");
+    ASSERT_EQ(models.file.arcs.size(), 1u);
+    measure::ConditionPoints direct = cell.arcs[0].conditions[0];
+
+    direct.rise.settled_delay += 0.09;
+    direct.fall.output_slew -= 0.05;
+    check::TableFigure inside = check::table_figure(models.file.arcs[0], direct, true);
+    EXPECT_NEAR(inside.error, 0.09, 1e-9);
+    EXPECT_EQ(inside.which, "settled_rise");
+
+    direct.fall.output_slew -= 0.06;
+    check::TableFigure past = check::table_figure(models.file.arcs[0], direct, true);
+    EXPECT_NEAR(past.error, 0.11, 1e-9);
+    EXPECT_EQ(past.which, "slew_fall");
+    EXPECT_GT(past.error, past.bound);
+}
+
+// the writer and reader between the fits and the check: every item of a written file passes, and the worst
+// figure of each kind is printed so a planted fault shows its margin over this clean run
+TEST(DelayfnWriter, WrittenFileOfSyntheticPointsPassesItsCheck)
+{
+    ScratchFolder folder;
+    for (const std::string name : {"INVx2_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R"}) {
+        measure::CellPoints cell = synthetic_cell(name);
+        write::DelayModels models = write::model_cell(cell, {"tt", "tt", 0.7, 25}, "test");
+        ASSERT_EQ(models.file.arcs.size(), 1u);
+        std::filesystem::path path = folder.path() / (name + ".json");
+        write::write_delay_file(models.file, path);
+        std::vector<check::Item> items = check::delayfn_cell_items(cell, write::read_delay_file(path));
+
+        std::map<std::string, const check::Item*> worst;
+        for (const check::Item& item : items) {
+            EXPECT_TRUE(item.pass) << "fails " << item.key << ": " << item.figure << " " << item.unit << " against "
+                                   << item.bound << " (" << item.note << ")";
+            std::string kind = item.key.substr(item.key.rfind('/') + 1);
+            auto found = worst.find(kind);
+            double share = item.bound > 0 ? item.figure / item.bound : item.figure;
+            if (found == worst.end() || share > (found->second->bound > 0 ? found->second->figure / found->second->bound
+                                                                           : found->second->figure))
+                worst[kind] = &item;
+        }
+        for (const auto& [kind, item] : worst)
+            std::cout << name << " worst " << kind << ": " << item->figure << " " << item->unit << " against " << item->bound
+                      << "\n";
+    }
+}
+
+}

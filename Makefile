@@ -31,12 +31,12 @@ FAULT ?= fault
 
 fault:
 	@rm -rf $(FAULT)
-	@$(STAGE) "fault build" sh -c 'mkdir -p $(FAULT) && cmake -S . -B $(FAULT) -G Ninja > $(FAULT)/cmake.txt && ninja -C $(FAULT) cuvol cuvol_tests'
+	@$(STAGE) "fault build" sh -c 'mkdir -p $(FAULT) && cmake -S . -B $(FAULT) -G Ninja > $(FAULT)/cmake.txt && ninja -C $(FAULT) cuvol cuvol_writer_tests'
 	-@ccache --show-stats | grep -i -E "hit|miss"
 
 # the delay-function writer of the fault's build, judged on the sample's points and on a synthetic file
 fault-check:
-	@test -x $(FAULT)/cuvol_tests || $(MAKE) --no-print-directory fault
+	@test -x $(FAULT)/cuvol_writer_tests || $(MAKE) --no-print-directory fault
 	@$(STAGE) "fault delay functions" $(FAULT)/cuvol --build $(BUILD) delayfn --config $(CONFIG)
-	@$(STAGE) "fault writer test" $(FAULT)/cuvol_tests --gtest_filter='DelayfnWriter.*'
+	@$(STAGE) "fault writer test" $(FAULT)/cuvol_writer_tests --gtest_filter='DelayfnWriter.*'
 	@$(STAGE) "fault check delayfn" $(FAULT)/cuvol --build $(BUILD) check delayfn --config $(CONFIG)

@@ -1,9 +1,9 @@
 Design review
 =============
 
-Three sets of failing cases were raised against the design. The first came from real ASAP7 R cells run through
-ngspice 45, the second from reading the design and the specification alone, and the third from building the
-delay-function extraction. Each row gives the failing case, its severity, the fix, and the test or run that covers
+Four sets of failing cases were raised against the design. The first came from real ASAP7 R cells run through
+ngspice 45, the second from reading the design and the specification alone, the third from building the
+delay-function extraction, and the fourth from fitting its points. Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. Where the part is not built yet, the row says so and names its row in ``signoff/pending``.
 
 First review
@@ -30,13 +30,17 @@ First review
        (NOR2xp33_R), against 2 ps.
      - Blocks the bound on unseen points
      - Both involution families are fitted, and a family is written only where it passes every check.
-     - Not built: ``brief:involution-fits``.
+     - ``cuvol check delayfn`` at every grid condition and at two off-grid conditions; the points of both
+       families are in ``build/reports/delayfn.md``. Neither family passes any arc of the CI sample (table F1 below),
+       and the three arcs stand in ``signoff/pending``.
    * - R3
      - The exp fit cancelled pulses up to 5.12 ps where the transistors cancel up to 5.92 ps, and a nine-stage
        replay gave 26 transitions against 24.
      - Wrong transition counts
-     - The fixed point of each fit is checked against the measured cancellation edge within 1 ps.
-     - Not built: ``brief:involution-fits``, ``brief:circuits``.
+     - The fixed point of each fit is checked against the measured cancellation edge within 1 ps, and the fits
+       hold it as a residual of their own.
+     - The ``fixed-point`` rows of ``cuvol check delayfn``; unit test ``DelayfnJudge.FixedPointJustPastOnePicosecondFails``.
+       The replay is not built: ``brief:circuits``.
    * - R4
      - A linear load equal to the Liberty pin capacitance (1.174 fF) made an INVx2_R stage 15.7% slower than a real
        INVx2 load. The delay-equivalent load is 0.81 fF.
@@ -93,12 +97,14 @@ First review
      - NOR2xp33 is nearly balanced, so swapping its rise and fall moved predicted delays by 0.78 ps only.
      - A fault caught by a weak design
      - The file's settled tables are checked against direct settled runs within 0.1 ps.
-     - Not built: ``fault:nor2-rise-fall-swapped``.
+     - The ``table`` rows of ``cuvol check delayfn``, and signoff's fault ``nor2-rise-fall-swapped``. With no NOR2
+       arc written in the CI sample, the fault is seen by the writer test ``DelayfnWriter.*`` on a synthetic file.
    * - R12
      - The involution residual of the exp formulas is zero for any parameters, so that check could not fail.
      - A gate that cannot fail
      - The fixed-point residual against the measured edge is added to the numerical one.
-     - Not built: ``brief:involution-fits``.
+     - Unit tests ``DelayfnJudge.NonInvolutivePairFailsTheResidual`` and
+       ``DelayfnJudge.FixedPointJustPastOnePicosecondFails``.
    * - R13
      - Budgets were three to four times low, and a run without ``destroy`` keeps about 1.75 MB of vectors.
      - CI time and memory
@@ -152,8 +158,10 @@ These cases came from reading the design. Each was worked through, by simulation
      - The time-constant fault changes nothing in arcs written as the waveform family, which stores no time
        constant.
      - A named fault cannot be caught
-     - The exp parameters of every arc are to be written, and their settled delay checked against the measured one.
-     - Not built: ``fault:tau-factor-1000`` and ``brief:delayfn-file`` carry the rule.
+     - The exp parameters of every written arc are in the file, and their settled delay is checked against the
+       measured one in both families.
+     - The ``settled-exp`` rows of ``cuvol check delayfn``, and signoff's fault ``tau-factor-1000``, seen by the
+       writer test ``DelayfnWriter.*`` while the CI sample writes no arc.
    * - S6
      - The predicted pure delay, the time from VDD/2 to the switching threshold, has opposite signs on the two
        edges and averages to zero.
@@ -204,3 +212,43 @@ ngspice program.
      - Search tests on a gate with a known edge. ``cuvol check steps`` misses on the pulse rows, which stand in
        ``signoff/pending``.
 
+Involution fits
+---------------
+
+These cases were found while the two families were fitted to the points of INVx2_R and NOR2xp33_R, by runs of
+``cuvol delayfn`` on the CI sample unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Neither family meets the held-out bound at the heaviest conditions. The waveform family's worst error is
+       2.01 ps for INVx2_R (25 ps, 3.3 fF) and 3.6 to 4.3 ps for NOR2xp33_R (25 ps, 1.1 fF); exp's is 2.7 to
+       4.1 ps, and its settled delays δ_p + τ ln 2 run up to 6.6 ps above the measured ones. With a 25 ps input the
+       measured output leaves its rail about 4 ps after the input crossing, and that slow start is input-limited. A
+       channel that resumes the waveform from the previous output level skips it: with δ_p at 0.6 to 1 ps, near the
+       measured edges, pulses at T of 16 to 18 ps come out 2.7 to 3.3 ps early (INVx2_R at 25 ps and 3.3 fF,
+       probed with a Python copy of the channel on the points file).
+     - Arcs cannot be written
+     - None in the method: the arcs are left out of the file and listed with the worst figures of both families.
+     - ``cuvol check delayfn`` judges a fresh fit of every left-out arc, so a listed arc that starts to pass fails.
+   * - F2
+     - The involution residual taken through the delay as the replayer sees it cannot be computed: for any T above
+       the edge, −δ↑(T) lies where the other direction's channel cancels.
+     - A gate that cannot run
+     - The residual uses the delay function without its cancellation rule. A T where the function itself is
+       undefined is skipped and counted, and a range with no judged T fails.
+     - Unit tests ``DelayfnJudge.NonInvolutivePairFailsTheResidual`` and ``FitExpChannel.InvolutionHoldsInBothOrders``.
+   * - F3
+     - Fitted to the training points alone, the waveform family of INVx2_R at 25 ps and 3.3 fF met the held-out
+       bound (1.86 ps) with δ_p 1.72 ps, 1.13 ps from the measured falling edge.
+     - The fixed point misses while the points pass
+     - Both fits take (T_edge + δ_p) / 1 ps of each direction as residuals beside the points. The same condition
+       then ends at 2.01 ps and 1.00 ps, with both constraints at their bound.
+     - The ``fixed-point`` rows of ``cuvol check delayfn``.

@@ -259,6 +259,106 @@ neighbouring training offsets, and one below the first, evenly in the logarithm 
 seeded with 2 and the condition and direction. Held-out points are stored apart and are never training widths. Up
 to eight pulses of each direction go into one run.
 
+Settled waveforms
+~~~~~~~~~~~~~~~~~
+
+The output is also watched at 27 levels of its swing, from 1% to 99%, and each settled step gives the time of every
+level after its input crossing. A level before the 50% crossing takes its last crossing ahead of it and a later
+level its first crossing after it, so a Miller kick the wrong way at the start still gives one time per level. The
+waveform of an output edge is the median time of each level over the condition's steps, kept strictly increasing.
+These waveforms stay in the points file under ``build/`` and are not committed.
+
+Off-grid conditions
+~~~~~~~~~~~~~~~~~~~
+
+Each arc is also extracted at two conditions off its grid, which judge the interpolation of the written models:
+the centre of the grid's last cell, and the median input slew and delay-equivalent load of the arc's gates in the
+circuit cases (of the cell's gates where no case uses the pin). They are listed under ``off_grid`` in the points
+file and never enter a fit.
+
+Involution fits
+---------------
+
+Both channel families share one pure delay δ_p and are involutions for any parameters. The exp family has a
+first-order switching waveform per edge, with time constants τ↑ and τ↓, and its settled delays are
+δ_p + τ ln 2. The waveform family carries the measured settled waveforms of the condition as tables of time against
+progress, started at the input crossing plus δ_p. Levels that the measured output reaches before δ_p are dropped and
+the table starts at progress 0 at time 0, so the settled delays equal the measured ones for any δ_p. Past the last
+level the approach to the rail is exponential with the time constant of the last table segment.
+
+The exp family fits τ↑, τ↓ and δ_p, and the waveform family δ_p alone, to the training points of both directions
+of one condition with Eigen's Levenberg-Marquardt. Residuals are the errors divided by their bound (5% of the delay
+or 2 ps, whichever is larger), and the measured edge of each direction adds the residual (T_edge + δ_p) / 1 ps, so
+the fixed point is held to the edge. The weights move toward the worst point over 25 rounds, and the fit keeps the
+round with the least worst residual. A solve that takes more than 200 iterations, or stops without converging, fails
+its condition and the arc, and no parameter is written for it.
+
+Each family is then judged from its tables as the file's reader interpolates them, at every grid condition and at
+both off-grid conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Figure
+     - Bound
+   * - held-out
+     - worst error of the model against the held-out points of both directions; a held-out pulse that the channel
+       cancels is a miss
+     - 5% of the direct delay or 2 ps, whichever is larger
+   * - settled
+     - the model's settled delays against the measured δ∞
+     - 5% or 2 ps
+   * - involution
+     - worst \|−δ↓(−δ↑(T)) − T\| over 400 T from the measured edge to the last training T of each direction, in
+       both orders, on the delay function without its cancellation rule
+     - 1 ps
+   * - fixed point
+     - \|T_edge + δ_p\| of each direction
+     - 1 ps
+
+An arc takes the exp family where it passes every check, and the waveform family where only that one does. An arc
+where neither passes is left out of the file and listed as ``delayfn:CELL/ARC`` with the worst figures of both
+families. The report ``build/reports/delayfn.md`` gives the heaviest and lightest conditions first, then the
+off-grid conditions, every grid condition and the fitted parameters.
+
+Delay-function file
+-------------------
+
+``cuvol delayfn`` writes ``build/delayfn/tt/CELL.json`` for every cell of ``delayfn.cells``. Tables are rows over
+``index_1`` (input slew, ps) and columns over ``index_2`` (delay-equivalent load, fF), as in Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Content
+   * - ``format``, ``generator``
+     - ``cuvol-delayfn 1``, and the command that wrote the file
+   * - ``cell``, ``corner``, ``threshold``, ``units``
+     - cell name; name, process, voltage and temperature; 0.5 of VDD; ``1ps`` and ``1ff``
+   * - ``pins``
+     - per input pin, the delay-equivalent capacitance for a rising and a falling input
+   * - ``arcs[]``
+     - ``pin``, ``output``, ``when``, ``timing_sense``, ``family``, ``index_1``, ``index_2``
+   * -
+     - ``settled_rise``, ``settled_fall``, ``slew_rise``, ``slew_fall``: settled delay and output slew per edge
+   * -
+     - ``delay_pure``: δ_p of the written family
+   * -
+     - ``tau_rise``, ``tau_fall``, ``exp_delay_pure``: the exp parameters of every written arc, and
+       ``exp_for_replay``, false where exp missed
+   * -
+     - ``waveform_levels``, ``waveform_rise``, ``waveform_fall`` (per condition, the time of each level after the
+       input crossing) and ``waveform_delay_pure``
+   * -
+     - ``worst_error_ps`` (held-out, written family) and ``points`` (training and held-out points)
+
+The reader refuses a missing key, a wrong type, a non-finite number and a table whose shape does not match its
+indexes, naming the file. Between grid points every table, and each level of a waveform, is interpolated
+bilinearly. A condition outside an axis by up to 0.5% of its span is clamped onto the edge, and anything further
+out is refused.
+
 Circuit cases
 -------------
 
@@ -312,6 +412,17 @@ compare misses with ``signoff/pending``.
        slews of a settled transistor-level run of the case) and its load (the delay-equivalent loads of its fanout
        pins, each edge), outside its arc's grid as a share of the axis span
      - 0.5%
+   * - ``cuvol check delayfn``
+     - per written arc and condition (the grid and both off-grid conditions): the written family's held-out error,
+       involution and fixed-point residuals as above, and the settled delays of both families
+     - as above
+   * -
+     - ``table``: the file's settled delays and slews against the direct settled edges of the condition, worst of
+       the four
+     - 0.1 ps on the grid, 5% or 2 ps off it
+   * -
+     - an arc that the file leaves out misses, with the worst held-out figures of a fresh fit of both families
+     - listed
    * - ``cuvol check workers``
      - the time a run of each of two workers on two cores, against one worker alone, over the same settled runs
        of ``workers.cell`` at its heaviest load
@@ -337,6 +448,31 @@ cache.
 
 A check fails on a miss that is not listed, on a listed item that passes (its row must go), and when it has no item
 to judge. A listed row of the check's own kind that no item matched is printed as not measured in this run.
+
+Faults
+------
+
+Each planted fault is a patch under ``tests/faults`` that signoff applies to a copy of the project and its build.
+``make fault`` configures a fresh ``fault/`` folder beside ``build/``, because CMake writes absolute paths, and builds
+it through ccache with the copied cache. ``make fault-check`` writes the delay-function files again with the
+patched binary from the cached runs, runs the writer test ``DelayfnWriter.*`` on a file of synthetic exp points,
+and runs ``cuvol check delayfn``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - ``tau-factor-1000``
+     - the writer stores τ↑ and τ↓ in fs
+     - ``settled-exp`` and ``held-out`` of every written arc
+   * - ``nor2-rise-fall-swapped``
+     - the writer exchanges the rise and fall entries of NOR2xp33 arcs
+     - ``table`` on the grid (0.1 ps)
+
+No arc of the CI sample is written (see the results), so on that sample only the writer test sees the planted
+writer, and the fault's run of ``cuvol check delayfn`` judges no written arc.
 
 Open items
 ----------

@@ -241,8 +241,10 @@ int check_delay_functions(const Options& options)
     // failing items by kind of check, so a planted fault can be told by what it breaks
     std::map<std::string, int> failing;
     for (const check::Item& item : items) {
-        if (!item.pass)
-            ++failing[item.key.substr(item.key.rfind('/') + 1)];
+        if (item.pass)
+            continue;
+        bool whole_arc = std::count(item.key.begin(), item.key.end(), '/') < 3;
+        ++failing[whole_arc ? "arc" : item.key.substr(item.key.rfind('/') + 1)];
     }
     for (const auto& [kind, count] : failing)
         std::cout << "  failing " << kind << ": " << count << " items\n";

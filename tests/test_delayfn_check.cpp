@@ -1,19 +1,20 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdlib>
+#include <filesystem>
 #include <iostream>
 #include <map>
 #include <optional>
 
 #include "check/delayfn_check.h"
+#include "error.h"
 #include "fit/judge.h"
 #include "write/delay_model.h"
-#include "support.h"
 
 namespace {
 
 using namespace cuvol;
-using namespace cuvol::testing;
 
 // fixed delays per direction, whatever T
 class SteadyChannel : public fit::Channel {
@@ -277,12 +278,15 @@ TEST(DelayfnCheck, TableFigurePicksTheWorstOfFourAndHoldsPointOnePicosecondOnThe
 // figure of each kind is printed so a planted fault shows its margin over this clean run
 TEST(DelayfnWriter, WrittenFileOfSyntheticPointsPassesItsCheck)
 {
-    ScratchFolder folder;
+    // no shared test support here, so a planted fault's build compiles this file alone
+    std::string pattern = (std::filesystem::temp_directory_path() / "cuvol-writer-XXXXXX").string();
+    ASSERT_NE(mkdtemp(pattern.data()), nullptr);
+    std::filesystem::path folder = pattern;
     for (const std::string name : {"INVx2_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R"}) {
         measure::CellPoints cell = synthetic_cell(name);
         write::DelayModels models = write::model_cell(cell, {"tt", "tt", 0.7, 25}, "test");
         ASSERT_EQ(models.file.arcs.size(), 1u);
-        std::filesystem::path path = folder.path() / (name + ".json");
+        std::filesystem::path path = folder / (name + ".json");
         write::write_delay_file(models.file, path);
         std::vector<check::Item> items = check::delayfn_cell_items(cell, write::read_delay_file(path));
 
@@ -301,6 +305,7 @@ TEST(DelayfnWriter, WrittenFileOfSyntheticPointsPassesItsCheck)
             std::cout << name << " worst " << kind << ": " << item->figure << " " << item->unit << " against " << item->bound
                       << "\n";
     }
+    std::filesystem::remove_all(folder);
 }
 
 }

@@ -8,6 +8,7 @@
 
 #include "circuits/operating.h"
 #include "error.h"
+#include "text.h"
 #include "write/points.h"
 
 namespace cuvol::check {
@@ -15,13 +16,6 @@ namespace cuvol::check {
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string format(const char* pattern, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
 
 // how far a value lies outside an axis, as a share of the axis span; zero inside
 double excess(double value, const std::vector<double>& axis)

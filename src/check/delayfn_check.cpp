@@ -5,6 +5,7 @@
 #include <optional>
 
 #include "error.h"
+#include "text.h"
 #include "write/delay_model.h"
 #include "write/points.h"
 
@@ -13,13 +14,6 @@ namespace cuvol::check {
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string format(const char* pattern, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
 
 std::string condition_label(const measure::ConditionPoints& condition)
 {

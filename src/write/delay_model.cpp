@@ -7,17 +7,11 @@
 #include <sstream>
 
 #include "error.h"
+#include "text.h"
 
 namespace cuvol::write {
 
 namespace {
-
-std::string format(const char* pattern, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
 
 Values sized(std::size_t rows, std::size_t columns)
 {

@@ -7,19 +7,13 @@
 #include <sstream>
 
 #include "error.h"
+#include "text.h"
 
 namespace cuvol::write {
 
 namespace {
 
 using nlohmann::json;
-
-std::string format(const char* pattern, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
 
 json point_list(const std::vector<measure::Point>& points)
 {

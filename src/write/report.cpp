@@ -3,16 +3,11 @@
 #include <cstdio>
 #include <sstream>
 
+#include "text.h"
+
 namespace cuvol::write {
 
 namespace {
-
-std::string format(const char* pattern, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
 
 std::string joined(const std::vector<double>& values)
 {

@@ -12,8 +12,9 @@ kit is copied: the kit's Liberty supplies only its header, its index grids and e
 
 | command | does |
 |---|---|
-| `make library` | installs what is missing, builds, sweeps the device tables, characterises the cells of `config/ci.toml` (or `CONFIG=...`) and measures their delay-function points; writes `build/devices/DEVICE.json`, `build/lib/tt/CELL.lib`, `build/delayfn/points/tt/CELL.json` and the reports `build/reports/devices.md`, `settled.md` and `delayfn_points.md` |
-| `make check` | `make library`, then the unit tests, `cuvol check workers`, `cuvol check steps`, `cuvol check devices`, `cuvol check cases` and `signoff run signoff/cuvol.toml`; prints `signoff/pending` |
+| `make library` | installs what is missing, builds, sweeps the device tables, characterises the cells of `config/ci.toml` (or `CONFIG=...`), measures their delay-function points and fits them; writes `build/devices/DEVICE.json`, `build/lib/tt/CELL.lib`, `build/delayfn/points/tt/CELL.json`, the delay-function files `build/delayfn/tt/CELL.json` and the reports `build/reports/devices.md`, `settled.md`, `delayfn_points.md` and `delayfn.md` |
+| `make check` | `make library`, then the unit tests, `cuvol check workers`, `cuvol check steps`, `cuvol check devices`, `cuvol check cases`, `cuvol check delayfn` and `signoff run signoff/cuvol.toml`; prints `signoff/pending` |
+| `make fault`, `make fault-check` | used by signoff's planted faults: build the patched copy into `fault/` and judge its delay-function writer |
 
 `make check` is the test command, and `.ci/run` runs it on a clean clone with an empty HOME. Set `CUVOL_JOBS` to
 the number of ngspice workers (default: one per core).
@@ -46,11 +47,12 @@ library or one of the tools is missing.
 | `src/kit/` | kit paths, Liberty and LEF readers, cell functions and arcs, netlist preparation |
 | `src/devices/` | device sweeps, table files and the interpolator |
 | `src/measure/` | run configuration, settled tables, delay-function pulse trains and delay-equivalent pin loads |
-| `src/circuits/` | circuit cases: structural Verilog, stimulus and transistor-level runs |
-| `src/write/` | Liberty writer, delay-function points file and reports |
+| `src/fit/` | exp and waveform channels, Levenberg-Marquardt fits and their judgement |
+| `src/circuits/` | circuit cases: structural Verilog, stimulus, transistor-level runs and the conditions of their gates |
+| `src/write/` | Liberty writer, delay-function points and delay-function files, reports |
 | `src/check/` | own checks and the comparison with the list of open items |
 | `decks/` | SPICE deck templates |
 | `config/` | `ci.toml`, the fixed sample that CI characterises, and `release.toml` |
 | `signoff/` | `cuvol.toml`, the locked `cuvol.limits.toml` and `pending` |
-| `tests/` | GoogleTest sources, `cases/` for own inputs and `fixtures/` for files from elsewhere |
+| `tests/` | GoogleTest sources, `cases/` for own inputs, `fixtures/` for files from elsewhere and `faults/` for the planted faults |
 | `doc/` | reference manual, design review and results |

@@ -311,7 +311,8 @@ both off-grid conditions.
      - 5% or 2 ps
    * - involution
      - worst \|−δ↓(−δ↑(T)) − T\| over 400 T from the measured edge to the last training T of each direction, in
-       both orders, on the delay function without its cancellation rule
+       both orders, on the delay function without its cancellation rule; T where the delay lies within 1e-6 ps of
+       its settled value are skipped, because the way back then returns only rounding
      - 1 ps
    * - fixed point
      - \|T_edge + δ_p\| of each direction

@@ -235,8 +235,11 @@ int check_delay_functions(const Options& options)
     measure::Config config = measure::read_config(options.config);
     if (config.delay_functions.cells.empty())
         throw Error(options.config.string() + " measures no delay functions, so there is no file to judge");
-    std::vector<check::Item> items = check::delayfn_items(config, options.build);
+    std::vector<std::string> left_out;
+    std::vector<check::Item> items = check::delayfn_items(config, options.build, &left_out);
     int status = finish("cuvol check delayfn", items, options);
+    for (const std::string& line : left_out)
+        std::cout << "  left out, fitted afresh: " << line << "\n";
 
     // failing items by kind of check, so a planted fault can be told by what it breaks
     std::map<std::string, int> failing;

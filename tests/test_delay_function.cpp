@@ -5,6 +5,7 @@
 #include <functional>
 
 #include "check/case_grid.h"
+#include "circuits/operating.h"
 #include "measure/delay_function.h"
 #include "measure/pin_load.h"
 #include "support.h"
@@ -577,4 +578,53 @@ TEST(CaseGrid, NonFiniteConditionOrFlatAxisFails)
 }
 
 }
+}
+
+namespace {
+
+using namespace cuvol;
+using namespace cuvol::testing;
+
+circuits::GateOperation gate(const std::string& cell, const std::string& pin, double slew, double load)
+{
+    circuits::GateOperation made;
+    made.cell = cell;
+    made.pin = pin;
+    made.slew = slew;
+    made.rise_load = load - 0.01;
+    made.fall_load = load + 0.01;
+    return made;
+}
+
+TEST(OffGrid, LastCellCentreOfUnevenAxes)
+{
+    measure::OffGridCondition centre = measure::last_cell_centre({3, 8.7, 25}, {0.2, 0.8, 3.3});
+    EXPECT_DOUBLE_EQ(centre.slew, 16.85);
+    EXPECT_DOUBLE_EQ(centre.load, 2.05);
+    EXPECT_THROW(measure::last_cell_centre({3}, {0.2, 0.8}), Error);
+}
+
+TEST(OffGrid, CasesConditionIsTheMedianOfThePinsGatesInEitherOrder)
+{
+    std::vector<circuits::GateOperation> gates = {gate("NOR2", "A", 12, 0.2), gate("NOR2", "A", 14, 0.3),
+                                                  gate("NOR2", "A", 20, 0.25), gate("NOR2", "B", 30, 0.9),
+                                                  gate("INV", "A", 5, 0.8)};
+    measure::OffGridCondition forward = circuits::most_used(gates, "NOR2", "A");
+    std::reverse(gates.begin(), gates.end());
+    measure::OffGridCondition backward = circuits::most_used(gates, "NOR2", "A");
+    for (const measure::OffGridCondition& condition : {forward, backward}) {
+        EXPECT_EQ(condition.role, "cases");
+        EXPECT_DOUBLE_EQ(condition.slew, 14);
+        EXPECT_DOUBLE_EQ(condition.load, 0.25);
+    }
+    EXPECT_DOUBLE_EQ(circuits::most_used(gates, "NOR2", "B").slew, 30);
+}
+
+TEST(OffGrid, PinWithNoGateTakesTheCellsGatesAndACellWithNoneFails)
+{
+    std::vector<circuits::GateOperation> gates = {gate("NOR2", "A", 12, 0.2), gate("NOR2", "A", 16, 0.4)};
+    EXPECT_DOUBLE_EQ(circuits::most_used(gates, "NOR2", "B").slew, 14);
+    EXPECT_TRUE(contains(error_of([&] { circuits::most_used(gates, "AOI22", "A1"); }), "no case uses AOI22"));
+}
+
 }

@@ -103,6 +103,15 @@ TEST(DelayfnJudge, NonInvolutivePairFailsTheResidual)
     EXPECT_GT(fit::involution_residual(mixed, 1, -0.9, 40, 400).worst, 1.0);
 }
 
+TEST(DelayfnJudge, SettledTailIsSkippedRatherThanInvertedFromRounding)
+{
+    // by T = 400 ps the delay equals its settled value in double precision, and its inverse would be infinite
+    fit::ExpChannel exp({4, 3, 1});
+    fit::Residual residual = fit::involution_residual(exp, 1, -0.9, 400, 400);
+    EXPECT_GT(residual.skipped, 0);
+    EXPECT_LT(residual.worst, 1e-6);
+}
+
 TEST(DelayfnJudge, FixedPointJustPastOnePicosecondFails)
 {
     EXPECT_NEAR(fit::fixed_point_residual(1.0, -2.01, -1.2), 1.01, 1e-12);

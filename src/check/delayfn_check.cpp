@@ -72,6 +72,26 @@ void condition_items(std::vector<Item>& items, const std::string& prefix, const 
     items.push_back(item(key + "/table", table.error, table.bound, "ps", table.which + ", " + where));
 }
 
+std::string figures(const std::string& family, const write::FamilyVerdict& verdict)
+{
+    if (!verdict.judged)
+        return family + " not judged (" + verdict.failure + ")";
+    const fit::Figures& f = verdict.figures;
+    return family + " held-out " + format("%.2f", f.held_out.error) + " / " + format("%.2f", f.held_out.bound) +
+           " ps, settled " + format("%.2f", f.settled_error) + " ps, involution " + format("%.2g", f.involution) +
+           " / 1 ps, fixed point " + format("%.2f", f.fixed_point) + " / 1 ps" + (verdict.pass ? "" : " (misses)");
+}
+
+void describe(std::vector<std::string>& lines, const std::string& prefix, const write::ArcVerdict& verdict)
+{
+    for (const std::vector<write::ConditionVerdict>* list : {&verdict.grid, &verdict.off_grid}) {
+        for (const write::ConditionVerdict& condition : *list) {
+            lines.push_back(prefix + "/" + condition_label(*condition.points) + ": " + figures("exp", condition.exp) +
+                            "; " + figures("waveform", condition.waveform));
+        }
+    }
+}
+
 }
 
 TableFigure table_figure(const write::ArcModel& arc, const measure::ConditionPoints& direct, bool on_grid)
@@ -101,7 +121,8 @@ TableFigure table_figure(const write::ArcModel& arc, const measure::ConditionPoi
     return worst;
 }
 
-std::vector<Item> delayfn_cell_items(const measure::CellPoints& points, const write::DelayFile& file)
+std::vector<Item> delayfn_cell_items(const measure::CellPoints& points, const write::DelayFile& file,
+                                     std::vector<std::string>* left_out)
 {
     if (file.cell != points.cell)
         throw Error("the delay-function file of " + points.cell + " is written for " + file.cell);
@@ -135,6 +156,8 @@ std::vector<Item> delayfn_cell_items(const measure::CellPoints& points, const wr
                 if (passes)
                     missing.note = "passes on a fresh fit but is missing from the file";
                 items.push_back(missing);
+                if (left_out)
+                    describe(*left_out, prefix, verdict);
             }
             continue;
         }
@@ -165,14 +188,14 @@ std::vector<Item> delayfn_cell_items(const measure::CellPoints& points, const wr
     return items;
 }
 
-std::vector<Item> delayfn_items(const measure::Config& config, const fs::path& build)
+std::vector<Item> delayfn_items(const measure::Config& config, const fs::path& build, std::vector<std::string>* left_out)
 {
     std::vector<Item> items;
     for (const std::string& cell : config.delay_functions.cells) {
         measure::CellPoints points =
             write::read_points(build / "delayfn" / "points" / config.corner.name / (cell + ".json"));
         write::DelayFile file = write::read_delay_file(build / "delayfn" / config.corner.name / (cell + ".json"));
-        std::vector<Item> cell_items = delayfn_cell_items(points, file);
+        std::vector<Item> cell_items = delayfn_cell_items(points, file, left_out);
         items.insert(items.end(), cell_items.begin(), cell_items.end());
     }
     return items;

@@ -21,7 +21,10 @@ struct TableFigure {
 };
 TableFigure table_figure(const write::ArcModel& arc, const measure::ConditionPoints& direct, bool on_grid);
 
-std::vector<Item> delayfn_cell_items(const measure::CellPoints& points, const write::DelayFile& file);
-std::vector<Item> delayfn_items(const measure::Config& config, const std::filesystem::path& build);
+// left_out, where given, gains a line per condition and family of every arc that the file leaves out
+std::vector<Item> delayfn_cell_items(const measure::CellPoints& points, const write::DelayFile& file,
+                                     std::vector<std::string>* left_out = nullptr);
+std::vector<Item> delayfn_items(const measure::Config& config, const std::filesystem::path& build,
+                                std::vector<std::string>* left_out = nullptr);
 
 }

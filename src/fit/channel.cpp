@@ -28,6 +28,13 @@ std::string text(double value)
 
 const char* edge_name(int direction) { return direction > 0 ? "rise" : "fall"; }
 
+// the way back from a settled delay lands on an inner time of zero less the rounding of a sum of delays, so
+// a time that far below zero is taken as zero
+double inside_domain(double inner)
+{
+    return inner < 0 && inner > -1e-9 ? 0.0 : inner;
+}
+
 // the delay of an output edge, cancelled unless it comes after the previous output crossing
 std::optional<double> after_previous(std::optional<double> delay, double time)
 {
@@ -87,7 +94,7 @@ std::optional<double> ExpChannel::delay_function(int direction, double time) con
 {
     double tau = direction > 0 ? parameters_.tau_rise : parameters_.tau_fall;
     double other = direction > 0 ? parameters_.tau_fall : parameters_.tau_rise;
-    double x = (time + settled(-direction)) / other;
+    double x = inside_domain(time + settled(-direction)) / other;
     if (!(x >= 0))
         return std::nullopt;
     return settled(direction) + tau * std::log1p(-std::exp(-x));
@@ -181,7 +188,7 @@ double WaveformChannel::settled(int direction) const { return delay_pure_ + time
 
 std::optional<double> WaveformChannel::delay_function(int direction, double time) const
 {
-    double inner = time + settled(-direction);
+    double inner = inside_domain(time + settled(-direction));
     if (!(inner >= 0))
         return std::nullopt;
     Level other = level_at(of(-direction), inner);

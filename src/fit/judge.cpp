@@ -55,7 +55,9 @@ Residual involution_residual(const Channel& channel, int direction, double from,
         double time = from + (to - from) * share * share;
         // the formula without its cancellation rule, since the way back always lands on a cancelled T
         std::optional<double> delay = channel.delay_function(direction, time);
-        if (!delay) {
+        // where the delay has settled to a micro-picosecond the way back inverts a flat function and returns
+        // only rounding, so such T are skipped with the cancelled ones
+        if (!delay || std::abs(*delay - channel.settled(direction)) < 1e-6) {
             ++residual.skipped;
             continue;
         }

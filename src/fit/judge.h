@@ -36,7 +36,8 @@ struct Figures {
 
 HeldOut held_out_error(const Channel& channel, const Direct& rise, const Direct& fall);
 
-// worst |-δ_other(-δ(T)) - T| over T from the edge to the settled limit, skipping T where the channel cancels
+// worst |-δ_other(-δ(T)) - T| over T from the edge to the settled limit, skipping T where the delay function is
+// undefined or settled within 1e-6 ps
 struct Residual {
     double worst = 0;
     int skipped = 0;

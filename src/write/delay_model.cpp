@@ -273,6 +273,26 @@ std::string delay_model_report(const std::string& config, const std::vector<meas
         }
     }
 
+    out << "\n## Interpolated settled tables off the grid\n\nThe file's settled delays and slews, read bilinearly at "
+           "an off-grid condition, against that condition's direct settled edges (model minus direct, ps).\n\n";
+    out << "| cell | arc | condition | δ∞↑ | δ∞↓ | slew↑ | slew↓ |\n|---|---|---|---|---|---|---|\n";
+    for (std::size_t c = 0; c < models.size(); ++c) {
+        for (const ArcVerdict& arc : models[c].arcs) {
+            if (!arc.complete)
+                continue;
+            for (const ConditionVerdict& condition : arc.off_grid) {
+                const measure::ConditionPoints& p = *condition.points;
+                Lookup lookup(arc.model.index_1, arc.model.index_2, p.slew, p.load);
+                out << "| " << cells[c].cell << " | " << arc.name << " | " << p.role << " " << format("%.3g", p.slew)
+                    << " ps, " << format("%.3g", p.load) << " fF | "
+                    << format("%+.3f", lookup(arc.model.settled_rise) - p.rise.settled_delay) << " | "
+                    << format("%+.3f", lookup(arc.model.settled_fall) - p.fall.settled_delay) << " | "
+                    << format("%+.3f", lookup(arc.model.slew_rise) - p.rise.output_slew) << " | "
+                    << format("%+.3f", lookup(arc.model.slew_fall) - p.fall.output_slew) << " |\n";
+            }
+        }
+    }
+
     out << "\n## Every grid condition\n\n" << header;
     for (std::size_t c = 0; c < models.size(); ++c) {
         for (const ArcVerdict& arc : models[c].arcs) {

@@ -6,7 +6,11 @@ Each section names the run that made its figures. The settled tables, their chec
 figures are read from ``build/signoff/cuvol/report.json`` of that run. The device tables come from commit
 ``fa40f55``. The delay-function points, the case grid check and the run time come from ``.ci/run`` on a clean clone
 of commit ``83d731b``, on 2026-12-20, with ``CUVOL_JOBS=2`` on two cores, and are read from
-``build/reports/delayfn_points.md`` and ``build/delayfn/points/tt/CELL.json`` of that run.
+``build/reports/delayfn_points.md`` and ``build/delayfn/points/tt/CELL.json`` of that run. The involution fits,
+the off-grid conditions and the planted faults of the delay-function writer come from ``.ci/run`` on a clean clone of
+commit ``757f2c6``, on 2026-12-20, with ``CUVOL_JOBS=2`` on two cores, and are read from
+``build/reports/delayfn.md``, the output of ``cuvol check delayfn`` and the fault logs under
+``build/signoff/cuvol/faults/`` of that run.
 
 Settled tables against ngspice
 ------------------------------
@@ -279,6 +283,137 @@ Second simulations in the unit tests of the same run, each in the ngspice progra
   copy, within 0.1 ps on each edge, while the full-swing charge as a capacitor is more than 0.5 ps slower;
 * the delay-equivalent load of INVx2_R within 10% of 0.81 fF.
 
+Involution fits
+---------------
+
+``cuvol delayfn`` fitted both families to the 27 grid conditions of the three arcs and judged them there and at the
+two off-grid conditions of each arc. No arc passes with either family, so the delay-function files of the sample hold
+no arc, and ``delayfn:INVx2_ASAP7_75t_R/A``, ``delayfn:NOR2xp33_ASAP7_75t_R/A`` and ``/B`` stand in
+``signoff/pending``. Worst figures of each family over the 33 conditions, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Family
+     - Held-out error
+     - Settled error
+     - Involution residual
+     - Fixed-point residual
+   * - INVx2_R A
+     - exp
+     - 2.68
+     - 5.73
+     - 1.4e-13
+     - 1.27
+   * -
+     - waveform
+     - 2.01
+     - 0.48
+     - 1.7e-11
+     - 1.00
+   * - NOR2xp33_R A
+     - exp
+     - 3.99
+     - 4.02
+     - 6.2e-12
+     - 1.99
+   * -
+     - waveform
+     - 3.61
+     - 0.26
+     - 1.2e-8
+     - 1.62
+   * - NOR2xp33_R B
+     - exp
+     - 4.12
+     - 6.59
+     - 1.6e-13
+     - 1.95
+   * -
+     - waveform
+     - 4.32
+     - 0.29
+     - 1.4e-11
+     - 2.07
+
+The bounds are 2 ps (held-out and settled, 5% above 40 ps) and 1 ps (both residuals). The waveform family of INVx2_R
+misses at one condition only, 25 ps and 3.3 fF, where its held-out error (2.01 ps) and its fixed point (1.00 ps) sit
+at their bounds together. Every other condition of that arc passes with it. The waveform family passes at the
+lightest condition of all three arcs, where exp misses its settled limit on INVx2_R and NOR2xp33_R pin B. The
+heaviest and lightest conditions, as held-out error (ps) with its share of the bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Slew, load
+     - exp held-out
+     - exp fixed point
+     - waveform held-out
+     - waveform fixed point
+   * - INVx2_R A
+     - 25, 3.3
+     - 2.68 (1.34)
+     - 1.27
+     - 2.01 (1.00)
+     - 1.00
+   * - INVx2_R A
+     - 3, 0.2
+     - 0.69 (0.35)
+     - 0.32
+     - 0.97 (0.48)
+     - 0.48
+   * - NOR2xp33_R A
+     - 25, 1.1
+     - 3.99 (1.99)
+     - 1.99
+     - 3.61 (1.80)
+     - 1.62
+   * - NOR2xp33_R A
+     - 3, 0.2
+     - 1.10 (0.55)
+     - 0.51
+     - 1.26 (0.63)
+     - 0.65
+   * - NOR2xp33_R B
+     - 25, 1.1
+     - 4.12 (2.06)
+     - 1.95
+     - 4.32 (2.16)
+     - 2.07
+   * - NOR2xp33_R B
+     - 3, 0.2
+     - 1.10 (0.55)
+     - 0.56
+     - 1.63 (0.82)
+     - 0.80
+
+exp misses its settled limit at most conditions and the held-out bound at the heavier ones. Its minimax fit takes
+long time constants that follow the near-linear rise of δ(T) with slow inputs, and δ_p + τ ln 2 then lies 0.99 to
+6.59 ps from the measured δ∞ (INVx2_R at 25 ps and 0.2 fF: 12.05 against 6.32 ps). The waveform family keeps the
+settled delays by construction and misses on points well past the edge, where the next edge resumes the waveform
+from the previous output level and skips its input-limited start (design review F1). The numerical involution
+residuals stay at rounding level in both families.
+
+The off-grid conditions are the centres of the last grid cells (16.85 ps with 2.05 fF for INVx2_R and 0.8 fF for
+NOR2xp33_R) and where the cases operate the arcs: INVx2_R A at 7.48 ps and 0.81 fF, NOR2xp33_R A at 13.36 ps and
+0.23 fF, and B at 14.46 ps and 0.25 fF. Read bilinearly from the grid, the settled delays at the cell centres lie 0.14
+to 0.48 ps below the direct runs and the slews within 0.22 ps. At the cases' conditions the delays lie 0.001 to
+0.23 ps below. All are within 5% or 2 ps.
+
+The time constants that the exp fit gives NOR2xp33_R pin A at 25 ps and 0.2 fF, the grid condition whose settled
+edges differ most (12.20 against 15.10 ps), are 18.00 and 22.42 ps. From the settled edges of the ngspice program on
+the same condition and the fitted δ_p, (δ∞ − δ_p) / ln 2 gives 14.53 and 18.70 ps: 24% and 20% apart, within the
+test's 25%, and τ↑ < τ↓ as δ∞↑ < δ∞↓.
+
+signoff's ``faults`` check passed both planted writer faults, built in 25 and 27 s from the copied ccache. With no
+arc in the sample's files, each was caught by the writer test ``DelayfnWriter.*``, which writes and checks a file of
+synthetic exp points of INVx2_R and NOR2xp33_R. ``tau-factor-1000`` made the worst ``settled-exp`` figure 9971 ps
+against 2 ps (clean: 1.8e-15 ps) and the worst held-out error 23.7 ps. ``nor2-rise-fall-swapped`` made the worst
+``table`` figure of NOR2xp33_R 1.52 ps against 0.1 ps (clean: 8.9e-16 ps), while its held-out error stayed at
+1.12 ps, under the 2 ps bound.
+
 Run time
 --------
 
@@ -308,3 +443,9 @@ On commit ``fa40f55`` the whole of ``.ci/run`` took 243 s on two cores (build 20
 On commit ``83d731b`` the whole of ``.ci/run`` took 792 s on two cores: build 333 s, characterisation 17 s, delay
 functions 374 s, unit tests 25 s (209 tests), ``cuvol check workers`` 7 s, ``cuvol check steps`` 22 s,
 ``cuvol check devices`` under 1 s, ``cuvol check cases`` 5 s and ``signoff run`` 4 s.
+
+On commit ``757f2c6`` ``.ci/run`` took 5 s to install and 966 s for ``make check`` on two cores, with another run on
+other cores of the machine: build 433 s, characterisation 19 s, delay functions 406 s (33 conditions, 394 runs, 765 core-seconds, the
+fits included), unit tests 27 s (265 tests), ``cuvol check workers`` 7 s, ``cuvol check steps`` 19 s,
+``cuvol check cases`` 2 s, ``cuvol check delayfn`` under 1 s and ``signoff run`` 52 s, of which 48 s were the two
+faults.

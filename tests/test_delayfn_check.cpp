@@ -86,6 +86,25 @@ TEST(DelayfnJudge, HeldOutBoundIsFivePercentOrTwoPicoseconds)
     EXPECT_GT(fit::judge_channel(wide, direct({{5, 10}}, 10), direct({{5, 60.0}}, 62.9)).held_out.ratio, 1.0);
 }
 
+TEST(DelayfnJudge, SettledTakesTheWorseEdgeInEitherOrder)
+{
+    // 1.5 ps off a 10 ps edge is 0.75 of its bound, 2.4 ps off a 60 ps edge only 0.8 of 3 ps
+    SteadyChannel first(11.5, 62.4, 1);
+    fit::Figures a = fit::judge_channel(first, direct({{5, 11.5}}, 10), direct({{5, 62.4}}, 60));
+    EXPECT_NEAR(a.settled_error, 2.4, 1e-9);
+    EXPECT_NEAR(a.settled_bound, 3.0, 1e-9);
+
+    SteadyChannel second(62.4, 11.5, 1);
+    fit::Figures b = fit::judge_channel(second, direct({{5, 62.4}}, 60), direct({{5, 11.5}}, 10));
+    EXPECT_NEAR(b.settled_error, 2.4, 1e-9);
+    EXPECT_NEAR(b.settled_bound, 3.0, 1e-9);
+
+    SteadyChannel past(12.01, 10, 1);
+    EXPECT_GT(fit::judge_channel(past, direct({{5, 12.01}}, 10), direct({{5, 10}}, 10)).settled_ratio, 1.0);
+    SteadyChannel inside(11.99, 10, 1);
+    EXPECT_LE(fit::judge_channel(inside, direct({{5, 11.99}}, 10), direct({{5, 10}}, 10)).settled_ratio, 1.0);
+}
+
 TEST(DelayfnJudge, CancelledHeldOutPointIsAMiss)
 {
     fit::ExpChannel channel({3, 3, 1});

@@ -52,7 +52,7 @@ void condition_items(std::vector<Item>& items, const std::string& prefix, const 
                          arc.family + ", worst at T " + format("%.3f", f.held_out.time) + " ps " +
                              (f.held_out.direction > 0 ? "rise" : "fall") + ", " + where));
     items.push_back(item(key + "/involution", f.involution, fit::involution_bound, "ps",
-                         arc.family + ", " + std::to_string(f.involution_skipped) + " T cancelled by the channel"));
+                         arc.family + ", " + std::to_string(f.involution_skipped) + " T skipped, undefined or settled"));
     items.push_back(item(key + "/fixed-point", f.fixed_point, fit::fixed_point_bound, "ps", arc.family));
 
     // settled limit of both families, so a wrong time constant shows where exp is not replayed too
@@ -62,9 +62,7 @@ void condition_items(std::vector<Item>& items, const std::string& prefix, const 
             items.push_back(item(key + "/settled-" + family, 1, 0, "", family + " could not be judged: " + verdict.failure));
             continue;
         }
-        double bound = verdict.figures.settled_ratio > 0 ? verdict.figures.settled_error / verdict.figures.settled_ratio
-                                                         : fit::delay_bound(direct.rise.settled_delay);
-        items.push_back(item(key + "/settled-" + family, verdict.figures.settled_error, bound, "ps",
+        items.push_back(item(key + "/settled-" + family, verdict.figures.settled_error, verdict.figures.settled_bound, "ps",
                              family == "exp" ? "δ_p + τ ln 2 against δ∞" : "δ_p + r⁻¹(½) against δ∞"));
     }
 

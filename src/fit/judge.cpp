@@ -85,9 +85,10 @@ Figures judge_channel(const Channel& channel, const Direct& rise, const Direct& 
         const Direct& direct = direction > 0 ? rise : fall;
         double error = std::abs(channel.settled(direction) - direct.settled);
         double ratio = error / delay_bound(direct.settled);
-        if (ratio >= figures.settled_ratio) {
+        if (ratio > figures.settled_ratio || figures.settled_bound == 0) {
             figures.settled_ratio = ratio;
             figures.settled_error = error;
+            figures.settled_bound = delay_bound(direct.settled);
         }
 
         Residual residual = involution_residual(channel, direction, direct.edge_time, direct.settled_time, involution_samples);

@@ -29,6 +29,7 @@ struct Figures {
     HeldOut held_out;
     double settled_ratio = 0;
     double settled_error = 0;
+    double settled_bound = 0;
     double involution = 0;
     int involution_skipped = 0;
     double fixed_point = 0;

@@ -46,6 +46,31 @@ private:
     fit::ExpChannel down_;
 };
 
+// an exp channel whose delays of one direction are shifted by a constant, so that going there and back misses T by
+// exactly that constant
+class ShiftedChannel : public fit::Channel {
+public:
+    ShiftedChannel(const fit::ExpParameters& parameters, int shifted, double shift)
+        : exp_(parameters), shifted_(shifted), shift_(shift)
+    {
+    }
+    std::optional<double> delay(int direction, double time) const override { return delay_function(direction, time); }
+    std::optional<double> delay_function(int direction, double time) const override
+    {
+        std::optional<double> delay = exp_.delay_function(direction, time);
+        if (delay && direction == shifted_)
+            *delay += shift_;
+        return delay;
+    }
+    double settled(int direction) const override { return exp_.settled(direction); }
+    double delay_pure() const override { return exp_.delay_pure(); }
+
+private:
+    fit::ExpChannel exp_;
+    int shifted_;
+    double shift_;
+};
+
 fit::Direct direct(std::vector<fit::TrainingPoint> held_out, double settled)
 {
     fit::Direct made;
@@ -120,6 +145,27 @@ TEST(DelayfnJudge, NonInvolutivePairFailsTheResidual)
 
     MixedChannel mixed({4, 3, 1}, {4, 6, 1});
     EXPECT_GT(fit::involution_residual(mixed, 1, -0.9, 40, 400).worst, 1.0);
+}
+
+TEST(DelayfnJudge, InvolutionResidualJustPastOnePicosecondFails)
+{
+    ShiftedChannel past({4, 3, 1}, -1, 1.01);
+    ShiftedChannel inside({4, 3, 1}, -1, 0.99);
+    EXPECT_NEAR(fit::involution_residual(past, 1, -0.9, 40, 400).worst, 1.01, 1e-9);
+    EXPECT_NEAR(fit::involution_residual(inside, 1, -0.9, 40, 400).worst, 0.99, 1e-9);
+
+    // the judgement takes the worse order, whichever direction carries the shift
+    for (int shifted : {1, -1}) {
+        ShiftedChannel channel({4, 3, 1}, shifted, 1.01);
+        fit::Direct rise = direct({{5, 6}}, 4);
+        fit::Direct fall = direct({{5, 6}}, 4);
+        rise.settled_time = fall.settled_time = 40;
+        double forward = fit::involution_residual(channel, 1, -1, 40, fit::involution_samples).worst;
+        double backward = fit::involution_residual(channel, -1, -1, 40, fit::involution_samples).worst;
+        fit::Figures figures = fit::judge_channel(channel, rise, fall);
+        EXPECT_DOUBLE_EQ(figures.involution, std::max(forward, backward));
+        EXPECT_GT(figures.involution, fit::involution_bound);
+    }
 }
 
 TEST(DelayfnJudge, SettledTailIsSkippedRatherThanInvertedFromRounding)

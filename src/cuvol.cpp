@@ -1,7 +1,6 @@
 #include <algorithm>
 #include <chrono>
 #include <cstdlib>
-#include <fstream>
 #include <iostream>
 
 #include <CLI/CLI.hpp>
@@ -22,12 +21,14 @@
 #include "session/worker.h"
 #include "write/delay_file.h"
 #include "write/delay_model.h"
+#include "write/json_file.h"
 #include "write/liberty_writer.h"
 #include "write/points.h"
 #include "write/report.h"
 
 namespace fs = std::filesystem;
 using namespace cuvol;
+using write::write_atomically;
 
 namespace {
 
@@ -53,20 +54,6 @@ measure::Setup make_setup(const Options& options, const measure::Config& config)
 fs::path self()
 {
     return fs::read_symlink("/proc/self/exe");
-}
-
-void write_atomically(const fs::path& path, const std::string& text)
-{
-    fs::create_directories(path.parent_path());
-    fs::path temporary = path;
-    temporary += ".tmp";
-    {
-        std::ofstream stream(temporary, std::ios::trunc);
-        stream << text;
-        if (!stream.flush())
-            throw Error("cannot write " + temporary.string());
-    }
-    fs::rename(temporary, path);
 }
 
 int characterise_liberty(const Options& options)

@@ -1017,7 +1017,7 @@ TEST(Session, JobWithOtherRecordsIsNotServedFromTheCache)
 
 }
 
-TEST(Trace, FirstCrossingInAWindowAndDirection)
+TEST(Trace, FirstAndLastCrossingInAWindowAndDirection)
 {
     session::Trace trace;
     trace.crossings = {{10.0, 1}, {20.0, -1}, {30.0, 1}};
@@ -1027,4 +1027,9 @@ TEST(Trace, FirstCrossingInAWindowAndDirection)
     EXPECT_DOUBLE_EQ(trace.first(-1, 0.0, 40.0)->time, 20.0);
     EXPECT_EQ(trace.first(1, 11.0, 30.0), nullptr);
     EXPECT_EQ(trace.first(-1, 21.0, 40.0), nullptr);
+
+    EXPECT_DOUBLE_EQ(trace.last(1, 0.0, 40.0)->time, 30.0);
+    EXPECT_DOUBLE_EQ(trace.last(1, 0.0, 30.0)->time, 10.0);
+    EXPECT_DOUBLE_EQ(trace.last(-1, 0.0, 40.0)->time, 20.0);
+    EXPECT_EQ(trace.last(1, 11.0, 30.0), nullptr);
 }

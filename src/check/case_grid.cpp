@@ -1,10 +1,7 @@
 #include "check/case_grid.h"
 
 #include <algorithm>
-#include <cmath>
-#include <cstdio>
 #include <map>
-#include <set>
 
 #include "circuits/operating.h"
 #include "error.h"
@@ -15,26 +12,12 @@ namespace cuvol::check {
 
 namespace fs = std::filesystem;
 
-namespace {
-
-// how far a value lies outside an axis, as a share of the axis span; zero inside
-double excess(double value, const std::vector<double>& axis)
-{
-    if (axis.size() < 2 || !(axis.back() > axis.front()))
-        throw Error("a grid axis needs two increasing points");
-    if (!std::isfinite(value))
-        throw Error("a gate condition is not a finite number");
-    double span = axis.back() - axis.front();
-    return std::max({0.0, (axis.front() - value) / span, (value - axis.back()) / span});
-}
-
-}
-
 Item grid_item(const GateCondition& gate, const std::vector<double>& slews, const std::vector<double>& loads)
 {
     Item item;
     item.key = gate.key;
-    item.figure = std::max({excess(gate.slew, slews), excess(gate.rise_load, loads), excess(gate.fall_load, loads)});
+    item.figure = std::max({write::outside_share(gate.slew, slews), write::outside_share(gate.rise_load, loads),
+                            write::outside_share(gate.fall_load, loads)});
     item.bound = write::clamp_share;
     item.unit = "of span";
     item.pass = item.figure <= write::clamp_share;

@@ -214,15 +214,8 @@ TrainMeasure measure_train(const Layout& layout, const Thresholds& levels, const
             for (double level : waveform_levels) {
                 double volts = (out_first > 0 ? level : 1 - level) * levels.vdd;
                 const session::Trace& trace = result.trace("v(out)", volts);
-                const session::Crossing* found = nullptr;
-                if (level < 0.5) {
-                    for (const session::Crossing& crossing : trace.crossings) {
-                        if (crossing.direction == out_first && crossing.time >= from && crossing.time <= middle_time)
-                            found = &crossing;
-                    }
-                } else {
-                    found = trace.first(out_first, middle_time, to);
-                }
+                const session::Crossing* found = level < 0.5 ? trace.last(out_first, from, middle_time)
+                                                             : trace.first(out_first, middle_time, to);
                 if (!found)
                     throw Error("output of " + where + " does not reach " + deck_number(level) + " of its swing");
                 step.waveform.push_back(found->time - in[0]->time);

@@ -18,6 +18,15 @@ const Crossing* Trace::first(int direction, double from, double to) const
     return nullptr;
 }
 
+const Crossing* Trace::last(int direction, double from, double to) const
+{
+    for (auto crossing = crossings.rbegin(); crossing != crossings.rend(); ++crossing) {
+        if (crossing->direction == direction && crossing->time >= from && crossing->time < to)
+            return &*crossing;
+    }
+    return nullptr;
+}
+
 const Trace& Result::trace(const std::string& vector, double threshold) const
 {
     for (const Trace& trace : traces) {

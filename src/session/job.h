@@ -57,8 +57,9 @@ struct Trace {
     std::vector<Crossing> crossings;
     std::vector<Segment> segments;
 
-    // the first crossing in the given direction within [from, to), or none
+    // the first or the last crossing in the given direction within [from, to), or none
     const Crossing* first(int direction, double from, double to) const;
+    const Crossing* last(int direction, double from, double to) const;
 };
 
 struct Record {

@@ -1,14 +1,11 @@
 #include "write/delay_file.h"
 
-#include <unistd.h>
-
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
-#include <fstream>
-#include <limits>
 
 #include "error.h"
+#include "text.h"
+#include "write/json_file.h"
 
 namespace cuvol::write {
 
@@ -19,13 +16,6 @@ namespace fs = std::filesystem;
 
 using Waveforms = std::vector<std::vector<std::vector<double>>>;
 
-std::string format(double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%g", value);
-    return text;
-}
-
 bool increasing(const std::vector<double>& values)
 {
     for (std::size_t i = 1; i < values.size(); ++i)
@@ -34,70 +24,10 @@ bool increasing(const std::vector<double>& values)
     return true;
 }
 
-constexpr std::size_t any = static_cast<std::size_t>(-1);
-
-// strict reading: every failure names the source and the key
-class Reader {
+// the delay file's tables, read as strictly as the rest
+class Reader : public JsonReader {
 public:
-    explicit Reader(std::string source) : source_(std::move(source)) {}
-
-    [[noreturn]] void fail(const std::string& message) const { throw Error(source_ + ": " + message); }
-
-    const json& at(const json& data, const std::string& key, const std::string& where) const
-    {
-        if (!data.is_object())
-            fail(where + " is not an object");
-        if (!data.contains(key))
-            fail(where + " lacks " + key);
-        return data.at(key);
-    }
-
-    double number(const json& value, const std::string& place) const
-    {
-        if (!value.is_number() || !std::isfinite(value.get<double>()))
-            fail(place + " is not a finite number");
-        return value.get<double>();
-    }
-
-    double real(const json& data, const std::string& key, const std::string& where) const
-    {
-        return number(at(data, key, where), where + "." + key);
-    }
-
-    std::string text(const json& data, const std::string& key, const std::string& where) const
-    {
-        const json& value = at(data, key, where);
-        if (!value.is_string())
-            fail(where + "." + key + " is not a string");
-        return value.get<std::string>();
-    }
-
-    const json& list(const json& value, const std::string& place, std::size_t size = any,
-                     const std::string& what = "entries") const
-    {
-        if (!value.is_array())
-            fail(place + " is not a list");
-        if (size != any && value.size() != size)
-            fail(place + " has " + std::to_string(value.size()) + " " + what + ", not " + std::to_string(size));
-        return value;
-    }
-
-    std::vector<double> numbers(const json& value, const std::string& place, std::size_t size = any,
-                                const std::string& what = "entries") const
-    {
-        std::vector<double> values;
-        for (const json& item : list(value, place, size, what))
-            values.push_back(number(item, place + "[" + std::to_string(values.size()) + "]"));
-        return values;
-    }
-
-    std::vector<double> axis(const json& data, const std::string& key, const std::string& where) const
-    {
-        std::vector<double> values = numbers(at(data, key, where), where + "." + key);
-        if (values.size() < 2 || !increasing(values))
-            fail(where + "." + key + " is not at least two strictly increasing points");
-        return values;
-    }
+    using JsonReader::JsonReader;
 
     Values table(const json& data, const std::string& key, const std::string& where, std::size_t rows,
                 std::size_t columns) const
@@ -124,9 +54,6 @@ public:
         }
         return waveforms;
     }
-
-private:
-    std::string source_;
 };
 
 ArcModel arc_from_json(const Reader& read, const json& item, const std::string& where)
@@ -161,24 +88,8 @@ ArcModel arc_from_json(const Reader& read, const json& item, const std::string& 
     arc.waveform_rise = read.waveforms(item, "waveform_rise", where, rows, columns, levels);
     arc.waveform_fall = read.waveforms(item, "waveform_fall", where, rows, columns, levels);
     arc.worst_error = read.real(item, "worst_error_ps", where);
-    const json& points = read.at(item, "points", where);
-    if (!points.is_number_integer() || points.get<long long>() < std::numeric_limits<int>::min() ||
-        points.get<long long>() > std::numeric_limits<int>::max())
-        read.fail(where + ".points is not an integer");
-    arc.points = points.get<int>();
+    arc.points = read.integer(item, "points", where);
     return arc;
-}
-
-json read_json(const fs::path& path)
-{
-    std::ifstream stream(path);
-    if (!stream)
-        throw Error("cannot read " + path.string());
-    try {
-        return json::parse(stream);
-    } catch (const json::exception& failure) {
-        throw Error(path.string() + ": not valid JSON: " + failure.what());
-    }
 }
 
 // the cell of an axis that holds a value, clamped onto the edge within clamp_share of the span
@@ -186,10 +97,10 @@ void place(const std::vector<double>& axis, double value, const char* name, std:
 {
     if (axis.size() < 2 || !increasing(axis))
         throw Error(std::string(name) + " is not at least two strictly increasing points");
-    double margin = clamp_share * (axis.back() - axis.front());
-    if (!(value >= axis.front() - margin && value <= axis.back() + margin))
-        throw Error("value " + format(value) + " lies outside " + name + " " + format(axis.front()) + " to " +
-                    format(axis.back()) + " by more than " + format(100 * clamp_share) + "% of its span");
+    if (!(outside_share(value, axis) <= clamp_share))
+        throw Error("value " + format("%g", value) + " lies outside " + name + " " + format("%g", axis.front()) +
+                    " to " + format("%g", axis.back()) + " by more than " + format("%g", 100 * clamp_share) +
+                    "% of its span");
     value = std::clamp(value, axis.front(), axis.back());
     cell = std::min<std::size_t>(std::upper_bound(axis.begin(), axis.end(), value) - axis.begin() - 1, axis.size() - 2);
     along = (value - axis[cell]) / (axis[cell + 1] - axis[cell]);
@@ -292,24 +203,17 @@ void write_delay_file(const DelayFile& file, const fs::path& path)
 {
     json data = delay_file_json(file);
     delay_file_from_json(data, path.string());  // write nothing that could not be read back
-    std::error_code code;
-    if (path.has_parent_path())
-        fs::create_directories(path.parent_path(), code);
-    if (code)
-        throw Error("cannot create " + path.parent_path().string() + ": " + code.message());
-    fs::path temporary = path;
-    temporary += ".tmp." + std::to_string(::getpid());
-    {
-        std::ofstream stream(temporary, std::ios::binary | std::ios::trunc);
-        stream << data.dump(1) << "\n";
-        if (!stream.flush())
-            throw Error("cannot write " + temporary.string());
-    }
-    fs::rename(temporary, path, code);
-    if (code) {
-        fs::remove(temporary, code);
-        throw Error("cannot rename " + temporary.string() + " to " + path.string());
-    }
+    write_atomically(path, data.dump(1) + "\n");
+}
+
+double outside_share(double value, const std::vector<double>& axis)
+{
+    if (axis.size() < 2 || !(axis.back() > axis.front()))
+        throw Error("a grid axis needs two increasing points");
+    if (!std::isfinite(value))
+        throw Error("a condition on a grid axis is not a finite number");
+    double span = axis.back() - axis.front();
+    return std::max({0.0, (axis.front() - value) / span, (value - axis.back()) / span});
 }
 
 Lookup::Lookup(const std::vector<double>& index_1, const std::vector<double>& index_2, double slew, double load)

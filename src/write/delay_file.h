@@ -64,6 +64,9 @@ DelayFile delay_file_from_json(const nlohmann::json& data, const std::string& so
 DelayFile read_delay_file(const std::filesystem::path& path);
 void write_delay_file(const DelayFile& file, const std::filesystem::path& path);
 
+// how far a value lies outside an axis, as a share of the axis span; zero inside
+double outside_share(double value, const std::vector<double>& axis);
+
 // bilinear weights of a condition on an arc's grid
 class Lookup {
 public:

@@ -2,12 +2,12 @@
 
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <set>
 #include <sstream>
 
 #include "error.h"
 #include "text.h"
+#include "write/json_file.h"
 
 namespace cuvol::write {
 
@@ -80,78 +80,10 @@ json pins_json(const std::vector<measure::PinLoad>& pins)
     return list;
 }
 
-json read_json(const std::filesystem::path& path)
-{
-    std::ifstream stream(path);
-    if (!stream)
-        throw Error("cannot read " + path.string());
-    try {
-        return json::parse(stream);
-    } catch (const json::parse_error& failure) {
-        throw Error(path.string() + ": " + failure.what());
-    }
-}
-
-// strict reading: a missing key, a wrong type or a value that is not finite fails with its place
-class Reader {
+// the points file's own groups, read as strictly as the rest
+class Reader : public JsonReader {
 public:
-    explicit Reader(std::string source) : source_(std::move(source)) {}
-
-    const json& at(const json& data, const std::string& key, const std::string& where) const
-    {
-        if (!data.is_object() || !data.contains(key))
-            fail(where + " lacks " + key);
-        return data.at(key);
-    }
-
-    double real(const json& data, const std::string& key, const std::string& where) const
-    {
-        const json& value = at(data, key, where);
-        if (!value.is_number() || !std::isfinite(value.get<double>()))
-            fail(where + "." + key + " is not a finite number");
-        return value.get<double>();
-    }
-
-    int integer(const json& data, const std::string& key, const std::string& where) const
-    {
-        const json& value = at(data, key, where);
-        if (!value.is_number_integer())
-            fail(where + "." + key + " is not an integer");
-        return value.get<int>();
-    }
-
-    std::string text(const json& data, const std::string& key, const std::string& where) const
-    {
-        const json& value = at(data, key, where);
-        if (!value.is_string())
-            fail(where + "." + key + " is not a string");
-        return value.get<std::string>();
-    }
-
-    const json& array(const json& data, const std::string& key, const std::string& where) const
-    {
-        const json& value = at(data, key, where);
-        if (!value.is_array())
-            fail(where + "." + key + " is not a list");
-        return value;
-    }
-
-    std::vector<double> axis(const json& data, const std::string& key, const std::string& where) const
-    {
-        std::vector<double> values;
-        for (const json& item : array(data, key, where)) {
-            if (!item.is_number() || !std::isfinite(item.get<double>()))
-                fail(where + "." + key + " holds a value that is not a finite number");
-            values.push_back(item.get<double>());
-        }
-        for (std::size_t i = 0; i < values.size(); ++i) {
-            if (!(values[i] > 0) || (i > 0 && !(values[i] > values[i - 1])))
-                fail(where + "." + key + " is not positive and strictly increasing");
-        }
-        if (values.size() < 2)
-            fail(where + "." + key + " has fewer than two points");
-        return values;
-    }
+    using JsonReader::JsonReader;
 
     std::vector<measure::Point> points(const json& data, const std::string& key, const std::string& where) const
     {
@@ -198,14 +130,8 @@ public:
         direction.held_out = points(item, "held_out", place);
         if (direction.training.empty() || direction.held_out.empty())
             fail(place + " has no training or no held-out points");
-        for (const json& time : array(item, "waveform", place)) {
-            if (!time.is_number() || !std::isfinite(time.get<double>()))
-                fail(place + ".waveform holds something that is not a finite number");
-            direction.waveform.push_back(time.get<double>());
-        }
-        if (direction.waveform.size() != measure::waveform_levels.size())
-            fail(place + ".waveform has " + std::to_string(direction.waveform.size()) + " levels, not " +
-                 std::to_string(measure::waveform_levels.size()));
+        direction.waveform = numbers(at(item, "waveform", place), place + ".waveform", measure::waveform_levels.size(),
+                                     "levels");
         for (std::size_t i = 1; i < direction.waveform.size(); ++i) {
             if (!(direction.waveform[i] > direction.waveform[i - 1]))
                 fail(place + ".waveform is not strictly increasing");
@@ -260,10 +186,6 @@ public:
         return pins;
     }
 
-    [[noreturn]] void fail(const std::string& message) const { throw Error(source_ + ": " + message); }
-
-private:
-    std::string source_;
 };
 
 }

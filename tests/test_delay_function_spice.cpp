@@ -183,4 +183,116 @@ TEST(DelayFunctionSpice, TimeConstantsAgreeWithSettledEdgesOfTheProgram)
     EXPECT_EQ(at.exp.tau_rise > at.exp.tau_fall, settled_rise > settled_fall);
 }
 
+// a training point of each output edge of INVx2_R, from the points file and from the ngspice program on one pulse
+TEST(DelayFunctionSpice, TrainingPointsMatchTheProgramOnOnePulse)
+{
+    fs::path build = fs::path(CUVOL_EXECUTABLE).parent_path();
+    measure::Config config = measure::read_config(fs::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
+    const std::string name = "INVx2_ASAP7_75t_R";
+    fs::path file = build / "delayfn" / "points" / config.corner.name / (name + ".json");
+    ASSERT_TRUE(fs::exists(file)) << file << " is missing; make library writes it";
+    measure::CellPoints cell = write::read_points(file);
+    ASSERT_EQ(cell.arcs.size(), 1u);
+    const measure::ArcPoints& points = cell.arcs.front();
+
+    // condition where the settled edges differ most
+    const measure::ConditionPoints* chosen = nullptr;
+    for (const measure::ConditionPoints& condition : points.conditions) {
+        double apart = std::abs(condition.rise.settled_delay - condition.fall.settled_delay);
+        if (!chosen || apart > std::abs(chosen->rise.settled_delay - chosen->fall.settled_delay))
+            chosen = &condition;
+    }
+    ASSERT_NE(chosen, nullptr);
+
+    // take the first training point 2 ps or more above the edge in T, because at the edge the step moves T
+    auto moderate = [](const measure::DirectionPoints& direction) -> const measure::Point* {
+        for (const measure::Point& point : direction.training) {
+            if (point.time >= direction.edge_time + 2.0)
+                return &point;
+        }
+        return nullptr;
+    };
+    const measure::Point* rise = moderate(chosen->rise);
+    const measure::Point* fall = moderate(chosen->fall);
+    ASSERT_NE(rise, nullptr);
+    ASSERT_NE(fall, nullptr);
+    ASSERT_GT(std::abs(rise->delay - fall->delay), 0.1) << "the edges are too close to tell a swap";
+
+    ScratchFolder folder;
+    measure::Setup setup = delay_setup(folder.path() / "build");
+    setup.max_step = cell.max_step;
+    measure::DelayPlan plan = measure::plan_delay_function(setup, name, config.delay_functions);
+    ASSERT_EQ(plan.cell.arcs.size(), 1u);
+    const measure::ArcPlan& arc = plan.cell.arcs.front();
+    ASSERT_EQ(arc.arc.pin, points.arc.pin);
+    measure::TrainSetup train;
+    train.shapers = chosen->shapers;
+    train.input_capacitance = chosen->input_capacitance;
+    train.load = chosen->load;
+    std::string middle = number(cell.vdd / 2);
+
+    // T and δ of the second edge of one pulse
+    auto program = [&](int edge, const measure::DirectionPoints& direction, const measure::Point& point) {
+        EXPECT_EQ(direction.edge, edge > 0 ? "rise" : "fall");
+        int polarity = 0;
+        for (int candidate : {1, -1}) {
+            if (-measure::first_output(candidate, arc.arc.sense) == edge)
+                polarity = candidate;
+        }
+        EXPECT_EQ(direction.polarity, polarity) << direction.edge << " points come from the other pulse";
+
+        measure::Train pulse;
+        pulse.gap = chosen->gap;
+        (polarity > 0 ? pulse.positive : pulse.negative).push_back({polarity, point.width});
+        measure::Layout layout = measure::lay_out(pulse, setup.corner.vdd, {setup.max_step, setup.max_step / 10});
+        std::size_t at = 0;
+        while (at < layout.segments.size() && layout.segments[at].kind != measure::SegmentKind::pulse)
+            ++at;
+        if (at + 1 >= layout.segments.size())
+            throw std::runtime_error("the layout has no pulse ahead of a step");
+        double from = layout.segments[at].start;
+        double to = layout.segments[at + 1].start;
+
+        session::Job job = measure::train_job(setup, plan, arc, train, layout, setup.max_step, direction.edge + " pulse");
+        auto when = [&](const std::string& label, const std::string& node, int direction) {
+            return ".meas tran " + label + " when v(" + node + ")=" + middle + " td=" + number(from) + "p " +
+                   (direction > 0 ? "rise=1" : "fall=1") + "\n";
+        };
+        int output = measure::first_output(polarity, arc.arc.sense);
+        std::string deck = replaced(job.deck, "cin drive 0 1f", "cin drive 0 " + number(chosen->input_capacitance) + "f");
+        deck = replaced(deck, "cload out 0 1f", "cload out 0 " + number(chosen->load) + "f");
+        deck = replaced(deck, "\n.end", "\n.tran " + number(setup.max_step) + "p " + number(layout.stop) + "p 0 " +
+                                         number(setup.max_step) + "p\n" + when("input_first", "drive", polarity) +
+                                         when("input_second", "drive", -polarity) + when("output_first", "out", output) +
+                                         when("output_second", "out", -output) + ".end");
+        std::string transcript = run_program(setup, folder.path(), direction.edge, deck);
+
+        std::map<std::string, double> times;
+        for (const char* label : {"input_first", "input_second", "output_first", "output_second"}) {
+            times[label] = printed(transcript, label) * 1e12;
+            EXPECT_GT(times[label], from) << direction.edge << " " << label;
+            EXPECT_LT(times[label], to) << direction.edge << " " << label << " lies past the pulse";
+        }
+        EXPECT_LT(times["input_first"], times["input_second"]) << direction.edge;
+        EXPECT_LT(times["output_first"], times["output_second"]) << direction.edge;
+        return std::make_pair(times["input_second"] - times["output_first"],
+                              times["output_second"] - times["input_second"]);
+    };
+    auto rise_program = program(1, chosen->rise, *rise);
+    auto fall_program = program(-1, chosen->fall, *fall);
+
+    std::cout << name << " " << points.arc.pin << " at " << chosen->slew << " ps, " << chosen->load << " fF, "
+              << chosen->shapers << " shapers, " << chosen->input_capacitance << " fF at the input\n"
+              << "  rise, width " << rise->width << " ps (offset " << rise->offset << "): points file T " << rise->time
+              << " ps, delay " << rise->delay << " ps; program T " << rise_program.first << " ps, delay "
+              << rise_program.second << " ps\n"
+              << "  fall, width " << fall->width << " ps (offset " << fall->offset << "): points file T " << fall->time
+              << " ps, delay " << fall->delay << " ps; program T " << fall_program.first << " ps, delay "
+              << fall_program.second << " ps\n";
+    EXPECT_NEAR(rise->time, rise_program.first, 0.05);
+    EXPECT_NEAR(rise->delay, rise_program.second, 0.05);
+    EXPECT_NEAR(fall->time, fall_program.first, 0.05);
+    EXPECT_NEAR(fall->delay, fall_program.second, 0.05);
+}
+
 }

@@ -34,9 +34,14 @@ fault:
 	@$(STAGE) "fault build" sh -c 'mkdir -p $(FAULT) && cmake -S . -B $(FAULT) -G Ninja > $(FAULT)/cmake.txt && ninja -C $(FAULT) cuvol cuvol_writer_tests'
 	-@ccache --show-stats | grep -i -E "hit|miss"
 
-# the delay-function writer of the fault's build, judged on the sample's points and on a synthetic file
+# the delay-function writer of the fault's build, judged on the sample's points beside the clean build's
+# verdict, then on a synthetic file
 fault-check:
 	@test -x $(FAULT)/cuvol_writer_tests || $(MAKE) --no-print-directory fault
+	@$(CUVOL) --build $(BUILD) check delayfn --config $(CONFIG) > $(FAULT)/clean-check.txt || true
 	@$(STAGE) "fault delay functions" $(FAULT)/cuvol --build $(BUILD) delayfn --config $(CONFIG)
-	@$(STAGE) "fault writer test" $(FAULT)/cuvol_writer_tests --gtest_filter='DelayfnWriter.*'
-	@$(STAGE) "fault check delayfn" $(FAULT)/cuvol --build $(BUILD) check delayfn --config $(CONFIG)
+	@status=0; \
+	$(STAGE) "fault check delayfn" sh -c '$(FAULT)/cuvol --build $(BUILD) check delayfn --config $(CONFIG) > $(FAULT)/fault-check.txt' || status=1; \
+	echo "== fault against clean"; scripts/fault-margin $(FAULT)/clean-check.txt $(FAULT)/fault-check.txt || status=1; \
+	$(STAGE) "fault writer test" $(FAULT)/cuvol_writer_tests --gtest_filter='DelayfnWriter.*' || status=1; \
+	exit $$status

@@ -3,7 +3,8 @@ Design review
 
 Four sets of failing cases were raised against the design. The first came from real ASAP7 R cells run through
 ngspice 45, the second from reading the design and the specification alone, the third from building the
-delay-function extraction, and the fourth from fitting its points. Each row gives the failing case, its severity, the fix, and the test or run that covers
+delay-function extraction, and the fourth from fitting its points, including one case (V4) of a later review of
+the fitted family. Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. Where the part is not built yet, the row says so and names its row in ``signoff/pending``.
 
 First review
@@ -252,3 +253,25 @@ These cases were found while the two families were fitted to the points of INVx2
      - Both fits take (T_edge + δ_p) / 1 ps of each direction as residuals beside the points. The same condition
        then ends at 2.01 ps and 1.00 ps, with both constraints at their bound.
      - The ``fixed-point`` rows of ``cuvol check delayfn``.
+   * - F4
+     - With both families fixing the shape of the switching waveforms, no arc of the sample could be written (F1),
+       and every later step reads the delay-function file. Built from the measured delay functions instead, with
+       δ_p at the earlier measured edge, a channel met the held-out points of all 27 grid conditions within 0.01 to
+       0.44 of the bound in a run of ``cuvol delayfn`` on the CI sample. Its fixed-point figure is the distance
+       between the two measured edges, 1.018 ps for NOR2xp33_R A at 25 ps and 0.5 fF (edges −0.931 and −1.950 ps).
+     - Arcs cannot be written
+     - The fitted family: monotone piecewise-cubic delay functions through the anchor and the training points,
+       waveforms constructed from them at 200 levels shared by every condition, judged as the other two and taken
+       where exp and waveform miss. NOR2xp33_R A stays listed on its fixed point.
+     - ``cuvol check delayfn`` on the written INVx2_R A and NOR2xp33_R B arcs; unit tests ``FittedInterpolant.*``,
+       ``FittedFamily.*`` and ``DelayfnCheck.RampChannelPointsGiveAFittedArcThatPassesEveryItem``.
+   * - V4
+     - The fitted family's window keeps pulses that the gate cancels: at the cases' INVx2_R condition (7.48 ps,
+       0.81 fF) the measured edges are −0.937 and −0.599 ps, and a rough replay of ``inv_chain_r`` put a stage-2 T
+       at −0.895 ps, inside it, so one net would carry two extra transitions against the equal-count rule.
+     - Transition counts of the replayer
+     - Both measured edges are written into the file beside δ_p and each condition's window is reported, so that the
+       replayer can count the transitions that fall in a window. The channel keeps its single fixed point.
+     - The window columns of ``build/reports/delayfn.md``; the reader test
+       ``DelayFileErrors.FittedArcWhoseEdgesAreMissingOrMissThePureDelay``. The replayer's count is not built
+       (``brief:replayer``).

@@ -256,8 +256,10 @@ Training points are placed at source-width offsets of 0.005, 0.01, 0.02, 0.05 ps
 narrowest survivor, first up to six settled delays and then further until a point lies within 0.05 ps of the
 settled delay. Training ends at the first such point. One held-out width is drawn in every interval between
 neighbouring training offsets, and one below the first, evenly in the logarithm of the offset, from a generator
-seeded with 2 and the condition and direction. Held-out points are stored apart and are never training widths. Up
-to eight pulses of each direction go into one run.
+seeded with ``delayfn.held_out_seed`` (2 unless set) and the condition and direction. Held-out points are stored
+apart and are never training widths. Up to eight pulses of each direction go into one run. Another seed draws a
+fresh held-out set for the same training points, so the written arcs can be scored on it, and the points file
+records the seed it was drawn with. ``cuvol check delayfn`` refuses points whose seed is not the configuration's.
 
 Settled waveforms
 ~~~~~~~~~~~~~~~~~
@@ -279,12 +281,29 @@ file and never enter a fit.
 Involution fits
 ---------------
 
-Both channel families share one pure delay δ_p and are involutions for any parameters. The exp family has a
-first-order switching waveform per edge, with time constants τ↑ and τ↓, and its settled delays are
-δ_p + τ ln 2. The waveform family carries the measured settled waveforms of the condition as tables of time against
-progress, started at the input crossing plus δ_p. Levels that the measured output reaches before δ_p are dropped and
-the table starts at progress 0 at time 0, so the settled delays equal the measured ones for any δ_p. Past the last
-level the approach to the rail is exponential with the time constant of the last table segment.
+Three channel families are built for every arc and condition. Each is an involution for any of its parameters:
+after an input crossing the output leaves the switching waveform that it was on, δ_p later, and continues on the
+other from the level it had reached. The families differ in where the waveforms come from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Family
+     - Switching waveforms
+     - Fitted
+   * - ``exp``
+     - first order, with time constants τ↑ and τ↓; the settled delays are δ_p + τ ln 2
+     - τ↑, τ↓ and δ_p
+   * - ``waveform``
+     - the measured settled waveforms of the condition, started at the input crossing plus δ_p
+     - δ_p
+   * - ``fitted``
+     - constructed from the measured delay functions themselves
+     - nothing: δ_p is set by the measured edges
+
+The waveform family drops levels that the measured output reaches before δ_p and starts its table at progress 0 at
+time 0, so its settled delays equal the measured ones for any δ_p. Past the last level the approach to the rail is
+exponential with the time constant of the last table segment.
 
 The exp family fits τ↑, τ↓ and δ_p, and the waveform family δ_p alone, to the training points of both directions
 of one condition with Eigen's Levenberg-Marquardt. Residuals are the errors divided by their bound (5% of the delay
@@ -292,6 +311,39 @@ or 2 ps, whichever is larger), and the measured edge of each direction adds the 
 the fixed point is held to the edge. The weights move toward the worst point over 25 rounds, and the fit keeps the
 round with the least worst residual. A solve that takes more than 200 iterations, or stops without converging, fails
 its condition and the arc, and no parameter is written for it.
+
+Fitted family
+~~~~~~~~~~~~~
+
+Any delay function that rises from δ_p at T = −δ_p to its settled value is produced by some pair of monotone
+switching waveforms, because δ↑ reads only the lower halves of the rising and falling waveforms and δ↓ only their
+upper halves. The fitted family builds that pair from the points.
+
+Its pure delay is δ_p = −min(T_edge↑, T_edge↓), so that the channel passes every pulse that the gate passes in
+either direction. Each direction's delay function is the monotone piecewise-cubic interpolant (Fritsch–Carlson, from
+Boost.Math's ``pchip``) through the anchor (−δ_p, δ_p) and the training points. Each point is held at the running
+maximum of the points before it and at most at δ∞. The last training point, the first within 0.05 ps of the settled
+delay, is taken at δ∞, and the function stays at δ∞ beyond it. Boost's interpolant needs four knots, so the family
+needs three training points in each direction.
+
+With a = δ∞↑ − δ_p and b = δ∞↓ − δ_p, the rising waveform rises in a straight line to ½ at time a and the falling
+waveform falls in a straight line to ½ at time b, counted from the start of the switch. The other halves follow
+from the two delay functions: the falling waveform below ½ at time x ≥ b is the rising waveform's level at
+δ_p + a − δ↑(x − δ_p − b), and the rising waveform above ½ follows from δ↓ in the same way. Both are written as the
+time of each of 200 levels from ½ to 0.9975 in steps of 0.0025, the same levels for every condition, so that the
+file's reader blends them across conditions level by level as it blends the waveform family. Below ½ the reader
+draws the straight line from the start of the switch.
+
+A level step is 0.005 (δ∞ − δ_p) of delay, so the tables, read as the reader reads them, follow the interpolant
+within that: 0.02 ps for δ∞ − δ_p of 4 ps, 0.1 ps for 20 ps. Where a direction's data lie below δ_p just above its
+own edge, the running maximum holds its delay at δ_p, and the constructed waveform sits at ½ for that stretch.
+
+Between the two measured edges the channel keeps pulses that the gate cancels: for the direction whose edge lies
+later, at T from −δ_p up to that edge. Both measured edges are written into the file beside δ_p, so that the
+replayer can count the transitions that fall in this window.
+
+Judgement
+~~~~~~~~~
 
 Each family is then judged from its tables as the file's reader interpolates them, at every grid condition and at
 both off-grid conditions.
@@ -315,13 +367,18 @@ both off-grid conditions.
        its settled value are skipped, because the way back then returns only rounding
      - 1 ps
    * - fixed point
-     - \|T_edge + δ_p\| of each direction
+     - \|T_edge + δ_p\| of each direction; for the fitted family this is the distance between the two measured
+       edges on the grid
      - 1 ps
 
-An arc takes the exp family where it passes every check, and the waveform family where only that one does. An arc
-where neither passes is left out of the file and listed as ``delayfn:CELL/ARC`` with the worst figures of both
-families. The report ``build/reports/delayfn.md`` gives the heaviest and lightest conditions first, then the
-off-grid conditions, every grid condition and the fitted parameters.
+An arc takes the first family that passes every check at every condition, in the order exp, waveform, fitted. The
+exp family is preferred because it is the one whose parameters the transistors explain. An arc where no family
+passes is left out of the file and listed as ``delayfn:CELL/ARC`` with the worst figures of each family. The report
+``build/reports/delayfn.md`` gives the written family of each arc, then every condition's held-out error of all
+three families side by side with the fitted δ_p, both measured edges and the window, then the checks of every family
+at the heaviest and lightest conditions, the off-grid conditions and every grid condition, and the fitted
+parameters. The exp figures are reported in full for every arc, because they measure how far the first-order
+switching waveform explains the gate.
 
 Delay-function file
 -------------------
@@ -341,7 +398,8 @@ Delay-function file
    * - ``pins``
      - per input pin, the delay-equivalent capacitance for a rising and a falling input
    * - ``arcs[]``
-     - ``pin``, ``output``, ``when``, ``timing_sense``, ``family``, ``index_1``, ``index_2``
+     - ``pin``, ``output``, ``when``, ``timing_sense``, ``family`` (``exp``, ``waveform`` or ``fitted``),
+       ``index_1``, ``index_2``
    * -
      - ``settled_rise``, ``settled_fall``, ``slew_rise``, ``slew_fall``: settled delay and output slew per edge
    * -
@@ -353,10 +411,17 @@ Delay-function file
      - ``waveform_levels``, ``waveform_rise``, ``waveform_fall`` (per condition, the time of each level after the
        input crossing) and ``waveform_delay_pure``
    * -
+     - ``fitted_levels``, ``fitted_rise``, ``fitted_fall`` and ``fitted_delay_pure``: the fitted family's levels from
+       ½ upward, the time of each after the input crossing, and its δ_p
+   * -
+     - ``edge_rise``, ``edge_fall``: the measured cancellation edge of each direction
+   * -
      - ``worst_error_ps`` (held-out, written family) and ``points`` (training and held-out points)
 
-The reader refuses a missing key, a wrong type, a non-finite number and a table whose shape does not match its
-indexes, naming the file. Between grid points every table, and each level of a waveform, is interpolated
+Every arc carries the tables of all three families, whichever is written. The reader refuses a missing key, a wrong
+type, a non-finite number and a table whose shape does not match its indexes, naming the file. It also refuses
+fitted levels that do not start at ½ and rise strictly below 1, fitted times that do not rise strictly from after
+``fitted_delay_pure``, and a condition whose earlier edge is not −``fitted_delay_pure``. Between grid points every table, and each level of a waveform, is interpolated
 bilinearly. A condition outside an axis by up to 0.5% of its span is clamped onto the edge, and anything further
 out is refused.
 
@@ -415,14 +480,18 @@ compare misses with ``signoff/pending``.
      - 0.5%
    * - ``cuvol check delayfn``
      - per written arc and condition (the grid and both off-grid conditions): the written family's held-out error,
-       involution and fixed-point residuals as above, and the settled delays of both families
+       involution and fixed-point residuals and settled delays, as above
      - as above
+   * -
+     - ``exp-parameters``: on the grid, the file's τ↑, τ↓ and exp δ_p against a fresh fit of the points, worst of the
+       three; the fit is deterministic, so the bound is rounding
+     - 1e-6 ps
    * -
      - ``table``: the file's settled delays and slews against the direct settled edges of the condition, worst of
        the four
      - 0.1 ps on the grid, 5% or 2 ps off it
    * -
-     - an arc that the file leaves out misses, with the worst held-out figures of a fresh fit of both families
+     - an arc that the file leaves out misses, with the worst held-out figures of a fresh fit of every family
      - listed
    * - ``cuvol check workers``
      - the time a run of each of two workers on two cores, against one worker alone, over the same settled runs
@@ -455,9 +524,12 @@ Faults
 
 Each planted fault is a patch under ``tests/faults`` that signoff applies to a copy of the project and its build.
 ``make fault`` configures a fresh ``fault/`` folder beside ``build/``, because CMake writes absolute paths, and builds
-it through ccache with the copied cache. ``make fault-check`` writes the delay-function files again with the
-patched binary from the cached runs, runs the writer test ``DelayfnWriter.*`` on a file of synthetic exp points,
-and runs ``cuvol check delayfn``.
+it through ccache with the copied cache. ``make fault-check`` first runs ``cuvol check delayfn`` with the clean
+binary of the copied build, writes the delay-function files again with the patched binary from the cached runs, and
+runs ``cuvol check delayfn`` on them. ``scripts/fault-margin`` then prints every unlisted miss of the patched check
+beside the clean figure of the same item. Last, the writer test ``DelayfnWriter.*`` writes and checks files of
+synthetic points: an exp arc of INVx2_R and a fitted arc of NOR2xp33_R. The fault is caught when either check
+fails.
 
 .. list-table::
    :header-rows: 1
@@ -467,13 +539,14 @@ and runs ``cuvol check delayfn``.
      - Caught by
    * - ``tau-factor-1000``
      - the writer stores τ↑ and τ↓ in fs
-     - ``settled-exp`` and ``held-out`` of every written arc
+     - ``exp-parameters`` of every written arc of the sample; in the writer test also ``settled-exp`` and
+       ``held-out`` of the exp arc
    * - ``nor2-rise-fall-swapped``
-     - the writer exchanges the rise and fall entries of NOR2xp33 arcs
-     - ``table`` on the grid (0.1 ps)
+     - the writer exchanges the rise and fall entries of NOR2xp33 arcs, the fitted tables and edges included
+     - ``table`` on the grid (0.1 ps) of every written NOR2xp33_R arc of the sample, and of the writer test's
 
-No arc of the CI sample is written (see the results), so on that sample only the writer test sees the planted
-writer, and the fault's run of ``cuvol check delayfn`` judges no written arc.
+No arc of the CI sample is written with the exp family (see the results), so ``settled-exp`` and the exp
+``held-out`` figures see the time-constant fault only in the writer test.
 
 Open items
 ----------

@@ -129,6 +129,23 @@ TEST(Config, DelayFunctionGridIsRead)
     EXPECT_DOUBLE_EQ(delay.max_step, 0.25);
     EXPECT_EQ(delay.slews, std::vector<double>({3.0, 8.7, 25.0}));
     EXPECT_EQ(delay.loads.at("INVx2_ASAP7_75t_R"), std::vector<double>({0.2, 0.8, 3.3}));
+    EXPECT_EQ(delay.held_out_seed, 2u);
+}
+
+TEST(Config, HeldOutSeedIsReadAndRefusedOutsideItsRange)
+{
+    ScratchFolder folder;
+    auto with = [&](const std::string& seed) {
+        std::string text = complete + delay_section;
+        text.replace(text.find("max_step_ps = 0.25"), 18, "max_step_ps = 0.25\nheld_out_seed = " + seed);
+        spill(folder.path() / "seed.toml", text);
+        return folder.path() / "seed.toml";
+    };
+    EXPECT_EQ(measure::read_config(with("7")).delay_functions.held_out_seed, 7u);
+    EXPECT_EQ(measure::read_config(with("2147483647")).delay_functions.held_out_seed, 2147483647u);
+    EXPECT_TRUE(contains(error_of([&] { measure::read_config(with("-1")); }), "held_out_seed"));
+    EXPECT_TRUE(contains(error_of([&] { measure::read_config(with("2147483648")); }), "held_out_seed"));
+    EXPECT_TRUE(contains(error_of([&] { measure::read_config(with("\"two\"")); }), "held_out_seed"));
 }
 
 TEST(Config, DelayFunctionGridThatDoesNotIncreaseOrLacksALoadAxisFails)

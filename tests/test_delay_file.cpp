@@ -37,6 +37,17 @@ std::vector<std::vector<std::vector<double>>> waveform(const write::ArcModel& ar
     return times;
 }
 
+std::vector<std::vector<std::vector<double>>> fitted(const write::ArcModel& arc, double offset)
+{
+    std::vector<std::vector<std::vector<double>>> times(arc.index_1.size(),
+                                                        std::vector<std::vector<double>>(arc.index_2.size()));
+    for (std::size_t i = 0; i < arc.index_1.size(); ++i)
+        for (std::size_t j = 0; j < arc.index_2.size(); ++j)
+            for (double level : {0.5, 0.6, 0.8})
+                times[i][j].push_back(offset + 0.37 * arc.index_1[i] + 1.9 * arc.index_2[j] + 20 * level * level + 0.1 * i * j);
+    return times;
+}
+
 write::ArcModel arc(const std::string& pin, const std::string& family, double offset)
 {
     write::ArcModel arc;
@@ -60,6 +71,19 @@ write::ArcModel arc(const std::string& pin, const std::string& family, double of
     arc.waveform_rise = waveform(arc, offset + 9);
     arc.waveform_fall = waveform(arc, offset + 10);
     arc.waveform_delay_pure = table(arc.index_1, arc.index_2, offset + 11);
+
+    // the fitted tables start after their pure delay, whose edge is the earlier of the two
+    arc.fitted_levels = {0.5, 0.6, 0.8};
+    arc.fitted_delay_pure = table(arc.index_1, arc.index_2, offset + 0.5);
+    arc.fitted_rise = fitted(arc, offset + 12);
+    arc.fitted_fall = fitted(arc, offset + 13);
+    arc.edge_rise = arc.edge_fall = arc.fitted_delay_pure;
+    for (std::size_t i = 0; i < arc.index_1.size(); ++i) {
+        for (std::size_t j = 0; j < arc.index_2.size(); ++j) {
+            arc.edge_rise[i][j] = -arc.fitted_delay_pure[i][j] + 0.1 * ((i + j) % 2);
+            arc.edge_fall[i][j] = -arc.fitted_delay_pure[i][j] + 0.1 * ((i + j + 1) % 2);
+        }
+    }
     arc.worst_error = 0.123456789012345;
     arc.points = 42;
     return arc;
@@ -72,7 +96,7 @@ write::DelayFile sample()
     file.corner = {"tt_0p7v_25c", "TT", 0.7, 25};
     file.generator = "cuvol delayfn --config config/ci.toml";
     file.pins = {{"A", 0.6123456789, 0.5987654321}, {"B", 0.64, 0.61}};
-    file.arcs = {arc("A", "exp", 0), arc("B", "waveform", 0.1)};
+    file.arcs = {arc("A", "exp", 0), arc("B", "waveform", 0.1), arc("C", "fitted", 0.2)};
     return file;
 }
 
@@ -87,9 +111,12 @@ TEST(DelayFile, RoundTripIsExact)
     EXPECT_EQ(write::delay_file_json(read), write::delay_file_json(original));
     EXPECT_EQ(read.corner.process, "TT");
     EXPECT_EQ(read.pins[0].rise, 0.6123456789);
-    ASSERT_EQ(read.arcs.size(), 2u);
+    ASSERT_EQ(read.arcs.size(), 3u);
     EXPECT_EQ(read.arcs[0].family, "exp");
     EXPECT_EQ(read.arcs[1].family, "waveform");
+    EXPECT_EQ(read.arcs[2].family, "fitted");
+    EXPECT_EQ(read.arcs[2].fitted_rise, original.arcs[2].fitted_rise);
+    EXPECT_EQ(read.arcs[2].fitted_levels, original.arcs[2].fitted_levels);
     EXPECT_EQ(read.arcs[1].when, "!A");
     EXPECT_EQ(read.arcs[1].index_2, original.arcs[1].index_2);
     EXPECT_EQ(read.arcs[1].waveform_fall, original.arcs[1].waveform_fall);
@@ -102,8 +129,11 @@ TEST(DelayFile, RoundTripIsExact)
                               {"slew_rise", &arc.slew_rise}, {"slew_fall", &arc.slew_fall},
                               {"delay_pure", &arc.delay_pure}, {"tau_rise", &arc.tau_rise},
                               {"tau_fall", &arc.tau_fall}, {"exp_delay_pure", &arc.exp_delay_pure},
-                              {"waveform_delay_pure", &arc.waveform_delay_pure}})
+                              {"waveform_delay_pure", &arc.waveform_delay_pure},
+                              {"fitted_delay_pure", &arc.fitted_delay_pure}, {"edge_rise", &arc.edge_rise},
+                              {"edge_fall", &arc.edge_fall}})
         EXPECT_EQ(data["arcs"][1][key].get<write::Values>(), *table) << key;
+    EXPECT_NE(arc.edge_rise, arc.edge_fall);
     EXPECT_EQ(data["corner"]["voltage"], 0.7);
     EXPECT_EQ(data["pins"]["B"]["fall"], 0.61);
     EXPECT_EQ(data["arcs"][0]["worst_error_ps"], 0.123456789012345);
@@ -269,6 +299,40 @@ TEST_F(DelayFileErrors, WrongTypeAndNonFinite)
     EXPECT_FALSE(fs::exists(unwritten));
 }
 
+TEST_F(DelayFileErrors, FittedArcWithAMissingOrGarbledWaveformTable)
+{
+    std::string text = failure([](json& data) { data["arcs"][2].erase("fitted_fall"); });
+    EXPECT_TRUE(contains(text, "arcs[2] lacks fitted_fall")) << text;
+    text = failure([](json& data) { data["arcs"][2]["fitted_rise"][1][2][1] = "late"; });
+    EXPECT_TRUE(contains(text, "arcs[2].fitted_rise[1][2]")) << text;
+    text = failure([](json& data) { data["arcs"][2]["fitted_rise"][1][2].erase(1); });
+    EXPECT_TRUE(contains(text, "arcs[2].fitted_rise[1][2]")) << text;
+    text = failure([](json& data) { data["arcs"][2]["fitted_fall"][0][1][2] = data["arcs"][2]["fitted_fall"][0][1][1]; });
+    EXPECT_TRUE(contains(text, "arcs[2].fitted_fall[0][1] times do not increase")) << text;
+    text = failure([](json& data) { data["arcs"][2]["fitted_delay_pure"][2][0] = 1000.0; });
+    EXPECT_TRUE(contains(text, "arcs[2].fitted_rise[2][0] times do not increase")) << text;
+    text = failure([](json& data) { data["arcs"][2]["fitted_levels"][0] = 0.45; });
+    EXPECT_TRUE(contains(text, "arcs[2].fitted_levels")) << text;
+    text = failure([](json& data) { data["arcs"][2]["fitted_levels"][2] = 1.0; });
+    EXPECT_TRUE(contains(text, "arcs[2].fitted_levels")) << text;
+}
+
+TEST_F(DelayFileErrors, FittedArcWhoseEdgesAreMissingOrMissThePureDelay)
+{
+    std::string text = failure([](json& data) { data["arcs"][2].erase("edge_rise"); });
+    EXPECT_TRUE(contains(text, "arcs[2] lacks edge_rise")) << text;
+
+    // both edges after -delta_p, and one before it, in either direction
+    text = failure([](json& data) { data["arcs"][2]["edge_rise"][1][1] = data["arcs"][2]["edge_fall"][1][1].get<double>() + 0.01; });
+    EXPECT_TRUE(contains(text, "arcs[2] edges[1][1]")) << text;
+    for (const char* edge : {"edge_rise", "edge_fall"}) {
+        text = failure([&](json& data) {
+            data["arcs"][2][edge][0][2] = -data["arcs"][2]["fitted_delay_pure"][0][2].get<double>() - 0.01;
+        });
+        EXPECT_TRUE(contains(text, "arcs[2] edges[0][2]")) << text;
+    }
+}
+
 TEST_F(DelayFileErrors, MissingFile)
 {
     message();
@@ -308,6 +372,11 @@ TEST(DelayFileArcAt, WaveformLevelByLevel)
     EXPECT_EQ(at.exp.delay_pure, look(model.exp_delay_pure));
     EXPECT_EQ(at.delay_pure, look(model.delay_pure));
     EXPECT_EQ(at.waveform_delay_pure, look(model.waveform_delay_pure));
+    EXPECT_EQ(at.fitted_rise.times, look(model.fitted_rise));
+    EXPECT_EQ(at.fitted_fall.levels, model.fitted_levels);
+    EXPECT_EQ(at.fitted_delay_pure, look(model.fitted_delay_pure));
+    EXPECT_EQ(at.edge_rise, look(model.edge_rise));
+    EXPECT_EQ(at.edge_fall, look(model.edge_fall));
 }
 
 }

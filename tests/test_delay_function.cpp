@@ -188,7 +188,7 @@ TEST(Placement, OneHeldOutWidthInEveryIntervalAndNoneOnATrainingWidth)
 {
     std::vector<double> training = measure::training_offsets(100.0);
     for (unsigned tag : {0u, 1u, 77u}) {
-        std::vector<double> held = measure::held_out_offsets(training, tag);
+        std::vector<double> held = measure::held_out_offsets(training, 2, tag);
         ASSERT_EQ(held.size(), training.size());
         EXPECT_GT(held[0], training[0] / 10);
         EXPECT_LT(held[0], training[0]);
@@ -207,19 +207,28 @@ TEST(Placement, HeldOutDrawsAreFixedAndKeptWhenTheTrainingGrows)
 {
     std::vector<double> short_list = measure::training_offsets(5.0);
     std::vector<double> long_list = measure::training_offsets(50.0);
-    std::vector<double> first = measure::held_out_offsets(short_list, 3);
-    std::vector<double> again = measure::held_out_offsets(short_list, 3);
-    std::vector<double> longer = measure::held_out_offsets(long_list, 3);
-    std::vector<double> other = measure::held_out_offsets(short_list, 4);
+    std::vector<double> first = measure::held_out_offsets(short_list, 2, 3);
+    std::vector<double> again = measure::held_out_offsets(short_list, 2, 3);
+    std::vector<double> longer = measure::held_out_offsets(long_list, 2, 3);
+    std::vector<double> other = measure::held_out_offsets(short_list, 2, 4);
     EXPECT_EQ(first, again);
     for (std::size_t i = 0; i < first.size(); ++i)
         EXPECT_EQ(first[i], longer[i]);
     EXPECT_NE(first, other);
+
+    // another seed draws every interval afresh, still one width inside each
+    std::vector<double> fresh = measure::held_out_offsets(short_list, 7, 3);
+    ASSERT_EQ(fresh.size(), first.size());
+    for (std::size_t i = 0; i < fresh.size(); ++i) {
+        EXPECT_NE(fresh[i], first[i]);
+        EXPECT_LT(fresh[i], short_list[i]);
+        EXPECT_GT(fresh[i], i == 0 ? short_list[0] / 10 : short_list[i - 1]);
+    }
 }
 
 TEST(Placement, OffsetsThatDoNotIncreaseFail)
 {
-    EXPECT_TRUE(contains(error_of([] { measure::held_out_offsets({0.1, 0.1}, 0); }), "strictly increasing"));
+    EXPECT_TRUE(contains(error_of([] { measure::held_out_offsets({0.1, 0.1}, 2, 0); }), "strictly increasing"));
     EXPECT_TRUE(contains(error_of([] { measure::training_offsets(0); }), "positive limit"));
 }
 
@@ -481,6 +490,8 @@ TEST(PointsFile, GarbledFilesFail)
     EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][1]["role"] = "cases"; }),
                          "among the grid conditions"));
     EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0].erase("off_grid"); }), "lacks off_grid"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d.erase("held_out_seed"); }), "held_out_seed"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["held_out_seed"] = -2; }), "held_out_seed"));
     EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["pins"][0]["rise"] = "0.8"; }), "not a finite number"));
     EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][0]["rise"]["held_out"] =
                                                             nlohmann::json::array(); }),

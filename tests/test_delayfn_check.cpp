@@ -204,7 +204,8 @@ fit::ExpParameters parameters_at(double slew, double load)
     return {2 + 0.1 * slew + 3 * load, 1.8 + 0.12 * slew + 2.6 * load, 0.5 + 0.02 * slew + 0.1 * load};
 }
 
-measure::DirectionPoints direction_points(const fit::ExpChannel& channel, int direction)
+// the settled edge and the cancellation edge of a channel's direction, before any point
+measure::DirectionPoints settled_of(const fit::Channel& channel, int direction)
 {
     measure::DirectionPoints points;
     points.edge = direction > 0 ? "rise" : "fall";
@@ -213,6 +214,12 @@ measure::DirectionPoints direction_points(const fit::ExpChannel& channel, int di
     points.output_slew = 1.5 * channel.settled(direction);
     points.edge_time = -channel.delay_pure();
     points.settled_edges = 4;
+    return points;
+}
+
+measure::DirectionPoints direction_points(const fit::ExpChannel& channel, int direction)
+{
+    measure::DirectionPoints points = settled_of(channel, direction);
     double tau = direction > 0 ? channel.parameters().tau_rise : channel.parameters().tau_fall;
     double other = direction > 0 ? channel.parameters().tau_fall : channel.parameters().tau_rise;
     for (int i = 0; i < 12; ++i) {
@@ -242,7 +249,52 @@ measure::ConditionPoints condition_points(const std::string& role, double slew, 
     return condition;
 }
 
-measure::CellPoints synthetic_cell(const std::string& name = "INVx2_ASAP7_75t_R")
+// a channel that switches on ramp-like waveforms while its recorded settled waveforms are exp-shaped with the same
+// 1/2 times, as a gate's partial swings differ from its settled ones: exp and waveform miss it, fitted follows it
+fit::Waveform ramp(double pure, double half)
+{
+    fit::Waveform waveform;
+    for (double level : measure::waveform_levels) {
+        waveform.levels.push_back(level);
+        waveform.times.push_back(pure + (half - pure) * (1.6 * level - 0.3 * std::log(1 - level)) /
+                                            (0.8 + 0.3 * std::log(2.0)));
+    }
+    return waveform;
+}
+
+measure::DirectionPoints ramp_points(const fit::WaveformChannel& channel, int direction, double tau)
+{
+    measure::DirectionPoints points = settled_of(channel, direction);
+    for (int i = 0; i < 16; ++i) {
+        double time = -channel.delay_pure() + 0.05 * std::pow(1.8, i);
+        double held = -channel.delay_pure() + 0.05 * std::pow(1.8, i + 0.5);
+        points.training.push_back({0, 0, time, *channel.delay(direction, time)});
+        if (points.settled_delay - points.training.back().delay < 0.05)
+            break;
+        points.held_out.push_back({0, 0, held, *channel.delay(direction, held)});
+    }
+    points.minimum_delay = points.training.front().delay;
+    for (double level : measure::waveform_levels)
+        points.waveform.push_back(channel.delay_pure() - tau * std::log(1 - level));
+    return points;
+}
+
+measure::ConditionPoints ramp_condition(const std::string& role, double slew, double load)
+{
+    fit::ExpParameters at = parameters_at(slew, load);
+    double rise_half = at.delay_pure + 4 * at.tau_rise * std::log(2.0);
+    double fall_half = at.delay_pure + 4 * at.tau_fall * std::log(2.0);
+    fit::WaveformChannel channel(ramp(at.delay_pure, rise_half), ramp(at.delay_pure, fall_half), at.delay_pure);
+    measure::ConditionPoints condition;
+    condition.role = role;
+    condition.slew = slew;
+    condition.load = load;
+    condition.rise = ramp_points(channel, 1, 4 * at.tau_rise);
+    condition.fall = ramp_points(channel, -1, 4 * at.tau_fall);
+    return condition;
+}
+
+measure::CellPoints synthetic_cell(const std::string& name = "INVx2_ASAP7_75t_R", bool exp = true)
 {
     measure::CellPoints cell;
     cell.cell = name;
@@ -254,14 +306,26 @@ measure::CellPoints synthetic_cell(const std::string& name = "INVx2_ASAP7_75t_R"
     arc.arc.sense = "negative_unate";
     arc.slews = {3, 25};
     arc.loads = {0.2, 3.3};
+    auto make = exp ? condition_points : ramp_condition;
     for (double slew : arc.slews) {
         for (double load : arc.loads)
-            arc.conditions.push_back(condition_points("grid", slew, load));
+            arc.conditions.push_back(make("grid", slew, load));
     }
-    arc.off_grid.push_back(condition_points("last cell centre", 14, 1.75));
-    arc.off_grid.push_back(condition_points("cases", 6, 0.81));
+    arc.off_grid.push_back(make("last cell centre", 14, 1.75));
+    arc.off_grid.push_back(make("cases", 6, 0.81));
     cell.arcs.push_back(arc);
     return cell;
+}
+
+// the time constants as the planted writer fault stores them
+void in_femtoseconds(write::ArcModel& arc)
+{
+    for (write::Values* table : {&arc.tau_rise, &arc.tau_fall}) {
+        for (auto& row : *table) {
+            for (double& value : row)
+                value *= 1000;
+        }
+    }
 }
 
 int failing(const std::vector<check::Item>& items, const std::string& kind)
@@ -293,12 +357,7 @@ TEST(DelayfnCheck, TimeConstantsInFemtosecondsFailTheSettledLimit)
     measure::CellPoints cell = synthetic_cell();
     write::DelayModels models = write::model_cell(cell, {"tt", "tt", 0.7, 25}, "test");
     ASSERT_EQ(models.file.arcs.size(), 1u);
-    for (write::Values* table : {&models.file.arcs[0].tau_rise, &models.file.arcs[0].tau_fall}) {
-        for (auto& row : *table) {
-            for (double& value : row)
-                value *= 1000;
-        }
-    }
+    in_femtoseconds(models.file.arcs[0]);
     std::vector<check::Item> items = check::delayfn_cell_items(cell, models.file);
     EXPECT_EQ(failing(items, "/settled-exp"), 6);
     EXPECT_EQ(failing(items, "/held-out"), 6);
@@ -314,6 +373,87 @@ TEST(DelayfnCheck, SwappedEdgesFailTheSettledTables)
     std::swap(arc.slew_rise, arc.slew_fall);
     std::vector<check::Item> items = check::delayfn_cell_items(cell, models.file);
     EXPECT_EQ(failing(items, "/table"), 4) << "on the grid, where the bound is 0.1 ps";
+}
+
+TEST(DelayfnCheck, RampChannelPointsGiveAFittedArcThatPassesEveryItem)
+{
+    measure::CellPoints cell = synthetic_cell("NOR2xp33_ASAP7_75t_R", false);
+    write::DelayModels models = write::model_cell(cell, {"tt", "tt", 0.7, 25}, "test");
+    ASSERT_EQ(models.file.arcs.size(), 1u) << models.arcs.front().failure;
+    EXPECT_EQ(models.file.arcs.front().family, "fitted");
+    EXPECT_FALSE(models.file.arcs.front().exp_for_replay);
+    EXPECT_FALSE(models.arcs.front().exp_pass);
+    EXPECT_FALSE(models.arcs.front().waveform_pass);
+    EXPECT_EQ(models.file.arcs.front().delay_pure, models.file.arcs.front().fitted_delay_pure);
+
+    std::vector<check::Item> items = check::delayfn_cell_items(cell, models.file);
+    ASSERT_GT(items.size(), 30u);
+    for (const check::Item& item : items)
+        EXPECT_TRUE(item.pass) << item.key << " " << item.figure << " " << item.note;
+    std::cout << "exp worst held-out " << models.arcs.front().worst("exp").second << " ps, waveform "
+              << models.arcs.front().worst("waveform").second << " ps, fitted " << models.arcs.front().worst("fitted").second
+              << " ps\n";
+}
+
+TEST(DelayfnCheck, TimeConstantsInFemtosecondsFailTheExpParametersOfAFittedArc)
+{
+    measure::CellPoints cell = synthetic_cell("NOR2xp33_ASAP7_75t_R", false);
+    write::DelayModels models = write::model_cell(cell, {"tt", "tt", 0.7, 25}, "test");
+    ASSERT_EQ(models.file.arcs.size(), 1u);
+    in_femtoseconds(models.file.arcs[0]);
+    std::vector<check::Item> items = check::delayfn_cell_items(cell, models.file);
+    EXPECT_EQ(failing(items, "/exp-parameters"), 4);
+    EXPECT_EQ(failing(items, "/held-out"), 0) << "the fitted family does not read the time constants";
+}
+
+TEST(DelayfnCheck, SwappedEdgesOfAFittedArcFailTheSettledTables)
+{
+    measure::CellPoints cell = synthetic_cell("NOR2xp33_ASAP7_75t_R", false);
+    write::DelayModels models = write::model_cell(cell, {"tt", "tt", 0.7, 25}, "test");
+    ASSERT_EQ(models.file.arcs.size(), 1u);
+    write::ArcModel& arc = models.file.arcs[0];
+    std::swap(arc.settled_rise, arc.settled_fall);
+    std::swap(arc.slew_rise, arc.slew_fall);
+    std::swap(arc.fitted_rise, arc.fitted_fall);
+    std::swap(arc.edge_rise, arc.edge_fall);
+    std::vector<check::Item> items = check::delayfn_cell_items(cell, models.file);
+    EXPECT_GE(failing(items, "/table"), 4) << "every grid condition, where the bound is 0.1 ps";
+    EXPECT_GT(failing(items, "/held-out"), 0);
+}
+
+TEST(DelayfnCheck, ExpParametersJustPastTheirBoundFailAndTheWorstIsTakenInEitherOrder)
+{
+    measure::CellPoints cell = synthetic_cell();
+    write::DelayModels models = write::model_cell(cell, {"tt", "tt", 0.7, 25}, "test");
+    ASSERT_EQ(models.file.arcs.size(), 1u);
+    const write::ArcModel fresh = models.file.arcs[0];
+    const measure::ConditionPoints& corner = cell.arcs[0].conditions[0];
+
+    write::ArcModel arc = fresh;
+    arc.tau_rise[0][0] += 1.1e-6;
+    check::ParameterFigure past = check::exp_parameter_figure(arc, fresh, corner);
+    EXPECT_GT(past.error, check::exp_parameter_bound_ps);
+    EXPECT_EQ(past.which, "tau_rise");
+    arc.tau_rise[0][0] = fresh.tau_rise[0][0] + 0.9e-6;
+    EXPECT_LE(check::exp_parameter_figure(arc, fresh, corner).error, check::exp_parameter_bound_ps);
+
+    arc = fresh;
+    arc.tau_rise[0][0] += 0.5e-6;
+    arc.tau_fall[0][0] -= 0.8e-6;
+    EXPECT_EQ(check::exp_parameter_figure(arc, fresh, corner).which, "tau_fall");
+    arc = fresh;
+    arc.tau_rise[0][0] -= 0.8e-6;
+    arc.tau_fall[0][0] += 0.5e-6;
+    EXPECT_EQ(check::exp_parameter_figure(arc, fresh, corner).which, "tau_rise");
+
+    // a condition off the grid, a grid that differs and a garbled value cannot be compared
+    EXPECT_THROW(check::exp_parameter_figure(fresh, fresh, cell.arcs[0].off_grid[0]), Error);
+    arc = fresh;
+    arc.index_2[1] += 0.1;
+    EXPECT_THROW(check::exp_parameter_figure(arc, fresh, corner), Error);
+    arc = fresh;
+    arc.exp_delay_pure[0][0] = NAN;
+    EXPECT_THROW(check::exp_parameter_figure(arc, fresh, corner), Error);
 }
 
 TEST(DelayfnCheck, ArcMissingFromTheFileIsAMiss)
@@ -348,8 +488,8 @@ TEST(DelayfnCheck, TableFigurePicksTheWorstOfFourAndHoldsPointOnePicosecondOnThe
     EXPECT_GT(past.error, past.bound);
 }
 
-// the writer and reader between the fits and the check: every item of a written file passes, and the worst
-// figure of each kind is printed so a planted fault shows its margin over this clean run
+// the writer and reader between the fits and the check, on an exp arc and a fitted arc: every item of a written
+// file passes, and the worst figure of each kind is printed so a planted fault shows its margin over this clean run
 TEST(DelayfnWriter, WrittenFileOfSyntheticPointsPassesItsCheck)
 {
     // no shared test support here, so a planted fault's build compiles this file alone
@@ -357,7 +497,7 @@ TEST(DelayfnWriter, WrittenFileOfSyntheticPointsPassesItsCheck)
     ASSERT_NE(mkdtemp(pattern.data()), nullptr);
     std::filesystem::path folder = pattern;
     for (const std::string name : {"INVx2_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R"}) {
-        measure::CellPoints cell = synthetic_cell(name);
+        measure::CellPoints cell = synthetic_cell(name, name == "INVx2_ASAP7_75t_R");
         write::DelayModels models = write::model_cell(cell, {"tt", "tt", 0.7, 25}, "test");
         ASSERT_EQ(models.file.arcs.size(), 1u);
         std::filesystem::path path = folder / (name + ".json");

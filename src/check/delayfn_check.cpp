@@ -1,8 +1,8 @@
 #include "check/delayfn_check.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <optional>
 
 #include "error.h"
 #include "text.h"
@@ -37,10 +37,11 @@ Item item(const std::string& key, double figure, double bound, const std::string
 }
 
 void condition_items(std::vector<Item>& items, const std::string& prefix, const write::ArcModel& arc,
-                     const measure::ConditionPoints& direct, bool on_grid)
+                     const measure::ConditionPoints& direct, const write::ArcModel* refit)
 {
     std::string key = prefix + "/" + condition_label(direct);
     std::string where = format("%.3g", direct.slew) + " ps, " + format("%.3g", direct.load) + " fF";
+    bool on_grid = refit != nullptr;
 
     write::FamilyVerdict written = write::judge_family(arc, arc.family, direct);
     if (!written.judged) {
@@ -54,16 +55,14 @@ void condition_items(std::vector<Item>& items, const std::string& prefix, const 
     items.push_back(item(key + "/involution", f.involution, fit::involution_bound, "ps",
                          arc.family + ", " + std::to_string(f.involution_skipped) + " T skipped, undefined or settled"));
     items.push_back(item(key + "/fixed-point", f.fixed_point, fit::fixed_point_bound, "ps", arc.family));
+    items.push_back(item(key + "/settled-" + arc.family, f.settled_error, f.settled_bound, "ps",
+                         arc.family == "exp" ? "δ_p + τ ln 2 against δ∞" : "δ_p + r⁻¹(½) against δ∞"));
 
-    // settled limit of both families, so a wrong time constant shows where exp is not replayed too
-    for (const std::string family : {"exp", "waveform"}) {
-        write::FamilyVerdict verdict = family == arc.family ? written : write::judge_family(arc, family, direct);
-        if (!verdict.judged) {
-            items.push_back(item(key + "/settled-" + family, 1, 0, "", family + " could not be judged: " + verdict.failure));
-            continue;
-        }
-        items.push_back(item(key + "/settled-" + family, verdict.figures.settled_error, verdict.figures.settled_bound, "ps",
-                             family == "exp" ? "δ_p + τ ln 2 against δ∞" : "δ_p + r⁻¹(½) against δ∞"));
+    // the exp parameters stand in every written arc, replayed or not, so they are held to a fresh fit of the points
+    if (on_grid) {
+        ParameterFigure parameters = exp_parameter_figure(arc, *refit, direct);
+        items.push_back(item(key + "/exp-parameters", parameters.error, exp_parameter_bound_ps, "ps",
+                             parameters.which + " of the file against a fresh fit"));
     }
 
     TableFigure table = table_figure(arc, direct, on_grid);
@@ -85,7 +84,7 @@ void describe(std::vector<std::string>& lines, const std::string& prefix, const 
     for (const std::vector<write::ConditionVerdict>* list : {&verdict.grid, &verdict.off_grid}) {
         for (const write::ConditionVerdict& condition : *list) {
             lines.push_back(prefix + "/" + condition_label(*condition.points) + ": " + figures("exp", condition.exp) +
-                            "; " + figures("waveform", condition.waveform));
+                            "; " + figures("waveform", condition.waveform) + "; " + figures("fitted", condition.fitted));
         }
     }
 }
@@ -119,13 +118,47 @@ TableFigure table_figure(const write::ArcModel& arc, const measure::ConditionPoi
     return worst;
 }
 
+ParameterFigure exp_parameter_figure(const write::ArcModel& arc, const write::ArcModel& refit,
+                                     const measure::ConditionPoints& direct)
+{
+    auto index = [](const std::vector<double>& axis, double value, const char* name) {
+        for (std::size_t i = 0; i < axis.size(); ++i) {
+            if (axis[i] == value)
+                return i;
+        }
+        throw Error(std::string("condition ") + format("%g", value) + " is not a grid point of " + name);
+    };
+    if (arc.index_1 != refit.index_1 || arc.index_2 != refit.index_2)
+        throw Error("the file's grid of " + arc.pin + " is not the grid of its points");
+    std::size_t row = index(arc.index_1, direct.slew, "index_1");
+    std::size_t column = index(arc.index_2, direct.load, "index_2");
+    struct Entry {
+        const char* name;
+        const write::Values* file;
+        const write::Values* fresh;
+    };
+    const Entry entries[] = {{"tau_rise", &arc.tau_rise, &refit.tau_rise},
+                             {"tau_fall", &arc.tau_fall, &refit.tau_fall},
+                             {"exp_delay_pure", &arc.exp_delay_pure, &refit.exp_delay_pure}};
+    ParameterFigure worst;
+    worst.error = -1;
+    for (const Entry& entry : entries) {
+        double error = std::abs(entry.file->at(row).at(column) - entry.fresh->at(row).at(column));
+        if (!std::isfinite(error))
+            throw Error(std::string(entry.name) + " of " + arc.pin + " is not a finite number");
+        if (error > worst.error)
+            worst = {error, entry.name};
+    }
+    return worst;
+}
+
 std::vector<Item> delayfn_cell_items(const measure::CellPoints& points, const write::DelayFile& file,
                                      std::vector<std::string>* left_out)
 {
     if (file.cell != points.cell)
         throw Error("the delay-function file of " + points.cell + " is written for " + file.cell);
     std::vector<Item> items;
-    std::optional<write::DelayModels> refit;
+    write::DelayModels refit = write::model_cell(points, file.corner, file.generator);
 
     for (const measure::ArcPoints& arc : points.arcs) {
         std::string name = write::arc_name(arc);
@@ -138,18 +171,20 @@ std::vector<Item> delayfn_cell_items(const measure::CellPoints& points, const wr
 
         // an arc left out of the file is fitted afresh, so a listed miss that now passes is seen
         if (!written) {
-            if (!refit)
-                refit = write::model_cell(points, file.corner, file.generator);
-            for (const write::ArcVerdict& verdict : refit->arcs) {
+            for (const write::ArcVerdict& verdict : refit.arcs) {
                 if (verdict.name != name)
                     continue;
-                auto exp = verdict.worst("exp");
-                auto waveform = verdict.worst("waveform");
-                std::string note = "not in the file; worst held-out exp " + format("%.2f", exp.second) + " ps, waveform " +
-                                   format("%.2f", waveform.second) + " ps" +
-                                   (verdict.failure.empty() ? "" : "; " + verdict.failure);
-                bool passes = verdict.complete && (verdict.exp_pass || verdict.waveform_pass);
-                Item missing = item(prefix, std::min(exp.first, waveform.first), 1, "of bound", note);
+                std::string note = "not in the file; worst held-out";
+                double least = INFINITY;
+                for (const std::string& family : write::families) {
+                    auto worst = verdict.worst(family);
+                    note += (family == "exp" ? " " : ", ") + family + " " + format("%.2f", worst.second) + " ps";
+                    least = std::min(least, worst.first);
+                }
+                bool passes = verdict.complete && (verdict.exp_pass || verdict.waveform_pass || verdict.fitted_pass);
+                if (!verdict.failure.empty())
+                    note += "; " + verdict.failure;
+                Item missing = item(prefix, least, 1, "of bound", note);
                 missing.pass = false;
                 if (passes)
                     missing.note = "passes on a fresh fit but is missing from the file";
@@ -160,13 +195,20 @@ std::vector<Item> delayfn_cell_items(const measure::CellPoints& points, const wr
             continue;
         }
 
-        if (written->family != "exp" && written->family != "waveform")
+        if (std::find(write::families.begin(), write::families.end(), written->family) == write::families.end())
             throw Error(prefix + " has the family " + written->family);
+        const write::ArcModel* fresh = nullptr;
+        for (const write::ArcVerdict& verdict : refit.arcs) {
+            if (verdict.name == name && verdict.complete)
+                fresh = &verdict.model;
+        }
+        if (!fresh)
+            throw Error(prefix + " is in the file but its points give no complete fit");
         std::size_t first = items.size();
         for (const measure::ConditionPoints& condition : arc.conditions)
-            condition_items(items, prefix, *written, condition, true);
+            condition_items(items, prefix, *written, condition, fresh);
         for (const measure::ConditionPoints& condition : arc.off_grid)
-            condition_items(items, prefix, *written, condition, false);
+            condition_items(items, prefix, *written, condition, nullptr);
         if (arc.off_grid.empty())
             throw Error(prefix + " has no off-grid condition to judge its interpolation on");
 
@@ -192,6 +234,9 @@ std::vector<Item> delayfn_items(const measure::Config& config, const fs::path& b
     for (const std::string& cell : config.delay_functions.cells) {
         measure::CellPoints points =
             write::read_points(build / "delayfn" / "points" / config.corner.name / (cell + ".json"));
+        if (points.held_out_seed != config.delay_functions.held_out_seed)
+            throw Error(cell + ": the held-out points were drawn with seed " + std::to_string(points.held_out_seed) +
+                        " and the configuration gives " + std::to_string(config.delay_functions.held_out_seed));
         write::DelayFile file = write::read_delay_file(build / "delayfn" / config.corner.name / (cell + ".json"));
         std::vector<Item> cell_items = delayfn_cell_items(points, file, left_out);
         items.insert(items.end(), cell_items.begin(), cell_items.end());

@@ -21,6 +21,17 @@ struct TableFigure {
 };
 TableFigure table_figure(const write::ArcModel& arc, const measure::ConditionPoints& direct, bool on_grid);
 
+// the most that the file's exp parameters may differ from a fresh fit of its points; the fit is deterministic, so
+// anything past rounding is a fault of the writer
+constexpr double exp_parameter_bound_ps = 1e-6;
+
+struct ParameterFigure {
+    double error = 0;
+    std::string which;
+};
+ParameterFigure exp_parameter_figure(const write::ArcModel& arc, const write::ArcModel& refit,
+                                     const measure::ConditionPoints& direct);
+
 // left_out, where given, gains a line per condition and family of every arc that the file leaves out
 std::vector<Item> delayfn_cell_items(const measure::CellPoints& points, const write::DelayFile& file,
                                      std::vector<std::string>* left_out = nullptr);

@@ -114,6 +114,12 @@ Config read_config(const std::filesystem::path& path)
             std::string where = "delayfn.loads_ff." + cell;
             delay.loads[cell] = increasing(number_list(root["delayfn"]["loads_ff"][cell], where), where);
         }
+        if (root["delayfn"]["held_out_seed"]) {
+            int64_t seed = required<int64_t>(root["delayfn"]["held_out_seed"], "delayfn.held_out_seed");
+            if (seed < 0 || seed > 2147483647)
+                throw Error("delayfn.held_out_seed must be a whole number from 0 to 2147483647");
+            delay.held_out_seed = static_cast<unsigned>(seed);
+        }
         if (!(delay.max_step > 0) || !(delay.driver_slew > 0))
             throw Error("delayfn.max_step_ps and delayfn.driver_slew_ps must be positive");
     }

@@ -29,6 +29,8 @@ struct DelayFunctionConfig {
     double driver_slew = 0;
     std::vector<double> slews;
     std::map<std::string, std::vector<double>> loads;
+    // seed of the held-out widths; another value draws a fresh held-out set for the same training points
+    unsigned held_out_seed = 2;
 };
 
 struct Config {

@@ -386,7 +386,7 @@ std::vector<double> training_offsets(double limit)
     }
 }
 
-std::vector<double> held_out_offsets(const std::vector<double>& training, unsigned seed_tag)
+std::vector<double> held_out_offsets(const std::vector<double>& training, unsigned seed, unsigned seed_tag)
 {
     std::vector<double> held;
     for (std::size_t i = 0; i < training.size(); ++i) {
@@ -396,8 +396,8 @@ std::vector<double> held_out_offsets(const std::vector<double>& training, unsign
             throw Error("training offsets must be positive and strictly increasing");
 
         // one draw per interval with its own seed, so a longer training list keeps the earlier draws
-        std::seed_seq seed{2u, seed_tag, static_cast<unsigned>(i)};
-        std::mt19937_64 generator(seed);
+        std::seed_seq sequence{seed, seed_tag, static_cast<unsigned>(i)};
+        std::mt19937_64 generator(sequence);
         double unit = static_cast<double>(generator() >> 11) * 0x1.0p-53;
         double offset = std::exp(std::log(low) + unit * (std::log(high) - std::log(low)));
         if (offset <= low || offset >= high)
@@ -446,6 +446,7 @@ DelayPlan plan_delay_function(const Setup& setup, const std::string& cell, const
         throw Error(cell + " has no load grid for its delay functions");
     plan.loads = loads->second;
     plan.off_grid.assign(plan.cell.arcs.size(), {last_cell_centre(plan.slews, plan.loads)});
+    plan.held_out_seed = config.held_out_seed;
     return plan;
 }
 

@@ -143,7 +143,7 @@ private:
 constexpr double settled_within = 0.05;
 
 std::vector<double> training_offsets(double limit);
-std::vector<double> held_out_offsets(const std::vector<double>& training, unsigned seed_tag);
+std::vector<double> held_out_offsets(const std::vector<double>& training, unsigned seed, unsigned seed_tag);
 
 struct Point {
     double width = 0;
@@ -221,6 +221,7 @@ struct CellPoints {
     double temperature = 0;
     double max_step = 0;
     std::string shaper;
+    unsigned held_out_seed = 0;
     std::vector<PinLoad> pins;
     std::vector<ArcPoints> arcs;
 };
@@ -242,6 +243,7 @@ struct DelayPlan {
     std::vector<double> slews;
     std::vector<double> loads;
     std::vector<std::vector<OffGridCondition>> off_grid;
+    unsigned held_out_seed = 0;
 };
 
 DelayPlan plan_delay_function(const Setup& setup, const std::string& cell, const DelayFunctionConfig& config);

@@ -285,7 +285,7 @@ private:
     void queue(Side& side, std::size_t first)
     {
         unsigned tag = tag_ * 2 + (side.polarity > 0 ? 0 : 1);
-        std::vector<double> held = held_out_offsets(side.offsets, tag);
+        std::vector<double> held = held_out_offsets(side.offsets, plan_.held_out_seed, tag);
         double edge = side.search->high();
         for (std::size_t i = first; i < side.offsets.size(); ++i) {
             side.pending.push_back({edge + side.offsets[i], side.offsets[i], true});
@@ -429,6 +429,7 @@ std::vector<CellPoints> extract_cells(const Setup& setup, const std::vector<Dela
         cell.temperature = setup.corner.temperature;
         cell.max_step = setup.max_step;
         cell.shaper = plan.shaper;
+        cell.held_out_seed = plan.held_out_seed;
         auto found = pins.find(plan.cell.cell);
         if (found == pins.end())
             throw Error(plan.cell.cell + " has no delay-equivalent pin loads");

@@ -64,8 +64,8 @@ ArcModel arc_from_json(const Reader& read, const json& item, const std::string& 
     arc.when = read.text(item, "when", where);
     arc.timing_sense = read.text(item, "timing_sense", where);
     arc.family = read.text(item, "family", where);
-    if (arc.family != "exp" && arc.family != "waveform")
-        read.fail(where + ".family is \"" + arc.family + "\", not exp or waveform");
+    if (arc.family != "exp" && arc.family != "waveform" && arc.family != "fitted")
+        read.fail(where + ".family is \"" + arc.family + "\", not exp, waveform or fitted");
     arc.index_1 = read.axis(item, "index_1", where);
     arc.index_2 = read.axis(item, "index_2", where);
     std::size_t rows = arc.index_1.size();
@@ -74,7 +74,9 @@ ArcModel arc_from_json(const Reader& read, const json& item, const std::string& 
                               {"slew_rise", &arc.slew_rise}, {"slew_fall", &arc.slew_fall},
                               {"delay_pure", &arc.delay_pure}, {"tau_rise", &arc.tau_rise},
                               {"tau_fall", &arc.tau_fall}, {"exp_delay_pure", &arc.exp_delay_pure},
-                              {"waveform_delay_pure", &arc.waveform_delay_pure}})
+                              {"waveform_delay_pure", &arc.waveform_delay_pure},
+                              {"fitted_delay_pure", &arc.fitted_delay_pure}, {"edge_rise", &arc.edge_rise},
+                              {"edge_fall", &arc.edge_fall}})
         *table = read.table(item, key, where, rows, columns);
     const json& replay = read.at(item, "exp_for_replay", where);
     if (!replay.is_boolean())
@@ -87,6 +89,32 @@ ArcModel arc_from_json(const Reader& read, const json& item, const std::string& 
     std::size_t levels = arc.waveform_levels.size();
     arc.waveform_rise = read.waveforms(item, "waveform_rise", where, rows, columns, levels);
     arc.waveform_fall = read.waveforms(item, "waveform_fall", where, rows, columns, levels);
+
+    arc.fitted_levels = read.numbers(read.at(item, "fitted_levels", where), where + ".fitted_levels");
+    if (arc.fitted_levels.size() < 2 || arc.fitted_levels.front() != 0.5 || !increasing(arc.fitted_levels) ||
+        !(arc.fitted_levels.back() < 1))
+        read.fail(where + ".fitted_levels do not start at 0.5 and increase strictly below 1");
+    std::size_t fitted = arc.fitted_levels.size();
+    arc.fitted_rise = read.waveforms(item, "fitted_rise", where, rows, columns, fitted);
+    arc.fitted_fall = read.waveforms(item, "fitted_fall", where, rows, columns, fitted);
+    for (std::size_t s = 0; s < rows; ++s) {
+        for (std::size_t l = 0; l < columns; ++l) {
+            std::string at = "[" + std::to_string(s) + "][" + std::to_string(l) + "]";
+            double pure = arc.fitted_delay_pure[s][l];
+            for (auto [key, times] :
+                 {std::pair{"fitted_rise", &arc.fitted_rise[s][l]}, {"fitted_fall", &arc.fitted_fall[s][l]}}) {
+                if (!increasing(*times) || !(times->front() > pure))
+                    read.fail(where + "." + key + at + " times do not increase strictly from after fitted_delay_pure");
+            }
+
+            // the channel's fixed point is the earlier measured edge, so it cancels no pulse that the gate passes
+            double earlier = std::min(arc.edge_rise[s][l], arc.edge_fall[s][l]);
+            if (std::abs(earlier + pure) > 1e-9 * std::max(1.0, std::abs(pure)))
+                read.fail(where + " edges" + at + " " + format("%g", arc.edge_rise[s][l]) + " and " +
+                          format("%g", arc.edge_fall[s][l]) + ": the earlier is not -fitted_delay_pure " +
+                          format("%g", -pure));
+        }
+    }
     arc.worst_error = read.real(item, "worst_error_ps", where);
     arc.points = read.integer(item, "points", where);
     return arc;
@@ -155,6 +183,12 @@ nlohmann::json delay_file_json(const DelayFile& file)
                                 {"waveform_rise", arc.waveform_rise},
                                 {"waveform_fall", arc.waveform_fall},
                                 {"waveform_delay_pure", arc.waveform_delay_pure},
+                                {"fitted_levels", arc.fitted_levels},
+                                {"fitted_rise", arc.fitted_rise},
+                                {"fitted_fall", arc.fitted_fall},
+                                {"fitted_delay_pure", arc.fitted_delay_pure},
+                                {"edge_rise", arc.edge_rise},
+                                {"edge_fall", arc.edge_fall},
                                 {"worst_error_ps", arc.worst_error},
                                 {"points", arc.points}});
     }
@@ -263,6 +297,11 @@ ArcAt arc_at(const ArcModel& arc, double slew, double load)
     at.waveform_rise = {arc.waveform_levels, look(arc.waveform_rise)};
     at.waveform_fall = {arc.waveform_levels, look(arc.waveform_fall)};
     at.waveform_delay_pure = look(arc.waveform_delay_pure);
+    at.fitted_rise = {arc.fitted_levels, look(arc.fitted_rise)};
+    at.fitted_fall = {arc.fitted_levels, look(arc.fitted_fall)};
+    at.fitted_delay_pure = look(arc.fitted_delay_pure);
+    at.edge_rise = look(arc.edge_rise);
+    at.edge_fall = look(arc.edge_fall);
     return at;
 }
 

@@ -40,6 +40,13 @@ struct ArcModel {
     std::vector<std::vector<std::vector<double>>> waveform_rise;
     std::vector<std::vector<std::vector<double>>> waveform_fall;
     Values waveform_delay_pure;
+    std::vector<double> fitted_levels;
+    std::vector<std::vector<std::vector<double>>> fitted_rise;
+    std::vector<std::vector<std::vector<double>>> fitted_fall;
+    Values fitted_delay_pure;
+    // measured cancellation edges; between them the fitted channel keeps pulses that the gate cancels
+    Values edge_rise;
+    Values edge_fall;
     double worst_error = 0;
     int points = 0;
 };
@@ -93,6 +100,11 @@ struct ArcAt {
     fit::Waveform waveform_rise;
     fit::Waveform waveform_fall;
     double waveform_delay_pure = 0;
+    fit::Waveform fitted_rise;
+    fit::Waveform fitted_fall;
+    double fitted_delay_pure = 0;
+    double edge_rise = 0;
+    double edge_fall = 0;
 };
 
 ArcAt arc_at(const ArcModel& arc, double slew, double load);

@@ -22,8 +22,33 @@ void judge_families(ArcVerdict& verdict, ConditionVerdict& condition)
 {
     condition.exp = judge_family(verdict.model, "exp", *condition.points);
     condition.waveform = judge_family(verdict.model, "waveform", *condition.points);
+    condition.fitted = judge_family(verdict.model, "fitted", *condition.points);
 }
 
+}
+
+const std::vector<std::string> families = {"exp", "waveform", "fitted"};
+
+const FamilyVerdict& ConditionVerdict::of(const std::string& family) const
+{
+    if (family == "exp")
+        return exp;
+    if (family == "waveform")
+        return waveform;
+    if (family == "fitted")
+        return fitted;
+    throw Error("unknown family " + family);
+}
+
+bool ArcVerdict::passes(const std::string& family) const
+{
+    if (family == "exp")
+        return exp_pass;
+    if (family == "waveform")
+        return waveform_pass;
+    if (family == "fitted")
+        return fitted_pass;
+    throw Error("unknown family " + family);
 }
 
 fit::DirectionData training_of(const measure::DirectionPoints& direction)
@@ -69,6 +94,8 @@ FamilyVerdict judge_family(const ArcModel& model, const std::string& family, con
             channel = std::make_unique<fit::ExpChannel>(at.exp);
         else if (family == "waveform")
             channel = std::make_unique<fit::WaveformChannel>(at.waveform_rise, at.waveform_fall, at.waveform_delay_pure);
+        else if (family == "fitted")
+            channel = std::make_unique<fit::WaveformChannel>(at.fitted_rise, at.fitted_fall, at.fitted_delay_pure);
         else
             throw Error("unknown family " + family);
         verdict.figures = fit::judge_channel(*channel, direct_of(direct.rise), direct_of(direct.fall));
@@ -85,7 +112,7 @@ std::pair<double, double> ArcVerdict::worst(const std::string& family) const
     std::pair<double, double> worst{0, 0};
     for (const std::vector<ConditionVerdict>* list : {&grid, &off_grid}) {
         for (const ConditionVerdict& condition : *list) {
-            const FamilyVerdict& verdict = family == "exp" ? condition.exp : condition.waveform;
+            const FamilyVerdict& verdict = condition.of(family);
             if (!verdict.judged)
                 return {INFINITY, INFINITY};
             if (verdict.figures.held_out.ratio > worst.first)
@@ -125,11 +152,14 @@ DelayModels model_cell(const measure::CellPoints& points, const measure::Corner&
         std::size_t columns = arc.loads.size();
         for (Values* table : {&model.settled_rise, &model.settled_fall, &model.slew_rise, &model.slew_fall,
                              &model.delay_pure, &model.tau_rise, &model.tau_fall, &model.exp_delay_pure,
-                             &model.waveform_delay_pure})
+                             &model.waveform_delay_pure, &model.fitted_delay_pure, &model.edge_rise, &model.edge_fall})
             *table = sized(rows, columns);
         model.waveform_levels = measure::waveform_levels;
         model.waveform_rise.assign(rows, std::vector<std::vector<double>>(columns));
         model.waveform_fall.assign(rows, std::vector<std::vector<double>>(columns));
+        model.fitted_levels = fit::fitted_levels;
+        model.fitted_rise.assign(rows, std::vector<std::vector<double>>(columns));
+        model.fitted_fall.assign(rows, std::vector<std::vector<double>>(columns));
 
         // fits at every grid condition
         std::vector<std::string> failures;
@@ -158,14 +188,22 @@ DelayModels model_cell(const measure::CellPoints& points, const measure::Corner&
                 } catch (const Error& failure) {
                     condition.waveform_fit.failure = failure.what();
                 }
+                condition.fitted_fit = fit::fit_fitted(rise, fall);
                 if (!condition.exp_fit.converged)
                     failures.push_back(where + "exp fit: " + condition.exp_fit.failure);
                 if (!condition.waveform_fit.converged)
                     failures.push_back(where + "waveform fit: " + condition.waveform_fit.failure);
+                if (!condition.fitted_fit.converged)
+                    failures.push_back(where + "fitted construction: " + condition.fitted_fit.failure);
                 model.tau_rise[s][l] = condition.exp_fit.parameters.tau_rise;
                 model.tau_fall[s][l] = condition.exp_fit.parameters.tau_fall;
                 model.exp_delay_pure[s][l] = condition.exp_fit.parameters.delay_pure;
                 model.waveform_delay_pure[s][l] = condition.waveform_fit.delay_pure;
+                model.fitted_delay_pure[s][l] = condition.fitted_fit.delay_pure;
+                model.fitted_rise[s][l] = condition.fitted_fit.rise.times;
+                model.fitted_fall[s][l] = condition.fitted_fit.fall.times;
+                model.edge_rise[s][l] = points_at.rise.edge_time;
+                model.edge_fall[s][l] = points_at.fall.edge_time;
                 verdict.grid.push_back(condition);
             }
         }
@@ -184,17 +222,25 @@ DelayModels model_cell(const measure::CellPoints& points, const measure::Corner&
         verdict.complete = true;
         verdict.exp_pass = true;
         verdict.waveform_pass = true;
+        verdict.fitted_pass = true;
         for (std::vector<ConditionVerdict>* list : {&verdict.grid, &verdict.off_grid}) {
             for (ConditionVerdict& condition : *list) {
                 judge_families(verdict, condition);
                 verdict.exp_pass = verdict.exp_pass && condition.exp.pass;
                 verdict.waveform_pass = verdict.waveform_pass && condition.waveform.pass;
+                verdict.fitted_pass = verdict.fitted_pass && condition.fitted.pass;
             }
         }
 
-        model.family = verdict.exp_pass ? "exp" : verdict.waveform_pass ? "waveform" : "";
+        model.family = "";
+        for (const std::string& family : families) {
+            if (model.family.empty() && verdict.passes(family))
+                model.family = family;
+        }
         model.exp_for_replay = verdict.exp_pass;
-        model.delay_pure = model.family == "waveform" ? model.waveform_delay_pure : model.exp_delay_pure;
+        model.delay_pure = model.family == "waveform" ? model.waveform_delay_pure
+                           : model.family == "fitted" ? model.fitted_delay_pure
+                                                      : model.exp_delay_pure;
         if (!model.family.empty())
             model.worst_error = verdict.worst(model.family).second;
         model.points = 0;
@@ -221,7 +267,22 @@ std::string delay_model_report(const std::string& config, const std::vector<meas
         << "|T_edge + δ_p| per direction, both against 1 ps. Every figure comes from the model as the file's reader "
            "interpolates it.\n\n";
 
-    auto figures = [&](const FamilyVerdict& verdict) {
+    auto each_arc = [&](auto body) {
+        for (std::size_t c = 0; c < models.size(); ++c) {
+            for (const ArcVerdict& arc : models[c].arcs)
+                body(cells[c].cell, arc);
+        }
+    };
+    auto label = [](const measure::ConditionPoints& p) {
+        return (p.role == "grid" ? "" : p.role + " ") + format("%.3g", p.slew) + " ps, " + format("%.3g", p.load) + " fF";
+    };
+    auto held_out = [](const FamilyVerdict& verdict) {
+        if (!verdict.judged)
+            return std::string("not judged");
+        const fit::HeldOut& h = verdict.figures.held_out;
+        return format("%.2f", h.ratio) + " (" + format("%.2f", h.error) + ")";
+    };
+    auto checks = [](const FamilyVerdict& verdict) {
         if (!verdict.judged)
             return std::string("not judged: " + verdict.failure + " | | | ");
         const fit::Figures& f = verdict.figures;
@@ -229,99 +290,117 @@ std::string delay_model_report(const std::string& config, const std::vector<meas
                format("%.2f", f.settled_error) + " | " + format("%.3g", f.involution) + " | " +
                format("%.2f", f.fixed_point) + " | ";
     };
-    std::string header = "| cell | arc | condition | exp held-out | exp settled | exp involution | exp fixed point | "
-                         "waveform held-out | waveform settled | waveform involution | waveform fixed point |\n"
-                         "|---|---|---|---|---|---|---|---|---|---|---|\n";
+
+    out << "## Written families\n\nThe exp family is taken where it passes, then the waveform family, then the fitted "
+           "family.\n\n";
+    out << "| cell | arc | written | exp worst held-out | waveform worst held-out | fitted worst held-out | note |\n"
+           "|---|---|---|---|---|---|---|\n";
+    each_arc([&](const std::string& cell, const ArcVerdict& arc) {
+        out << "| " << cell << " | " << arc.name << " | " << (arc.model.family.empty() ? "none (left out)" : arc.model.family)
+            << " | ";
+        for (const std::string& family : families) {
+            auto worst = arc.worst(family);
+            out << format("%.2f", worst.first) << " (" << format("%.2f", worst.second) << " ps) | ";
+        }
+        out << arc.failure << " |\n";
+    });
+
+    out << "\n## Held-out error and window\n\nHeld-out error of each family as a share of its bound, with ps in "
+           "brackets, at every condition. δ_p is the fitted family's, read from its tables. T_edge + δ_p is how far each "
+           "measured edge lies above the channel's fixed point: a positive value is a window in which the channel keeps "
+           "pulses that the gate cancels, a negative one a stretch in which it cancels pulses that the gate passes.\n\n";
+    out << "| cell | arc | condition | exp | waveform | fitted | fitted δ_p | T_edge↑ | T_edge↓ | T_edge↑ + δ_p | "
+           "T_edge↓ + δ_p |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
+    each_arc([&](const std::string& cell, const ArcVerdict& arc) {
+        if (!arc.complete)
+            return;
+        for (const std::vector<ConditionVerdict>* list : {&arc.grid, &arc.off_grid}) {
+            for (const ConditionVerdict& condition : *list) {
+                const measure::ConditionPoints& p = *condition.points;
+                double pure = arc_at(arc.model, p.slew, p.load).fitted_delay_pure;
+                out << "| " << cell << " | " << arc.name << " | " << label(p) << " | " << held_out(condition.exp) << " | "
+                    << held_out(condition.waveform) << " | " << held_out(condition.fitted) << " | "
+                    << format("%.3f", pure) << " | " << format("%.3f", p.rise.edge_time) << " | "
+                    << format("%.3f", p.fall.edge_time) << " | " << format("%+.3f", p.rise.edge_time + pure) << " | "
+                    << format("%+.3f", p.fall.edge_time + pure) << " |\n";
+            }
+        }
+    });
+
+    std::string header = "| cell | arc | condition |";
+    std::string rule = "|---|---|---|";
+    for (const std::string& family : families) {
+        header += " " + family + " held-out | " + family + " settled | " + family + " involution | " + family + " fixed point |";
+        rule += "---|---|---|---|";
+    }
+    header += "\n" + rule + "\n";
     auto row = [&](const std::string& cell, const ArcVerdict& arc, const ConditionVerdict& condition) {
-        const measure::ConditionPoints& p = *condition.points;
-        out << "| " << cell << " | " << arc.name << " | " << (p.role == "grid" ? "" : p.role + " ") << format("%.3g", p.slew)
-            << " ps, " << format("%.3g", p.load) << " fF | " << figures(condition.exp) << figures(condition.waveform) << "\n";
+        out << "| " << cell << " | " << arc.name << " | " << label(*condition.points) << " | ";
+        for (const std::string& family : families)
+            out << checks(condition.of(family));
+        out << "\n";
     };
 
-    out << "## Written families\n\n";
-    out << "| cell | arc | written | exp worst held-out | waveform worst held-out | note |\n|---|---|---|---|---|---|\n";
-    for (std::size_t c = 0; c < models.size(); ++c) {
-        for (const ArcVerdict& arc : models[c].arcs) {
-            auto exp = arc.worst("exp");
-            auto waveform = arc.worst("waveform");
-            out << "| " << cells[c].cell << " | " << arc.name << " | "
-                << (arc.model.family.empty() ? "none (left out)" : arc.model.family) << " | "
-                << format("%.2f", exp.first) << " (" << format("%.2f", exp.second) << " ps) | "
-                << format("%.2f", waveform.first) << " (" << format("%.2f", waveform.second) << " ps) | "
-                << arc.failure << " |\n";
-        }
-    }
-
     out << "\n## Heaviest and lightest conditions\n\n" << header;
-    for (std::size_t c = 0; c < models.size(); ++c) {
-        for (const ArcVerdict& arc : models[c].arcs) {
-            if (!arc.complete)
-                continue;
-            row(cells[c].cell, arc, arc.grid.back());
-            row(cells[c].cell, arc, arc.grid.front());
-        }
-    }
+    each_arc([&](const std::string& cell, const ArcVerdict& arc) {
+        if (!arc.complete)
+            return;
+        row(cell, arc, arc.grid.back());
+        row(cell, arc, arc.grid.front());
+    });
 
     out << "\n## Off-grid conditions\n\nThe model comes from bilinear interpolation of the grid's tables, and the "
            "direct points from an extraction at the condition itself.\n\n" << header;
-    for (std::size_t c = 0; c < models.size(); ++c) {
-        for (const ArcVerdict& arc : models[c].arcs) {
-            for (const ConditionVerdict& condition : arc.off_grid) {
-                if (arc.complete)
-                    row(cells[c].cell, arc, condition);
-            }
-        }
-    }
+    each_arc([&](const std::string& cell, const ArcVerdict& arc) {
+        if (!arc.complete)
+            return;
+        for (const ConditionVerdict& condition : arc.off_grid)
+            row(cell, arc, condition);
+    });
 
     out << "\n## Interpolated settled tables off the grid\n\nThe file's settled delays and slews, read bilinearly at "
            "an off-grid condition, against that condition's direct settled edges (model minus direct, ps).\n\n";
     out << "| cell | arc | condition | δ∞↑ | δ∞↓ | slew↑ | slew↓ |\n|---|---|---|---|---|---|---|\n";
-    for (std::size_t c = 0; c < models.size(); ++c) {
-        for (const ArcVerdict& arc : models[c].arcs) {
-            if (!arc.complete)
-                continue;
-            for (const ConditionVerdict& condition : arc.off_grid) {
-                const measure::ConditionPoints& p = *condition.points;
-                Lookup lookup(arc.model.index_1, arc.model.index_2, p.slew, p.load);
-                out << "| " << cells[c].cell << " | " << arc.name << " | " << p.role << " " << format("%.3g", p.slew)
-                    << " ps, " << format("%.3g", p.load) << " fF | "
-                    << format("%+.3f", lookup(arc.model.settled_rise) - p.rise.settled_delay) << " | "
-                    << format("%+.3f", lookup(arc.model.settled_fall) - p.fall.settled_delay) << " | "
-                    << format("%+.3f", lookup(arc.model.slew_rise) - p.rise.output_slew) << " | "
-                    << format("%+.3f", lookup(arc.model.slew_fall) - p.fall.output_slew) << " |\n";
-            }
+    each_arc([&](const std::string& cell, const ArcVerdict& arc) {
+        if (!arc.complete)
+            return;
+        for (const ConditionVerdict& condition : arc.off_grid) {
+            const measure::ConditionPoints& p = *condition.points;
+            Lookup lookup(arc.model.index_1, arc.model.index_2, p.slew, p.load);
+            out << "| " << cell << " | " << arc.name << " | " << label(p) << " | "
+                << format("%+.3f", lookup(arc.model.settled_rise) - p.rise.settled_delay) << " | "
+                << format("%+.3f", lookup(arc.model.settled_fall) - p.fall.settled_delay) << " | "
+                << format("%+.3f", lookup(arc.model.slew_rise) - p.rise.output_slew) << " | "
+                << format("%+.3f", lookup(arc.model.slew_fall) - p.fall.output_slew) << " |\n";
         }
-    }
+    });
 
     out << "\n## Every grid condition\n\n" << header;
-    for (std::size_t c = 0; c < models.size(); ++c) {
-        for (const ArcVerdict& arc : models[c].arcs) {
-            for (const ConditionVerdict& condition : arc.grid) {
-                if (arc.complete)
-                    row(cells[c].cell, arc, condition);
-            }
-        }
-    }
+    each_arc([&](const std::string& cell, const ArcVerdict& arc) {
+        if (!arc.complete)
+            return;
+        for (const ConditionVerdict& condition : arc.grid)
+            row(cell, arc, condition);
+    });
 
-    out << "\n## Fitted parameters\n\nLevenberg-Marquardt iterations are summed over the reweighting rounds.\n\n";
+    out << "\n## Fitted parameters\n\nLevenberg-Marquardt iterations are summed over the reweighting rounds. The "
+           "fitted family's δ_p is set by the earlier measured edge and is not fitted.\n\n";
     out << "| cell | arc | condition | τ↑ | τ↓ | δ_p exp | δ_p + τ↑ ln 2 | δ∞↑ | δ_p + τ↓ ln 2 | δ∞↓ | exp iterations | "
-           "δ_p waveform | waveform iterations |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
-    for (std::size_t c = 0; c < models.size(); ++c) {
-        for (const ArcVerdict& arc : models[c].arcs) {
-            for (const ConditionVerdict& condition : arc.grid) {
-                const measure::ConditionPoints& p = *condition.points;
-                const fit::ExpParameters& e = condition.exp_fit.parameters;
-                out << "| " << cells[c].cell << " | " << arc.name << " | " << format("%g", p.slew) << " ps, "
-                    << format("%g", p.load) << " fF | " << format("%.3f", e.tau_rise) << " | " << format("%.3f", e.tau_fall)
-                    << " | " << format("%.3f", e.delay_pure) << " | " << format("%.3f", e.delay_pure + e.tau_rise * std::log(2.0))
-                    << " | " << format("%.3f", p.rise.settled_delay) << " | "
-                    << format("%.3f", e.delay_pure + e.tau_fall * std::log(2.0)) << " | "
-                    << format("%.3f", p.fall.settled_delay) << " | " << condition.exp_fit.iterations << " | "
-                    << format("%.3f", condition.waveform_fit.delay_pure) << " | " << condition.waveform_fit.iterations
-                    << " |\n";
-            }
+           "δ_p waveform | waveform iterations | δ_p fitted |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    each_arc([&](const std::string& cell, const ArcVerdict& arc) {
+        for (const ConditionVerdict& condition : arc.grid) {
+            const measure::ConditionPoints& p = *condition.points;
+            const fit::ExpParameters& e = condition.exp_fit.parameters;
+            out << "| " << cell << " | " << arc.name << " | " << format("%g", p.slew) << " ps, " << format("%g", p.load)
+                << " fF | " << format("%.3f", e.tau_rise) << " | " << format("%.3f", e.tau_fall) << " | "
+                << format("%.3f", e.delay_pure) << " | " << format("%.3f", e.delay_pure + e.tau_rise * std::log(2.0))
+                << " | " << format("%.3f", p.rise.settled_delay) << " | "
+                << format("%.3f", e.delay_pure + e.tau_fall * std::log(2.0)) << " | "
+                << format("%.3f", p.fall.settled_delay) << " | " << condition.exp_fit.iterations << " | "
+                << format("%.3f", condition.waveform_fit.delay_pure) << " | " << condition.waveform_fit.iterations
+                << " | " << format("%.3f", condition.fitted_fit.delay_pure) << " |\n";
         }
-    }
+    });
     return out.str();
 }
 

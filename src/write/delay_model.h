@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "fit/channel.h"
+#include "fit/fitted.h"
 #include "fit/judge.h"
 #include "measure/delay_function.h"
 #include "write/delay_file.h"
@@ -28,9 +29,16 @@ struct ConditionVerdict {
     const measure::ConditionPoints* points = nullptr;
     fit::ExpFit exp_fit;
     fit::WaveformFit waveform_fit;
+    fit::FittedFit fitted_fit;
     FamilyVerdict exp;
     FamilyVerdict waveform;
+    FamilyVerdict fitted;
+
+    const FamilyVerdict& of(const std::string& family) const;
 };
+
+// in order of preference
+extern const std::vector<std::string> families;
 
 struct ArcVerdict {
     std::string name;
@@ -41,6 +49,9 @@ struct ArcVerdict {
     std::vector<ConditionVerdict> off_grid;
     bool exp_pass = false;
     bool waveform_pass = false;
+    bool fitted_pass = false;
+
+    bool passes(const std::string& family) const;
 
     // worst held-out ratio and error of a family over every condition
     std::pair<double, double> worst(const std::string& family) const;

@@ -201,6 +201,7 @@ nlohmann::json points_json(const measure::CellPoints& cell)
     data["units"] = {{"time", "1ps"}, {"capacitance", "1ff"}};
     data["max_step"] = cell.max_step;
     data["shaper"] = cell.shaper;
+    data["held_out_seed"] = cell.held_out_seed;
 
     data["pins"] = pins_json(cell.pins);
 
@@ -243,6 +244,10 @@ measure::CellPoints points_from_json(const nlohmann::json& data, const std::stri
         read.fail("threshold is not 0.5");
     cell.max_step = read.real(data, "max_step", "file");
     cell.shaper = read.text(data, "shaper", "file");
+    int seed = read.integer(data, "held_out_seed", "file");
+    if (seed < 0)
+        read.fail("held_out_seed is negative");
+    cell.held_out_seed = static_cast<unsigned>(seed);
 
     cell.pins = read.pins(read.at(data, "pins", "file"), "pins");
 

@@ -14,7 +14,7 @@ kit is copied: the kit's Liberty supplies only its header, its index grids and e
 |---|---|
 | `make library` | installs what is missing, builds, sweeps the device tables, characterises the cells of `config/ci.toml` (or `CONFIG=...`), measures their delay-function points and fits them; writes `build/devices/DEVICE.json`, `build/lib/tt/CELL.lib`, `build/delayfn/points/tt/CELL.json`, the delay-function files `build/delayfn/tt/CELL.json` and the reports `build/reports/devices.md`, `settled.md`, `delayfn_points.md` and `delayfn.md` |
 | `make check` | `make library`, then the unit tests, `cuvol check workers`, `cuvol check steps`, `cuvol check devices`, `cuvol check cases`, `cuvol check delayfn` and `signoff run signoff/cuvol.toml`; prints `signoff/pending` |
-| `make fault`, `make fault-check` | used by signoff's planted faults: build the patched copy into `fault/` and judge its delay-function writer |
+| `make fault`, `make fault-check` | used by signoff's planted faults: build the patched copy into `fault/` and judge its delay-function writer on the sample's points, beside the clean build's figures, and on synthetic points |
 
 `make check` is the test command, and `.ci/run` runs it on a clean clone with an empty HOME. Set `CUVOL_JOBS` to
 the number of ngspice workers (default: one per core).
@@ -35,6 +35,7 @@ names every part of the first release that is not built yet.
 | `signoff`, OpenSTA (`sta`), Yosys | on the machine's PATH |
 | C++17 compiler, CMake, Ninja, ccache | Debian packages |
 | Eigen 3.4, GoogleTest, nlohmann-json, CLI11, toml++, xxHash, zlib | Debian packages |
+| Boost.Math (its header-only `pchip`, the monotone interpolant of the fitted family) | Debian package `libboost-math-dev` |
 
 `scripts/install-deps` installs the Debian packages (it runs `apt-get update` first) and stops if the ngspice
 library or one of the tools is missing.
@@ -47,7 +48,7 @@ library or one of the tools is missing.
 | `src/kit/` | kit paths, Liberty and LEF readers, cell functions and arcs, netlist preparation |
 | `src/devices/` | device sweeps, table files and the interpolator |
 | `src/measure/` | run configuration, settled tables, delay-function pulse trains and delay-equivalent pin loads |
-| `src/fit/` | exp and waveform channels, Levenberg-Marquardt fits and their judgement |
+| `src/fit/` | exp, waveform and fitted channels, Levenberg-Marquardt fits, the monotone interpolant and their judgement |
 | `src/circuits/` | circuit cases: structural Verilog, stimulus, transistor-level runs and the conditions of their gates |
 | `src/write/` | Liberty writer, delay-function points and delay-function files, reports |
 | `src/check/` | own checks and the comparison with the list of open items |

@@ -35,7 +35,8 @@ fault:
 	-@ccache --show-stats | grep -i -E "hit|miss"
 
 # the delay-function writer of the fault's build, judged on the sample's points beside the clean build's
-# verdict, then on a synthetic file
+# figures, then on a synthetic file; the clean check's exit status is not wanted here, since its verdict is the
+# clean run's own, and an empty clean report stops fault-margin
 fault-check:
 	@test -x $(FAULT)/cuvol_writer_tests || $(MAKE) --no-print-directory fault
 	@$(CUVOL) --build $(BUILD) check delayfn --config $(CONFIG) > $(FAULT)/clean-check.txt || true

@@ -6,11 +6,11 @@ Each section names the run that made its figures. The settled tables, their chec
 figures are read from ``build/signoff/cuvol/report.json`` of that run. The device tables come from commit
 ``fa40f55``. The delay-function points, the case grid check and the run time come from ``.ci/run`` on a clean clone
 of commit ``83d731b``, on 2026-12-20, with ``CUVOL_JOBS=2`` on two cores, and are read from
-``build/reports/delayfn_points.md`` and ``build/delayfn/points/tt/CELL.json`` of that run. The involution fits,
-the off-grid conditions and the planted faults of the delay-function writer come from ``.ci/run`` on a clean clone of
-commit ``757f2c6``, on 2026-12-20, with ``CUVOL_JOBS=2`` on two cores, and are read from
-``build/reports/delayfn.md``, the output of ``cuvol check delayfn`` and the fault logs under
-``build/signoff/cuvol/faults/`` of that run.
+``build/reports/delayfn_points.md`` and ``build/delayfn/points/tt/CELL.json`` of that run. The involution fits of
+all three families, the off-grid conditions, the second simulations of the delay functions and the planted faults of
+the delay-function writer come from ``.ci/run`` on a clean clone of commit ``f8c52f5``, on 2026-12-20, with
+``CUVOL_JOBS=2`` on two cores, and are read from ``build/reports/delayfn.md``, the output of ``cuvol check delayfn``
+and of the unit tests, and the fault logs under ``build/signoff/cuvol/faults/`` of that run.
 
 Settled tables against ngspice
 ------------------------------
@@ -286,10 +286,12 @@ Second simulations in the unit tests of the same run, each in the ngspice progra
 Involution fits
 ---------------
 
-``cuvol delayfn`` fitted both families to the 27 grid conditions of the three arcs and judged them there and at the
-two off-grid conditions of each arc. No arc passes with either family, so the delay-function files of the sample hold
-no arc, and ``delayfn:INVx2_ASAP7_75t_R/A``, ``delayfn:NOR2xp33_ASAP7_75t_R/A`` and ``/B`` stand in
-``signoff/pending``. Worst figures of each family over the 33 conditions, in ps:
+``cuvol delayfn`` built all three families at the 27 grid conditions of the three arcs and judged them there and at
+the two off-grid conditions of each arc. The fitted family passes every check of INVx2_R A and NOR2xp33_R B, which
+are written with it. NOR2xp33_R A is left out and stands in ``signoff/pending``: its fitted channel meets every
+held-out point, but at 25 ps and 0.5 fF its measured edges lie 1.018 ps apart (−0.931 and −1.950 ps), and that
+distance is the fixed-point figure. No arc passes with exp or waveform. Worst figures of each family over the 33
+conditions, in ps, with the held-out error's share of its bound in brackets:
 
 .. list-table::
    :header-rows: 1
@@ -299,102 +301,84 @@ no arc, and ``delayfn:INVx2_ASAP7_75t_R/A``, ``delayfn:NOR2xp33_ASAP7_75t_R/A`` 
      - Held-out error
      - Settled error
      - Involution residual
-     - Fixed-point residual
+     - Fixed point
    * - INVx2_R A
      - exp
-     - 2.68
+     - 2.68 (1.34)
      - 5.73
      - 1.4e-13
      - 1.27
    * -
      - waveform
-     - 2.01
+     - 2.01 (1.00)
      - 0.48
      - 1.7e-11
      - 1.00
+   * -
+     - fitted (written)
+     - 0.53 (0.27)
+     - 0.48
+     - 1.7e-11
+     - 0.43
    * - NOR2xp33_R A
      - exp
-     - 3.99
+     - 3.99 (1.99)
      - 4.02
      - 6.2e-12
      - 1.99
    * -
      - waveform
-     - 3.61
+     - 3.61 (1.80)
      - 0.26
      - 1.2e-8
      - 1.62
+   * -
+     - fitted
+     - 0.89 (0.44)
+     - 0.26
+     - 6.9e-11
+     - 1.02
    * - NOR2xp33_R B
      - exp
-     - 4.12
+     - 4.12 (2.06)
      - 6.59
      - 1.6e-13
      - 1.95
    * -
      - waveform
-     - 4.32
+     - 4.32 (2.16)
      - 0.29
      - 1.4e-11
      - 2.07
+   * -
+     - fitted (written)
+     - 0.80 (0.40)
+     - 0.29
+     - 3.8e-11
+     - 0.78
 
-The bounds are 2 ps (held-out and settled, 5% above 40 ps) and 1 ps (both residuals). The waveform family of INVx2_R
-misses at one condition only, 25 ps and 3.3 fF, where its held-out error (2.01 ps) and its fixed point (1.00 ps) sit
-at their bounds together. Every other condition of that arc passes with it. The waveform family passes at the
-lightest condition of all three arcs, where exp misses its settled limit on INVx2_R and NOR2xp33_R pin B. The
-heaviest and lightest conditions, as held-out error (ps) with its share of the bound:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Arc
-     - Slew, load
-     - exp held-out
-     - exp fixed point
-     - waveform held-out
-     - waveform fixed point
-   * - INVx2_R A
-     - 25, 3.3
-     - 2.68 (1.34)
-     - 1.27
-     - 2.01 (1.00)
-     - 1.00
-   * - INVx2_R A
-     - 3, 0.2
-     - 0.69 (0.35)
-     - 0.32
-     - 0.97 (0.48)
-     - 0.48
-   * - NOR2xp33_R A
-     - 25, 1.1
-     - 3.99 (1.99)
-     - 1.99
-     - 3.61 (1.80)
-     - 1.62
-   * - NOR2xp33_R A
-     - 3, 0.2
-     - 1.10 (0.55)
-     - 0.51
-     - 1.26 (0.63)
-     - 0.65
-   * - NOR2xp33_R B
-     - 25, 1.1
-     - 4.12 (2.06)
-     - 1.95
-     - 4.32 (2.16)
-     - 2.07
-   * - NOR2xp33_R B
-     - 3, 0.2
-     - 1.10 (0.55)
-     - 0.56
-     - 1.63 (0.82)
-     - 0.80
+The bounds are 2 ps (held-out and settled, 5% above 40 ps) and 1 ps (both residuals). On the grid the fitted
+family's held-out error is 0.01 to 0.44 of its bound, its settled delays equal the measured ones, and its fixed-point
+figure is the distance between the two measured edges. Its worst held-out errors lie off the grid, at the centres of
+the last grid cells (INVx2_R 0.53 ps, NOR2xp33_R B 0.50 ps), where its tables are read bilinearly. The settled error
+off the grid is that of the bilinearly read settled delay, the same for the waveform and fitted families.
 
 exp misses its settled limit at most conditions and the held-out bound at the heavier ones. Its minimax fit takes
 long time constants that follow the near-linear rise of δ(T) with slow inputs, and δ_p + τ ln 2 then lies 0.99 to
 6.59 ps from the measured δ∞ (INVx2_R at 25 ps and 0.2 fF: 12.05 against 6.32 ps). The waveform family keeps the
 settled delays by construction and misses on points well past the edge, where the next edge resumes the waveform
-from the previous output level and skips its input-limited start (design review F1). The numerical involution
-residuals stay at rounding level in both families.
+from the previous output level and skips its input-limited start (design review F1). So the first-order switching
+waveform explains INVx2_R and NOR2xp33_R within the held-out bound only at light loads and fast inputs, and the
+written arcs carry the delay functions as measured.
+
+The window between the two measured edges, in which the fitted channel keeps pulses that the gate cancels, is
+0.007 to 0.428 ps wide for INVx2_R A, always on the falling output, and 0.030 to 0.777 ps for NOR2xp33_R B, on the
+falling output at 3 ps and on the rising output at 8.7 and 25 ps. Read from the file at the cases' conditions it
+runs up to 0.123 ps above δ_p for INVx2_R (7.48 ps, 0.81 fF) and 0.255 ps for NOR2xp33_R B (14.5 ps, 0.25 fF). There
+the other measured edge lies 0.215 ps (INVx2_R) and 0.083 ps (NOR2xp33_R B) below the interpolated −δ_p, so a pulse
+in that stretch, which the gate passes, is cancelled by the channel. No held-out point fell there: the worst fitted
+held-out errors at those conditions are 0.21 and 0.27 ps. Every condition's window is in
+``build/reports/delayfn.md``.
 
 The off-grid conditions are the centres of the last grid cells (16.85 ps with 2.05 fF for INVx2_R and 0.8 fF for
 NOR2xp33_R) and where the cases operate the arcs: INVx2_R A at 7.48 ps and 0.81 fF, NOR2xp33_R A at 13.36 ps and
@@ -402,17 +386,28 @@ NOR2xp33_R) and where the cases operate the arcs: INVx2_R A at 7.48 ps and 0.81 
 to 0.48 ps below the direct runs and the slews within 0.22 ps. At the cases' conditions the delays lie 0.001 to
 0.23 ps below. All are within 5% or 2 ps.
 
-The time constants that the exp fit gives NOR2xp33_R pin A at 25 ps and 0.2 fF, the grid condition whose settled
-edges differ most (12.20 against 15.10 ps), are 18.00 and 22.42 ps. From the settled edges of the ngspice program on
-the same condition and the fitted δ_p, (δ∞ − δ_p) / ln 2 gives 14.53 and 18.70 ps: 24% and 20% apart, within the
-test's 25%, and τ↑ < τ↓ as δ∞↑ < δ∞↓.
+Second simulations in the unit tests of the same run, in the ngspice program:
 
-signoff's ``faults`` check passed both planted writer faults, built in 25 and 27 s from the copied ccache. With no
-arc in the sample's files, each was caught by the writer test ``DelayfnWriter.*``, which writes and checks a file of
-synthetic exp points of INVx2_R and NOR2xp33_R. ``tau-factor-1000`` made the worst ``settled-exp`` figure 9971 ps
-against 2 ps (clean: 1.8e-15 ps) and the worst held-out error 23.7 ps. ``nor2-rise-fall-swapped`` made the worst
-``table`` figure of NOR2xp33_R 1.52 ps against 0.1 ps (clean: 8.9e-16 ps), while its held-out error stayed at
-1.12 ps, under the 2 ps bound.
+* one training point of each output edge of INVx2_R A at 3 ps and 3.3 fF, the grid condition whose settled edges
+  differ most, each a single pulse of the point's source width in the testbench's deck, measured by the program's
+  ``.meas``: T 1.4697 and δ↑ 3.9411 ps against 1.46968 and 3.94106 ps in the points file, T 1.589 and δ↓ 3.317 ps
+  against 1.58881 and 3.31727 ps, within the test's 0.05 ps, with the two δ 0.62 ps apart;
+* the time constants of the exp fit of NOR2xp33_R pin A at 25 ps and 0.2 fF, the grid condition of the sample whose
+  settled edges differ most (12.20 against 15.10 ps): 18.00 and 22.42 ps, against 14.53 and 18.70 ps from
+  (δ∞ − δ_p) / ln 2 with the program's settled edges, 24% and 20% apart, within the test's 25%, with τ↑ < τ↓ as
+  δ∞↑ < δ∞↓.
+
+signoff's ``faults`` check passed both planted writer faults, each now caught on the sample's written arcs by
+``cuvol check delayfn``, which ``make fault-check`` prints beside the clean build's figures:
+
+* ``tau-factor-1000``: ``exp-parameters`` of every grid condition of INVx2_R A and NOR2xp33_R B, at 6638 to
+  41570 ps against 1e-6 ps (clean: 0 ps). The writer test's exp arc also fails ``settled-exp`` (up to 9971 ps) and
+  ``held-out`` (up to 23.7 ps).
+* ``nor2-rise-fall-swapped``: ``table`` of every grid condition of NOR2xp33_R B, at 1.669 to 7.092 ps against 0.1 ps
+  (clean: 0 ps), and of both off-grid conditions (4.97 ps against 2 ps at the cell centre, clean 0.29 ps).
+  ``held-out`` fails at two conditions (3.18 ps at 3 ps and 1.1 fF, clean 0.37 ps), and ``exp-parameters``, whose
+  time constants the patch exchanges too, at every grid condition. The writer test's fitted NOR2xp33_R arc fails
+  ``table`` and ``held-out`` as well.
 
 Run time
 --------
@@ -449,3 +444,11 @@ other cores of the machine: build 433 s, characterisation 19 s, delay functions 
 fits included), unit tests 27 s (265 tests), ``cuvol check workers`` 7 s, ``cuvol check steps`` 19 s,
 ``cuvol check cases`` 2 s, ``cuvol check delayfn`` under 1 s and ``signoff run`` 52 s, of which 48 s were the two
 faults.
+
+On commit ``f8c52f5`` ``.ci/run`` took 6 s to install and 1235 s for ``make check`` on two cores: build 507 s,
+characterisation 22 s, delay functions 569 s (33 conditions, 394 runs, 1081 core-seconds, against 765 for the same
+runs on commit ``757f2c6``), unit tests 34 s (264 tests) and 19 writer tests, ``cuvol check workers`` 8 s,
+``cuvol check steps`` 26 s, ``cuvol check devices`` 2 s, ``cuvol check cases`` 2 s, ``cuvol check delayfn`` under
+1 s and ``signoff run`` 64 s, of which 59 s were the two faults (each fault build 28 s from the copied ccache). The
+runs are the same 394 decks as on ``757f2c6``. Why each took longer was not traced.
+

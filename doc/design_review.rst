@@ -257,7 +257,7 @@ These cases were found while the two families were fitted to the points of INVx2
      - With both families fixing the shape of the switching waveforms, no arc of the sample could be written (F1),
        and every later step reads the delay-function file. Built from the measured delay functions instead, with
        δ_p at the earlier measured edge, a channel met the held-out points of all 27 grid conditions within 0.01 to
-       0.44 of the bound in a run of ``cuvol delayfn`` on the CI sample. Its fixed-point figure is the distance
+       0.44 of the bound in the ``.ci/run`` of commit ``f8c52f5``. Its fixed-point figure is the distance
        between the two measured edges, 1.018 ps for NOR2xp33_R A at 25 ps and 0.5 fF (edges −0.931 and −1.950 ps).
      - Arcs cannot be written
      - The fitted family: monotone piecewise-cubic delay functions through the anchor and the training points,

@@ -382,8 +382,8 @@ TEST(DelayfnCheck, RampChannelPointsGiveAFittedArcThatPassesEveryItem)
     ASSERT_EQ(models.file.arcs.size(), 1u) << models.arcs.front().failure;
     EXPECT_EQ(models.file.arcs.front().family, "fitted");
     EXPECT_FALSE(models.file.arcs.front().exp_for_replay);
-    EXPECT_FALSE(models.arcs.front().exp_pass);
-    EXPECT_FALSE(models.arcs.front().waveform_pass);
+    EXPECT_FALSE(models.arcs.front().passes("exp"));
+    EXPECT_FALSE(models.arcs.front().passes("waveform"));
     EXPECT_EQ(models.file.arcs.front().delay_pure, models.file.arcs.front().fitted_delay_pure);
 
     std::vector<check::Item> items = check::delayfn_cell_items(cell, models.file);

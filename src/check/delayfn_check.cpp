@@ -83,8 +83,10 @@ void describe(std::vector<std::string>& lines, const std::string& prefix, const 
 {
     for (const std::vector<write::ConditionVerdict>* list : {&verdict.grid, &verdict.off_grid}) {
         for (const write::ConditionVerdict& condition : *list) {
-            lines.push_back(prefix + "/" + condition_label(*condition.points) + ": " + figures("exp", condition.exp) +
-                            "; " + figures("waveform", condition.waveform) + "; " + figures("fitted", condition.fitted));
+            std::string line = prefix + "/" + condition_label(*condition.points) + ":";
+            for (const std::string& family : write::families)
+                line += (family == write::families.front() ? " " : "; ") + figures(family, condition.of(family));
+            lines.push_back(line);
         }
     }
 }
@@ -181,7 +183,9 @@ std::vector<Item> delayfn_cell_items(const measure::CellPoints& points, const wr
                     note += (family == "exp" ? " " : ", ") + family + " " + format("%.2f", worst.second) + " ps";
                     least = std::min(least, worst.first);
                 }
-                bool passes = verdict.complete && (verdict.exp_pass || verdict.waveform_pass || verdict.fitted_pass);
+                bool passes = false;
+                for (const std::string& family : write::families)
+                    passes = passes || verdict.passes(family);
                 if (!verdict.failure.empty())
                     note += "; " + verdict.failure;
                 Item missing = item(prefix, least, 1, "of bound", note);

@@ -2,21 +2,16 @@
 
 #include <algorithm>
 #include <cmath>
-#include <sstream>
 #include <stdexcept>
 
 #include "error.h"
+#include "text.h"
 
 namespace cuvol::fit {
 
 namespace {
 
-std::string text(double value)
-{
-    std::ostringstream out;
-    out << value;
-    return out.str();
-}
+std::string text(double value) { return format("%g", value); }
 
 std::vector<double> make_levels()
 {

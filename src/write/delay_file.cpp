@@ -64,7 +64,7 @@ ArcModel arc_from_json(const Reader& read, const json& item, const std::string& 
     arc.when = read.text(item, "when", where);
     arc.timing_sense = read.text(item, "timing_sense", where);
     arc.family = read.text(item, "family", where);
-    if (arc.family != "exp" && arc.family != "waveform" && arc.family != "fitted")
+    if (std::find(families.begin(), families.end(), arc.family) == families.end())
         read.fail(where + ".family is \"" + arc.family + "\", not exp, waveform or fitted");
     arc.index_1 = read.axis(item, "index_1", where);
     arc.index_2 = read.axis(item, "index_2", where);
@@ -141,6 +141,19 @@ double blend(double along_1, double along_2, double low_low, double low_high, do
            along_1 * ((1 - along_2) * high_low + along_2 * high_high);
 }
 
+}
+
+const std::vector<std::string> families = {"exp", "waveform", "fitted"};
+
+const Values& family_delay_pure(const ArcModel& arc, const std::string& family)
+{
+    if (family == "exp")
+        return arc.exp_delay_pure;
+    if (family == "waveform")
+        return arc.waveform_delay_pure;
+    if (family == "fitted")
+        return arc.fitted_delay_pure;
+    throw Error("unknown family " + family);
 }
 
 nlohmann::json delay_file_json(const DelayFile& file)

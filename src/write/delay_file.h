@@ -13,6 +13,9 @@ namespace cuvol::write {
 
 constexpr const char* delay_file_format = "cuvol-delayfn 1";
 
+// the channel families that an arc can be written with, in order of preference
+extern const std::vector<std::string> families;
+
 // a lookup this share of an axis span outside the grid is clamped onto its edge, anything further is refused
 constexpr double clamp_share = 0.005;
 
@@ -50,6 +53,9 @@ struct ArcModel {
     double worst_error = 0;
     int points = 0;
 };
+
+// the pure-delay table of a family
+const Values& family_delay_pure(const ArcModel& arc, const std::string& family);
 
 struct PinCapacitance {
     std::string pin;

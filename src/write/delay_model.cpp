@@ -27,8 +27,6 @@ void judge_families(ArcVerdict& verdict, ConditionVerdict& condition)
 
 }
 
-const std::vector<std::string> families = {"exp", "waveform", "fitted"};
-
 const FamilyVerdict& ConditionVerdict::of(const std::string& family) const
 {
     if (family == "exp")
@@ -42,13 +40,15 @@ const FamilyVerdict& ConditionVerdict::of(const std::string& family) const
 
 bool ArcVerdict::passes(const std::string& family) const
 {
-    if (family == "exp")
-        return exp_pass;
-    if (family == "waveform")
-        return waveform_pass;
-    if (family == "fitted")
-        return fitted_pass;
-    throw Error("unknown family " + family);
+    if (!complete)
+        return false;
+    for (const std::vector<ConditionVerdict>* list : {&grid, &off_grid}) {
+        for (const ConditionVerdict& condition : *list) {
+            if (!condition.of(family).pass)
+                return false;
+        }
+    }
+    return true;
 }
 
 fit::DirectionData training_of(const measure::DirectionPoints& direction)
@@ -220,27 +220,20 @@ DelayModels model_cell(const measure::CellPoints& points, const measure::Corner&
             continue;
         }
         verdict.complete = true;
-        verdict.exp_pass = true;
-        verdict.waveform_pass = true;
-        verdict.fitted_pass = true;
         for (std::vector<ConditionVerdict>* list : {&verdict.grid, &verdict.off_grid}) {
-            for (ConditionVerdict& condition : *list) {
+            for (ConditionVerdict& condition : *list)
                 judge_families(verdict, condition);
-                verdict.exp_pass = verdict.exp_pass && condition.exp.pass;
-                verdict.waveform_pass = verdict.waveform_pass && condition.waveform.pass;
-                verdict.fitted_pass = verdict.fitted_pass && condition.fitted.pass;
-            }
         }
 
         model.family = "";
         for (const std::string& family : families) {
-            if (model.family.empty() && verdict.passes(family))
+            if (verdict.passes(family)) {
                 model.family = family;
+                break;
+            }
         }
-        model.exp_for_replay = verdict.exp_pass;
-        model.delay_pure = model.family == "waveform" ? model.waveform_delay_pure
-                           : model.family == "fitted" ? model.fitted_delay_pure
-                                                      : model.exp_delay_pure;
+        model.exp_for_replay = verdict.passes("exp");
+        model.delay_pure = family_delay_pure(model, model.family.empty() ? "exp" : model.family);
         if (!model.family.empty())
             model.worst_error = verdict.worst(model.family).second;
         model.points = 0;
@@ -341,6 +334,15 @@ std::string delay_model_report(const std::string& config, const std::vector<meas
         out << "\n";
     };
 
+    auto rows = [&](std::vector<ConditionVerdict> ArcVerdict::*list) {
+        each_arc([&](const std::string& cell, const ArcVerdict& arc) {
+            if (!arc.complete)
+                return;
+            for (const ConditionVerdict& condition : arc.*list)
+                row(cell, arc, condition);
+        });
+    };
+
     out << "\n## Heaviest and lightest conditions\n\n" << header;
     each_arc([&](const std::string& cell, const ArcVerdict& arc) {
         if (!arc.complete)
@@ -351,12 +353,7 @@ std::string delay_model_report(const std::string& config, const std::vector<meas
 
     out << "\n## Off-grid conditions\n\nThe model comes from bilinear interpolation of the grid's tables, and the "
            "direct points from an extraction at the condition itself.\n\n" << header;
-    each_arc([&](const std::string& cell, const ArcVerdict& arc) {
-        if (!arc.complete)
-            return;
-        for (const ConditionVerdict& condition : arc.off_grid)
-            row(cell, arc, condition);
-    });
+    rows(&ArcVerdict::off_grid);
 
     out << "\n## Interpolated settled tables off the grid\n\nThe file's settled delays and slews, read bilinearly at "
            "an off-grid condition, against that condition's direct settled edges (model minus direct, ps).\n\n";
@@ -376,12 +373,7 @@ std::string delay_model_report(const std::string& config, const std::vector<meas
     });
 
     out << "\n## Every grid condition\n\n" << header;
-    each_arc([&](const std::string& cell, const ArcVerdict& arc) {
-        if (!arc.complete)
-            return;
-        for (const ConditionVerdict& condition : arc.grid)
-            row(cell, arc, condition);
-    });
+    rows(&ArcVerdict::grid);
 
     out << "\n## Fitted parameters\n\nLevenberg-Marquardt iterations are summed over the reweighting rounds. The "
            "fitted family's δ_p is set by the earlier measured edge and is not fitted.\n\n";

@@ -37,8 +37,6 @@ struct ConditionVerdict {
     const FamilyVerdict& of(const std::string& family) const;
 };
 
-// in order of preference
-extern const std::vector<std::string> families;
 
 struct ArcVerdict {
     std::string name;
@@ -47,10 +45,8 @@ struct ArcVerdict {
     std::string failure;
     std::vector<ConditionVerdict> grid;
     std::vector<ConditionVerdict> off_grid;
-    bool exp_pass = false;
-    bool waveform_pass = false;
-    bool fitted_pass = false;
 
+    // a complete arc whose family passes at every grid and off-grid condition
     bool passes(const std::string& family) const;
 
     // worst held-out ratio and error of a family over every condition

@@ -175,9 +175,9 @@ TEST(CaseFile, ReadsItsStimulusAndLoads)
     EXPECT_EQ(source.loads[0].pin, "A");
     EXPECT_EQ(source.cells(), std::vector<std::string>{"INVx2_ASAP7_75t_R"});
 
-    // a pulse exactly as wide as its full ramp is kept
-    circuits::Case triangle = circuits::read_case(write_case(folder, case_text("[50, 1], [56.25, 0]")));
-    EXPECT_EQ(triangle.stimulus("a").edges.size(), 2u);
+    // pulses narrower than their ramp are read; the deck cuts their ramps
+    circuits::Case narrow = circuits::read_case(write_case(folder, case_text("[50, 1], [53, 0], [55, 1]")));
+    EXPECT_EQ(narrow.stimulus("a").edges.size(), 3u);
 }
 
 TEST(CaseFile, BrokenCasesFail)
@@ -196,9 +196,6 @@ TEST(CaseFile, BrokenCasesFail)
 
     std::string equal = message(case_text("[50, 1], [50, 0]"));
     EXPECT_TRUE(contains(equal, "does not follow")) << equal;
-
-    std::string narrow = message(case_text("[50, 1], [56, 0]"));
-    EXPECT_TRUE(contains(narrow, "narrower than its full ramp")) << narrow;
 
     std::string flat = message(case_text("[50, 1], [350, 1]"));
     EXPECT_TRUE(contains(flat, "does not change the level")) << flat;
@@ -475,8 +472,13 @@ bool on_multiple(double time, double step)
     return std::abs(cells - std::round(cells)) < 1e-3;
 }
 
-// times in ps of the PWL corners of the source of input a
-std::vector<double> corner_times(const std::string& deck)
+struct PwlCorner {
+    double time = 0;
+    double level = 0;
+};
+
+// PWL corners of the source of input a, times in ps
+std::vector<PwlCorner> input_corners(const std::string& deck)
 {
     std::size_t start = deck.find("vin_a net_a 0 pwl(");
     std::size_t end = deck.find(")", start);
@@ -485,13 +487,37 @@ std::vector<double> corner_times(const std::string& deck)
     std::string text = deck.substr(start + 18, end - start - 18);
     std::replace(text.begin(), text.end(), '+', ' ');
     std::istringstream words(text);
-    std::vector<double> times;
+    std::vector<PwlCorner> corners;
     for (std::string time, level; words >> time >> level;) {
         if (time.back() != 'p')
             throw std::runtime_error("corner time " + time + " is not in ps");
-        times.push_back(std::stod(time.substr(0, time.size() - 1)));
+        corners.push_back({std::stod(time.substr(0, time.size() - 1)), std::stod(level)});
     }
+    return corners;
+}
+
+std::vector<double> corner_times(const std::string& deck)
+{
+    std::vector<double> times;
+    for (const PwlCorner& corner : input_corners(deck))
+        times.push_back(corner.time);
     return times;
+}
+
+// crossings of a level by the PWL, interpolated between its corners
+std::vector<session::Crossing> pwl_crossings(const std::vector<PwlCorner>& corners, double level)
+{
+    std::vector<session::Crossing> crossings;
+    for (std::size_t i = 1; i < corners.size(); ++i) {
+        const PwlCorner& from = corners[i - 1];
+        const PwlCorner& to = corners[i];
+        bool up = from.level < level && to.level >= level;
+        bool down = from.level > level && to.level <= level;
+        if (up || down)
+            crossings.push_back({from.time + (level - from.level) * (to.time - from.time) / (to.level - from.level),
+                                 up ? 1 : -1});
+    }
+    return crossings;
 }
 
 TEST(CircuitDeck, InverterChainDeckAndJobs)
@@ -550,7 +576,81 @@ TEST(CircuitDeck, InverterChainDeckAndJobs)
     EXPECT_EQ(settled.integrals[0].marks.size(), 3u);
 }
 
-TEST(CircuitDeck, RampsThatDoNotFitAreRefused)
+TEST(CircuitDeck, CutRampsKeepTheirCrossings)
+{
+    ScratchFolder folder;
+    measure::Setup setup = ci_setup(folder.path() / "build");
+    circuits::Circuit circuit = circuits::prepare_circuit(setup, circuits::read_case(circuit_cases / "inv_chain_r.toml"));
+    double vdd = circuit.vdd;
+    double ramp = circuits::input_ramp(circuit, 5);
+    double slope = vdd / ramp;
+
+    struct Train {
+        std::string name;
+        int initial = 0;
+        std::vector<circuits::Edge> edges;
+    };
+    std::vector<Train> trains = {
+        {"rising then falling", 0, {{50, 1}, {350, 0}, {650, 1}, {653, 0}, {953, 1}}},
+        {"falling then rising", 1, {{50, 0}, {350, 1}, {650, 0}, {654.5, 1}, {954.5, 0}}},
+        {"three edges", 0, {{50, 1}, {350, 0}, {650, 1}, {652, 0}, {654.5, 1}, {954.5, 0}}},
+        {"four edges from the start", 1, {{50, 0}, {51, 1}, {53, 0}, {56, 1}}},
+        {"pulse as wide as its ramp", 0, {{50, 1}, {56.25, 0}, {356.25, 1}}},
+    };
+
+    for (const Train& train : trains) {
+        circuit.source.stimuli[0].initial = train.initial;
+        circuit.source.stimuli[0].edges = train.edges;
+        for (double max_step : {1.0, 0.25}) {
+            SCOPED_TRACE(train.name + " at " + number(max_step) + " ps");
+            session::Job job = circuits::case_job(circuit, max_step);
+            double shift = circuits::train_shift(circuit, max_step);
+            std::vector<PwlCorner> corners = input_corners(job.deck);
+            ASSERT_GE(corners.size(), 2u);
+            EXPECT_EQ(corners.front().time, 0);
+            EXPECT_EQ(corners.front().level, train.initial * vdd);
+
+            // each segment is flat or a part of a full ramp, and no corner lies on the step grid
+            for (std::size_t i = 1; i < corners.size(); ++i) {
+                double rate = (corners[i].level - corners[i - 1].level) / (corners[i].time - corners[i - 1].time);
+                EXPECT_GT(corners[i].time, corners[i - 1].time) << "corner " << i;
+                EXPECT_TRUE(std::abs(rate) < 1e-9 || std::abs(std::abs(rate) - slope) < 1e-6 * slope)
+                    << "corner " << i << " at " << corners[i].time << " ps: " << rate << " V/ps";
+                EXPECT_GE(corners[i].level, 0);
+                EXPECT_LE(corners[i].level, vdd);
+                EXPECT_FALSE(on_multiple(corners[i].time, max_step)) << corners[i].time;
+                EXPECT_FALSE(on_multiple(corners[i].time, 0.97 * max_step)) << corners[i].time;
+            }
+            EXPECT_GE(corners[1].time, 5.0);
+
+            // every 50% crossing on its edge's time
+            std::vector<session::Crossing> crossings = pwl_crossings(corners, vdd / 2);
+            ASSERT_EQ(crossings.size(), train.edges.size());
+            for (std::size_t i = 0; i < crossings.size(); ++i) {
+                EXPECT_NEAR(crossings[i].time - shift, train.edges[i].time, 1e-6) << "edge " << i;
+                EXPECT_EQ(crossings[i].direction, train.edges[i].level ? 1 : -1) << "edge " << i;
+            }
+
+            // a cut pulse turns back where the two ramps meet, short of the rail
+            for (std::size_t i = 1; i < train.edges.size(); ++i) {
+                double gap = train.edges[i].time - train.edges[i - 1].time;
+                if (gap >= ramp)
+                    continue;
+                double middle = (train.edges[i].time + train.edges[i - 1].time) / 2 + shift;
+                double turn = vdd / 2 * (1 + (train.edges[i - 1].level ? 1 : -1) * gap / ramp);
+                auto corner = std::find_if(corners.begin(), corners.end(),
+                                           [&](const PwlCorner& c) { return std::abs(c.time - middle) < 1e-6; });
+                ASSERT_NE(corner, corners.end()) << "no corner between the edges at " << train.edges[i - 1].time
+                                                 << " and " << train.edges[i].time << " ps";
+                EXPECT_NEAR(corner->level, turn, 1e-9);
+                EXPECT_GT(corner->level, 0);
+                EXPECT_LT(corner->level, vdd);
+            }
+        }
+    }
+}
+
+TEST(CircuitDeck, BadRampsAreRefused)
 {
     ScratchFolder folder;
     measure::Setup setup = ci_setup(folder.path() / "build");
@@ -562,11 +662,13 @@ TEST(CircuitDeck, RampsThatDoNotFitAreRefused)
     std::string message = error_of([&] { circuits::case_job(circuit, 1.0); });
     EXPECT_TRUE(contains(message, "before 5 ps")) << message;
 
-    // a library whose derate stretches the ramp beyond the pulse
-    circuit.source = source;
-    circuit.header.slew_derate = 0.5;
-    std::string narrow = error_of([&] { circuits::case_job(circuit, 1.0); });
-    EXPECT_TRUE(contains(narrow, "narrower than its ramp")) << narrow;
+    circuit.source.stimuli[0].edges = {{50, 1}, {50, 0}};
+    message = error_of([&] { circuits::case_job(circuit, 1.0); });
+    EXPECT_TRUE(contains(message, "does not follow")) << message;
+
+    circuit.source.stimuli[0].edges = {{50, 1}, {53, 1}};
+    message = error_of([&] { circuits::case_job(circuit, 1.0); });
+    EXPECT_TRUE(contains(message, "does not change its level")) << message;
 }
 
 // the 10% and 90% crossings of one net, measured by the ngspice program
@@ -802,4 +904,36 @@ TEST(CircuitTransistors, NarrowPulseDiesInsideTheChain)
                                                    {"n4", 6},  {"n5", 6}, {"n6", 4}, {"y", 4}};
     EXPECT_EQ(counts, expected);
     EXPECT_EQ(traces.back().crossings.back().direction, 1);
+}
+
+TEST(CircuitTransistors, CutPulsesCrossOnTheirTimes)
+{
+    ScratchFolder folder;
+    measure::Setup setup = ci_setup(folder.path() / "build");
+    circuits::Case source = circuits::read_case(circuit_cases / "inv_chain_r.toml");
+    source.stimuli[0].edges = {{50, 1}, {350, 0}, {650, 1}, {654, 0}, {954, 1}, {957.5, 0}, {960, 1}, {1260, 0}};
+    circuits::Circuit circuit = circuits::prepare_circuit(setup, source);
+
+    const double max_step = 0.25;
+    session::Job job = circuits::case_job(circuit, max_step);
+    std::vector<session::Result> results = session::run_jobs({job}, measure::pool_options(setup, CUVOL_EXECUTABLE));
+    ASSERT_EQ(results.size(), 1u);
+    std::vector<circuits::NetTrace> traces = circuits::case_traces(circuit, max_step, results[0]);
+    ASSERT_FALSE(traces.empty());
+    ASSERT_EQ(traces[0].net, "a");
+
+    const std::vector<circuits::Edge>& edges = source.stimuli[0].edges;
+    ASSERT_EQ(traces[0].crossings.size(), edges.size());
+    for (std::size_t i = 0; i < edges.size(); ++i) {
+        EXPECT_NEAR(traces[0].crossings[i].time, edges[i].time, 0.01) << "edge " << i;
+        EXPECT_EQ(traces[0].crossings[i].direction, edges[i].level ? 1 : -1) << "edge " << i;
+    }
+
+    // cut pulses turn back where their ramps meet
+    double vdd = circuit.vdd;
+    double ramp = circuits::input_ramp(circuit, 5);
+    ASSERT_EQ(traces[0].segments.size(), edges.size() + 1);
+    EXPECT_NEAR(traces[0].segments[3].maximum, vdd / 2 * (1 + 4 / ramp), 0.001 * vdd);
+    EXPECT_NEAR(traces[0].segments[5].maximum, vdd / 2 * (1 + 3.5 / ramp), 0.001 * vdd);
+    EXPECT_NEAR(traces[0].segments[6].minimum, vdd / 2 * (1 - 2.5 / ramp), 0.001 * vdd);
 }

@@ -325,7 +325,6 @@ Stimulus stimulus_of(const std::string& input, const toml::table& table, const s
     const toml::array* edges = table["edges"].as_array();
     if (!edges)
         throw Error(where + " lacks the list edges");
-    double ramp = full_ramp(stimulus.slew);
     int level = stimulus.initial;
     for (std::size_t i = 0; i < edges->size(); ++i) {
         std::string item = where + ".edges[" + std::to_string(i) + "]";
@@ -343,9 +342,6 @@ Stimulus stimulus_of(const std::string& input, const toml::table& table, const s
             if (!(edge.time > previous))
                 throw Error(item + " at " + measure::deck_number(edge.time) + " ps does not follow the edge at " + measure::deck_number(previous) +
                             " ps");
-            if (edge.time - previous < ramp)
-                throw Error(item + ": the pulse of " + measure::deck_number(edge.time - previous) + " ps on " + input +
-                            " is narrower than its full ramp of " + measure::deck_number(ramp) + " ps");
         }
         level = edge.level;
         stimulus.edges.push_back(edge);

@@ -45,27 +45,51 @@ struct Corner {
     double level = 0;
 };
 
-// the PWL corners of one stimulus; coinciding corners of a pulse as wide as its ramp are kept once
+// the PWL corners of one stimulus; each edge is a straight ramp centred on its 50% time
 std::vector<Corner> corners_of(const Circuit& circuit, const Stimulus& stimulus, double shift)
 {
+    std::string where = "case " + circuit.source.name + ": input " + stimulus.input;
     double ramp = input_ramp(circuit, stimulus.slew);
     double vdd = circuit.vdd;
-    std::vector<Corner> corners = {{0, stimulus.initial * vdd}};
+
+    // order and levels
     int level = stimulus.initial;
-    double previous = -1e300;
-    for (const Edge& edge : stimulus.edges) {
-        if (edge.time - previous < ramp - 1e-9)
-            throw Error("case " + circuit.source.name + ": the pulse of " + measure::deck_number(edge.time - previous) + " ps on " +
-                        stimulus.input + " is narrower than its ramp of " + measure::deck_number(ramp) + " ps");
-        double start = edge.time + shift - ramp / 2;
+    for (std::size_t i = 0; i < stimulus.edges.size(); ++i) {
+        const Edge& edge = stimulus.edges[i];
+        if (i > 0 && !(edge.time > stimulus.edges[i - 1].time))
+            throw Error(where + ": the edge at " + measure::deck_number(edge.time) + " ps does not follow the edge at " +
+                        measure::deck_number(stimulus.edges[i - 1].time) + " ps");
+        if (edge.level == level)
+            throw Error(where + ": the edge at " + measure::deck_number(edge.time) + " ps does not change its level");
+        level = edge.level;
+    }
+
+    // level of edge i's ramp line at a time
+    auto line = [&](std::size_t i, double time) {
+        const Edge& edge = stimulus.edges[i];
+        double from = i > 0 ? stimulus.edges[i - 1].level : stimulus.initial;
+        return vdd * (0.5 + (edge.level - from) * (time - edge.time - shift) / ramp);
+    };
+
+    // ramps that overlap a neighbour are cut where the two lines meet, halfway between their 50% times, so that
+    // every 50% crossing stays on its time and the pulse turns back short of the rail
+    std::vector<Corner> corners = {{0, stimulus.initial * vdd}};
+    const std::vector<Edge>& edges = stimulus.edges;
+    for (std::size_t i = 0; i < edges.size(); ++i) {
+        double centre = edges[i].time + shift;
+        bool cut_before = i > 0 && edges[i].time - edges[i - 1].time < ramp;
+        bool cut_after = i + 1 < edges.size() && edges[i + 1].time - edges[i].time < ramp;
+
+        double start = cut_before ? (edges[i - 1].time + edges[i].time) / 2 + shift : centre - ramp / 2;
         if (start < earliest_corner)
             throw Error("case " + circuit.source.name + ": the edge of " + stimulus.input + " at " +
-                        measure::deck_number(edge.time) + " ps starts its ramp before " + measure::deck_number(earliest_corner) + " ps");
-        if (std::abs(start - corners.back().time) > 1e-6)
-            corners.push_back({start, level * vdd});
-        corners.push_back({start + ramp, edge.level * vdd});
-        level = edge.level;
-        previous = edge.time;
+                        measure::deck_number(edges[i].time) + " ps starts its ramp before " +
+                        measure::deck_number(earliest_corner) + " ps");
+        if (!cut_before && std::abs(start - corners.back().time) > 1e-6)
+            corners.push_back({start, corners.back().level});
+
+        double end = cut_after ? (edges[i].time + edges[i + 1].time) / 2 + shift : centre + ramp / 2;
+        corners.push_back({end, cut_after ? line(i, end) : edges[i].level * vdd});
     }
     return corners;
 }

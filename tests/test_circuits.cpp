@@ -45,8 +45,9 @@ fs::path write_case(const ScratchFolder& folder, const std::string& toml, const 
     return folder.path() / "pair.toml";
 }
 
-std::string case_text(const std::string& edges, const std::string& outputs = "[outputs.y]\nload_cell = "
-                                                                            "\"INVx2_ASAP7_75t_R\"\nload_pin = \"A\"\n")
+const std::string inverter_load = "[outputs.y]\nload_cell = \"INVx2_ASAP7_75t_R\"\nload_pin = \"A\"\nload_stages = 2\n";
+
+std::string case_text(const std::string& edges, const std::string& outputs = inverter_load)
 {
     return "verilog = \"pair.v\"\ntop = \"pair\"\n\n[inputs.a]\nslew_ps = 5.0\ninitial = 0\nedges = [" + edges +
            "]\n\n" + outputs;
@@ -173,11 +174,17 @@ TEST(CaseFile, ReadsItsStimulusAndLoads)
     EXPECT_EQ(source.loads[0].output, "y");
     EXPECT_EQ(source.loads[0].cell, "INVx2_ASAP7_75t_R");
     EXPECT_EQ(source.loads[0].pin, "A");
+    EXPECT_EQ(source.loads[0].stages, 2);
     EXPECT_EQ(source.cells(), std::vector<std::string>{"INVx2_ASAP7_75t_R"});
 
     // pulses narrower than their ramp are read; the deck cuts their ramps
     circuits::Case narrow = circuits::read_case(write_case(folder, case_text("[50, 1], [53, 0], [55, 1]")));
     EXPECT_EQ(narrow.stimulus("a").edges.size(), 3u);
+
+    circuits::Case longer = circuits::read_case(
+        write_case(folder, case_text("[50, 1]", "[outputs.y]\nload_cell = \"INVx2_ASAP7_75t_R\"\nload_pin = "
+                                                "\"A\"\nload_stages = 4\n")));
+    EXPECT_EQ(longer.loads[0].stages, 4);
 }
 
 TEST(CaseFile, BrokenCasesFail)
@@ -200,8 +207,7 @@ TEST(CaseFile, BrokenCasesFail)
     std::string flat = message(case_text("[50, 1], [350, 1]"));
     EXPECT_TRUE(contains(flat, "does not change the level")) << flat;
 
-    std::string unstimulated = message("verilog = \"pair.v\"\ntop = \"pair\"\n[outputs.y]\nload_cell = "
-                                       "\"INVx2_ASAP7_75t_R\"\nload_pin = \"A\"\n");
+    std::string unstimulated = message("verilog = \"pair.v\"\ntop = \"pair\"\n" + inverter_load);
     EXPECT_TRUE(contains(unstimulated, "input a has no stimulus")) << unstimulated;
 
     std::string undeclared = message(case_text("[50, 1]"), std::regex_replace(two_inverters, std::regex("\\.A\\(mid\\)"),
@@ -229,6 +235,30 @@ TEST(CaseFile, BrokenCasesFail)
     EXPECT_TRUE(contains(empty, "nothing")) << empty;
 }
 
+TEST(CaseFile, LoadStagesAreRequired)
+{
+    ScratchFolder folder;
+    auto message = [&](const std::string& stages) {
+        std::string outputs = "[outputs.y]\nload_cell = \"INVx2_ASAP7_75t_R\"\nload_pin = \"A\"\n" + stages;
+        return error_of([&] { circuits::read_case(write_case(folder, case_text("[50, 1]", outputs))); });
+    };
+    std::string file = (folder.path() / "pair.toml").string();
+
+    std::string missing = message("");
+    EXPECT_TRUE(contains(missing, file + ": outputs.y lacks load_stages")) << missing;
+
+    for (std::string text : {"2.0", "\"2\"", "2.5"}) {
+        std::string fraction = message("load_stages = " + text + "\n");
+        EXPECT_TRUE(contains(fraction, file + ": outputs.y: load_stages is not an integer")) << text << ": " << fraction;
+    }
+
+    for (std::string count : {"1", "0", "-2"}) {
+        std::string single = message("load_stages = " + count + "\n");
+        EXPECT_TRUE(contains(single, file + ": outputs.y: load_stages is " + count)) << single;
+        EXPECT_TRUE(contains(single, "at least 2")) << single;
+    }
+}
+
 // the committed cases
 
 TEST(CaseFiles, EveryCommittedCaseReads)
@@ -247,6 +277,7 @@ TEST(CaseFiles, EveryCommittedCaseReads)
         EXPECT_EQ(source.module.outputs, std::vector<std::string>{"y"});
         EXPECT_EQ(source.module.instances.size(), 7u);
         ASSERT_EQ(source.loads.size(), 1u);
+        EXPECT_EQ(source.loads[0].stages, 2);
         std::string stage = flavours.count(source.name) ? "INVx2_ASAP7_75t_" + flavours[source.name]
                                                         : "NAND2xp33_ASAP7_75t_R";
         EXPECT_EQ(source.loads[0].cell, stage);
@@ -462,6 +493,17 @@ endmodule
                            cells);
     });
     EXPECT_TRUE(contains(unknown, "BUFx2_ASAP7_75t_R")) << unknown;
+
+    std::string clash = error_of([&] {
+        circuits::net_view(plain_case(R"(module m (a, y);
+  input a;
+  output y;
+  INVx2_ASAP7_75t_R load_y_2 (.A(a), .Y(y));
+endmodule
+)"),
+                           cells);
+    });
+    EXPECT_TRUE(contains(clash, "load cell load_y_2 of output y clashes")) << clash;
 }
 
 // transistor level
@@ -536,7 +578,20 @@ TEST(CircuitDeck, InverterChainDeckAndJobs)
     EXPECT_TRUE(contains(deck, "xg_g1 ground supply net_a net_n1 INVx2_ASAP7_75t_R\n")) << deck;
     EXPECT_TRUE(contains(deck, "xg_g7 ground supply net_n6 net_y INVx2_ASAP7_75t_R\n")) << deck;
     EXPECT_TRUE(contains(deck, "xload_y ground supply net_y out_load_y INVx2_ASAP7_75t_R\n")) << deck;
+    EXPECT_TRUE(contains(deck, "xload_y_2 ground supply out_load_y out_load_y_2 INVx2_ASAP7_75t_R\n")) << deck;
+    EXPECT_FALSE(contains(deck, "xload_y_3")) << deck;
+    EXPECT_FALSE(contains(deck, "v(out_load")) << deck;
     EXPECT_FALSE(contains(deck, "{")) << deck;
+
+    // longer and shorter rows
+    circuits::Case longer = source;
+    longer.loads[0].stages = 3;
+    std::string three = circuits::prepare_circuit(setup, longer).deck;
+    EXPECT_TRUE(contains(three, "xload_y_3 ground supply out_load_y_2 out_load_y_3 INVx2_ASAP7_75t_R\n")) << three;
+    circuits::Case single = source;
+    single.loads[0].stages = 1;
+    std::string refused = error_of([&] { circuits::prepare_circuit(setup, single); });
+    EXPECT_TRUE(contains(refused, "load row of output y needs at least 2 stages, not 1")) << refused;
 
     double ramp = circuits::input_ramp(circuit, 5);
     EXPECT_NEAR(ramp, 6.25, 1e-12);
@@ -692,7 +747,7 @@ ProgramSlews program_chain_slews(const measure::Setup& setup, const fs::path& fo
     };
 
     std::ostringstream deck;
-    deck << "* seven INVx2_ASAP7_75t_R stages and their load\n"
+    deck << "* seven INVx2_ASAP7_75t_R stages and their load row\n"
          << ".include \"" << kit::model_card(setup.location, setup.kit, setup.corner.process).string() << "\"\n"
          << ".include \"" << fs::absolute(netlist).string() << "\"\n"
          << ".temp 25\n.options tnom=25\n"
@@ -700,7 +755,7 @@ ProgramSlews program_chain_slews(const measure::Setup& setup, const fs::path& fo
          << "va s0 0 pwl(0 0 20.0137p 0 26.2637p 0.7 320.0137p 0.7 326.2637p 0)\n";
     for (int i = 1; i <= 7; ++i)
         deck << stage_line("xs" + std::to_string(i), "s" + std::to_string(i - 1), "s" + std::to_string(i));
-    deck << stage_line("xload", "s7", "sl");
+    deck << stage_line("xload", "s7", "sl") << stage_line("xload_2", "sl", "sl2");
     std::string node = "v(s" + std::to_string(stage) + ")";
     deck << ".control\n"
          << "tran 0.25p 640p 0 0.25p\n"
@@ -853,6 +908,7 @@ edges = [[50, 0]]
 [outputs.y]
 load_cell = "INVx2_ASAP7_75t_R"
 load_pin = "A"
+load_stages = 2
 )");
     measure::Setup setup = ci_setup(folder.path() / "build");
     circuits::Circuit circuit = circuits::prepare_circuit(setup, circuits::read_case(folder.path() / "nand.toml"));

@@ -450,9 +450,19 @@ Case read_case(const fs::path& path)
         std::string item = where + ": outputs." + output;
         if (!entry || !entry->get("load_cell"))
             throw Error(where + ": output " + output + " has no stated load cell");
-        only_keys(*entry, {"load_cell", "load_pin"}, item);
-        result.loads.push_back({output, required<std::string>(*entry, "load_cell", item),
-                                required<std::string>(*entry, "load_pin", item)});
+        only_keys(*entry, {"load_cell", "load_pin", "load_stages"}, item);
+        LoadCell load{output, required<std::string>(*entry, "load_cell", item),
+                      required<std::string>(*entry, "load_pin", item)};
+        const toml::node* stages = entry->get("load_stages");
+        if (!stages)
+            throw Error(item + " lacks load_stages");
+        if (!stages->is_integer())
+            throw Error(item + ": load_stages is not an integer");
+        int64_t count = *stages->value<int64_t>();
+        if (count < 2)
+            throw Error(item + ": load_stages is " + std::to_string(count) + ", but the row needs at least 2 stages");
+        load.stages = static_cast<int>(count);
+        result.loads.push_back(load);
     }
     return result;
 }
@@ -485,9 +495,10 @@ const Net& NetView::net(const std::string& name) const
     throw Error("net view holds no net " + name);
 }
 
-std::string load_instance(const LoadCell& load)
+std::string load_instance(const LoadCell& load, int stage)
 {
-    return "load_" + load.output;
+    std::string name = "load_" + load.output;
+    return stage > 1 ? name + "_" + std::to_string(stage) : name;
 }
 
 std::map<std::string, int> load_sides(const LoadCell& load, const kit::KitCell& cell)
@@ -572,9 +583,12 @@ NetView net_view(const Case& source, const CellLibrary& cells)
     for (const Instance& instance : module.instances)
         instances.insert(instance.name);
     for (const LoadCell& load : source.loads) {
+        for (int stage = 1; stage <= load.stages; ++stage) {
+            std::string name = load_instance(load, stage);
+            if (!instances.insert(name).second)
+                throw Error(where + ": load cell " + name + " of output " + load.output + " clashes with another instance");
+        }
         std::string name = load_instance(load);
-        if (instances.count(name))
-            throw Error(where + ": instance " + name + " clashes with the load cell of output " + load.output);
         const kit::KitCell& cell = cell_in(cells, load.cell);
         nets.at(load.output).receivers.push_back(Pin{name, load.cell, load.pin, true});
         for (const auto& [pin, level] : load_sides(load, cell))

@@ -52,10 +52,12 @@ struct Stimulus {
     std::vector<Edge> edges;
 };
 
+// a row of load cells, the first on the output and each next one on the previous one's output
 struct LoadCell {
     std::string output;
     std::string cell;
     std::string pin;
+    int stages = 2;
 };
 
 struct Case {
@@ -107,8 +109,9 @@ struct NetView {
     const Net& net(const std::string& name) const;
 };
 
-// the load cell's instance name, and its side inputs at the levels that let its pin switch the output
-std::string load_instance(const LoadCell& load);
+// instance name of a stage of the load row, counted from 1, and the side inputs at the levels that let its pin
+// switch the output
+std::string load_instance(const LoadCell& load, int stage = 1);
 std::map<std::string, int> load_sides(const LoadCell& load, const kit::KitCell& cell);
 
 CellLibrary read_cells(const Case& source, const kit::Location& location, const std::string& kit,

@@ -231,17 +231,24 @@ Circuit prepare_circuit(const measure::Setup& setup, const Case& source)
         instances += instance_line(instance_name("g_" + instance.name), instance.cell, pins);
     }
 
+    // load rows; the last stage's output stays open
     std::string loads;
     for (const LoadCell& load : source.loads) {
+        if (load.stages < 2)
+            throw Error(where + ": the load row of output " + load.output + " needs at least 2 stages, not " +
+                        std::to_string(load.stages));
         const kit::KitCell& cell = circuit.cells.at(load.cell);
-        std::map<std::string, std::string> pins;
-        pins[load.pin] = circuit.nodes.at(load.output);
-        for (const auto& [pin, level] : load_sides(load, cell))
-            pins[pin] = level_node(level);
-        pins[cell.output] = "out_" + lower(load_instance(load));
-        loads += instance_line(instance_name(load_instance(load)), load.cell, pins);
+        std::string node = circuit.nodes.at(load.output);
+        for (int stage = 1; stage <= load.stages; ++stage) {
+            std::map<std::string, std::string> pins;
+            pins[load.pin] = node;
+            for (const auto& [pin, level] : load_sides(load, cell))
+                pins[pin] = level_node(level);
+            node = "out_" + lower(load_instance(load, stage));
+            pins[cell.output] = node;
+            loads += instance_line(instance_name(load_instance(load, stage)), load.cell, pins);
+        }
     }
-
 
     std::string saves;
     for (const Net& net : circuit.view.nets)

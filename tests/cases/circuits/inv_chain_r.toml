@@ -43,3 +43,4 @@ edges = [
 [outputs.y]
 load_cell = "INVx2_ASAP7_75t_R"
 load_pin = "A"
+load_stages = 2

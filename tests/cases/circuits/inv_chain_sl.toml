@@ -41,3 +41,4 @@ edges = [
 [outputs.y]
 load_cell = "INVx2_ASAP7_75t_SL"
 load_pin = "A"
+load_stages = 2

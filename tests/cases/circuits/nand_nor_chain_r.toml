@@ -41,3 +41,4 @@ edges = [
 [outputs.y]
 load_cell = "NAND2xp33_ASAP7_75t_R"
 load_pin = "A"
+load_stages = 2

@@ -439,20 +439,121 @@ stimulus and output loads.
      - Output load
    * - ``inv_chain_r``, ``inv_chain_l``, ``inv_chain_sl``
      - seven INVx2 of one flavour
-     - one INVx2 of the same flavour
+     - two INVx2 of the same flavour in a row
+   * - ``inv_chain_clear_r``
+     - seven INVx2_R, with pulses that every stage passes or that the first stage cancels well below its edge
+     - two INVx2_R in a row
    * - ``nand_nor_chain_r``
      - NAND2xp33_R and NOR2xp33_R in turn, the signal on pin A and pin B in turn, sides at the non-controlling level
-     - one NAND2xp33_R input
+     - two NAND2xp33_R in a row, each on pin A
 
-Every input makes a settled edge pair and then positive and negative pulses that shrink from 100 ps to below the
-width that the chain cancels, 300 ps apart, with 5 ps slews. The TOML keys are ``verilog``, ``top``,
+Every input of a decaying train makes a settled edge pair and then positive and negative pulses that shrink from
+100 ps to below the width that the chain cancels, 300 ps apart, with 5 ps slews. ``inv_chain_clear_r`` has pulses of
+100, 40 and 20 ps, which reach the output, and of 2.5 and 1.5 ps, which the first stage cancels with a T in the
+replayer's frame more than 1 ps below the channel's edge (see Glitch runs). The TOML keys are ``verilog``, ``top``,
 ``[inputs.NET]`` with ``slew_ps``, ``initial`` and ``edges`` (pairs of 50% time and level), and ``[outputs.NET]``
-with ``load_cell`` and ``load_pin``. Every primary output needs a load cell, and a key, statement or connection that
-the reader does not know is an error.
+with ``load_cell``, ``load_pin`` and ``load_stages``. Every primary output needs a load cell, and a key, statement or
+connection that the reader does not know is an error.
 
-At transistor level (``decks/circuit.sp``) each input is a PWL source with the stimulus in the deck text. For the
-settled run each input in turn makes one rise and one fall, in a window of 40 ps plus 20 ps per logic level, doubled
-up to four times until every net lies within 0.5% of VDD of its rail before each edge.
+An output drives a row of ``load_stages`` load cells, at least two: the first on the output through ``load_pin``, each
+next one on the output of the one before through the same pin, and the last one's output left open. A receiver
+whose own output is open draws less Miller charge and makes its driver up to 1.1 ps faster at T of 2 to 3 ps, so the
+load cell that the output drives is itself loaded.
+
+At transistor level (``decks/circuit.sp``) each input is a PWL source with the stimulus in the deck text. Each edge
+is a straight ramp from rail to rail over the slew divided by 0.8, centred on its 50% time. Where the ramps of two
+neighbouring edges of one input overlap, both are cut halfway between their 50% times, so every crossing stays on
+its time and a narrow pulse turns back short of the rail. Edges must strictly increase in time and alternate in
+level, and no ramp may start before 5 ps. For the settled run each input in turn makes one rise and one fall, in a
+window of 40 ps plus 20 ps per logic level, doubled up to four times until every net lies within 0.5% of VDD of its
+rail before each edge.
+
+Glitch runs
+-----------
+
+``cuvol circuits --config config/ci.toml`` runs every case of ``circuits.cases`` at transistor level through the
+session layer and holds what each gate of a measured cell does against the delay-function file. It writes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Content
+   * - ``build/circuits/CASE.csv``
+     - every VDD/2 crossing of every net: ``net``, ``time_ps``, ``direction`` (``rise`` or ``fall``)
+   * - ``build/circuits/CASE_pairs.csv``
+     - every input crossing of every measured gate, with its T, delay, the reference's delay and the error, the
+       input's extreme after it, and whether it is a runt or cancelled
+   * - ``build/reports/circuits.md``
+     - the steps, the figures of every gate, the cancelled pulses in the window and the stage edges
+
+The figures gate nothing yet. The command fails when a run fails, when a crossing cannot be paired, and when a gate
+has no arc, condition or settled delay to be held against.
+
+Step
+~~~~
+
+A case runs at the largest step of ``circuits.steps_ps`` (0.25, 0.125 and 0.0625 ps) at which its slice holds every
+crossing within 0.05 ps of a ten times finer step, in count and direction too. The slice holds, for each input and
+pulse direction, the narrowest pulse that reaches every primary output and the widest that does not, each alone
+after a settled start. A whole run at the coarsest step finds them, and a case whose step is finer runs whole again
+at that step. A case with no pulse that reaches the outputs fails. PWL corners are kept off the step grid of every
+run.
+
+Pairs
+~~~~~
+
+For every input crossing of a gate, T runs from the gate's previous output crossing and the delay to the output
+crossing that the input crossing caused. An output crossing of the right direction belongs to the earliest unpaired
+input crossing before it, as long as it comes before the input crossing after next; otherwise that input crossing
+and the next one form a cancelled pulse. An output crossing that no input crossing caused, an input crossing left
+with neither, and crossings out of order or of the wrong direction fail. The first input crossing of a gate has no
+T. Each pair keeps the input's extreme between its crossing and the next, and an extreme within 20% of VDD of the
+threshold marks a runt.
+
+Reference
+~~~~~~~~~
+
+A gate is held against the written channel of its arc at its own condition: the input slew of its net in the case's
+settled run (as ``cuvol check cases`` takes it, at the delay functions' step), and for each output edge the sum of
+its fanout pins' delay-equivalent loads of that edge. Where the file leaves the arc out, the gate is held against
+the fitted channel of the arc's measured cases condition (see Off-grid conditions), with the delays of each edge
+moved by the gate's own settled delay less the condition's; the edges stay where they were measured. The nearest
+grid condition is never used: at the NOR2xp33_R gates its settled delays are 1.3 and 1.9 ps shorter than the gates',
+more than the errors to be measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Taken over
+   * - error for T below 5 ps and at 5 ps or more: count, worst and rms
+     - pairs that the gate passed, with a T and no runt; the error is the reference's delay less the gate's
+   * - reference cancels
+     - pairs that the gate passed where the reference cancels
+   * - runts
+     - runt pairs that the gate passed, and the largest of their delays beyond the gate's settled delay
+   * - cancelled, in window
+     - pulses that the gate cancelled, and those whose T in the replayer's frame is at or above the reference's edge
+   * - kept below the edge
+     - pulses that the gate kept, whose second crossing comes within three settled delays of the first one's output
+       crossing, with a replayer-frame T below the reference's edge
+
+The replayer's frame places the first output edge of a pulse at the gate's settled delay, as a channel does for a
+pulse that follows a settled state: T = t(second input crossing) − t(first input crossing) − δ∞. A replayer keeps
+every pulse above the reference's edge in that frame, so the pulses in the window are those that it cannot count
+right.
+
+Stage edges
+~~~~~~~~~~~
+
+For each stage of ``circuits.edges`` and each output edge, the case's own pulses give a bracket of source widths, the
+widest pulse that the stage cancels and the narrowest it passes. Runs of eight pulses of that polarity alone, one
+settle window apart, at the case's step, then narrow the bracket until the replayer-frame T of the widest cancelled
+and the narrowest passed pulse lie within 0.02 ps, in at most eight runs. A pulse that passes below a cancelled one
+is counted as noise. The report gives the narrowest passed pulse's measured T, its output width and input extreme,
+its first output edge beyond the settled delay, and the reference's edge. Its measured T approaches the edge as the
+square root of the width offset and carries the step's error there, so the output width says how near it came.
 
 Checks
 ------

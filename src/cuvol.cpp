@@ -10,6 +10,7 @@
 #include "check/device_check.h"
 #include "check/judge.h"
 #include "check/own_checks.h"
+#include "circuits/glitch.h"
 #include "circuits/operating.h"
 #include "devices/sweep.h"
 #include "error.h"
@@ -185,6 +186,33 @@ int extract_delay_functions(const Options& options)
     return 0;
 }
 
+int run_circuits(const Options& options)
+{
+    auto started = std::chrono::steady_clock::now();
+    measure::Config config = measure::read_config(options.config);
+    if (config.circuits.cases.empty())
+        throw Error(options.config.string() + " names no circuit case");
+    if (config.delay_functions.cells.empty())
+        throw Error(options.config.string() + " measures no delay functions, so no gate can be compared");
+    measure::Setup setup = make_setup(options, config);
+    std::vector<circuits::CaseResult> cases = circuits::run_circuits(setup, config, self());
+
+    for (const circuits::CaseResult& result : cases) {
+        fs::path crossings = options.build / "circuits" / (result.name + ".csv");
+        write_atomically(crossings, circuits::crossings_csv(result));
+        std::cout << "wrote " << crossings.string() << "\n";
+        fs::path pairs = options.build / "circuits" / (result.name + "_pairs.csv");
+        write_atomically(pairs, circuits::pairs_csv(result));
+        std::cout << "wrote " << pairs.string() << "\n";
+    }
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    fs::path report = options.build / "reports" / "circuits.md";
+    std::string text = circuits::circuits_report(options.config.string(), cases, wall);
+    write_atomically(report, text);
+    std::cout << text << "wrote " << report.string() << "\n";
+    return 0;
+}
+
 int finish(const std::string& check, const std::vector<check::Item>& items, const Options& options)
 {
     check::Pending pending = check::Pending::read(options.pending);
@@ -292,6 +320,10 @@ int main(int argc, char** argv)
     auto* delayfn_command = app.add_subcommand("delayfn", "measure delay-function points and delay-equivalent pin loads");
     delayfn_command->add_option("--config", options.config)->capture_default_str();
 
+    auto* circuits_command =
+        app.add_subcommand("circuits", "glitch runs of the circuit cases at transistor level and the pairs their gates see");
+    circuits_command->add_option("--config", options.config)->capture_default_str();
+
     auto* check_command = app.add_subcommand("check", "the project's own checks");
     check_command->require_subcommand(1);
     auto* steps = check_command->add_subcommand("steps", "crossing times against a ten times finer step");
@@ -325,6 +357,8 @@ int main(int argc, char** argv)
             return characterise_devices(options);
         if (*delayfn_command)
             return extract_delay_functions(options);
+        if (*circuits_command)
+            return run_circuits(options);
         if (*device_check)
             return check_devices(options);
         if (*case_check)

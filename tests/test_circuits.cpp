@@ -267,9 +267,11 @@ TEST(CaseFiles, EveryCommittedCaseReads)
     std::vector<std::string> names;
     for (const circuits::Case& source : cases)
         names.push_back(source.name);
-    EXPECT_EQ(names, (std::vector<std::string>{"inv_chain_l", "inv_chain_r", "inv_chain_sl", "nand_nor_chain_r"}));
+    EXPECT_EQ(names, (std::vector<std::string>{"inv_chain_clear_r", "inv_chain_l", "inv_chain_r", "inv_chain_sl",
+                                               "nand_nor_chain_r"}));
 
-    std::map<std::string, std::string> flavours = {{"inv_chain_l", "L"}, {"inv_chain_r", "R"}, {"inv_chain_sl", "SL"}};
+    std::map<std::string, std::string> flavours = {
+        {"inv_chain_clear_r", "R"}, {"inv_chain_l", "L"}, {"inv_chain_r", "R"}, {"inv_chain_sl", "SL"}};
     for (const circuits::Case& source : cases) {
         SCOPED_TRACE(source.name);
         EXPECT_EQ(source.module.name, source.name);
@@ -295,6 +297,8 @@ TEST(CaseFiles, StimuliAreDecayingGlitchTrains)
     const double settled_width = 300;
     for (const circuits::Case& source : circuits::read_cases(circuit_cases)) {
         SCOPED_TRACE(source.name);
+        if (source.name == "inv_chain_clear_r")
+            continue;
         const circuits::Stimulus& stimulus = source.stimulus("a");
         EXPECT_DOUBLE_EQ(stimulus.slew, 5);
         EXPECT_EQ(stimulus.initial, 0);
@@ -322,6 +326,25 @@ TEST(CaseFiles, StimuliAreDecayingGlitchTrains)
                 EXPECT_LT(list[i], list[i - 1]);
         }
     }
+}
+
+TEST(CaseFiles, ClearChainKeepsItsPulsesApart)
+{
+    circuits::Case source = circuits::read_case(circuit_cases / "inv_chain_clear_r.toml");
+    const std::vector<circuits::Edge>& edges = source.stimulus("a").edges;
+    std::map<int, std::vector<double>> widths;
+    for (std::size_t i = 1; i < edges.size(); ++i) {
+        double gap = edges[i].time - edges[i - 1].time;
+        if (gap < 300)
+            widths[edges[i - 1].level].push_back(gap);
+    }
+
+    // wide pulses that every stage passes and narrow ones that the first stage cancels, nothing between
+    for (int level : {0, 1}) {
+        SCOPED_TRACE(level ? "positive" : "negative");
+        EXPECT_EQ(widths[level], (std::vector<double>{100, 40, 20, 2.5, 1.5}));
+    }
+    EXPECT_EQ(source.loads.at(0).stages, 2);
 }
 
 // net view

@@ -164,3 +164,28 @@ TEST(Config, DelayFunctionGridThatDoesNotIncreaseOrLacksALoadAxisFails)
     fails("INVx2_ASAP7_75t_R = [0.2", "NAND2xp33_ASAP7_75t_R = [0.2", "delayfn.loads_ff.INVx2_ASAP7_75t_R");
     fails("max_step_ps = 0.25", "max_step_ps = 0.0", "must be positive");
 }
+
+TEST(Config, CircuitStepsRunCoarsestFirst)
+{
+    ScratchFolder folder;
+    std::string circuits = "\n[circuits]\ncases = [\"inv_chain_r\"]\nsteps_ps = [0.25, 0.125]\nedges = [\"inv_chain_r/g5\"]\n";
+    spill(folder.path() / "circuits.toml", complete + circuits);
+    measure::Config config = measure::read_config(folder.path() / "circuits.toml");
+    EXPECT_EQ(config.circuits.cases, std::vector<std::string>({"inv_chain_r"}));
+    EXPECT_EQ(config.circuits.steps, std::vector<double>({0.25, 0.125}));
+    EXPECT_EQ(config.circuits.edges, std::vector<std::string>({"inv_chain_r/g5"}));
+
+    spill(folder.path() / "rising.toml", complete + "\n[circuits]\ncases = [\"inv_chain_r\"]\nsteps_ps = [0.125, 0.25]\n");
+    EXPECT_TRUE(contains(error_of([&] { measure::read_config(folder.path() / "rising.toml"); }), "strictly decreasing"));
+    spill(folder.path() / "zero.toml", complete + "\n[circuits]\ncases = [\"inv_chain_r\"]\nsteps_ps = [0.25, 0]\n");
+    EXPECT_TRUE(contains(error_of([&] { measure::read_config(folder.path() / "zero.toml"); }), "strictly decreasing"));
+    spill(folder.path() / "none.toml", complete + "\n[circuits]\ncases = [\"inv_chain_r\"]\nsteps_ps = []\n");
+    EXPECT_TRUE(contains(error_of([&] { measure::read_config(folder.path() / "none.toml"); }), "circuits.steps_ps"));
+    spill(folder.path() / "stage.toml",
+          complete + "\n[circuits]\ncases = [\"inv_chain_r\"]\nsteps_ps = [0.25]\nedges = [\"g5\"]\n");
+    EXPECT_TRUE(contains(error_of([&] { measure::read_config(folder.path() / "stage.toml"); }), "CASE/INSTANCE"));
+    spill(folder.path() / "cases.toml", complete + "\n[circuits]\nsteps_ps = [0.25]\n");
+    EXPECT_TRUE(contains(error_of([&] { measure::read_config(folder.path() / "cases.toml"); }), "circuits.cases"));
+
+    EXPECT_TRUE(measure::read_config(std::filesystem::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml").circuits.steps.size() > 0);
+}

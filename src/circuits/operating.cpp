@@ -15,11 +15,17 @@ CaseOperation operate_cases(const measure::Setup& setup, const std::vector<std::
                             const std::map<std::string, std::vector<measure::PinLoad>>& pins, const fs::path& cases,
                             const fs::path& executable)
 {
-    std::vector<Case> sources = read_cases(cases);
     std::vector<Circuit> prepared;
-    for (const Case& source : sources)
+    for (const Case& source : read_cases(cases))
         prepared.push_back(prepare_circuit(setup, source));
-    std::vector<std::vector<NetSlew>> slews = settled_slews(setup, prepared, executable);
+    return operate_circuits(setup, cells, pins, prepared, executable);
+}
+
+CaseOperation operate_circuits(const measure::Setup& setup, const std::vector<std::string>& cells,
+                               const std::map<std::string, std::vector<measure::PinLoad>>& pins,
+                               const std::vector<Circuit>& prepared, const fs::path& executable)
+{
+    std::vector<SettledMeasure> settled = settled_runs(setup, prepared, executable);
 
     auto pin_load = [&](const Pin& pin) {
         auto cell = pins.find(pin.cell);
@@ -37,7 +43,7 @@ CaseOperation operate_cases(const measure::Setup& setup, const std::vector<std::
     for (std::size_t c = 0; c < prepared.size(); ++c) {
         const Circuit& circuit = prepared[c];
         std::map<std::string, const NetSlew*> net_slews;
-        for (const NetSlew& slew : slews[c])
+        for (const NetSlew& slew : settled[c].slews)
             net_slews[slew.net] = &slew;
 
         for (const Net& net : circuit.view.nets) {
@@ -45,15 +51,15 @@ CaseOperation operate_cases(const measure::Setup& setup, const std::vector<std::
                 if (receiver.load)
                     continue;
                 if (std::find(cells.begin(), cells.end(), receiver.cell) == cells.end()) {
-                    skipped.insert(sources[c].name + "/" + receiver.instance + " (" + receiver.cell + ")");
+                    skipped.insert(circuit.source.name + "/" + receiver.instance + " (" + receiver.cell + ")");
                     continue;
                 }
                 auto slew = net_slews.find(net.name);
                 if (slew == net_slews.end())
-                    throw Error(sources[c].name + ": net " + net.name + " has no settled slew");
+                    throw Error(circuit.source.name + ": net " + net.name + " has no settled slew");
 
                 GateOperation gate;
-                gate.case_name = sources[c].name;
+                gate.case_name = circuit.source.name;
                 gate.instance = receiver.instance;
                 gate.cell = receiver.cell;
                 gate.pin = receiver.pin;
@@ -70,7 +76,13 @@ CaseOperation operate_cases(const measure::Setup& setup, const std::vector<std::
                     }
                 }
                 if (!found)
-                    throw Error(sources[c].name + "/" + receiver.instance + " drives no net");
+                    throw Error(circuit.source.name + "/" + receiver.instance + " drives no net");
+                for (const GateDelay& delay : settled[c].delays) {
+                    if (delay.instance == receiver.instance && delay.pin == receiver.pin) {
+                        gate.settled_rise = delay.rise;
+                        gate.settled_fall = delay.fall;
+                    }
+                }
                 operation.gates.push_back(gate);
             }
         }

@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "circuits/reference.h"
 #include "measure/config.h"
 #include "measure/delay_function.h"
 
@@ -19,6 +20,9 @@ struct GateOperation {
     double slew = 0;
     double rise_load = 0;
     double fall_load = 0;
+    // the gate's own delays in the settled run, per output edge
+    double settled_rise = 0;
+    double settled_fall = 0;
 };
 
 struct CaseOperation {
@@ -29,6 +33,10 @@ struct CaseOperation {
 CaseOperation operate_cases(const measure::Setup& setup, const std::vector<std::string>& cells,
                             const std::map<std::string, std::vector<measure::PinLoad>>& pins,
                             const std::filesystem::path& cases, const std::filesystem::path& executable);
+
+CaseOperation operate_circuits(const measure::Setup& setup, const std::vector<std::string>& cells,
+                               const std::map<std::string, std::vector<measure::PinLoad>>& pins,
+                               const std::vector<Circuit>& circuits, const std::filesystem::path& executable);
 
 // the median slew and load of the gates of a cell's pin, or of the cell's gates where no gate uses the pin
 measure::OffGridCondition most_used(const std::vector<GateOperation>& gates, const std::string& cell,

@@ -471,6 +471,7 @@ SettledMeasure measure_settled(const Circuit& circuit, double window, double max
     double lower = header.slew_lower_rise / 100 * vdd;
     double upper = header.slew_upper_rise / 100 * vdd;
     std::set<std::string> switched;
+    std::vector<std::map<std::string, session::Crossing>> middles(plan.edges.size());
     for (std::size_t e = 0; e < plan.edges.size(); e += 2) {
         const std::string& input = plan.edges[e].input;
         std::map<std::string, NetSlew> found;
@@ -493,6 +494,7 @@ SettledMeasure measure_settled(const Circuit& circuit, double window, double max
                     throw Error(where + ": net " + net + " crosses VDD/2 " + std::to_string(count) + " times on the " +
                                 edge_name + ", not once");
                 int direction = after > before ? 1 : -1;
+                middles[k][net] = *result.trace(vector, middle_threshold(circuit)).first(direction, from, to);
                 const session::Crossing* low = result.trace(vector, lower).first(direction, from, to);
                 const session::Crossing* high = result.trace(vector, upper).first(direction, from, to);
                 if (!low || !high)
@@ -519,6 +521,41 @@ SettledMeasure measure_settled(const Circuit& circuit, double window, double max
         if (!switched.count(net))
             throw Error(where + ": net " + net + " does not switch when any single input toggles");
     }
+
+    // gate delays on the edges where one input of the gate switches
+    for (const Instance& instance : circuit.source.module.instances) {
+        const kit::KitCell& cell = circuit.cells.at(instance.cell);
+        GateDelay delay{instance.name, "", 0, 0};
+        std::string output;
+        for (const Connection& connection : instance.connections) {
+            if (connection.pin == cell.output)
+                output = connection.net;
+        }
+        for (const std::map<std::string, session::Crossing>& edge : middles) {
+            auto out = edge.find(output);
+            if (out == edge.end())
+                continue;
+            const Connection* moved = nullptr;
+            int count = 0;
+            for (const Connection& connection : instance.connections) {
+                if (connection.pin != cell.output && edge.count(connection.net)) {
+                    moved = &connection;
+                    ++count;
+                }
+            }
+            if (count != 1)
+                continue;
+            if (!delay.pin.empty() && delay.pin != moved->pin)
+                continue;
+            delay.pin = moved->pin;
+            double value = out->second.time - edge.at(moved->net).time;
+            double& slot = out->second.direction > 0 ? delay.rise : delay.fall;
+            if (slot == 0)
+                slot = value;
+        }
+        if (delay.rise > 0 && delay.fall > 0)
+            measure.delays.push_back(delay);
+    }
     measure.settled = true;
     return measure;
 }
@@ -531,6 +568,15 @@ std::vector<NetSlew> settled_slews(const measure::Setup& setup, const Case& sour
 std::vector<std::vector<NetSlew>> settled_slews(const measure::Setup& setup, const std::vector<Circuit>& circuits,
                                                 const fs::path& executable, std::vector<double> windows)
 {
+    std::vector<std::vector<NetSlew>> slews;
+    for (const SettledMeasure& measure : settled_runs(setup, circuits, executable, windows))
+        slews.push_back(measure.slews);
+    return slews;
+}
+
+std::vector<SettledMeasure> settled_runs(const measure::Setup& setup, const std::vector<Circuit>& circuits,
+                                         const fs::path& executable, std::vector<double> windows)
+{
     if (windows.empty()) {
         for (const Circuit& circuit : circuits)
             windows.push_back(first_window(circuit));
@@ -540,7 +586,7 @@ std::vector<std::vector<NetSlew>> settled_slews(const measure::Setup& setup, con
 
     session::PoolOptions options = measure::pool_options(setup, executable);
     double max_step = setup.max_step;
-    std::vector<std::vector<NetSlew>> slews(circuits.size());
+    std::vector<SettledMeasure> measures(circuits.size());
     std::vector<std::string> problems(circuits.size());
     std::vector<std::size_t> open(circuits.size());
     for (std::size_t i = 0; i < circuits.size(); ++i)
@@ -557,7 +603,7 @@ std::vector<std::vector<NetSlew>> settled_slews(const measure::Setup& setup, con
             std::size_t i = open[j];
             SettledMeasure measure = measure_settled(circuits[i], windows[i], max_step, results[j]);
             if (measure.settled) {
-                slews[i] = measure.slews;
+                measures[i] = measure;
             } else {
                 problems[i] = measure.problem;
                 windows[i] *= 2;
@@ -569,7 +615,7 @@ std::vector<std::vector<NetSlew>> settled_slews(const measure::Setup& setup, con
     if (!open.empty())
         throw Error("case " + circuits[open.front()].source.name + ": not settled after " +
                     std::to_string(settle_rounds) + " windows: " + problems[open.front()]);
-    return slews;
+    return measures;
 }
 
 }

@@ -74,14 +74,25 @@ struct NetSlew {
     double fall = 0;
 };
 
+// settled delay of a gate from its one switching input, per output edge
+struct GateDelay {
+    std::string instance;
+    std::string pin;
+    double rise = 0;
+    double fall = 0;
+};
+
 struct SettledMeasure {
     bool settled = false;
     std::string problem;
     std::vector<NetSlew> slews;
+    std::vector<GateDelay> delays;
 };
 
 SettledMeasure measure_settled(const Circuit& circuit, double window, double max_step, const session::Result& result);
 
+std::vector<SettledMeasure> settled_runs(const measure::Setup& setup, const std::vector<Circuit>& circuits,
+                                         const std::filesystem::path& executable, std::vector<double> windows = {});
 std::vector<NetSlew> settled_slews(const measure::Setup& setup, const Case& source,
                                    const std::filesystem::path& executable);
 std::vector<std::vector<NetSlew>> settled_slews(const measure::Setup& setup, const std::vector<Circuit>& circuits,

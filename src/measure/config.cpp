@@ -123,6 +123,26 @@ Config read_config(const std::filesystem::path& path)
         if (!(delay.max_step > 0) || !(delay.driver_slew > 0))
             throw Error("delayfn.max_step_ps and delayfn.driver_slew_ps must be positive");
     }
+
+    if (root["circuits"]) {
+        CircuitsConfig& circuits = config.circuits;
+        circuits.cases = name_list(root["circuits"]["cases"], "circuits.cases");
+        circuits.steps = number_list(root["circuits"]["steps_ps"], "circuits.steps_ps");
+        if (circuits.steps.empty())
+            throw Error("configuration lists no circuits.steps_ps");
+        for (std::size_t i = 0; i < circuits.steps.size(); ++i) {
+            if (!(circuits.steps[i] > 0) || (i > 0 && !(circuits.steps[i] < circuits.steps[i - 1])))
+                throw Error("configuration list circuits.steps_ps must be positive and strictly decreasing");
+        }
+        if (root["circuits"]["edges"])
+            circuits.edges = name_list(root["circuits"]["edges"], "circuits.edges");
+        for (const std::string& edge : circuits.edges) {
+            std::size_t slash = edge.find('/');
+            if (slash == std::string::npos || slash == 0 || slash + 1 == edge.size() ||
+                edge.find('/', slash + 1) != std::string::npos)
+                throw Error("circuits.edges entry " + edge + " is not CASE/INSTANCE");
+        }
+    }
     return config;
 }
 

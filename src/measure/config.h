@@ -33,6 +33,14 @@ struct DelayFunctionConfig {
     unsigned held_out_seed = 2;
 };
 
+struct CircuitsConfig {
+    std::vector<std::string> cases;
+    // candidate maximum steps of the glitch runs, coarsest first
+    std::vector<double> steps;
+    // CASE/INSTANCE of the stages whose own cancellation edge is bisected
+    std::vector<std::string> edges;
+};
+
 struct Config {
     std::filesystem::path path;
     std::string kit;
@@ -44,6 +52,7 @@ struct Config {
     int workers_runs = 0;
     std::vector<std::string> devices;
     DelayFunctionConfig delay_functions;
+    CircuitsConfig circuits;
 };
 
 struct Setup {

@@ -84,20 +84,22 @@ fit::Waveform waveform_of(const measure::DirectionPoints& direction)
     return {measure::waveform_levels, direction.waveform};
 }
 
+std::unique_ptr<fit::Channel> family_channel(const ArcAt& at, const std::string& family)
+{
+    if (family == "exp")
+        return std::make_unique<fit::ExpChannel>(at.exp);
+    if (family == "waveform")
+        return std::make_unique<fit::WaveformChannel>(at.waveform_rise, at.waveform_fall, at.waveform_delay_pure);
+    if (family == "fitted")
+        return std::make_unique<fit::WaveformChannel>(at.fitted_rise, at.fitted_fall, at.fitted_delay_pure);
+    throw Error("unknown family " + family);
+}
+
 FamilyVerdict judge_family(const ArcModel& model, const std::string& family, const measure::ConditionPoints& direct)
 {
     FamilyVerdict verdict;
     try {
-        ArcAt at = arc_at(model, direct.slew, direct.load);
-        std::unique_ptr<fit::Channel> channel;
-        if (family == "exp")
-            channel = std::make_unique<fit::ExpChannel>(at.exp);
-        else if (family == "waveform")
-            channel = std::make_unique<fit::WaveformChannel>(at.waveform_rise, at.waveform_fall, at.waveform_delay_pure);
-        else if (family == "fitted")
-            channel = std::make_unique<fit::WaveformChannel>(at.fitted_rise, at.fitted_fall, at.fitted_delay_pure);
-        else
-            throw Error("unknown family " + family);
+        std::unique_ptr<fit::Channel> channel = family_channel(arc_at(model, direct.slew, direct.load), family);
         verdict.figures = fit::judge_channel(*channel, direct_of(direct.rise), direct_of(direct.fall));
         verdict.judged = true;
         verdict.pass = fit::passes(verdict.figures);

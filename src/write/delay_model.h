@@ -1,5 +1,6 @@
 #pragma once
 
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -21,6 +22,9 @@ struct FamilyVerdict {
     fit::Figures figures;
     bool pass = false;
 };
+
+// the channel of a family at one condition of an arc
+std::unique_ptr<fit::Channel> family_channel(const ArcAt& at, const std::string& family);
 
 // one family at one condition, from the model's tables as a reader sees them
 FamilyVerdict judge_family(const ArcModel& model, const std::string& family, const measure::ConditionPoints& direct);

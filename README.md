@@ -13,7 +13,8 @@ kit is copied: the kit's Liberty supplies only its header, its index grids and e
 | command | does |
 |---|---|
 | `make library` | installs what is missing, builds, sweeps the device tables, characterises the cells of `config/ci.toml` (or `CONFIG=...`), measures their delay-function points and fits them; writes `build/devices/DEVICE.json`, `build/lib/tt/CELL.lib`, `build/delayfn/points/tt/CELL.json`, the delay-function files `build/delayfn/tt/CELL.json` and the reports `build/reports/devices.md`, `settled.md`, `delayfn_points.md` and `delayfn.md` |
-| `make check` | `make library`, then the unit tests, `cuvol check workers`, `cuvol check steps`, `cuvol check devices`, `cuvol check cases`, `cuvol check delayfn` and `signoff run signoff/cuvol.toml`; prints `signoff/pending` |
+| `make check` | `make library`, then the unit tests, `cuvol check workers`, `cuvol check steps`, `cuvol check devices`, `cuvol check cases`, `cuvol check delayfn`, `cuvol circuits` and `signoff run signoff/cuvol.toml`; prints `signoff/pending` |
+| `cuvol circuits` | runs the glitch trains of the cases in `circuits.cases` at transistor level and holds the (T, δ) pairs of every measured gate against the delay-function file; writes `build/circuits/CASE.csv`, `build/circuits/CASE_pairs.csv` and `build/reports/circuits.md` |
 | `make fault`, `make fault-check` | used by signoff's planted faults: build the patched copy into `fault/` and judge its delay-function writer on the sample's points, beside the clean build's figures, and on synthetic points |
 
 `make check` is the test command, and `.ci/run` runs it on a clean clone with an empty HOME. Set `CUVOL_JOBS` to
@@ -49,7 +50,7 @@ library or one of the tools is missing.
 | `src/devices/` | device sweeps, table files and the interpolator |
 | `src/measure/` | run configuration, settled tables, delay-function pulse trains and delay-equivalent pin loads |
 | `src/fit/` | exp, waveform and fitted channels, Levenberg-Marquardt fits, the monotone interpolant and their judgement |
-| `src/circuits/` | circuit cases: structural Verilog, stimulus, transistor-level runs and the conditions of their gates |
+| `src/circuits/` | circuit cases: structural Verilog, stimulus, transistor-level runs, the conditions of their gates, the pairs their gates see and the stage edges |
 | `src/write/` | Liberty writer, delay-function points and delay-function files, reports |
 | `src/check/` | own checks and the comparison with the list of open items |
 | `decks/` | SPICE deck templates |

@@ -1,10 +1,11 @@
 Design review
 =============
 
-Four sets of failing cases were raised against the design. The first came from real ASAP7 R cells run through
+Five sets of failing cases were raised against the design. The first came from real ASAP7 R cells run through
 ngspice 45, the second from reading the design and the specification alone, the third from building the
-delay-function extraction, and the fourth from fitting its points, including one case (V4) of a later review of
-the fitted family. Each row gives the failing case, its severity, the fix, and the test or run that covers
+delay-function extraction, the fourth from fitting its points, including one case (V4) of a later review of the
+fitted family, and the fifth from the cases' glitch runs at transistor level, with two cases (W4, W5) of a review
+of the testbench in a circuit's context. Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. Where the part is not built yet, the row says so and names its row in ``signoff/pending``.
 
 First review
@@ -275,3 +276,77 @@ These cases were found while the two families were fitted to the points of INVx2
      - The window columns of ``build/reports/delayfn.md``; the reader test
        ``DelayFileErrors.FittedArcWhoseEdgesAreMissingOrMissThePureDelay``. The replayer's count is not built
        (``brief:replayer``).
+
+Circuits at transistor level
+----------------------------
+
+These cases come from building ``cuvol circuits`` and from its run in ``.ci/run`` on a clean clone of commit
+``c8afd4a``, unless a row says otherwise. W4 and W5 were raised by the review of the testbench in a circuit's context,
+which read the design and ran the ngspice program.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W4
+     - In the replayer's frame, which places a pulse's first output edge at the settled delay, a chain stage
+       cancels pulses up to about +1.1 ps, while the channel's edge lies at −0.7 to −0.6 ps. Every pulse that a
+       stage cancels between the two is kept by a replayer, so ``inv_chain_r`` cannot give equal transition counts
+       by construction, and a listed miss there would hide the planted replayer fault.
+     - A gate that cannot pass, and a fault that it would hide
+     - ``cuvol circuits`` counts the cancelled pulses in that window per gate and case: 4 of the 9 pulses that
+       the stages of ``inv_chain_r`` cancel, and 2 of 6 in ``nand_nor_chain_r``. ``inv_chain_clear_r`` keeps
+       every pulse clear of the window (none of its 4 cancelled pulses is in it, the nearest 1.32 ps below the
+       edge) and is the case that the replayer fault is to be judged on. A listed case's clean figures per net
+       need the replayer.
+     - The window table of ``build/reports/circuits.md``; ``CaseFiles.ClearChainKeepsItsPulsesApart``. The
+       replayer, its fault and its per-net figures are not built (``brief:replayer``, ``brief:circuits``,
+       ``fault:replayer-keeps-cancelled``).
+   * - W5
+     - Comparing a gate with the nearest grid condition measures grid distance: the NOR2xp33_R gates sit at 12.6
+       to 14.5 ps and 0.22 to 0.27 fF, where the nearest grid condition's settled delays are 1.3 and 1.9 ps
+       shorter. The case run brackets a stage's own edge only within 2 to 6 ps.
+     - Figures that measure the grid, not the model
+     - A gate is held against the written channel at its own condition, each edge at its own load, or, where the
+       arc is left out (NOR2xp33_R A), against the fitted channel of the arc's cases condition with each edge moved
+       by the difference of settled delays. The stage edges of ``inv_chain_r`` g5 and ``nand_nor_chain_r`` g4 are
+       bisected on pulses alone until the replayer-frame bracket is under 0.02 ps.
+     - ``GlitchReference.*`` (hand calculations on a linear table and on a cases condition), ``GlitchEdges.*``; the
+       stage-edge table of the report.
+   * - C1
+     - At a 0.25 ps step the slice of ``nand_nor_chain_r`` moved a crossing of y by 0.113 ps against
+       0.025 ps, while ``inv_chain_r``'s slice held within 0.015 ps.
+     - Crossings off by more than the 0.05 ps the comparison needs
+     - The step is chosen per case, coarsest first: ``nand_nor_chain_r`` runs at 0.125 ps (0.043 ps against
+       0.0125 ps), the INVx2_R chains at 0.25 ps.
+     - ``GlitchSteps.WorstDifferenceDecidesAndCountsMustAgree``; the step table of the report.
+   * - C2
+     - With one load inverter whose output was open, the last stage of ``inv_chain_r`` came out 2.35 ps faster
+       than its channel at T of 3 to 3.6 ps, against 1.2 to 1.3 ps at the other stages (run of the working tree
+       before the load rows, ``CUVOL_JOBS=4``).
+     - A figure that measures the case's load, not the gate
+     - Each output drives a row of ``load_stages`` load cells, two in every case, so the stated load cell is
+       itself loaded. The same stage now gives 1.29 ps at T below 5 ps.
+     - ``CaseFile.LoadStagesAreRequired``, ``CircuitDeck.InverterChainDeckAndJobs``.
+   * - C3
+     - No gate of the three cases passes a runt: every input pulse whose extreme stays within 20% of VDD of the
+       threshold is cancelled by the gate it reaches, so the runt figure of the pairs is empty. The first output
+       edge's delay beyond the settled delay shows at the stage edges instead.
+     - A figure with nothing to measure in these trains
+     - The stage-edge table gives the narrowest passed pulse's first output edge beyond the settled delay: 1.68 and 1.82
+       ps (falling and rising) at ``inv_chain_r`` g5 and 3.79 and 2.98 ps at ``nand_nor_chain_r`` g4.
+     - The stage-edge table of the report.
+   * - C4
+     - Near a stage's edge the narrowest passed pulse's measured T carries the step: at ``inv_chain_r`` g5,
+       falling, its output pulse is 0.314 ps wide at 0.25 ps and its T lies 0.171 ps above the channel's
+       edge, while the rising edge's narrowest passed pulse, 0.072 ps wide, lies within 0.001 ps.
+     - Stage edges in measured T known only to about the step
+     - The bisection closes on the replayer-frame T, which is smooth in the width, and the report gives the
+       output width beside the measured T. Placing the edge at a step that holds is the subject of
+       ``steps:`` rows.
+     - The stage-edge table of the report.

@@ -10,7 +10,9 @@ of commit ``83d731b``, on 2026-12-20, with ``CUVOL_JOBS=2`` on two cores, and ar
 all three families, the off-grid conditions, the second simulations of the delay functions and the planted faults of
 the delay-function writer come from ``.ci/run`` on a clean clone of commit ``f8c52f5``, on 2026-12-20, with
 ``CUVOL_JOBS=2`` on two cores, and are read from ``build/reports/delayfn.md``, the output of ``cuvol check delayfn``
-and of the unit tests, and the fault logs under ``build/signoff/cuvol/faults/`` of that run.
+and of the unit tests, and the fault logs under ``build/signoff/cuvol/faults/`` of that run. The circuits at
+transistor level come from ``.ci/run`` on a clean clone of commit ``c8afd4a``, on 2026-12-20, with
+``CUVOL_JOBS=2`` on two cores, read from ``build/reports/circuits.md`` of that run.
 
 Settled tables against ngspice
 ------------------------------
@@ -409,6 +411,134 @@ signoff's ``faults`` check passed both planted writer faults, each now caught on
   time constants the patch exchanges too, at every grid condition. The writer test's fitted NOR2xp33_R arc fails
   ``table`` and ``held-out`` as well.
 
+Circuits at transistor level
+----------------------------
+
+``cuvol circuits`` ran the three R cases of ``config/ci.toml``. Each case ran at the coarsest step whose slice held
+every crossing within 0.05 ps of a ten times finer step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Slice pulses (ps)
+     - Worst difference on the slice (ps)
+     - Step (ps)
+     - Time points
+     - Core-seconds
+   * - ``inv_chain_r``
+     - +12.5, +11, −13.5, −12.5
+     - 0.015 at 0.25 ps
+     - 0.25
+     - 154,994
+     - 154
+   * - ``inv_chain_clear_r``
+     - +20, +2.5, −20, −2.5
+     - 0.005 at 0.25 ps
+     - 0.25
+     - 93,735
+     - 91
+   * - ``nand_nor_chain_r``
+     - +19, +15, −38, −34
+     - 0.113 at 0.25 ps, 0.043 at 0.125 ps
+     - 0.125
+     - 457,413
+     - 586
+
+Every gate of a measured cell is held against its reference below. The error is the reference's delay less the
+gate's, so the written channels are slower than the gates in a chain, by up to 1.33 ps at T below 5 ps and 1.27 ps
+above in ``inv_chain_r``. The review's probe of the same chain put it at 1.41 and 1.19 ps. The NOR2xp33_R A gates are
+held against the cases condition (13.36 ps, 0.230 fF), moved to their own settled delays, since the file leaves
+that arc out. No gate of the three cases passed a runt, so the runt figure is empty. A probe with the ngspice
+program put about three quarters of the error on the testbench's linear load and the rest on its input's shape,
+which the testbench in a circuit's context is to remove; cuvol has not measured that split.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Gates
+     - Reference
+     - T < 5 ps: pairs, worst, rms
+     - T ≥ 5 ps: pairs, worst, rms
+     - Cancelled, in the window
+   * - ``inv_chain_r``
+     - g1 to g7, INVx2_R A
+     - written channel (fitted)
+     - 26, 1.332, 1.01 to 1.25
+     - 263, 1.270, 0.27 to 0.51
+     - 9, 4
+   * - ``inv_chain_clear_r``
+     - g1 to g7, INVx2_R A
+     - written channel (fitted)
+     - none
+     - 105, 0.571, 0.05 to 0.38
+     - 4, 0
+   * - ``nand_nor_chain_r``
+     - g4, NOR2xp33_R B
+     - written channel (fitted)
+     - none
+     - 33, 1.313, 0.458
+     - 2, 1
+   * - ``nand_nor_chain_r``
+     - g2 and g6, NOR2xp33_R A
+     - cases condition, shifted (fitted)
+     - 2, 1.493, 0.97 to 1.49
+     - 70, 2.439, 0.78 to 0.81
+     - 4, 1
+
+The worst figure of each row is the largest over its gates, and the rms the range of the gates' own. In
+``inv_chain_clear_r`` every pulse that a stage cancels dies at g1 with a replayer-frame T 1.32 ps or more below the
+channel's edge, and no kept pulse lies below it. The NAND2xp33_R gates of ``nand_nor_chain_r`` are not measured in
+this configuration.
+
+The stage edges were bisected on pulses alone at the case's step, until the replayer-frame T of the narrowest passed
+and the widest cancelled pulse lay within 0.02 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Edge
+     - Measured T (ps)
+     - Output width (ps)
+     - Channel's edge (ps)
+     - Replayer frame (ps)
+     - First edge beyond settled (ps)
+   * - ``inv_chain_r`` g5, INVx2_R A
+     - rise
+     - −0.724
+     - 0.072
+     - −0.722
+     - 1.090 to 1.095
+     - 1.82
+   * -
+     - fall
+     - −0.410
+     - 0.314
+     - −0.581
+     - 1.260 to 1.267
+     - 1.68
+   * - ``nand_nor_chain_r`` g4, NOR2xp33_R B
+     - rise
+     - −1.040
+     - 0.246
+     - −1.060
+     - 1.938 to 1.941
+     - 2.98
+   * -
+     - fall
+     - −0.828
+     - 0.189
+     - −1.411
+     - 2.955 to 2.957
+     - 3.79
+
+In measured T the circuit's rising edges lie within 0.021 ps of the channel's. The falling edges' narrowest passed
+pulses left output pulses of 0.19 to 0.31 ps, so their measured T still carries the step, and lies 0.17 and 0.58 ps
+above the channel's edge. In the replayer's frame the stages cancel up to +1.1 to +3.0 ps, because the first output
+edge of a pulse near the edge comes 1.7 to 3.8 ps after the settled delay.
+
 Run time
 --------
 
@@ -451,4 +581,9 @@ runs on commit ``757f2c6``), unit tests 34 s (264 tests) and 19 writer tests, ``
 ``cuvol check steps`` 26 s, ``cuvol check devices`` 2 s, ``cuvol check cases`` 2 s, ``cuvol check delayfn`` under
 1 s and ``signoff run`` 64 s, of which 59 s were the two faults (each fault build 28 s from the copied ccache). The
 runs are the same 394 decks as on ``757f2c6``. Why each took longer was not traced.
+
+On commit ``c8afd4a`` ``.ci/run`` took 1778 s for ``make check`` on two cores: build 486 s, characterisation 24 s,
+delay functions 574 s, unit tests 116 s (of which about 83 s are the second simulation of the ``inv_chain_r``
+train), ``cuvol check workers`` 8 s, ``cuvol check steps`` 28 s, ``cuvol circuits`` 477 s (831 core-seconds, three
+cases, the slices and four stage-edge searches) and ``signoff run`` 61 s.
 

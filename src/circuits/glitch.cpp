@@ -1,9 +1,7 @@
 #include "circuits/glitch.h"
 
 #include <algorithm>
-#include <chrono>
 #include <cstdio>
-#include <fstream>
 #include <set>
 #include <sstream>
 
@@ -87,16 +85,6 @@ std::vector<CasePulse> case_pulses(const Circuit& circuit, double end)
     return pulses;
 }
 
-int crossings_within(const NetTrace& trace, double from, double to)
-{
-    int count = 0;
-    for (const session::Crossing& crossing : trace.crossings) {
-        if (crossing.time >= from && crossing.time < to)
-            ++count;
-    }
-    return count;
-}
-
 const NetTrace& trace_of(const std::vector<NetTrace>& traces, const std::string& net)
 {
     for (const NetTrace& trace : traces) {
@@ -112,7 +100,7 @@ bool reaches_outputs(const Circuit& circuit, const std::vector<NetTrace>& traces
     for (const Net& net : circuit.view.nets) {
         if (!net.primary_output)
             continue;
-        int count = crossings_within(trace_of(traces, net.name), pulse.first, pulse.end);
+        int count = crossings_within(trace_of(traces, net.name).crossings, pulse.first, pulse.end);
         if (count != 0 && count != 2)
             throw Error("case " + circuit.source.name + ": output " + net.name + " crosses VDD/2 " +
                         std::to_string(count) + " times after the pulse of " + pulse.input + " at " +
@@ -599,14 +587,6 @@ GateReference gate_reference(const CircuitGate& gate, const fs::path& build, con
 
 namespace {
 
-struct Timer {
-    std::chrono::steady_clock::time_point start = std::chrono::steady_clock::now();
-    double seconds() const
-    {
-        return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    }
-};
-
 struct StageTemplate {
     CasePulse passed;
     CasePulse cancelled;
@@ -620,13 +600,13 @@ std::map<int, StageTemplate> stage_templates(const Circuit& circuit, const std::
     const NetTrace& output = trace_of(traces, gate.output_net);
     std::map<int, std::pair<const CasePulse*, const CasePulse*>> found;
     for (const CasePulse& pulse : pulses) {
-        int in = crossings_within(input, pulse.first, pulse.end);
+        int in = crossings_within(input.crossings, pulse.first, pulse.end);
         if (in == 0)
             continue;
         if (in != 2)
             throw Error("case " + circuit.source.name + ": net " + gate.input_net + " crosses " + std::to_string(in) +
                         " times after the pulse at " + number(pulse.first) + " ps");
-        int out = crossings_within(output, pulse.first, pulse.end);
+        int out = crossings_within(output.crossings, pulse.first, pulse.end);
         if (out != 0 && out != 2)
             throw Error("case " + circuit.source.name + ": net " + gate.output_net + " crosses " + std::to_string(out) +
                         " times after the pulse at " + number(pulse.first) + " ps");
@@ -662,48 +642,29 @@ std::map<int, StageTemplate> stage_templates(const Circuit& circuit, const std::
     return templates;
 }
 
+void account(CaseResult& result, const session::Result& run)
+{
+    result.points += run.points;
+    result.seconds += run.seconds;
 }
 
-std::vector<CaseResult> run_circuits(const measure::Setup& setup, const measure::Config& config,
-                                     const fs::path& executable)
+// whole runs at the coarsest step find the slices; a case whose slice needs a finer step runs whole again at it
+void choose_steps(const std::vector<Circuit>& circuits, const std::vector<double>& steps,
+                  const session::PoolOptions& pool, std::vector<CaseResult>& results)
 {
-    const measure::CircuitsConfig& settings = config.circuits;
-    if (settings.cases.empty())
-        throw Error(config.path.string() + " names no circuit case");
-    fs::path folder = setup.root / "tests" / "cases" / "circuits";
-    std::vector<Circuit> circuits;
-    for (const std::string& name : settings.cases)
-        circuits.push_back(prepare_circuit(setup, read_case(folder / (name + ".toml"))));
-
-    // gate conditions, from the settled runs at the delay functions' step
-    std::map<std::string, std::vector<measure::PinLoad>> pins =
-        write::read_pin_loads(setup.build / "delayfn" / "pins" / (config.corner.name + ".json"));
-    measure::Setup settled_setup = setup;
-    settled_setup.max_step = config.delay_functions.max_step;
-    CaseOperation operation =
-        operate_circuits(settled_setup, config.delay_functions.cells, pins, circuits, executable);
-
-    session::PoolOptions pool = measure::pool_options(setup, executable);
-    std::vector<CaseResult> results(circuits.size());
-    auto account = [&](std::size_t i, const session::Result& result) {
-        results[i].points += result.points;
-        results[i].seconds += result.seconds;
-    };
-
-    // whole runs at the coarsest step, which also find the slices
     std::vector<session::Job> jobs;
     for (const Circuit& circuit : circuits)
-        jobs.push_back(case_job(circuit, settings.steps.front()));
+        jobs.push_back(case_job(circuit, steps.front()));
     std::vector<session::Result> runs = session::run_jobs(jobs, pool);
     for (std::size_t i = 0; i < circuits.size(); ++i) {
         results[i].name = circuits[i].source.name;
-        results[i].traces = case_traces(circuits[i], settings.steps.front(), runs[i]);
-        account(i, runs[i]);
+        results[i].traces = case_traces(circuits[i], steps.front(), runs[i]);
+        account(results[i], runs[i]);
         results[i].slice = slice_pulses(circuits[i], results[i].traces, case_pulses(circuits[i], INFINITY));
     }
 
     // each step against a ten times finer one on the slice, coarsest first
-    for (double step : settings.steps) {
+    for (double step : steps) {
         std::vector<std::pair<std::size_t, Circuit>> slices;
         jobs.clear();
         for (std::size_t i = 0; i < circuits.size(); ++i) {
@@ -722,8 +683,8 @@ std::vector<CaseResult> run_circuits(const measure::Setup& setup, const measure:
         std::map<std::size_t, StepComparison> comparisons;
         for (std::size_t k = 0; k < slices.size(); ++k) {
             auto& [i, slice] = slices[k];
-            account(i, runs[2 * k]);
-            account(i, runs[2 * k + 1]);
+            account(results[i], runs[2 * k]);
+            account(results[i], runs[2 * k + 1]);
             StepComparison comparison = compare_steps(case_traces(slice, step, runs[2 * k]),
                                                       case_traces(slice, step / step_ratio, runs[2 * k + 1]));
             auto known = comparisons.find(i);
@@ -745,11 +706,10 @@ std::vector<CaseResult> run_circuits(const measure::Setup& setup, const measure:
         }
     }
 
-    // whole runs again where a finer step was needed
     std::vector<std::size_t> again;
     jobs.clear();
     for (std::size_t i = 0; i < circuits.size(); ++i) {
-        if (results[i].step != settings.steps.front()) {
+        if (results[i].step != steps.front()) {
             again.push_back(i);
             jobs.push_back(case_job(circuits[i], results[i].step));
         }
@@ -758,41 +718,43 @@ std::vector<CaseResult> run_circuits(const measure::Setup& setup, const measure:
     for (std::size_t k = 0; k < again.size(); ++k) {
         std::size_t i = again[k];
         results[i].traces = case_traces(circuits[i], results[i].step, runs[k]);
-        account(i, runs[k]);
+        account(results[i], runs[k]);
     }
+}
 
-    // pairs of every gate of a measured cell against its reference
-    std::vector<std::vector<CircuitGate>> gates(circuits.size());
-    for (std::size_t i = 0; i < circuits.size(); ++i) {
-        gates[i] = circuit_gates(circuits[i], operation.gates);
-        for (const std::string& skipped : operation.not_measured) {
-            if (skipped.rfind(circuits[i].source.name + "/", 0) == 0)
-                results[i].not_measured.push_back(skipped);
-        }
-        double threshold = middle_threshold(circuits[i]);
-        for (const CircuitGate& gate : gates[i]) {
-            std::string where = "case " + results[i].name + ", gate " + gate.operation.instance;
-            GateResult entry;
-            entry.gate = gate;
-            try {
-                GateReference reference = gate_reference(gate, setup.build, config.corner.name);
-                entry.source = reference.source;
-                entry.family = reference.family;
-                entry.reference = reference.reference;
-                entry.reference_settled_rise = reference.settled_rise;
-                entry.reference_settled_fall = reference.settled_fall;
-                entry.pairs = pair_crossings(as_trace(trace_of(results[i].traces, gate.input_net)),
-                                             trace_of(results[i].traces, gate.output_net).crossings, gate.sense,
-                                             threshold, circuits[i].vdd);
-                entry.comparison = compare_pairs(entry.pairs, *entry.reference, settled_of(gate));
-            } catch (const Error& failure) {
-                throw Error(where + ": " + failure.what());
-            }
-            results[i].gates.push_back(entry);
-        }
+// every gate of a measured cell against its reference
+void pair_gates(const Circuit& circuit, const CaseOperation& operation, const fs::path& build,
+                const std::string& corner, CaseResult& result)
+{
+    for (const std::string& skipped : operation.not_measured) {
+        if (skipped.rfind(circuit.source.name + "/", 0) == 0)
+            result.not_measured.push_back(skipped);
     }
+    for (const CircuitGate& gate : circuit_gates(circuit, operation.gates)) {
+        GateResult entry;
+        entry.gate = gate;
+        try {
+            GateReference reference = gate_reference(gate, build, corner);
+            entry.source = reference.source;
+            entry.family = reference.family;
+            entry.reference = reference.reference;
+            entry.reference_settled_rise = reference.settled_rise;
+            entry.reference_settled_fall = reference.settled_fall;
+            entry.pairs = pair_crossings(as_trace(trace_of(result.traces, gate.input_net)),
+                                         trace_of(result.traces, gate.output_net).crossings, gate.sense,
+                                         middle_threshold(circuit), circuit.vdd);
+            entry.comparison = compare_pairs(entry.pairs, *entry.reference, settled_of(gate));
+        } catch (const Error& failure) {
+            throw Error("case " + result.name + ", gate " + gate.operation.instance + ": " + failure.what());
+        }
+        result.gates.push_back(entry);
+    }
+}
 
-    // the stages' own edges, every search one run a round
+// the stages' own edges, every search one run a round
+void find_stage_edges(const std::vector<Circuit>& circuits, const measure::CircuitsConfig& settings,
+                      const session::PoolOptions& pool, std::vector<CaseResult>& results)
+{
     struct Search {
         std::size_t circuit;
         const GateResult* gate;
@@ -820,11 +782,12 @@ std::vector<CaseResult> run_circuits(const measure::Setup& setup, const measure:
             searches.push_back({i, gate, bracket.passed, direction,
                                 EdgeBisection(bracket.cancelled.width(), bracket.passed.width())});
     }
+
     for (;;) {
         std::vector<std::size_t> active;
         std::vector<std::vector<double>> widths;
         std::vector<Circuit> slices;
-        jobs.clear();
+        std::vector<session::Job> jobs;
         for (std::size_t s = 0; s < searches.size(); ++s) {
             if (searches[s].bisection.done())
                 continue;
@@ -836,11 +799,11 @@ std::vector<CaseResult> run_circuits(const measure::Setup& setup, const measure:
         }
         if (jobs.empty())
             break;
-        runs = session::run_jobs(jobs, pool);
+        std::vector<session::Result> runs = session::run_jobs(jobs, pool);
         for (std::size_t k = 0; k < active.size(); ++k) {
             Search& search = searches[active[k]];
             double step = results[search.circuit].step;
-            account(search.circuit, runs[k]);
+            account(results[search.circuit], runs[k]);
             const CircuitGate& gate = search.gate->gate;
             std::vector<PulseOutcome> outcomes =
                 stage_outcomes(slices[k], case_traces(slices[k], step, runs[k]), gate.input_net, gate.output_net,
@@ -853,6 +816,7 @@ std::vector<CaseResult> run_circuits(const measure::Setup& setup, const measure:
             }
         }
     }
+
     for (const Search& search : searches) {
         StageEdge edge;
         edge.gate = search.gate->gate.operation.instance;
@@ -863,6 +827,35 @@ std::vector<CaseResult> run_circuits(const measure::Setup& setup, const measure:
         edge.reference_edge = search.gate->reference->edge(search.direction);
         results[search.circuit].edges.push_back(edge);
     }
+}
+
+}
+
+std::vector<CaseResult> run_circuits(const measure::Setup& setup, const measure::Config& config,
+                                     const fs::path& executable)
+{
+    const measure::CircuitsConfig& settings = config.circuits;
+    if (settings.cases.empty())
+        throw Error(config.path.string() + " names no circuit case");
+    fs::path folder = setup.root / "tests" / "cases" / "circuits";
+    std::vector<Circuit> circuits;
+    for (const std::string& name : settings.cases)
+        circuits.push_back(prepare_circuit(setup, read_case(folder / (name + ".toml"))));
+
+    // gate conditions, from the settled runs at the delay functions' step
+    std::map<std::string, std::vector<measure::PinLoad>> pins =
+        write::read_pin_loads(setup.build / "delayfn" / "pins" / (config.corner.name + ".json"));
+    measure::Setup settled_setup = setup;
+    settled_setup.max_step = config.delay_functions.max_step;
+    CaseOperation operation =
+        operate_circuits(settled_setup, config.delay_functions.cells, pins, circuits, executable);
+
+    session::PoolOptions pool = measure::pool_options(setup, executable);
+    std::vector<CaseResult> results(circuits.size());
+    choose_steps(circuits, settings.steps, pool, results);
+    for (std::size_t i = 0; i < circuits.size(); ++i)
+        pair_gates(circuits[i], operation, setup.build, config.corner.name, results[i]);
+    find_stage_edges(circuits, settings, pool, results);
     return results;
 }
 

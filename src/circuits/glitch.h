@@ -43,8 +43,6 @@ struct CasePulse {
 
 std::vector<CasePulse> case_pulses(const Circuit& circuit, double end);
 
-// how many VDD/2 crossings a net has within [from, to)
-int crossings_within(const NetTrace& trace, double from, double to);
 const NetTrace& trace_of(const std::vector<NetTrace>& traces, const std::string& net);
 
 // whether a pulse reaches every primary output: two crossings on each, none on any, or an error

@@ -127,16 +127,6 @@ void add_watches(const Circuit& circuit, session::Job& job, const std::vector<do
     }
 }
 
-int crossings_in(const session::Trace& trace, double from, double to)
-{
-    int count = 0;
-    for (const session::Crossing& crossing : trace.crossings) {
-        if (crossing.time >= from && crossing.time < to)
-            ++count;
-    }
-    return count;
-}
-
 }
 
 Circuit prepare_circuit(const measure::Setup& setup, const Case& source)
@@ -265,6 +255,16 @@ Circuit prepare_circuit(const measure::Setup& setup, const Case& source)
                                        {"loads", loads},
                                        {"saves", saves}});
     return circuit;
+}
+
+int crossings_within(const std::vector<session::Crossing>& crossings, double from, double to)
+{
+    int count = 0;
+    for (const session::Crossing& crossing : crossings) {
+        if (crossing.time >= from && crossing.time < to)
+            ++count;
+    }
+    return count;
 }
 
 std::string node_vector(const Circuit& circuit, const std::string& net)
@@ -483,7 +483,7 @@ SettledMeasure measure_settled(const Circuit& circuit, double window, double max
                 int before = states[k].at(net);
                 int after = states[k + 1].at(net);
                 std::string vector = node_vector(circuit, net);
-                int count = crossings_in(result.trace(vector, middle_threshold(circuit)), from, to);
+                int count = crossings_within(result.trace(vector, middle_threshold(circuit)).crossings, from, to);
                 if (before == after) {
                     if (count != 0)
                         throw Error(where + ": net " + net + " crosses VDD/2 " + std::to_string(count) +

@@ -46,6 +46,9 @@ struct NetTrace {
     std::vector<session::Segment> segments;
 };
 
+// how many of the crossings lie within [from, to)
+int crossings_within(const std::vector<session::Crossing>& crossings, double from, double to);
+
 // VDD/2 crossings of every net in the case's own time
 std::vector<NetTrace> case_traces(const Circuit& circuit, double max_step, const session::Result& result);
 

@@ -190,8 +190,6 @@ int run_circuits(const Options& options)
 {
     auto started = std::chrono::steady_clock::now();
     measure::Config config = measure::read_config(options.config);
-    if (config.circuits.cases.empty())
-        throw Error(options.config.string() + " names no circuit case");
     if (config.delay_functions.cells.empty())
         throw Error(options.config.string() + " measures no delay functions, so no gate can be compared");
     measure::Setup setup = make_setup(options, config);

@@ -210,7 +210,7 @@ TEST(GlitchCases, PulsesOfTheInverterChain)
     EXPECT_EQ(stimulus.initial, 1);
     ASSERT_EQ(stimulus.edges.size(), 6u);
     double spacing = circuits::pulse_spacing(circuit);
-    EXPECT_DOUBLE_EQ(stimulus.edges[0].time, circuits::pulse_start(circuit));
+    EXPECT_DOUBLE_EQ(stimulus.edges[0].time, circuits::pulse_start);
     EXPECT_EQ(stimulus.edges[0].level, 0);
     EXPECT_DOUBLE_EQ(stimulus.edges[1].time - stimulus.edges[0].time, 5);
     EXPECT_EQ(stimulus.edges[1].level, 1);
@@ -268,7 +268,7 @@ TEST(GlitchCases, StageOutcomesInBothFrames)
     circuits::CasePulse pulse{"a", 1, 650, 664, 964};
     circuits::Circuit slice = circuit;
     slice.source = circuits::pulse_case(circuit, pulse, {9, 12});
-    double start = circuits::pulse_start(circuit);
+    double start = circuits::pulse_start;
     double next = start + 9 + circuits::pulse_spacing(circuit);
 
     // stage g3 sees a positive pulse: it cancels the first and passes the second

@@ -48,11 +48,6 @@ double pulse_spacing(const Circuit& circuit)
     return first_window(circuit);
 }
 
-double pulse_start(const Circuit&)
-{
-    return 50.0;
-}
-
 std::vector<CasePulse> case_pulses(const Circuit& circuit, double end)
 {
     double window = pulse_spacing(circuit);
@@ -158,7 +153,7 @@ Case pulse_case(const Circuit& circuit, const CasePulse& pulse, const std::vecto
         if (level != (pulse.direction > 0 ? 0 : 1))
             throw Error("case " + circuit.source.name + ": input " + pulse.input + " is not at the level a " +
                         (pulse.direction > 0 ? "positive" : "negative") + " pulse starts from");
-        double time = pulse_start(circuit);
+        double time = pulse_start;
         for (double width : widths) {
             if (!(width > 0))
                 throw Error("a pulse slice of case " + circuit.source.name + " has a width of " + number(width) + " ps");

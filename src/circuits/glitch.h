@@ -56,7 +56,7 @@ std::vector<CasePulse> slice_pulses(const Circuit& circuit, const std::vector<Ne
 // inputs at their levels before the template
 Case pulse_case(const Circuit& circuit, const CasePulse& pulse, const std::vector<double>& widths);
 double pulse_spacing(const Circuit& circuit);
-double pulse_start(const Circuit& circuit);
+constexpr double pulse_start = 50.0;
 
 struct StepComparison {
     bool holds = false;

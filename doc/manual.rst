@@ -35,13 +35,22 @@ libngspice instance, because libngspice keeps global state.
 A deck is loaded once with ``ngSpice_Circ`` and run many times. The second line of every deck template lists
 what each run changes (``* alters: cload @vpin[pwl]``). ngspice keeps every alter of earlier runs, so each run must
 send that whole set and the engine refuses a job that does not. Only the watched vectors are saved, and
-``destroy all`` follows every run.
+``destroy all`` follows every run. A command that runs several rounds of jobs keeps its workers from one round to
+the next, so a worker only reloads its deck when the next job's deck differs.
 
 Waveforms arrive through the SendData callback at every accepted time point. A crossing detector per watched
 vector and threshold records each crossing with its direction, by linear interpolation. A sample that lies exactly
 on the threshold starts a crossing only when the next sample leaves on the other side. Between crossings the
 detector keeps the least and greatest value, so a pulse that never reached the threshold is still seen with its
-height. Integrals of a vector, and its value, are taken at given times (marks).
+height, and the time of each. The last sample's time and value are kept too. Integrals of a vector, and its
+value, are taken at given times (marks).
+
+A transient job may carry stop rules. A rule is a sequence of crossing counts, each on a watched vector and
+threshold, in a direction or either; each count only takes crossings made after the one before it was reached. Once
+every count of a rule is reached, the run ends a given time later: samples past that time are dropped and the run is
+halted with ``bg_halt``. Because the dropped samples never reach a detector, the result does not depend on when the
+halt lands. ngspice reports that halt as ``doAnalyses: pause requested``, which is not an error for a run that met
+its rule.
 
 A job may run a DC sweep, an AC analysis or an operating point in place of the transient. Such a job watches no
 crossings. It names the vectors that it records, and each arrives through the same callback, sample by sample, with
@@ -55,7 +64,8 @@ AC or operating-point run has no step to change and fails at its first error.
 
 Results are cached in ``build/cache/`` under the XXH3-128 hash of the deck text (with every included file replaced
 by the hash of its contents), the alters of the run, the analysis command with its step, the watched vectors and
-marks, the recorded vectors, the run limit, the ngspice version string, the OSDI library and the result format. An entry carries the hash
+marks, the recorded vectors, the stop rules, the run limit, the ngspice version string, the OSDI library and the
+result format. An entry carries the hash
 of its own body and is written under a temporary name and renamed. An entry that does not parse or match is removed
 and the run is repeated. Failures are never cached, and the checks' own runs bypass the cache.
 
@@ -166,7 +176,7 @@ Delay functions
 
 ``cuvol delayfn --config config/ci.toml`` measures the delay functions of every cell of ``delayfn.cells``. For each
 arc and condition it writes the training and held-out points of δ↑(T) and δ↓(T), the settled and least delays,
-and the cancellation edge, to ``build/delayfn/points/tt/CELL.json`` (format ``cuvol-delayfn-points 1``). The
+and the cancellation edge, to ``build/delayfn/points/tt/CELL.json`` (format ``cuvol-delayfn-points 2``). The
 delay-equivalent pin loads go to the same file and, for the cells of ``delayfn.receivers`` too, to
 ``build/delayfn/pins/tt.json``. The report is ``build/reports/delayfn_points.md``. T is the time from an output
 crossing to the next input crossing, negative when the input turns back before the output has crossed, and the
@@ -195,8 +205,12 @@ takes the fewest copies, up to eight, that reach the condition's slew with no ca
 the rest. The slew of a condition is the mean of the measured 10 to 90% rising and falling input slews, within 1% of
 the grid value. Both are recorded.
 
-The PWL of a train is written into the deck text as continuation lines, because an ``alter`` of that length would
-pass libngspice's command limit of 1023 characters. Each train run therefore loads its own deck.
+The source is one pulse or one step of at most five corners, sent as an alter of ``@vsource[pwl]``. The deck sets a
+``.nodeset`` of the source, the DUT input and its output at the rails that the run starts from, so a worker holds
+one deck per testbench and starting rail. From nothing the operating point needs dynamic gmin stepping, 243 Newton
+iterations in the ngspice program (``rusage totiter``) at INVx2_R's 8.7 ps and 0.8 fF testbench, against 5 with the
+nodeset and about 600 for a whole one-pulse run there. The nodeset is a first guess only: the operating point
+converges to the same solution, printed to 13 digits in both cases.
 
 Conditions
 ~~~~~~~~~~
@@ -221,19 +235,50 @@ heaviest fanout of the cell in the cases.
      - 0.2, 0.5, 1.1
      - one NAND2xp33_R input, 0.27 fF
 
-Pulse trains
-~~~~~~~~~~~~
+Runs
+~~~~
 
-A run applies positive pulses at the DUT input, a settled rising step, negative pulses and a settled falling step,
-each segment ten settled delays plus 2.5 input slews after the end of the one before. The output must be within
-0.5% of VDD of its rail before every segment, or the run fails. A positive pulse gives a point of the output edge
-that its second input edge causes, and a negative pulse gives the other edge, so one run measures both delay
-functions. The steps are the settled edges: the settled delay of each output edge is the median of its steps over
-all runs of the condition, and the settled output slew comes from the same steps. The least delay is the least
-delay of any surviving pulse of that edge. Both selections sort their inputs and do not depend on their order.
+Each run applies one pulse or one step to the shaping stage, starting from the operating point, so every pulse
+starts from a settled state. The source leaves its rail 1 ps after time zero, at an offset that keeps every corner
+off the grids of the maximum step and of a tenth of it. A positive pulse at the DUT input gives a point of the
+output edge that its second input edge causes, and a negative pulse gives the other edge.
 
-A condition first calibrates its slew with trains of steps alone, then searches the cancellation edge of both
-directions together, then places its points.
+A run's window is the time from the source's last turn to the end of the run. For a pulse it is the lag from the
+source's turn to the DUT input crossing of that edge, plus the time from that crossing to 99% of the output swing
+on the settled waveform, plus 20 maximum steps, all taken from the condition's calibration. A run also ends 20
+maximum steps after its last crossing, by stop rules: a pulse once the DUT input has crossed twice and the output
+has then come back across VDD/2 or to within 1% of VDD of its rail, a step once the input has passed its far slew
+threshold and the output 99% of its swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outcome of a pulse
+     - Rule
+   * - survivor
+     - two output crossings, away and back
+   * - cancelled
+     - no output crossing, the output within 1% of VDD of its rail at the end of the run, and its extreme towards
+       the other rail before the last sample
+   * - incomplete
+     - anything else that is not an error: one output crossing, an output away from its rail, or an extreme at the
+       last sample
+
+An incomplete run, step or pulse, is repeated once with a doubled window and no stop rule. The repeat has its own
+label, cache key and line in ``runs.log``, and each condition counts its repeats (``doubled``). A repeat that is
+still incomplete fails its job. The output must be within 0.5% of VDD of its rail before the source moves, or the
+run fails.
+
+The settled edges of an output edge are the step of that edge in the condition's last calibration round and the
+first edge of every surviving pulse whose first output crossing comes before its source turns back. All of them
+start from the operating point. The settled delay is their median, and the points file gives their count and
+spread. The settled output slew, input slew and waveform come from the step. The least delay is the least delay of
+any surviving pulse of that edge. Both selections sort their inputs and do not depend on their order.
+
+A condition first calibrates its slew with a rising and a falling step a round, then searches the cancellation
+edge of both directions together, then places its points; all runs of a round go to the pool at once. The first
+calibration round has a window of 40 ps plus three times the slew plus 25 ps per fF of load; each later round has
+twice the time from the source's turn to 99% of the output swing in the round before, plus 20 maximum steps.
 
 Cancellation edge
 ~~~~~~~~~~~~~~~~~
@@ -253,13 +298,15 @@ Points
 ~~~~~~
 
 Training points are placed at source-width offsets of 0.005, 0.01, 0.02, 0.05 ps and on in 1, 2, 5 steps above the
-narrowest survivor, first up to six settled delays and then further until a point lies within 0.05 ps of the
-settled delay. Training ends at the first such point. One held-out width is drawn in every interval between
+narrowest survivor, first up to six settled delays. While no point lies within 0.05 ps of the settled delay, the
+offsets are extended to four times the widest, at most twice. Training ends at the first point within 0.05 ps. A
+direction that has not settled after two extensions keeps every point and is marked ``settles: false``; its arc is
+left out of the delay-function file with the widest point's delay, its T and its distance from the settled delay,
+and the points report lists it under Unsettled directions. One held-out width is drawn in every interval between
 neighbouring training offsets, and one below the first, evenly in the logarithm of the offset, from a generator
 seeded with ``delayfn.held_out_seed`` (2 unless set) and the condition and direction. Held-out points are stored
-apart and are never training widths. Up to eight pulses of each direction go into one run. Another seed draws a
-fresh held-out set for the same training points, so the written arcs can be scored on it, and the points file
-records the seed it was drawn with. ``cuvol check delayfn`` refuses points whose seed is not the configuration's.
+apart and are never training widths. Another seed draws a fresh held-out set for the same training points, so the
+written arcs can be scored on it, and the points file records the seed it was drawn with. ``cuvol check delayfn`` refuses points whose seed is not the configuration's.
 
 Settled waveforms
 ~~~~~~~~~~~~~~~~~
@@ -267,7 +314,7 @@ Settled waveforms
 The output is also watched at 27 levels of its swing, from 1% to 99%, and each settled step gives the time of every
 level after its input crossing. A level before the 50% crossing takes its last crossing ahead of it and a later
 level its first crossing after it, so a Miller kick the wrong way at the start still gives one time per level. The
-waveform of an output edge is the median time of each level over the condition's steps, kept strictly increasing.
+waveform of an output edge is that of its step in the last calibration round, kept strictly increasing.
 These waveforms stay in the points file under ``build/`` and are not committed.
 
 Off-grid conditions
@@ -277,6 +324,33 @@ Each arc is also extracted at two conditions off its grid, which judge the inter
 the centre of the grid's last cell, and the median input slew and delay-equivalent load of the arc's gates in the
 circuit cases (of the cell's gates where no case uses the pin). They are listed under ``off_grid`` in the points
 file and never enter a fit.
+
+One condition
+~~~~~~~~~~~~~
+
+``cuvol delayfn --only CELL/PIN/SLEWxLOAD`` measures one arc at one condition and nothing else: no pin loads, fits,
+points files or delay-function files. The cell must be one of ``delayfn.cells`` and the pin must have one arc; the
+condition is a grid condition or the centre of the grid's last cell, written as the grid writes it
+(``INVx2_ASAP7_75t_R/A/8.7x0.8``). The cases condition needs the pin loads and the cases' operation and is not
+taken alone. An unknown cell, pin or condition fails with its name and what the configuration has. The held-out
+widths are drawn with the condition's own seed, so they are those of the whole extraction.
+
+The result is ``build/delayfn/only/tt/CELL_PIN_SLEWxLOAD.json`` (format ``cuvol-delayfn-condition 1``): the
+condition as the points file holds it, the testbench deck of each starting rail, and every run with its cache key,
+kind, polarity, width, window, stop, source PWL, accepted time points, seconds in ngspice, whether it was a repeat
+and whether it was complete, and its last crossing at the DUT.
+
+Benchmark
+~~~~~~~~~
+
+``bench/delayfn_points`` (Python 3, standard library) times one condition, INVx2_R A at 8.7 ps and 0.8 fF unless
+``--only`` names another, on one core. Each of three rounds runs ``cuvol delayfn --only`` from an empty cache with
+one worker, then the ngspice program once per complete pulse run of that condition, on a deck of the same
+testbench with the same source: once to the run's window and once cut 20 maximum steps after the run's last
+crossing at the DUT. It reports the median core-seconds of each method, their ratio, and cuvol's accepted time
+points against the cut decks', in ``build/reports/bench_delayfn.md``. ``make check`` runs it once. A time on a
+shared machine is a benchmark figure: the targets (cuvol at half the program's time or less, and within 1.5 times
+the cut decks' time points) gate nothing, but a benchmark that cannot run fails.
 
 Involution fits
 ---------------
@@ -571,8 +645,9 @@ compare misses with ``signoff/pending``.
      - every output crossing (10%, 50%, 90%) of the fastest corner of each settled arc, at 1 ps against 0.1 ps
      - 0.05 ps
    * -
-     - every 50% crossing of a train of the narrowest surviving pulse of each direction at each delay-function arc's
-       heaviest condition, at 0.25 ps against 0.025 ps; a pulse that one step keeps and the other cancels misses
+     - every 50% crossing of a one-pulse run of the narrowest surviving pulse of each direction at each
+       delay-function arc's heaviest condition, at 0.25 ps against 0.025 ps; a pulse that one step keeps and the
+       other cancels misses
      - 0.05 ps
    * - ``cuvol check cases``
      - every gate of a measured cell in ``tests/cases/circuits``: its input slew (the mean of the rising and falling

@@ -19,6 +19,7 @@
 #include "measure/delay_function.h"
 #include "measure/pin_load.h"
 #include "measure/settled.h"
+#include "measure/testbench.h"
 #include "session/worker.h"
 #include "write/delay_file.h"
 #include "write/delay_model.h"
@@ -38,6 +39,7 @@ struct Options {
     fs::path build = "build";
     fs::path root = ".";
     fs::path pending = "signoff/pending";
+    std::string only;
 };
 
 measure::Setup make_setup(const Options& options, const measure::Config& config)
@@ -124,6 +126,49 @@ int characterise_devices(const Options& options)
     return 0;
 }
 
+// one arc and condition alone: no pin loads, fits or files beyond its own
+int extract_one_condition(const Options& options, const measure::Config& config, const measure::Setup& setup)
+{
+    const measure::DelayFunctionConfig& delay = config.delay_functions;
+    measure::OnlyCondition only = measure::parse_only(options.only, delay.cells);
+    measure::DelayPlan plan = measure::plan_delay_function(setup, only.cell, delay);
+    measure::ConditionChoice choice = measure::choose_condition(plan, only);
+    measure::ConditionRuns runs = measure::extract_condition(setup, plan, choice, self());
+
+    measure::CellPoints cell;
+    cell.cell = plan.cell.cell;
+    cell.output = plan.cell.kit_cell.output;
+    cell.corner = setup.corner.name;
+    cell.vdd = setup.corner.vdd;
+    cell.temperature = setup.corner.temperature;
+    cell.max_step = setup.max_step;
+    cell.shaper = plan.shaper;
+    cell.held_out_seed = plan.held_out_seed;
+    const kit::Arc& arc = plan.cell.arcs[choice.arc].arc;
+    std::string name = cell.cell + "_" + arc.pin + "_" + measure::deck_number(choice.slew) + "x" +
+                       measure::deck_number(choice.load);
+    fs::path target = options.build / "delayfn" / "only" / config.corner.name / (name + ".json");
+    std::string generator = "cuvol delayfn --config " + options.config.string() + " --only " + options.only;
+    write_atomically(target, write::condition_runs_json(cell, arc, runs, generator).dump(1) + "\n");
+
+    const measure::ConditionPoints& points = runs.points;
+    double seconds = 0;
+    for (const measure::RunRecord& run : runs.runs)
+        seconds += run.seconds;
+    std::cout << cell.cell << "/" << arc.pin << " at " << choice.slew << " ps, " << choice.load << " fF (" << choice.role
+              << "): " << points.runs << " runs, " << points.doubled << " with a doubled window, " << points.time_points
+              << " time points, " << seconds << " s in ngspice\n";
+    for (const measure::DirectionPoints* direction : {&points.rise, &points.fall}) {
+        std::cout << "  " << direction->edge << ": settled " << direction->settled_delay << " ps over "
+                  << direction->settled_edges << " edges (spread " << direction->settled_spread << " ps), edge T "
+                  << direction->edge_time << " ps, " << direction->training.size() << " training and "
+                  << direction->held_out.size() << " held-out points, " << direction->search.size()
+                  << " search survivors, " << direction->cancelled.size() << " cancelled\n";
+    }
+    std::cout << "wrote " << target.string() << "\n";
+    return 0;
+}
+
 int extract_delay_functions(const Options& options)
 {
     auto started = std::chrono::steady_clock::now();
@@ -133,6 +178,8 @@ int extract_delay_functions(const Options& options)
         throw Error(options.config.string() + " names no cell for delay functions");
     measure::Setup setup = make_setup(options, config);
     setup.max_step = delay.max_step;
+    if (!options.only.empty())
+        return extract_one_condition(options, config, setup);
 
     std::vector<std::string> measured = delay.cells;
     for (const std::string& cell : delay.receivers) {
@@ -317,6 +364,7 @@ int main(int argc, char** argv)
 
     auto* delayfn_command = app.add_subcommand("delayfn", "measure delay-function points and delay-equivalent pin loads");
     delayfn_command->add_option("--config", options.config)->capture_default_str();
+    delayfn_command->add_option("--only", options.only, "one arc and condition alone, as CELL/PIN/SLEWxLOAD");
 
     auto* circuits_command =
         app.add_subcommand("circuits", "glitch runs of the circuit cases at transistor level and the pairs their gates see");

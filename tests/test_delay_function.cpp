@@ -3,11 +3,13 @@
 #include <algorithm>
 #include <cmath>
 #include <functional>
+#include <sstream>
 
 #include "check/case_grid.h"
 #include "circuits/operating.h"
 #include "measure/delay_function.h"
 #include "measure/pin_load.h"
+#include "session/crossing.h"
 #include "support.h"
 #include "write/points.h"
 
@@ -232,40 +234,59 @@ TEST(Placement, OffsetsThatDoNotIncreaseFail)
     EXPECT_TRUE(contains(error_of([] { measure::training_offsets(0); }), "positive limit"));
 }
 
-// train layout
+// run layout
 
-TEST(TrainLayout, PositivePulsesThenAStepThenNegativePulsesThenAStep)
+TEST(RunLayout, OnePulseFromTheOperatingPoint)
 {
-    measure::Train train;
-    train.gap = 50;
-    train.positive = {{1, 4.0}, {1, 0.5}};
-    train.negative = {{-1, 7.0}};
-    measure::Layout layout = measure::lay_out(train, 0.7, {0.25, 0.025});
-    ASSERT_EQ(layout.segments.size(), 5u);
-    EXPECT_EQ(layout.segments[0].kind, measure::SegmentKind::pulse);
-    EXPECT_EQ(layout.segments[2].kind, measure::SegmentKind::step);
-    EXPECT_EQ(layout.segments[3].polarity, -1);
-    EXPECT_EQ(layout.segments[4].kind, measure::SegmentKind::step);
-    for (std::size_t i = 1; i < layout.segments.size(); ++i)
-        EXPECT_GE(layout.segments[i].start - layout.segments[i - 1].end, 50.0);
-    EXPECT_EQ(layout.marks.size(), layout.segments.size() + 1);
-    EXPECT_GE(layout.stop - layout.segments.back().end, 50.0 + 20 * 0.25 - 1e-9);
+    measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, 1, 4.0, 10.0, 0.7, {0.25, 0.025});
+    const measure::Segment& segment = layout.segment;
+    EXPECT_GE(segment.start, measure::lead_in);
+    EXPECT_LT(segment.start, measure::lead_in + 1);
+    EXPECT_NEAR(segment.turn - segment.start, 4.0, 1e-12);
+    EXPECT_NEAR(segment.end - segment.start, 4.0 + measure::source_ramp, 1e-12);
+    EXPECT_NEAR(layout.stop, segment.turn + 10.0, 1e-12);
+    ASSERT_EQ(layout.marks.size(), 1u);
+    EXPECT_NEAR(layout.marks[0], segment.start - 0.5, 1e-12);
 
-    // a pulse narrower than the source ramp turns back at the width, so it ends at twice the width
-    EXPECT_NEAR(layout.segments[1].end - layout.segments[1].start, 1.0, 1e-9);
-    EXPECT_NEAR(layout.segments[0].end - layout.segments[0].start, 4.0 + measure::source_ramp, 1e-9);
+    // the shaping stage inverts, so a positive pulse at the DUT starts with the source high
+    EXPECT_EQ(layout.pwl.substr(0, 8), "[ 0 0.7 ") << layout.pwl;
+    EXPECT_EQ(layout.pwl.back(), ']');
+    std::istringstream words(layout.pwl.substr(1, layout.pwl.size() - 2));
+    std::vector<double> values;
+    for (double value; words >> value;)
+        values.push_back(value);
+    ASSERT_EQ(values.size(), 10u) << layout.pwl;
+    EXPECT_NEAR(values[2] * 1e12, segment.start, 1e-9);
+    EXPECT_NEAR(values[8] * 1e12, segment.end, 1e-9);
+    EXPECT_EQ(values[5], 0.0);
 }
 
-TEST(TrainLayout, EveryCornerLiesOffTheStepGrids)
+TEST(RunLayout, NarrowPulseTurnsBackBeforeTheRail)
 {
-    measure::Train train;
-    train.gap = 37.75;
-    for (double width : {0.25, 0.5, 1.0, 2.25, 10.0})
-        train.positive.push_back({1, width});
-    measure::Layout layout = measure::lay_out(train, 0.7, {0.25, 0.025});
-    for (const measure::Segment& segment : layout.segments) {
-        std::vector<double> corners = {segment.start, segment.end};
-        for (double corner : corners) {
+    measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, 1, 0.5, 5.0, 0.7, {0.25, 0.025});
+    const measure::Segment& segment = layout.segment;
+    EXPECT_NEAR(segment.turn - segment.start, 0.5, 1e-12);
+    EXPECT_NEAR(segment.end - segment.start, 1.0, 1e-12);
+    EXPECT_TRUE(contains(layout.pwl, " 0.35 ")) << layout.pwl;
+}
+
+TEST(RunLayout, StepTurnsAtItsStart)
+{
+    measure::Layout layout = measure::lay_out(measure::SegmentKind::step, -1, 0, 8.0, 0.7, {0.25});
+    const measure::Segment& segment = layout.segment;
+    EXPECT_EQ(layout.pwl.substr(0, 6), "[ 0 0 ") << layout.pwl;
+    EXPECT_NEAR(segment.turn, segment.start, 1e-12);
+    EXPECT_NEAR(segment.end - segment.start, measure::source_ramp, 1e-12);
+    EXPECT_NEAR(layout.stop, segment.start + 8.0, 1e-12);
+    EXPECT_EQ(segment.width, 0.0);
+}
+
+TEST(RunLayout, EveryCornerLiesOffTheStepGrids)
+{
+    for (double width : {0.25, 0.5, 0.987, 1.0, 2.25, 10.0, 37.75}) {
+        measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, -1, width, 6.0, 0.7, {0.25, 0.025});
+        const measure::Segment& segment = layout.segment;
+        for (double corner : {segment.start, segment.turn, segment.end}) {
             for (double step : {0.25, 0.25 * 0.97, 0.025, 0.025 * 0.97}) {
                 double fraction = corner / step - std::floor(corner / step);
                 EXPECT_GT(fraction, 1e-3) << corner << " on " << step;
@@ -275,18 +296,19 @@ TEST(TrainLayout, EveryCornerLiesOffTheStepGrids)
     }
 }
 
-TEST(TrainLayout, NonPositiveWidthOrGapFails)
+TEST(RunLayout, RefusesWhatCannotRun)
 {
-    measure::Train train;
-    train.gap = 10;
-    train.positive = {{1, 0.0}};
-    EXPECT_TRUE(contains(error_of([&] { measure::lay_out(train, 0.7, {0.25}); }), "not positive"));
-    train.positive.clear();
-    train.gap = 0;
-    EXPECT_TRUE(contains(error_of([&] { measure::lay_out(train, 0.7, {0.25}); }), "no gap"));
+    using measure::SegmentKind;
+    EXPECT_TRUE(contains(error_of([] { measure::lay_out(SegmentKind::pulse, 1, 0.0, 10, 0.7, {0.25}); }), "not positive"));
+    EXPECT_TRUE(contains(error_of([] { measure::lay_out(SegmentKind::pulse, 0, 1.0, 10, 0.7, {0.25}); }), "+1 or -1"));
+
+    // a window of exactly 20 maximum steps runs, one just shorter does not
+    EXPECT_NO_THROW(measure::lay_out(SegmentKind::pulse, 1, 1.0, 5.0, 0.7, {0.25}));
+    EXPECT_TRUE(contains(error_of([] { measure::lay_out(SegmentKind::pulse, 1, 1.0, 5.0 - 1e-9, 0.7, {0.25}); }),
+                         "shorter than 20"));
 }
 
-// measurement of a train from its crossings
+// measurement of one run from its crossings
 
 measure::Thresholds unit_levels()
 {
@@ -299,119 +321,327 @@ measure::Thresholds unit_levels()
     return levels;
 }
 
-session::Trace trace(const std::string& vector, double threshold, std::vector<session::Crossing> crossings)
+using Corners = std::vector<std::pair<double, double>>;
+
+double level_at(const Corners& corners, double time)
 {
-    session::Trace trace;
-    trace.vector = vector;
-    trace.threshold = threshold;
-    trace.crossings = std::move(crossings);
-    return trace;
+    if (time <= corners.front().first)
+        return corners.front().second;
+    for (std::size_t i = 1; i < corners.size(); ++i) {
+        if (time <= corners[i].first) {
+            const auto& [t0, v0] = corners[i - 1];
+            const auto& [t1, v1] = corners[i];
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0);
+        }
+    }
+    return corners.back().second;
 }
 
-// one positive pulse of 10 ps and the two steps, through an inverter with a delay of 3 ps
-struct TrainCase {
-    measure::Layout layout;
-    session::Result result;
-};
-
-TrainCase inverter_train(bool drop_output_step)
+// a piecewise-linear waveform sampled every 0.01 ps through the engine's own detector
+session::Trace sampled(const std::string& vector, double threshold, const Corners& corners, double until)
 {
-    measure::Train train;
-    train.gap = 40;
-    train.positive = {{1, 10.0}};
-    TrainCase c;
-    c.layout = measure::lay_out(train, 1.0, {0.25});
-    const auto& s = c.layout.segments;
-    double pulse_in = s[0].start + 2;
-    double step_up = s[1].start + 2;
-    double step_down = s[2].start + 2;
+    std::vector<double> times;
+    for (long i = 0; i * 0.01 < until; ++i)
+        times.push_back(i * 0.01);
+    for (const auto& corner : corners) {
+        if (corner.first > 0 && corner.first < until)
+            times.push_back(corner.first);
+    }
+    times.push_back(until);
+    std::sort(times.begin(), times.end());
+    times.erase(std::unique(times.begin(), times.end(), [](double a, double b) { return b - a < 1e-9; }), times.end());
+    session::CrossingDetector detector(threshold);
+    for (double time : times)
+        detector.add(time, level_at(corners, time));
+    return {vector, threshold, detector.crossings(), detector.segments(), detector.end_time(), detector.end_value()};
+}
 
-    auto input = [&](double shift) {
-        return std::vector<session::Crossing>{{pulse_in + shift, 1}, {pulse_in + 10 + shift, -1}, {step_up + shift, 1},
-                                              {step_down + shift, -1}};
-    };
-    // the output moves 1 V in 1.5 ps, so a level v is crossed (v - 0.5) * 1.5 ps from the middle on a rise
-    auto output = [&](double volts) {
-        double away = (volts - 0.5) * 1.5;
-        std::vector<session::Crossing> crossings = {{pulse_in + 3 - away, -1}, {pulse_in + 13 + away, 1}};
-        if (!drop_output_step)
-            crossings.push_back({step_up + 3 - away, -1});
-        crossings.push_back({step_down + 3 + away, 1});
-        return crossings;
-    };
-    c.result.ok = true;
-    c.result.traces = {trace("v(drive)", 0.1, input(-0.4)), trace("v(drive)", 0.5, input(0)),
-                       trace("v(drive)", 0.9, input(0.4))};
-    for (double volts : {0.1, 0.5, 0.9})
-        c.result.traces.push_back(trace("v(out)", volts, output(volts)));
+session::Result run_result(const measure::Layout& layout, const Corners& input, const Corners& output)
+{
+    session::Result result;
+    result.ok = true;
+    for (double threshold : {0.1, 0.5, 0.9})
+        result.traces.push_back(sampled("v(drive)", threshold, input, layout.stop));
+    std::vector<double> levels = {0.1, 0.5, 0.9};
     for (double level : measure::waveform_levels) {
         if (std::abs(level - 0.1) > 1e-9 && std::abs(level - 0.5) > 1e-9 && std::abs(level - 0.9) > 1e-9)
-            c.result.traces.push_back(trace("v(out)", level, output(level)));
+            levels.push_back(level);
     }
-    c.result.levels = {{1, 1, 0, 1}};
+    for (double threshold : levels)
+        result.traces.push_back(sampled("v(out)", threshold, output, layout.stop));
+    result.levels = {{level_at(output, layout.marks[0])}};
+    return result;
+}
+
+// a positive pulse of 10 ps at an inverter whose input ramps in 0.8 ps; the run stops 20 ps after the turn
+struct PulseCase {
+    measure::Layout layout;
+    Corners input;
+    double in_first = 0;
+    double in_second = 0;
+};
+
+PulseCase positive_pulse(double width = 10)
+{
+    PulseCase c;
+    c.layout = measure::lay_out(measure::SegmentKind::pulse, 1, width, 20, 1.0, {0.25});
+    double start = c.layout.segment.start + 1;
+    double turn = c.layout.segment.turn + 1;
+    c.input = {{0, 0}, {start, 0}, {start + 0.8, 1}, {turn, 1}, {turn + 0.8, 0}};
+    c.in_first = start + 0.4;
+    c.in_second = turn + 0.4;
     return c;
 }
 
-TEST(TrainMeasure, PulseAndStepsOfAnInverter)
+measure::RunMeasure measured(const PulseCase& c, const Corners& output, const std::string& sense = "negative_unate")
 {
-    TrainCase c = inverter_train(false);
-    measure::TrainMeasure measure = measure::measure_train(c.layout, unit_levels(), "negative_unate", c.result);
-    ASSERT_EQ(measure.pulses.size(), 1u);
-    ASSERT_EQ(measure.steps.size(), 2u);
-    const measure::PulseMeasure& pulse = measure.pulses[0];
-    EXPECT_TRUE(pulse.survived);
-    EXPECT_NEAR(pulse.time, 7.0, 1e-9);
-    EXPECT_NEAR(pulse.delay, 3.0, 1e-9);
-    EXPECT_NEAR(pulse.first_delay, 3.0, 1e-9);
-    EXPECT_NEAR(pulse.output_width, 10.0, 1e-9);
-    EXPECT_NEAR(measure.steps[0].delay, 3.0, 1e-9);
-    EXPECT_NEAR(measure.steps[0].input_slew, 0.8, 1e-9);
-    EXPECT_NEAR(measure.steps[0].output_slew, 1.2, 1e-9);
-
-    // settled waveforms from the input crossing, for the falling output of the first step and the rising one
-    ASSERT_EQ(measure.steps[0].waveform.size(), measure::waveform_levels.size());
-    for (std::size_t i = 0; i < measure::waveform_levels.size(); ++i) {
-        double expected = 3 + (measure::waveform_levels[i] - 0.5) * 1.5;
-        EXPECT_NEAR(measure.steps[0].waveform[i], expected, 1e-9);
-        EXPECT_NEAR(measure.steps[1].waveform[i], expected, 1e-9);
-    }
-    EXPECT_EQ(measure.steps[0].input_direction, 1);
-    EXPECT_EQ(measure.steps[1].input_direction, -1);
-    EXPECT_NEAR(measure.worst_unsettled, 0, 1e-12);
+    return measure::measure_run(c.layout, unit_levels(), sense, run_result(c.layout, c.input, output));
 }
 
-TEST(TrainMeasure, MissingOutputCrossingOfAStepFails)
+TEST(RunMeasure, SurvivorOfAnInverter)
 {
-    TrainCase c = inverter_train(true);
-    std::string message = error_of([&] { measure::measure_train(c.layout, unit_levels(), "negative_unate", c.result); });
+    PulseCase c = positive_pulse();
+    Corners output = {{0, 1}, {c.in_first + 2.5, 1}, {c.in_first + 3.5, 0}, {c.in_second + 2.5, 0}, {c.in_second + 3.5, 1}};
+    measure::RunMeasure measure = measured(c, output);
+    ASSERT_TRUE(measure.complete) << measure.shortfall;
+    const measure::PulseMeasure& pulse = measure.pulse;
+    EXPECT_TRUE(pulse.survived);
+    EXPECT_NEAR(pulse.first_delay, 3.0, 1e-6);
+    EXPECT_NEAR(pulse.delay, 3.0, 1e-6);
+    EXPECT_NEAR(pulse.time, 7.0, 1e-6);
+    EXPECT_NEAR(pulse.output_width, 10.0, 1e-6);
+    EXPECT_TRUE(pulse.settled_first);
+    EXPECT_NEAR(measure.unsettled, 0, 1e-12);
+}
+
+TEST(RunMeasure, CrossingJustInsideTheWindowIsASurvivor)
+{
+    PulseCase c = positive_pulse();
+    double last = c.layout.stop - 0.02;
+    Corners output = {{0, 1}, {c.in_first + 2.5, 1}, {c.in_first + 3.5, 0}, {last - 0.5, 0}, {last + 0.5, 1}};
+    measure::RunMeasure measure = measured(c, output);
+    ASSERT_TRUE(measure.complete) << measure.shortfall;
+    EXPECT_TRUE(measure.pulse.survived);
+    EXPECT_EQ(measure::repeat_window(measure, 20, false), 0.0);
+
+    // half way back at the window's end, the output is mid-swing
+    Corners late = {{0, 1}, {c.in_first + 2.5, 1}, {c.in_first + 3.5, 0}, {c.layout.stop - 1, 0}, {c.layout.stop + 2, 1}};
+    measure::RunMeasure cut = measured(c, late);
+    EXPECT_FALSE(cut.complete);
+    EXPECT_TRUE(contains(cut.shortfall, "mid-swing")) << cut.shortfall;
+}
+
+TEST(RunMeasure, CancelledPulseBackNearItsRail)
+{
+    PulseCase c = positive_pulse(2);
+    Corners output = {{0, 1}, {c.in_first + 2, 1}, {c.in_second + 2, 0.6}, {c.in_second + 6, 0.995}};
+    measure::RunMeasure measure = measured(c, output);
+    ASSERT_TRUE(measure.complete) << measure.shortfall;
+    EXPECT_FALSE(measure.pulse.survived);
+    EXPECT_TRUE(measure.pulse.input_crossed);
+}
+
+TEST(RunMeasure, RailBandIsOnePercentOfTheSwing)
+{
+    PulseCase c = positive_pulse(2);
+    Corners inside = {{0, 1}, {c.in_first + 2, 1}, {c.in_second + 2, 0.6}, {c.in_second + 6, 0.991}};
+    Corners outside = {{0, 1}, {c.in_first + 2, 1}, {c.in_second + 2, 0.6}, {c.in_second + 6, 0.989}};
+    EXPECT_TRUE(measured(c, inside).complete);
+    measure::RunMeasure far = measured(c, outside);
+    EXPECT_FALSE(far.complete);
+    EXPECT_TRUE(contains(far.shortfall, "from its rail")) << far.shortfall;
+}
+
+TEST(RunMeasure, ExtremeAtTheWindowsEndIsRepeatedWithADoubledWindow)
+{
+    PulseCase c = positive_pulse(2);
+    Corners falling = {{0, 1}, {c.in_first + 2, 1}, {c.layout.stop + 10, 0.9905}};
+    measure::RunMeasure measure = measured(c, falling);
+    EXPECT_FALSE(measure.complete);
+    EXPECT_TRUE(contains(measure.shortfall, "extreme")) << measure.shortfall;
+    EXPECT_DOUBLE_EQ(measure::repeat_window(measure, 20, false), 40);
+}
+
+TEST(RunMeasure, OutputThatNeverReturnsFailsItsJob)
+{
+    PulseCase c = positive_pulse(2);
+    Corners stuck = {{0, 1}, {c.in_first + 2, 1}, {c.in_second + 2, 0.7}};
+    measure::RunMeasure measure = measured(c, stuck);
+    EXPECT_FALSE(measure.complete);
+    EXPECT_DOUBLE_EQ(measure::repeat_window(measure, 20, false), 40);
+    std::string failure = error_of([&] { measure::repeat_window(measure, 40, true); });
+    EXPECT_TRUE(contains(failure, "after a doubled window")) << failure;
+    EXPECT_TRUE(contains(failure, "0.3 V from its rail")) << failure;
+}
+
+// a negative pulse starts with the output low, so its extreme is a maximum
+TEST(RunMeasure, NegativePulseTakesTheMaximumAsItsExtreme)
+{
+    measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, -1, 2, 20, 1.0, {0.25});
+    double start = layout.segment.start + 1;
+    double turn = layout.segment.turn + 1;
+    Corners input = {{0, 1}, {start, 1}, {start + 0.8, 0}, {turn, 0}, {turn + 0.8, 1}};
+    Corners back = {{0, 0}, {start + 2, 0}, {turn + 2, 0.4}, {turn + 6, 0.005}};
+    Corners rising = {{0, 0}, {start + 2, 0}, {layout.stop + 10, 0.0095}};
+    measure::RunMeasure cancelled = measure::measure_run(layout, unit_levels(), "negative_unate", run_result(layout, input, back));
+    ASSERT_TRUE(cancelled.complete) << cancelled.shortfall;
+    EXPECT_FALSE(cancelled.pulse.survived);
+    measure::RunMeasure open = measure::measure_run(layout, unit_levels(), "negative_unate", run_result(layout, input, rising));
+    EXPECT_FALSE(open.complete);
+    EXPECT_TRUE(contains(open.shortfall, "extreme")) << open.shortfall;
+}
+
+TEST(RunMeasure, FirstEdgeAfterTheTurnIsNoSettledEdge)
+{
+    PulseCase c = positive_pulse(1.5);
+    double turn = c.layout.segment.turn;
+    Corners output = {{0, 1}, {turn + 0.5, 1}, {turn + 1.5, 0}, {turn + 2.5, 0}, {turn + 3.5, 1}};
+    measure::RunMeasure measure = measured(c, output);
+    ASSERT_TRUE(measure.complete) << measure.shortfall;
+    EXPECT_TRUE(measure.pulse.survived);
+    EXPECT_FALSE(measure.pulse.settled_first);
+}
+
+TEST(RunMeasure, OutputOfTheWrongSenseFails)
+{
+    PulseCase c = positive_pulse();
+    Corners output = {{0, 1}, {c.in_first + 2.5, 1}, {c.in_first + 3.5, 0}, {c.in_second + 2.5, 0}, {c.in_second + 3.5, 1}};
+    EXPECT_FALSE(error_of([&] { measured(c, output, "positive_unate"); }).empty());
+}
+
+TEST(RunMeasure, GarbledOrFailedRunFails)
+{
+    PulseCase c = positive_pulse();
+    Corners output = {{0, 1}, {c.in_first + 2.5, 1}, {c.in_first + 3.5, 0}, {c.in_second + 2.5, 0}, {c.in_second + 3.5, 1}};
+    session::Result result = run_result(c.layout, c.input, output);
+    session::Result failed = result;
+    failed.ok = false;
+    failed.failure = "Timestep too small";
+    EXPECT_TRUE(contains(error_of([&] { measure::measure_run(c.layout, unit_levels(), "negative_unate", failed); }),
+                         "Timestep too small"));
+
+    session::Result garbled = result;
+    for (session::Trace& trace : garbled.traces) {
+        if (trace.vector == "v(out)" && trace.threshold == 0.5)
+            trace.segments.pop_back();
+    }
+    EXPECT_TRUE(contains(error_of([&] { measure::measure_run(c.layout, unit_levels(), "negative_unate", garbled); }),
+                         "segments"));
+
+    session::Result unlevelled = result;
+    unlevelled.levels.clear();
+    EXPECT_FALSE(error_of([&] { measure::measure_run(c.layout, unit_levels(), "negative_unate", unlevelled); }).empty());
+}
+
+// a rising step at an inverter: the output falls 1 V in 1.5 ps, 3 ps after the input crossing
+struct StepCase {
+    measure::Layout layout;
+    Corners input;
+    Corners output;
+};
+
+StepCase rising_step(double output_end = 0)
+{
+    StepCase c;
+    c.layout = measure::lay_out(measure::SegmentKind::step, 1, 0, 20, 1.0, {0.25});
+    double start = c.layout.segment.start + 1;
+    c.input = {{0, 0}, {start, 0}, {start + 0.8, 1}};
+    double cross = start + 0.4 + 3;
+    c.output = {{0, 1}, {cross - 0.75, 1}, {cross + 0.75, output_end}};
+    return c;
+}
+
+TEST(RunMeasure, SettledStepOfAnInverter)
+{
+    StepCase c = rising_step();
+    measure::RunMeasure measure =
+        measure::measure_run(c.layout, unit_levels(), "negative_unate", run_result(c.layout, c.input, c.output));
+    ASSERT_TRUE(measure.complete) << measure.shortfall;
+    const measure::StepMeasure& step = measure.step;
+    EXPECT_EQ(step.input_direction, 1);
+    EXPECT_NEAR(step.delay, 3.0, 1e-6);
+    EXPECT_NEAR(step.lag, 1.4, 1e-6);
+    EXPECT_NEAR(step.input_slew, 0.64, 1e-6);
+    EXPECT_NEAR(step.output_slew, 1.2, 1e-6);
+    ASSERT_EQ(step.waveform.size(), measure::waveform_levels.size());
+    for (std::size_t i = 0; i < measure::waveform_levels.size(); ++i)
+        EXPECT_NEAR(step.waveform[i], 3 + (measure::waveform_levels[i] - 0.5) * 1.5, 1e-6) << measure::waveform_levels[i];
+}
+
+TEST(RunMeasure, StepShortOfItsLastLevelIsIncomplete)
+{
+    StepCase c = rising_step(0.0101);
+    measure::RunMeasure measure =
+        measure::measure_run(c.layout, unit_levels(), "negative_unate", run_result(c.layout, c.input, c.output));
+    EXPECT_FALSE(measure.complete);
+    EXPECT_TRUE(contains(measure.shortfall, "0.99 of its swing")) << measure.shortfall;
+}
+
+TEST(RunMeasure, StepThatMovesTheWrongWayFails)
+{
+    StepCase c = rising_step();
+    c.output = {{0, 1}, {c.layout.segment.start + 3, 1}, {c.layout.segment.start + 4, 0}, {c.layout.segment.start + 5, 1}};
+    std::string message = error_of(
+        [&] { measure::measure_run(c.layout, unit_levels(), "negative_unate", run_result(c.layout, c.input, c.output)); });
     EXPECT_TRUE(contains(message, "settled step")) << message;
 }
 
-TEST(TrainMeasure, StepThatStopsShortOfALevelFails)
+// one condition alone
+
+measure::DelayPlan small_plan()
 {
-    TrainCase c = inverter_train(false);
-    for (session::Trace& trace : c.result.traces) {
-        if (trace.vector == "v(out)" && std::abs(trace.threshold - 0.99) < 1e-9)
-            trace.crossings.clear();
+    measure::DelayPlan plan;
+    plan.cell.cell = "NOR2xp33_ASAP7_75t_R";
+    for (const char* pin : {"A", "B"}) {
+        measure::ArcPlan arc;
+        arc.arc.pin = pin;
+        plan.cell.arcs.push_back(arc);
     }
-    std::string message = error_of([&] { measure::measure_train(c.layout, unit_levels(), "negative_unate", c.result); });
-    EXPECT_TRUE(contains(message, "does not reach 0.01 of its swing")) << message;
+    plan.slews = {3, 8.7, 25};
+    plan.loads = {0.2, 0.5, 1.1};
+    return plan;
 }
 
-TEST(TrainMeasure, OutputOfTheWrongSenseFails)
+TEST(OnlyCondition, GridConditionAndCentreOfTheLastCell)
 {
-    TrainCase c = inverter_train(false);
-    std::string message = error_of([&] { measure::measure_train(c.layout, unit_levels(), "positive_unate", c.result); });
-    EXPECT_FALSE(message.empty());
+    std::vector<std::string> cells = {"INVx2_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R"};
+    measure::OnlyCondition only = measure::parse_only("NOR2xp33_ASAP7_75t_R/B/8.7x0.5", cells);
+    EXPECT_EQ(only.cell_index, 1u);
+    EXPECT_EQ(only.pin, "B");
+    measure::ConditionChoice grid = measure::choose_condition(small_plan(), only);
+    EXPECT_EQ(grid.arc, 1u);
+    EXPECT_EQ(grid.slew_index, 1u);
+    EXPECT_EQ(grid.load_index, 1u);
+    EXPECT_EQ(grid.role, "grid");
+
+    measure::ConditionChoice centre =
+        measure::choose_condition(small_plan(), measure::parse_only("NOR2xp33_ASAP7_75t_R/A/16.85x0.8", cells));
+    EXPECT_EQ(centre.role, "last cell centre");
+    EXPECT_DOUBLE_EQ(centre.slew, 16.85);
+    EXPECT_DOUBLE_EQ(centre.load, 0.8);
 }
 
-TEST(TrainMeasure, FailedRunFails)
+TEST(OnlyCondition, UnknownCellPinOrConditionFailsWithTheName)
 {
-    TrainCase c = inverter_train(false);
-    c.result.ok = false;
-    c.result.failure = "Timestep too small";
-    EXPECT_TRUE(contains(error_of([&] { measure::measure_train(c.layout, unit_levels(), "negative_unate", c.result); }),
-                         "Timestep too small"));
+    std::vector<std::string> cells = {"INVx2_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R"};
+    std::string cell = error_of([&] { measure::parse_only("INVx2_nokit/A/8.7x0.8", cells); });
+    EXPECT_TRUE(contains(cell, "INVx2_nokit")) << cell;
+    std::string pin = error_of([&] { measure::choose_condition(small_plan(), measure::parse_only("NOR2xp33_ASAP7_75t_R/C/8.7x0.5", cells)); });
+    EXPECT_TRUE(contains(pin, "pin C")) << pin;
+    std::string condition =
+        error_of([&] { measure::choose_condition(small_plan(), measure::parse_only("NOR2xp33_ASAP7_75t_R/A/8.7x0.8", cells)); });
+    EXPECT_TRUE(contains(condition, "8.7x0.8")) << condition;
+    EXPECT_TRUE(contains(condition, "8.7x0.5")) << condition;
+}
+
+TEST(OnlyCondition, GarbledTextFails)
+{
+    std::vector<std::string> cells = {"INVx2_ASAP7_75t_R"};
+    for (const char* text : {"INVx2_ASAP7_75t_R", "INVx2_ASAP7_75t_R/A", "INVx2_ASAP7_75t_R/A/8.7", "INVx2_ASAP7_75t_R/A/8.7x",
+                             "INVx2_ASAP7_75t_R/A/x0.8", "INVx2_ASAP7_75t_R/A/8.7x0.8x", "INVx2_ASAP7_75t_R/A/-8.7x0.8",
+                             "INVx2_ASAP7_75t_R//8.7x0.8", "INVx2_ASAP7_75t_R/A/8.7x0.8/B"}) {
+        EXPECT_FALSE(error_of([&] { measure::parse_only(text, cells); }).empty()) << text;
+    }
 }
 
 // points file

@@ -468,6 +468,31 @@ TEST(DelayfnCheck, ArcMissingFromTheFileIsAMiss)
     EXPECT_NE(items.front().note.find("missing from the file"), std::string::npos);
 }
 
+// a direction that did not settle, on the grid or off it, leaves its arc out and names its figures
+TEST(DelayfnCheck, UnsettledDirectionLeavesItsArcOut)
+{
+    for (bool on_grid : {true, false}) {
+        measure::CellPoints cell = synthetic_cell();
+        measure::ConditionPoints& condition = on_grid ? cell.arcs[0].conditions[1] : cell.arcs[0].off_grid[1];
+        condition.rise.settles = false;
+        condition.rise.training.back().delay -= 0.2;
+        write::DelayModels models = write::model_cell(cell, {"tt", "tt", 0.7, 25}, "test");
+        EXPECT_TRUE(models.file.arcs.empty()) << on_grid;
+        ASSERT_EQ(models.arcs.size(), 1u);
+        EXPECT_FALSE(models.arcs[0].complete);
+        EXPECT_NE(models.arcs[0].failure.find("the rise delay is"), std::string::npos) << models.arcs[0].failure;
+        char shortfall[64];
+        std::snprintf(shortfall, sizeof shortfall, "%.3f ps short of the settled %.3f ps",
+                      condition.rise.settled_delay - condition.rise.training.back().delay, condition.rise.settled_delay);
+        EXPECT_NE(models.arcs[0].failure.find(shortfall), std::string::npos) << models.arcs[0].failure;
+
+        std::vector<check::Item> items = check::delayfn_cell_items(cell, models.file);
+        ASSERT_EQ(items.size(), 1u);
+        EXPECT_FALSE(items.front().pass);
+        EXPECT_NE(items.front().note.find("short of the settled"), std::string::npos) << items.front().note;
+    }
+}
+
 TEST(DelayfnCheck, TableFigurePicksTheWorstOfFourAndHoldsPointOnePicosecondOnTheGrid)
 {
     measure::CellPoints cell = synthetic_cell();

@@ -371,6 +371,13 @@ TEST(CacheKey, MaximumStepAndRunSettingsAreInTheKey)
     watched.watches[1].thresholds.push_back(0.25);
     EXPECT_NE(base, session::cache_key(watched, 1, fixed_context));
 
+    session::Job stopped = job;
+    stopped.stops = {{{{"v(out)", 0.5, 1, 1}}, 5}};
+    std::string with_rule = session::cache_key(stopped, 1, fixed_context);
+    EXPECT_NE(base, with_rule);
+    stopped.stops[0].counts[0].direction = -1;
+    EXPECT_NE(with_rule, session::cache_key(stopped, 1, fixed_context));
+
     session::KeyContext other = fixed_context;
     other.osdi_hash = "ffeeddccbbaa99887766554433221100";
     EXPECT_NE(base, session::cache_key(job, 1, other));
@@ -676,6 +683,102 @@ TEST(Session, HaltedRunLeavesNothingForTheNextRun)
         EXPECT_NEAR(measured_delay(after[i]), measured_delay(fresh), 1e-9) << i;
         EXPECT_NEAR(after[i].trace("v(in)", 0.5).crossings[0].time, edge_start + edge_ramp / 2, 1e-6) << i;
     }
+}
+
+// stop rules
+
+session::Job stopped_rc_job(std::vector<session::Count> counts)
+{
+    session::Job job = rc_job(2);
+    job.use_cache = false;
+    job.stops = {{counts, 5}};
+    return job;
+}
+
+TEST(Session, StopRuleEndsTheRunAfterItsCrossings)
+{
+    ScratchFolder folder;
+    session::Job full = rc_job(2);
+    full.use_cache = false;
+    session::Job stopped = stopped_rc_job({{"v(in)", 0.5, 1, 1}, {"v(out)", 0.5, 1, 1}});
+
+    std::vector<session::Result> results = session::run_jobs({full, stopped, full}, pool(folder.path(), 1));
+    for (const session::Result& result : results)
+        ASSERT_TRUE(result.ok) << result.failure;
+    EXPECT_FALSE(results[0].stopped_early);
+    EXPECT_TRUE(results[1].stopped_early);
+    EXPECT_LT(results[1].points, results[0].points);
+    EXPECT_EQ(measured_delay(results[1]), measured_delay(results[0]));
+
+    // the last kept sample lies within one step after the crossing plus the rule's 5 ps
+    double crossing = results[1].trace("v(out)", 0.5).crossings[0].time;
+    double end = results[1].trace("v(out)", 0.5).end_time;
+    EXPECT_GE(end, crossing + 5 - full.max_step);
+    EXPECT_LE(end, crossing + 5 + 1e-9);
+
+    // a run after an early stop is the run of a fresh worker
+    EXPECT_EQ(results[2].points, results[0].points);
+    EXPECT_EQ(results[2].trace("v(out)", 0.5).end_time, results[0].trace("v(out)", 0.5).end_time);
+}
+
+TEST(Session, StopRuleCountsInOrderAndInItsDirection)
+{
+    ScratchFolder folder;
+    session::Job output_first = stopped_rc_job({{"v(out)", 0.5, 1, 1}, {"v(in)", 0.5, 1, 1}});
+    session::Job falling = stopped_rc_job({{"v(in)", 0.5, 1, -1}});
+    session::Job twice = stopped_rc_job({{"v(in)", 0.5, 2, 0}});
+    session::Job either = stopped_rc_job({{"v(in)", 0.5, 1, 0}});
+
+    std::vector<session::Result> results = session::run_jobs({output_first, falling, twice, either}, pool(folder.path(), 1));
+    for (const session::Result& result : results)
+        ASSERT_TRUE(result.ok) << result.failure;
+    EXPECT_FALSE(results[0].stopped_early) << "the input crossed before the output, so the order is never met";
+    EXPECT_FALSE(results[1].stopped_early) << "the input only rises";
+    EXPECT_FALSE(results[2].stopped_early) << "the input crosses once";
+    EXPECT_TRUE(results[3].stopped_early);
+}
+
+TEST(Session, StopRuleOnAnUnwatchedThresholdIsRefused)
+{
+    ScratchFolder folder;
+    session::Job job = stopped_rc_job({{"v(out)", 0.25, 1, 0}});
+    session::Job none = stopped_rc_job({});
+    std::vector<session::Result> results = session::run_jobs({job, none}, pool(folder.path(), 1));
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_TRUE(contains(results[0].failure, "does not watch")) << results[0].failure;
+    EXPECT_FALSE(results[1].ok);
+    EXPECT_TRUE(contains(results[1].failure, "needs crossing counts")) << results[1].failure;
+}
+
+TEST(Session, StopRulesSurviveTheWorkerProtocol)
+{
+    session::Job job = stopped_rc_job({{"v(in)", 0.5, 1, 1}, {"v(out)", 0.5, 2, -1}});
+    session::Job read = session::job_from_json(session::to_json(job));
+    ASSERT_EQ(read.stops.size(), 1u);
+    ASSERT_EQ(read.stops[0].counts.size(), 2u);
+    EXPECT_EQ(read.stops[0].counts[1].vector, "v(out)");
+    EXPECT_EQ(read.stops[0].counts[1].crossings, 2);
+    EXPECT_EQ(read.stops[0].counts[1].direction, -1);
+    EXPECT_EQ(read.stops[0].after, 5);
+}
+
+// a pool keeps its workers from one call to the next
+TEST(Session, PoolKeepsItsWorkersBetweenCalls)
+{
+    ScratchFolder folder;
+    session::Pool kept(pool(folder.path(), 2));
+    std::vector<session::Job> jobs = {rc_job(1), rc_job(3), rc_job(2)};
+    for (session::Job& job : jobs)
+        job.use_cache = false;
+    std::vector<session::Result> first = kept.run(jobs);
+    std::vector<session::Result> second = kept.run({jobs[1]});
+    ASSERT_EQ(first.size(), 3u);
+    ASSERT_EQ(second.size(), 1u);
+    for (const session::Result& result : first)
+        ASSERT_TRUE(result.ok) << result.failure;
+    ASSERT_TRUE(second[0].ok) << second[0].failure;
+    EXPECT_EQ(measured_delay(second[0]), measured_delay(first[1]));
+    EXPECT_TRUE(kept.run({}).empty());
 }
 
 TEST(Session, UnsavedWatchFailsTheJob)

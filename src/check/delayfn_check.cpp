@@ -81,6 +81,10 @@ std::string figures(const std::string& family, const write::FamilyVerdict& verdi
 
 void describe(std::vector<std::string>& lines, const std::string& prefix, const write::ArcVerdict& verdict)
 {
+    if (!verdict.complete) {
+        lines.push_back(prefix + ": no family judged: " + verdict.failure);
+        return;
+    }
     for (const std::vector<write::ConditionVerdict>* list : {&verdict.grid, &verdict.off_grid}) {
         for (const write::ConditionVerdict& condition : *list) {
             std::string line = prefix + "/" + condition_label(*condition.points) + ":";

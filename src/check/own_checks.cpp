@@ -130,31 +130,31 @@ std::vector<Item> delay_step_items(const measure::Setup& settled_setup, const me
                 throw Error(cell + ": the points file holds an arc of " + arc.arc.pin + " that the cell lacks");
             const measure::ConditionPoints& heaviest = arc.at(arc.slews.size() - 1, arc.loads.size() - 1);
 
-            measure::Train train;
-            train.gap = heaviest.gap;
+            measure::PulseBench bench{heaviest.shapers, heaviest.input_capacitance, heaviest.load};
             for (const measure::DirectionPoints* direction : {&heaviest.rise, &heaviest.fall}) {
-                measure::Pulse pulse{direction->polarity, direction->bracket_high};
-                (pulse.polarity > 0 ? train.positive : train.negative).push_back(pulse);
-            }
-            measure::TrainSetup bench{heaviest.shapers, heaviest.input_capacitance, heaviest.load};
-            measure::Layout layout = measure::lay_out(train, setup.corner.vdd, {setup.max_step, setup.max_step / finer});
-            for (double step : {setup.max_step, setup.max_step / finer}) {
-                session::Job job = measure::train_job(setup, plan, plan.cell.arcs[index], bench, layout, step,
-                                                      cell + "/" + arc.arc.pin + " narrowest survivors");
-                job.use_cache = false;
-                jobs.push_back(job);
+                double window = direction->input_lag + direction->waveform.back() + measure::tail_steps * setup.max_step;
+                measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, direction->polarity,
+                                                          direction->bracket_high, window, setup.corner.vdd,
+                                                          {setup.max_step, setup.max_step / finer});
+                for (double step : {setup.max_step, setup.max_step / finer}) {
+                    session::Job job = measure::pulse_job(setup, plan, plan.cell.arcs[index], bench, layout, step,
+                                                          cell + "/" + arc.arc.pin + " narrowest " + direction->edge +
+                                                              " survivor");
+                    job.use_cache = false;
+                    jobs.push_back(job);
+                }
             }
             names.push_back("steps:delayfn/" + cell + "/" + arc.arc.pin + (arc.arc.when.empty() ? "" : "[" + arc.arc.when + "]"));
         }
     }
 
     std::vector<session::Result> results = session::run_jobs(jobs, measure::pool_options(setup, executable));
+    for (std::size_t j = 0; j < results.size(); ++j) {
+        if (!results[j].ok)
+            throw Error(names[j / 4] + ": " + results[j].failure);
+    }
     std::vector<Item> items;
     for (std::size_t i = 0; i < names.size(); ++i) {
-        const session::Result& coarse = results[2 * i];
-        const session::Result& fine = results[2 * i + 1];
-        if (!coarse.ok || !fine.ok)
-            throw Error(names[i] + ": " + (coarse.ok ? fine.failure : coarse.failure));
         double middle = setup.corner.vdd / 2;
         Item item;
         item.key = names[i];
@@ -163,10 +163,15 @@ std::vector<Item> delay_step_items(const measure::Setup& settled_setup, const me
         item.note = "crossings of the narrowest surviving pulses at " + std::to_string(setup.max_step).substr(0, 4) +
                     " ps and a ten times finer step";
         try {
-            std::map<int, double> worst = worst_shifts({coarse.trace("v(drive)", middle), coarse.trace("v(out)", middle)},
-                                                       {fine.trace("v(drive)", middle), fine.trace("v(out)", middle)}, names[i]);
-            for (const auto& [direction, shift] : worst)
-                item.figure = std::max(item.figure, shift);
+            for (std::size_t edge = 0; edge < 2; ++edge) {
+                const session::Result& coarse = results[4 * i + 2 * edge];
+                const session::Result& fine = results[4 * i + 2 * edge + 1];
+                std::map<int, double> worst =
+                    worst_shifts({coarse.trace("v(drive)", middle), coarse.trace("v(out)", middle)},
+                                 {fine.trace("v(drive)", middle), fine.trace("v(out)", middle)}, names[i]);
+                for (const auto& [direction, shift] : worst)
+                    item.figure = std::max(item.figure, shift);
+            }
             item.pass = item.figure <= step_bound_ps;
         } catch (const Error& mismatch) {
             // a pulse that one step keeps and the other cancels is a miss, not an error of the check

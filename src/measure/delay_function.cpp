@@ -37,19 +37,19 @@ bool off_grids(const std::vector<double>& corners, const std::vector<double>& st
 }
 
 // corners of the source relative to a segment's start, as (time, level in units of VDD)
-std::vector<std::pair<double, double>> shape(const Segment& segment)
+std::vector<std::pair<double, double>> shape(SegmentKind kind, int polarity, double width)
 {
     // the source is inverted by the shaping stage, so a positive pulse at the DUT is a low pulse here
-    double base = segment.polarity > 0 ? 1.0 : 0.0;
+    double base = polarity > 0 ? 1.0 : 0.0;
     double away = 1.0 - base;
-    if (segment.kind == SegmentKind::step)
+    if (kind == SegmentKind::step)
         return {{0, base}, {source_ramp, away}};
-    if (segment.width > source_ramp)
-        return {{0, base}, {source_ramp, away}, {segment.width, away}, {segment.width + source_ramp, base}};
+    if (width > source_ramp)
+        return {{0, base}, {source_ramp, away}, {width, away}, {width + source_ramp, base}};
 
     // narrower than the ramp: the source turns back before it reaches the other rail
-    double reached = base + (away - base) * segment.width / source_ramp;
-    return {{0, base}, {segment.width, reached}, {2 * segment.width, base}};
+    double reached = base + (away - base) * width / source_ramp;
+    return {{0, base}, {width, reached}, {2 * width, base}};
 }
 
 const double start_offsets[] = {0.013, 0.029, 0.047, 0.071, 0.089, 0.107, 0.131, 0.163, 0.187, 0.211, 0.239};
@@ -70,62 +70,46 @@ const std::vector<double> waveform_levels = {0.01, 0.02, 0.03, 0.05, 0.075, 0.1,
                                              0.3,  0.35, 0.4,  0.45, 0.5,   0.55, 0.6,  0.65, 0.7,
                                              0.75, 0.8,  0.85, 0.9,  0.925, 0.95, 0.97, 0.98, 0.99};
 
-Layout lay_out(const Train& train, double vdd, const std::vector<double>& steps)
+Layout lay_out(SegmentKind kind, int polarity, double width, double window, double vdd, const std::vector<double>& steps)
 {
-    if (!(train.gap > 0))
-        throw Error("pulse train has no gap between its pulses");
-
-    std::vector<Segment> order;
-    auto add = [&](SegmentKind kind, int polarity, double width) {
-        if (kind == SegmentKind::pulse && !(width > 0))
-            throw Error("pulse width " + deck_number(width) + " ps is not positive");
-        Segment segment;
-        segment.kind = kind;
-        segment.polarity = polarity;
-        segment.width = width;
-        order.push_back(segment);
-    };
-    for (const Pulse& pulse : train.positive)
-        add(SegmentKind::pulse, 1, pulse.width);
-    add(SegmentKind::step, 1, 0);
-    for (const Pulse& pulse : train.negative)
-        add(SegmentKind::pulse, -1, pulse.width);
-    add(SegmentKind::step, -1, 0);
+    if (kind == SegmentKind::pulse && !(width > 0))
+        throw Error("pulse width " + deck_number(width) + " ps is not positive");
+    if (polarity != 1 && polarity != -1)
+        throw Error("a segment's polarity must be +1 or -1");
+    double last_step = steps.empty() ? 0 : *std::max_element(steps.begin(), steps.end());
+    if (!(window >= tail_steps * last_step) || !std::isfinite(window))
+        throw Error("a window of " + deck_number(window) + " ps after the source's last turn is shorter than " +
+                    std::to_string(tail_steps) + " maximum steps");
 
     Layout layout;
-    std::vector<std::string> corners_text = {"0 " + deck_number(vdd)};
-    double earliest = 5.0;
-    for (Segment& segment : order) {
-        std::vector<std::pair<double, double>> corners = shape(segment);
-        bool placed = false;
-        for (double offset : start_offsets) {
-            double start = std::ceil(earliest) + offset;
-            std::vector<double> times;
-            for (const auto& corner : corners)
-                times.push_back(start + corner.first);
-            if (!off_grids(times, steps))
-                continue;
-            segment.start = start;
-            segment.end = times.back();
-            placed = true;
-            break;
-        }
-        if (!placed)
-            throw Error("no start off the step grid for a pulse of " + deck_number(segment.width) + " ps");
+    Segment& segment = layout.segment;
+    segment.kind = kind;
+    segment.polarity = polarity;
+    segment.width = kind == SegmentKind::step ? 0 : width;
+    std::vector<std::pair<double, double>> corners = shape(kind, polarity, width);
+    bool placed = false;
+    for (double offset : start_offsets) {
+        double start = std::ceil(lead_in) + offset;
+        std::vector<double> times;
         for (const auto& corner : corners)
-            corners_text.push_back(seconds(segment.start + corner.first) + " " + deck_number(corner.second * vdd));
-        layout.marks.push_back(segment.start - 0.5);
-        layout.segments.push_back(segment);
-        earliest = segment.end + train.gap;
+            times.push_back(start + corner.first);
+        if (!off_grids(times, steps))
+            continue;
+        segment.start = start;
+        segment.end = times.back();
+        placed = true;
+        break;
     }
-    double last_step = *std::max_element(steps.begin(), steps.end());
-    layout.stop = earliest + 20 * last_step;
-    layout.marks.push_back(layout.stop - 10 * last_step);
-    // written into the deck as continuation lines, since an alter this long would pass libngspice's command limit
-    std::string pwl;
-    for (std::size_t i = 0; i < corners_text.size(); ++i)
-        pwl += (i % 6 == 0 ? "\n+ " : " ") + corners_text[i];
-    layout.pwl = pwl;
+    if (!placed)
+        throw Error("no start off the step grid for a pulse of " + deck_number(width) + " ps");
+    segment.turn = kind == SegmentKind::step ? segment.start : segment.start + width;
+    layout.stop = segment.turn + window;
+    layout.marks.push_back(segment.start - 0.5);
+
+    std::string pwl = "[ 0 " + deck_number(corners.front().second * vdd);
+    for (const auto& corner : corners)
+        pwl += " " + seconds(segment.start + corner.first) + " " + deck_number(corner.second * vdd);
+    layout.pwl = pwl + " ]";
     return layout;
 }
 
@@ -155,11 +139,11 @@ int first_output(int polarity, const std::string& sense)
     throw Error("timing sense " + sense + " has no single output direction");
 }
 
-TrainMeasure measure_train(const Layout& layout, const Thresholds& levels, const std::string& sense,
-                           const session::Result& result)
+RunMeasure measure_run(const Layout& layout, const Thresholds& levels, const std::string& sense,
+                       const session::Result& result)
 {
     if (!result.ok)
-        throw Error("pulse-train run failed: " + result.failure);
+        throw Error("run failed: " + result.failure);
     const session::Trace& input = result.trace("v(drive)", levels.middle);
     const session::Trace& input_lower = result.trace("v(drive)", levels.lower);
     const session::Trace& input_upper = result.trace("v(drive)", levels.upper);
@@ -167,87 +151,121 @@ TrainMeasure measure_train(const Layout& layout, const Thresholds& levels, const
     const session::Trace& output_lower = result.trace("v(out)", levels.lower);
     const session::Trace& output_upper = result.trace("v(out)", levels.upper);
     if (result.levels.empty() || result.levels.front().size() != layout.marks.size())
-        throw Error("pulse-train run returned no output level before each segment");
-    const std::vector<double>& marks = result.levels.front();
+        throw Error("run returned no output level before its segment");
+    if (output.segments.size() != output.crossings.size() + 1)
+        throw Error("run returned " + std::to_string(output.segments.size()) + " output segments for " +
+                    std::to_string(output.crossings.size()) + " crossings");
 
-    auto slew_of = [&](const session::Trace& lower, const session::Trace& upper, int direction, double from, double to,
-                       const std::string& what) {
-        const session::Crossing* low = lower.first(direction, from, to);
-        const session::Crossing* high = upper.first(direction, from, to);
-        if (!low || !high)
-            throw Error(what + " misses a slew threshold at the step from " + deck_number(from) + " ps");
-        return std::abs(high->time - low->time) * levels.derate;
+    const Segment& segment = layout.segment;
+    double from = segment.start;
+    double to = layout.stop;
+    std::string where = (segment.kind == SegmentKind::step ? "step" : "pulse of " + deck_number(segment.width) + " ps");
+
+    RunMeasure measure;
+    measure.kind = segment.kind;
+    auto incomplete = [&](const std::string& why) {
+        measure.complete = false;
+        measure.shortfall = where + ": " + why + " at the window's end, " + deck_number(layout.stop) + " ps";
+        return measure;
     };
 
-    TrainMeasure measure;
-    int input_level = -1;
-    for (std::size_t i = 0; i < layout.segments.size(); ++i) {
-        const Segment& segment = layout.segments[i];
-        double from = segment.start;
-        double to = i + 1 < layout.segments.size() ? layout.segments[i + 1].start : layout.stop;
-        std::string where = (segment.kind == SegmentKind::step ? "step" : "pulse of " + deck_number(segment.width) + " ps") +
-                            " at " + deck_number(segment.start) + " ps";
+    // the output must sit at its rail before the segment
+    int output_level = first_output(-segment.polarity, sense);
+    double rail = output_level > 0 ? levels.vdd : 0.0;
+    measure.unsettled = std::abs(result.levels.front().front() - rail);
 
-        // the output must sit at its rail before every segment
-        int output_level = first_output(input_level, sense);
-        double rail = output_level > 0 ? levels.vdd : 0.0;
-        measure.worst_unsettled = std::max(measure.worst_unsettled, std::abs(marks[i] - rail));
+    std::vector<const session::Crossing*> in = crossings_in(input, from, to);
+    std::vector<const session::Crossing*> out = crossings_in(output, from, to);
+    int in_first = segment.polarity;
+    int out_first = first_output(segment.polarity, sense);
 
-        std::vector<const session::Crossing*> in = crossings_in(input, from, to);
-        std::vector<const session::Crossing*> out = crossings_in(output, from, to);
-        int in_first = segment.polarity;
-        int out_first = first_output(segment.polarity, sense);
+    if (segment.kind == SegmentKind::step) {
+        if (in.size() > 1 || out.size() > 1 || (!in.empty() && in[0]->direction != in_first) ||
+            (!out.empty() && out[0]->direction != out_first))
+            throw Error("settled " + where + " gives " + std::to_string(in.size()) + " input and " +
+                        std::to_string(out.size()) + " output crossings, not one each in its direction");
+        if (in.empty())
+            return incomplete("the input has not crossed");
+        if (out.empty())
+            return incomplete("the output has not crossed");
+        if (!input_lower.first(in_first, from, to) || !input_upper.first(in_first, from, to))
+            return incomplete("the input has not reached both slew thresholds");
+        if (!output_lower.first(out_first, from, to) || !output_upper.first(out_first, from, to))
+            return incomplete("the output has not reached both slew thresholds");
 
-        if (segment.kind == SegmentKind::step) {
-            if (in.size() != 1 || out.size() != 1 || in[0]->direction != in_first || out[0]->direction != out_first)
-                throw Error("settled " + where + " gives " + std::to_string(in.size()) + " input and " +
-                            std::to_string(out.size()) + " output crossings, not one each in its direction");
-            StepMeasure step;
-            step.input_direction = in_first;
-            step.delay = out[0]->time - in[0]->time;
-            step.input_slew = slew_of(input_lower, input_upper, in_first, from, to, "input of " + where);
-            step.output_slew = slew_of(output_lower, output_upper, out_first, from, to, "output of " + where);
+        StepMeasure& step = measure.step;
+        step.input_direction = in_first;
+        step.lag = in[0]->time - segment.start;
+        step.delay = out[0]->time - in[0]->time;
+        step.input_slew =
+            std::abs(input_upper.first(in_first, from, to)->time - input_lower.first(in_first, from, to)->time) * levels.derate;
+        step.output_slew =
+            std::abs(output_upper.first(out_first, from, to)->time - output_lower.first(out_first, from, to)->time) *
+            levels.derate;
 
-            // levels before the threshold take their last crossing ahead of it, later levels their first
-            // after it, so a kick the wrong way at the start or a slow tail still gives one time a level
-            double middle_time = out[0]->time;
-            for (double level : waveform_levels) {
-                double volts = (out_first > 0 ? level : 1 - level) * levels.vdd;
-                const session::Trace& trace = result.trace("v(out)", volts);
-                const session::Crossing* found = level < 0.5 ? trace.last(out_first, from, middle_time)
-                                                             : trace.first(out_first, middle_time, to);
-                if (!found)
-                    throw Error("output of " + where + " does not reach " + deck_number(level) + " of its swing");
-                step.waveform.push_back(found->time - in[0]->time);
+        // levels before the threshold take their last crossing ahead of it, later levels their first
+        // after it, so a kick the wrong way at the start or a slow tail still gives one time a level
+        double middle_time = out[0]->time;
+        for (double level : waveform_levels) {
+            double volts = (out_first > 0 ? level : 1 - level) * levels.vdd;
+            const session::Trace& trace = result.trace("v(out)", volts);
+            const session::Crossing* found = level < 0.5 ? trace.last(out_first, from, middle_time)
+                                                         : trace.first(out_first, middle_time, to);
+            if (!found) {
+                if (level > 0.5)
+                    return incomplete("the output has not reached " + deck_number(level) + " of its swing");
+                throw Error("output of the " + where + " does not reach " + deck_number(level) + " of its swing");
             }
-            measure.steps.push_back(step);
-            input_level = segment.polarity;
-            continue;
+            step.waveform.push_back(found->time - in[0]->time);
         }
-
-        PulseMeasure pulse;
-        pulse.polarity = segment.polarity;
-        pulse.width = segment.width;
-        if (in.size() == 2 && in[0]->direction == in_first && in[1]->direction == -in_first) {
-            pulse.input_crossed = true;
-            pulse.input_width = in[1]->time - in[0]->time;
-        } else if (!in.empty()) {
-            throw Error(where + " crosses the input threshold " + std::to_string(in.size()) + " times");
-        }
-        if (out.size() == 2 && out[0]->direction == out_first && out[1]->direction == -out_first) {
-            if (!pulse.input_crossed)
-                throw Error(where + " switches the output with no input crossing");
-            pulse.survived = true;
-            pulse.first_delay = out[0]->time - in[0]->time;
-            pulse.time = in[1]->time - out[0]->time;
-            pulse.delay = out[1]->time - in[1]->time;
-            pulse.output_width = out[1]->time - out[0]->time;
-        } else if (!out.empty()) {
-            throw Error(where + " crosses the output threshold " + std::to_string(out.size()) + " times");
-        }
-        measure.pulses.push_back(pulse);
+        return measure;
     }
+
+    PulseMeasure& pulse = measure.pulse;
+    pulse.polarity = segment.polarity;
+    pulse.width = segment.width;
+    if (in.size() == 1)
+        return incomplete("the input is mid-swing");
+    if (in.size() == 2 && in[0]->direction == in_first && in[1]->direction == -in_first) {
+        pulse.input_crossed = true;
+        pulse.input_width = in[1]->time - in[0]->time;
+    } else if (!in.empty()) {
+        throw Error(where + " crosses the input threshold " + std::to_string(in.size()) + " times");
+    }
+
+    if (out.size() == 2 && out[0]->direction == out_first && out[1]->direction == -out_first) {
+        if (!pulse.input_crossed)
+            throw Error(where + " switches the output with no input crossing");
+        pulse.survived = true;
+        pulse.first_delay = out[0]->time - in[0]->time;
+        pulse.settled_first = out[0]->time < segment.turn;
+        pulse.time = in[1]->time - out[0]->time;
+        pulse.delay = out[1]->time - in[1]->time;
+        pulse.output_width = out[1]->time - out[0]->time;
+        return measure;
+    }
+    if (out.size() == 1 && out[0]->direction == out_first)
+        return incomplete("the output is mid-swing");
+    if (!out.empty())
+        throw Error(where + " crosses the output threshold " + std::to_string(out.size()) + " times");
+
+    // cancelled only once the output is back near its rail and its extreme lies inside the window
+    const session::Segment& span = output.segments.front();
+    double extreme_time = output_level > 0 ? span.minimum_time : span.maximum_time;
+    if (std::abs(output.end_value - rail) > rail_band * levels.vdd)
+        return incomplete("the output is " + deck_number(std::abs(output.end_value - rail)) + " V from its rail");
+    if (!(extreme_time < output.end_time))
+        return incomplete("the output's extreme is its last sample");
     return measure;
+}
+
+double repeat_window(const RunMeasure& measure, double window, bool repeated)
+{
+    if (measure.complete)
+        return 0;
+    if (repeated)
+        throw Error(measure.shortfall + ", after a doubled window");
+    return 2 * window;
 }
 
 double median(const std::vector<double>& values)
@@ -351,8 +369,8 @@ void EdgeSearch::take(const std::vector<Probe>& probes)
     ++runs_;
 
     // T moves with the width at the rate measured from the narrowest survivor to one at the first training
-    // offset or beyond; closer pairs give slopes of numerical noise, since T near the edge scatters by
-    // up to 0.2 ps from one train to the next
+    // offset or beyond; closer pairs give slopes of numerical noise, since near the edge T carries the
+    // step's error, up to about 0.2 ps at 0.25 ps
     double slope = 1;
     for (const Probe& probe : survivors_) {
         if (probe.width >= edge_.width + first_offset - 1e-12) {
@@ -450,17 +468,104 @@ DelayPlan plan_delay_function(const Setup& setup, const std::string& cell, const
     return plan;
 }
 
-session::Job train_job(const Setup& setup, const DelayPlan& plan, const ArcPlan& arc, const TrainSetup& train,
+OnlyCondition parse_only(const std::string& text, const std::vector<std::string>& cells)
+{
+    std::size_t first = text.find('/');
+    std::size_t second = first == std::string::npos ? first : text.find('/', first + 1);
+    std::size_t times = second == std::string::npos ? second : text.find('x', second + 1);
+    if (times == std::string::npos || text.find('/', second + 1) != std::string::npos)
+        throw Error("--only " + text + " is not CELL/PIN/SLEWxLOAD, such as INVx2_ASAP7_75t_R/A/8.7x0.8");
+
+    OnlyCondition only;
+    only.cell = text.substr(0, first);
+    only.pin = text.substr(first + 1, second - first - 1);
+    auto value = [&](const std::string& part, const std::string& what) {
+        std::size_t used = 0;
+        double number = 0;
+        try {
+            number = std::stod(part, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (part.empty() || used != part.size() || !std::isfinite(number) || !(number > 0))
+            throw Error("--only " + text + ": the " + what + " '" + part + "' is not a positive number");
+        return number;
+    };
+    only.slew = value(text.substr(second + 1, times - second - 1), "slew");
+    only.load = value(text.substr(times + 1), "load");
+
+    auto found = std::find(cells.begin(), cells.end(), only.cell);
+    if (found == cells.end()) {
+        std::string known;
+        for (const std::string& cell : cells)
+            known += " " + cell;
+        throw Error("--only names the cell " + only.cell + ", which the configuration does not measure (it measures" +
+                    known + ")");
+    }
+    only.cell_index = static_cast<std::size_t>(found - cells.begin());
+    if (only.pin.empty())
+        throw Error("--only " + text + " names no pin");
+    return only;
+}
+
+ConditionChoice choose_condition(const DelayPlan& plan, const OnlyCondition& only)
+{
+    ConditionChoice choice;
+    choice.cell_index = only.cell_index;
+    std::vector<std::size_t> arcs;
+    std::string pins;
+    for (std::size_t a = 0; a < plan.cell.arcs.size(); ++a) {
+        pins += " " + plan.cell.arcs[a].arc.pin;
+        if (plan.cell.arcs[a].arc.pin == only.pin)
+            arcs.push_back(a);
+    }
+    if (arcs.empty())
+        throw Error(only.cell + " has no arc of pin " + only.pin + " (its arcs are of" + pins + ")");
+    if (arcs.size() > 1)
+        throw Error(only.cell + " has " + std::to_string(arcs.size()) + " arcs of pin " + only.pin +
+                    ", and --only takes a pin with one arc");
+    choice.arc = arcs.front();
+
+    auto same = [](double a, double b) { return std::abs(a - b) <= 1e-9 * std::max(1.0, std::abs(b)); };
+    std::string known;
+    for (std::size_t s = 0; s < plan.slews.size(); ++s) {
+        for (std::size_t l = 0; l < plan.loads.size(); ++l) {
+            known += " " + deck_number(plan.slews[s]) + "x" + deck_number(plan.loads[l]);
+            if (same(only.slew, plan.slews[s]) && same(only.load, plan.loads[l])) {
+                choice.slew_index = s;
+                choice.load_index = l;
+                choice.slew = plan.slews[s];
+                choice.load = plan.loads[l];
+                return choice;
+            }
+        }
+    }
+    OffGridCondition centre = last_cell_centre(plan.slews, plan.loads);
+    known += " " + deck_number(centre.slew) + "x" + deck_number(centre.load);
+    if (same(only.slew, centre.slew) && same(only.load, centre.load)) {
+        // the centre is the first off-grid condition of the arc, with the tag it has there
+        choice.slew_index = 63;
+        choice.load_index = 0;
+        choice.role = centre.role;
+        choice.slew = centre.slew;
+        choice.load = centre.load;
+        return choice;
+    }
+    throw Error(only.cell + "/" + only.pin + " has no condition " + deck_number(only.slew) + "x" +
+                deck_number(only.load) + "; --only takes a grid condition or the centre of the last cell:" + known);
+}
+
+session::Job pulse_job(const Setup& setup, const DelayPlan& plan, const ArcPlan& arc, const PulseBench& bench,
                        const Layout& layout, double max_step, const std::string& label)
 {
     double vdd = setup.corner.vdd;
-    if (train.shapers < 1)
-        throw Error(label + ": a pulse train needs one shaping stage at least");
+    if (bench.shapers < 1)
+        throw Error(label + ": a testbench needs one shaping stage at least");
 
     std::map<std::string, std::string> shaper_nodes = {{"A", "source"}, {"Y", "drive"}, {"VDD", "supply"}, {"VSS", "ground"}};
     std::string shaper_ports = port_nodes(plan.shaper_ports, shaper_nodes, plan.shaper);
     std::string shaping;
-    for (int i = 1; i <= train.shapers; ++i)
+    for (int i = 1; i <= bench.shapers; ++i)
         shaping += "xshape" + std::to_string(i) + " " + shaper_ports + " " + plan.shaper + "\n";
 
     std::map<std::string, std::string> nodes;
@@ -480,25 +585,35 @@ session::Job train_job(const Setup& setup, const DelayPlan& plan, const ArcPlan&
     for (const std::string& netlist : netlists)
         includes += ".include \"" + netlist + "\"\n";
 
+    // the operating point starts from the rails that the segment starts at; from nothing it takes
+    // dynamic gmin stepping, about 240 Newton iterations, which is more than a short run's transient
+    const Segment& segment = layout.segment;
+    double input = segment.polarity > 0 ? 0.0 : vdd;
+    double output = first_output(-segment.polarity, arc.arc.sense) > 0 ? vdd : 0.0;
+    std::string nodeset = ".nodeset v(source)=" + deck_number(vdd - input) + " v(drive)=" + deck_number(input) +
+                          " v(out)=" + deck_number(output);
+
     std::string deck = session::fill_deck(session::read_deck(setup.root / "decks" / "delay_function.sp"),
                                           {{"cell", plan.cell.cell},
                                            {"pin", arc.arc.pin},
-                                           {"shapers", std::to_string(train.shapers)},
+                                           {"shapers", std::to_string(bench.shapers)},
                                            {"shaper", plan.shaper},
                                            {"models", kit::model_card(setup.location, setup.kit, setup.corner.process).string()},
                                            {"netlists", includes},
                                            {"temperature", deck_number(setup.corner.temperature)},
                                            {"vdd", deck_number(vdd)},
                                            {"shaping", shaping},
-                                           {"pwl", layout.pwl},
                                            {"sides", sides},
-                                           {"ports", ports}});
+                                           {"ports", ports},
+                                           {"nodeset", nodeset}});
 
     Thresholds levels = thresholds(plan.cell.kit_cell.header);
     session::Job job;
     job.label = label;
     job.deck = deck;
-    job.alters = {{"cin", deck_number(train.input_capacitance * 1e-15)}, {"cload", deck_number(train.load * 1e-15)}};
+    job.alters = {{"cin", deck_number(bench.input_capacitance * 1e-15)},
+                  {"cload", deck_number(bench.load * 1e-15)},
+                  {"@vsource[pwl]", layout.pwl}};
     job.step = max_step;
     job.stop = layout.stop;
     job.max_step = max_step;
@@ -514,6 +629,24 @@ session::Job train_job(const Setup& setup, const DelayPlan& plan, const ArcPlan&
     }
     job.watches = {{"v(drive)", watched}, {"v(out)", output_levels}};
     job.integrals = {{"v(out)", layout.marks}};
+
+    // the run ends 20 maximum steps after its last crossing: a step once its input has passed the far slew
+    // threshold and its output the last waveform level, a pulse once its output is back across VDD/2 or
+    // within 1% of its rail after the input's second crossing
+    double after = tail_steps * max_step;
+    double low_band = waveform_levels.front() * vdd;
+    double high_band = waveform_levels.back() * vdd;
+    if (segment.kind == SegmentKind::step) {
+        int towards = first_output(segment.polarity, arc.arc.sense);
+        session::Count input_done{"v(drive)", segment.polarity > 0 ? levels.upper : levels.lower, 1, segment.polarity};
+        session::Count output_done{"v(out)", towards > 0 ? high_band : low_band, 1, towards};
+        job.stops = {{{input_done, output_done}, after}, {{output_done, input_done}, after}};
+    } else {
+        int back = output > 0 ? 1 : -1;
+        session::Count input_done{"v(drive)", levels.middle, 2, 0};
+        job.stops = {{{input_done, {"v(out)", levels.middle, 1, back}}, after},
+                     {{input_done, {"v(out)", output > 0 ? high_band : low_band, 1, back}}, after}};
+    }
     return job;
 }
 

@@ -12,38 +12,31 @@
 
 namespace cuvol::measure {
 
-// pulse polarity at the DUT input: +1 goes high and back low, -1 low and back high
-struct Pulse {
-    int polarity = 1;
-    double width = 0;
-};
-
-struct Train {
-    std::vector<Pulse> positive;
-    std::vector<Pulse> negative;
-    double gap = 0;
-};
-
 enum class SegmentKind { pulse, step };
 
+// polarity at the DUT input: a positive pulse goes high and back low, a positive step goes high
 struct Segment {
     SegmentKind kind = SegmentKind::pulse;
     int polarity = 1;
     double width = 0;
     double start = 0;
+    double turn = 0;
     double end = 0;
 };
 
 struct Layout {
-    std::vector<Segment> segments;
+    Segment segment;
     std::string pwl;
     double stop = 0;
     std::vector<double> marks;
 };
 
 constexpr double source_ramp = 1.0;
+constexpr double lead_in = 1.0;
+constexpr int tail_steps = 20;
 
-Layout lay_out(const Train& train, double vdd, const std::vector<double>& steps);
+// one pulse or step from the operating point, ending a window after the source's last turn
+Layout lay_out(SegmentKind kind, int polarity, double width, double window, double vdd, const std::vector<double>& steps);
 
 struct Thresholds {
     double vdd = 0;
@@ -60,6 +53,7 @@ struct PulseMeasure {
     double width = 0;
     bool input_crossed = false;
     bool survived = false;
+    bool settled_first = false;
     double input_width = 0;
     double first_delay = 0;
     double time = 0;
@@ -72,23 +66,34 @@ extern const std::vector<double> waveform_levels;
 
 struct StepMeasure {
     int input_direction = 1;
+    double lag = 0;
     double delay = 0;
     double input_slew = 0;
     double output_slew = 0;
     std::vector<double> waveform;
 };
 
-struct TrainMeasure {
-    std::vector<PulseMeasure> pulses;
-    std::vector<StepMeasure> steps;
-    double worst_unsettled = 0;
+// a run whose window ended mid-swing, or before the output's extreme, is incomplete and says why
+struct RunMeasure {
+    SegmentKind kind = SegmentKind::pulse;
+    bool complete = true;
+    std::string shortfall;
+    double unsettled = 0;
+    PulseMeasure pulse;
+    StepMeasure step;
 };
+
+constexpr double rail_band = 0.01;
 
 // output direction of the first edge of a pulse, from the arc's sense
 int first_output(int polarity, const std::string& sense);
 
-TrainMeasure measure_train(const Layout& layout, const Thresholds& levels, const std::string& sense,
-                           const session::Result& result);
+RunMeasure measure_run(const Layout& layout, const Thresholds& levels, const std::string& sense,
+                       const session::Result& result);
+
+// the window of the repeat that an incomplete run needs, or 0 for a complete one; a repeat that is
+// still incomplete fails
+double repeat_window(const RunMeasure& measure, double window, bool repeated);
 
 struct Selection {
     double settled = 0;
@@ -141,6 +146,7 @@ private:
 };
 
 constexpr double settled_within = 0.05;
+constexpr int extension_limit = 2;
 
 std::vector<double> training_offsets(double limit);
 std::vector<double> held_out_offsets(const std::vector<double>& training, unsigned seed, unsigned seed_tag);
@@ -158,8 +164,10 @@ struct DirectionPoints {
     double settled_delay = 0;
     double settled_spread = 0;
     int settled_edges = 0;
+    bool settles = true;
     double output_slew = 0;
     double input_slew = 0;
+    double input_lag = 0;
     double minimum_delay = 0;
     double edge_time = 0;
     double bracket_low = 0;
@@ -169,6 +177,7 @@ struct DirectionPoints {
     int search_runs = 0;
     int search_noise = 0;
     std::vector<Point> search;
+    std::vector<double> cancelled;
     std::vector<Point> training;
     std::vector<Point> held_out;
     std::vector<double> waveform;
@@ -182,12 +191,12 @@ struct ConditionPoints {
     double input_capacitance = 0;
     double input_rise_slew = 0;
     double input_fall_slew = 0;
-    double gap = 0;
     DirectionPoints rise;
     DirectionPoints fall;
     int calibration_runs = 0;
     int runs = 0;
     int retried = 0;
+    int doubled = 0;
     long time_points = 0;
     double seconds = 0;
 };
@@ -248,17 +257,68 @@ struct DelayPlan {
 
 DelayPlan plan_delay_function(const Setup& setup, const std::string& cell, const DelayFunctionConfig& config);
 
-struct TrainSetup {
+struct PulseBench {
     int shapers = 1;
     double input_capacitance = 0;
     double load = 0;
 };
 
-session::Job train_job(const Setup& setup, const DelayPlan& plan, const ArcPlan& arc, const TrainSetup& train,
+session::Job pulse_job(const Setup& setup, const DelayPlan& plan, const ArcPlan& arc, const PulseBench& bench,
                        const Layout& layout, double max_step, const std::string& label);
 
 std::vector<CellPoints> extract_cells(const Setup& setup, const std::vector<DelayPlan>& plans,
                                       const std::map<std::string, std::vector<PinLoad>>& pins,
                                       const std::filesystem::path& executable);
+
+// one run of a condition, as the pool made it
+struct RunRecord {
+    std::string key;
+    SegmentKind kind = SegmentKind::pulse;
+    int polarity = 1;
+    double width = 0;
+    double window = 0;
+    double stop = 0;
+    std::string pwl;
+    long points = 0;
+    double seconds = 0;
+    bool doubled = false;
+    bool complete = true;
+    double last_crossing = 0;
+};
+
+// one condition of one arc; the indices give it the held-out seed tag that it has in the whole extraction
+struct ConditionChoice {
+    std::size_t cell_index = 0;
+    std::size_t arc = 0;
+    std::size_t slew_index = 0;
+    std::size_t load_index = 0;
+    std::string role = "grid";
+    double slew = 0;
+    double load = 0;
+};
+
+struct ConditionRuns {
+    ConditionPoints points;
+    std::vector<RunRecord> runs;
+    std::string positive_deck;
+    std::string negative_deck;
+};
+
+struct OnlyCondition {
+    std::string cell;
+    std::size_t cell_index = 0;
+    std::string pin;
+    double slew = 0;
+    double load = 0;
+};
+
+// CELL/PIN/SLEWxLOAD, with the cell among those that the configuration measures
+OnlyCondition parse_only(const std::string& text, const std::vector<std::string>& cells);
+
+// a grid condition of the arc, or the centre of its last cell
+ConditionChoice choose_condition(const DelayPlan& plan, const OnlyCondition& only);
+
+ConditionRuns extract_condition(const Setup& setup, const DelayPlan& plan, const ConditionChoice& choice,
+                                const std::filesystem::path& executable);
 
 }

@@ -16,7 +16,6 @@ constexpr double slew_tolerance = 0.01;
 constexpr int most_shapers = 8;
 constexpr int calibration_limit = 12;
 constexpr double unsettled_share = 0.005;
-constexpr int pulses_per_run = 8;
 
 // slope of the input slew against the added capacitor for one shaping INVx2, a first guess only
 constexpr double slew_per_femtofarad = 3.5;
@@ -65,12 +64,35 @@ struct Side {
     int polarity = 1;
     std::optional<EdgeSearch> search;
     std::vector<Point> search_points;
+    std::vector<double> cancelled;
     std::vector<double> offsets;
     std::vector<Pending> pending;
     std::vector<Point> training;
     std::vector<Point> held_out;
     int extensions = 0;
 };
+
+struct Wanted {
+    SegmentKind kind = SegmentKind::pulse;
+    int polarity = 1;
+    double width = 0;
+    double window = 0;
+    bool doubled = false;
+    bool done = false;
+    Layout layout;
+    RunMeasure measure;
+};
+
+// the latest crossing of the DUT's input or output threshold inside the run
+double last_crossing(const session::Result& result, const Thresholds& levels)
+{
+    double last = 0;
+    for (const char* vector : {"v(drive)", "v(out)"}) {
+        for (const session::Crossing& crossing : result.trace(vector, levels.middle).crossings)
+            last = std::max(last, crossing.time);
+    }
+    return last;
+}
 
 class ConditionRun {
 public:
@@ -81,109 +103,192 @@ public:
         points_.role = role;
         points_.slew = slew;
         points_.load = load;
-        train_.load = load;
+        bench_.load = load;
         levels_ = thresholds(plan.cell.kit_cell.header);
-        window_ = 40.0 + 3.0 * slew + 25.0 * load;
         sides_[0].polarity = 1;
         sides_[1].polarity = -1;
+        double first_window = 40.0 + 3.0 * slew + 25.0 * load;
+        want_steps(first_window, first_window);
     }
 
     bool done() const { return phase_ == Phase::done; }
     const ConditionPoints& points() const { return points_; }
+    const std::vector<RunRecord>& records() const { return records_; }
+    const std::string& positive_deck() const { return positive_deck_; }
+    const std::string& negative_deck() const { return negative_deck_; }
     std::string name() const
     {
         return plan_.cell.cell + "/" + arc().arc.pin + " slew=" + number(points_.slew) + " load=" + number(points_.load);
     }
 
-    session::Job next()
+    std::vector<session::Job> next()
     {
-        Train train;
-        if (phase_ == Phase::calibrate) {
-            train.gap = window_;
-        } else {
-            train.gap = points_.gap;
-            for (Side& side : sides_) {
-                std::vector<Pulse>& list = side.polarity > 0 ? train.positive : train.negative;
-                if (phase_ == Phase::search) {
-                    for (double width : side.search->widths())
-                        list.push_back({side.polarity, width});
-                } else {
-                    for (std::size_t i = 0; i < side.pending.size() && i < static_cast<std::size_t>(pulses_per_run); ++i)
-                        list.push_back({side.polarity, side.pending[i].width});
-                }
-            }
+        std::vector<session::Job> jobs;
+        sent_.clear();
+        double max_step = setup_.max_step;
+        for (std::size_t i = 0; i < wanted_.size(); ++i) {
+            Wanted& run = wanted_[i];
+            if (run.done)
+                continue;
+            run.layout = lay_out(run.kind, run.polarity, run.width, run.window, setup_.corner.vdd, {max_step, max_step / 10});
+            std::string what = run.kind == SegmentKind::step
+                                   ? std::string(run.polarity > 0 ? "rising" : "falling") + " step"
+                                   : std::string(run.polarity > 0 ? "positive" : "negative") + " pulse " + number(run.width) + " ps";
+            jobs.push_back(pulse_job(setup_, plan_, arc(), bench_, run.layout, max_step,
+                                     name() + " " + what + (run.doubled ? " (window doubled)" : "")));
+
+            // a repeat runs its whole doubled window, so that a stop rule met too soon cannot end it again
+            if (run.doubled)
+                jobs.back().stops.clear();
+            sent_.push_back(i);
         }
-        layout_ = lay_out(train, setup_.corner.vdd, {setup_.max_step, setup_.max_step / 10});
-        return train_job(setup_, plan_, arc(), train_, layout_, setup_.max_step,
-                         name() + " run " + std::to_string(points_.runs + 1));
+        for (std::size_t j = 0; j < jobs.size(); ++j) {
+            const Wanted& run = wanted_[sent_[j]];
+            if (run.kind == SegmentKind::pulse)
+                (run.polarity > 0 ? positive_deck_ : negative_deck_) = jobs[j].deck;
+        }
+        return jobs;
     }
 
-    void take(const session::Result& result)
+    void take(const std::vector<session::Result>& results)
     {
-        ++points_.runs;
-        points_.seconds += result.seconds;
-        points_.time_points += result.points;
-        if (result.retried)
-            ++points_.retried;
-        if (!result.ok)
-            throw Error(name() + ": " + result.failure);
+        if (results.size() != sent_.size())
+            throw Error(name() + ": " + std::to_string(results.size()) + " results for " + std::to_string(sent_.size()) +
+                        " runs");
+        for (std::size_t j = 0; j < results.size(); ++j) {
+            const session::Result& result = results[j];
+            Wanted& run = wanted_[sent_[j]];
+            ++points_.runs;
+            points_.seconds += result.seconds;
+            points_.time_points += result.points;
+            if (result.retried)
+                ++points_.retried;
+            if (!result.ok)
+                throw Error(name() + ": " + result.failure);
+
+            RunMeasure measure;
+            try {
+                measure = measure_run(run.layout, levels_, arc().arc.sense, result);
+            } catch (const Error& failure) {
+                throw Error(name() + " run " + std::to_string(points_.runs) + ": " + failure.what());
+            }
+            records_.push_back({result.key, run.kind, run.polarity, run.width, run.window, run.layout.stop, run.layout.pwl,
+                                result.points, result.seconds, run.doubled, measure.complete,
+                                last_crossing(result, levels_)});
+            if (measure.unsettled > unsettled_share * levels_.vdd)
+                throw Error(name() + ": the output is " + number(measure.unsettled) +
+                            " V from its rail before the segment, so the run does not start settled");
+            double repeat = 0;
+            try {
+                repeat = repeat_window(measure, run.window, run.doubled);
+            } catch (const Error& failure) {
+                throw Error(name() + ": " + failure.what());
+            }
+            if (repeat > 0) {
+                run.window = repeat;
+                run.doubled = true;
+                ++points_.doubled;
+                continue;
+            }
+            run.measure = measure;
+            run.done = true;
+        }
+        for (const Wanted& run : wanted_) {
+            if (!run.done)
+                return;
+        }
         try {
-            absorb(measure_train(layout_, levels_, arc().arc.sense, result));
+            advance();
         } catch (const Error& failure) {
-            throw Error(name() + " run " + std::to_string(points_.runs) + ": " + failure.what());
+            throw Error(name() + ": " + failure.what());
         }
     }
 
 private:
     enum class Phase { calibrate, search, place, done };
 
-    void absorb(const TrainMeasure& measure)
-    {
-        if (phase_ == Phase::calibrate) {
-            calibrate(measure);
-            return;
-        }
-        if (measure.worst_unsettled > unsettled_share * levels_.vdd)
-            throw Error("the output is " + number(measure.worst_unsettled) +
-                        " V from its rail before a pulse, so the pulses are not settled");
-        keep_steps(measure);
-
-        std::size_t counted = 0;
-        for (Side& side : sides_) {
-            std::vector<PulseMeasure> mine;
-            for (const PulseMeasure& pulse : measure.pulses) {
-                if (pulse.polarity == side.polarity)
-                    mine.push_back(pulse);
-            }
-            counted += mine.size();
-            if (phase_ == Phase::search)
-                take_search(side, mine);
-            else
-                take_placement(side, mine);
-        }
-        if (counted != measure.pulses.size())
-            throw Error("a pulse of the train belongs to no direction");
-
-        if (phase_ == Phase::search && sides_[0].search->done() && sides_[1].search->done())
-            start_placement();
-        else if (phase_ == Phase::place && sides_[0].pending.empty() && sides_[1].pending.empty())
-            finish_placement();
-    }
+    struct Settled {
+        std::vector<double> delays;
+        std::vector<double> output_slews;
+        std::vector<double> input_slews;
+        std::vector<double> lags;
+        std::vector<std::vector<double>> waveforms;
+    };
 
     const ArcPlan& arc() const { return plan_.cell.arcs[arc_]; }
 
     int edge_of(int polarity) const { return -first_output(polarity, arc().arc.sense); }
 
-    void keep_steps(const TrainMeasure& measure)
+    Settled& settled_of(int edge) { return edge > 0 ? rise_ : fall_; }
+
+    void want_steps(double rise_window, double fall_window)
     {
-        for (const StepMeasure& step : measure.steps) {
-            int output = first_output(step.input_direction, arc().arc.sense);
-            Settled& settled = output > 0 ? rise_ : fall_;
-            settled.delays.push_back(step.delay);
-            settled.output_slews.push_back(step.output_slew);
-            settled.input_slews.push_back(step.input_slew);
-            settled.waveforms.push_back(step.waveform);
+        wanted_.clear();
+        for (int polarity : {1, -1}) {
+            Wanted run;
+            run.kind = SegmentKind::step;
+            run.polarity = polarity;
+            run.window = polarity > 0 ? rise_window : fall_window;
+            wanted_.push_back(run);
         }
+    }
+
+    void want_pulse(int polarity, double width)
+    {
+        // the second input edge crosses one lag after the source turns, and the output reaches
+        // the last waveform level by the settled waveform's time after that
+        int edge = edge_of(polarity);
+        const Settled& settled = edge > 0 ? rise_ : fall_;
+        Wanted run;
+        run.polarity = polarity;
+        run.width = width;
+        run.window = median(settled.lags) + median_waveform(settled.waveforms).back() + tail_steps * setup_.max_step;
+        wanted_.push_back(run);
+    }
+
+    std::vector<PulseMeasure> pulses_of(int polarity) const
+    {
+        std::vector<PulseMeasure> pulses;
+        for (const Wanted& run : wanted_) {
+            if (run.kind == SegmentKind::pulse && run.polarity == polarity)
+                pulses.push_back(run.measure.pulse);
+        }
+        return pulses;
+    }
+
+    // a pulse whose first output crossing comes before its source turns back is a settled edge too
+    void keep_first_edges()
+    {
+        for (const Wanted& run : wanted_) {
+            const PulseMeasure& pulse = run.measure.pulse;
+            if (run.kind == SegmentKind::pulse && pulse.survived && pulse.settled_first)
+                settled_of(first_output(pulse.polarity, arc().arc.sense)).delays.push_back(pulse.first_delay);
+        }
+    }
+
+    void advance()
+    {
+        if (phase_ == Phase::calibrate) {
+            calibrate();
+            return;
+        }
+        keep_first_edges();
+        if (phase_ == Phase::search) {
+            for (Side& side : sides_)
+                take_search(side, pulses_of(side.polarity));
+            wanted_.clear();
+            if (sides_[0].search->done() && sides_[1].search->done())
+                start_placement();
+            else
+                want_search();
+            return;
+        }
+        for (Side& side : sides_)
+            take_placement(side, pulses_of(side.polarity));
+        if (sides_[0].pending.empty() && sides_[1].pending.empty())
+            finish_placement();
+        else
+            want_placement();
     }
 
     double settled_estimate() const
@@ -196,50 +301,72 @@ private:
         return std::max(median(rise_.input_slews), median(fall_.input_slews));
     }
 
-    void calibrate(const TrainMeasure& measure)
+    void calibrate()
     {
         ++points_.calibration_runs;
         if (points_.calibration_runs > calibration_limit)
-            throw Error("input slew not calibrated within " + std::to_string(calibration_limit) + " runs");
-        if (measure.worst_unsettled > unsettled_share * levels_.vdd) {
-            window_ *= 2;
-            return;
-        }
+            throw Error("input slew not calibrated within " + std::to_string(calibration_limit) + " rounds");
         double rise = 0;
         double fall = 0;
-        for (const StepMeasure& step : measure.steps)
-            (step.input_direction > 0 ? rise : fall) = step.input_slew;
+        double rise_reach = 0;
+        double fall_reach = 0;
+        for (const Wanted& run : wanted_) {
+            const StepMeasure& step = run.measure.step;
+            double reach = step.lag + step.waveform.back();
+            if (step.input_direction > 0) {
+                rise = step.input_slew;
+                rise_reach = reach;
+            } else {
+                fall = step.input_slew;
+                fall_reach = reach;
+            }
+        }
         double slew = (rise + fall) / 2;
         double target = points_.slew;
+        double tail = tail_steps * setup_.max_step;
 
-        if (train_.input_capacitance == 0 && slew > target * (1 + slew_tolerance)) {
-            if (train_.shapers >= most_shapers)
+        if (bench_.input_capacitance == 0 && slew > target * (1 + slew_tolerance)) {
+            if (bench_.shapers >= most_shapers)
                 throw Error(std::to_string(most_shapers) + " shaping stages give " + number(slew) +
                             " ps, slower than the condition");
-            ++train_.shapers;
+            ++bench_.shapers;
             samples_.clear();
+            want_steps(2 * rise_reach + tail, 2 * fall_reach + tail);
             return;
         }
-        samples_.push_back({train_.input_capacitance, slew});
+        samples_.push_back({bench_.input_capacitance, slew});
         if (std::abs(slew - target) <= slew_tolerance * target) {
-            points_.shapers = train_.shapers;
-            points_.input_capacitance = train_.input_capacitance;
+            points_.shapers = bench_.shapers;
+            points_.input_capacitance = bench_.input_capacitance;
             points_.input_rise_slew = rise;
             points_.input_fall_slew = fall;
-            keep_steps(measure);
-            points_.gap = std::ceil(10 * settled_estimate() + 2.5 * input_slew_estimate());
+            keep_steps();
             start_search();
             return;
         }
 
-        double slope = slew_per_femtofarad / train_.shapers;
+        double slope = slew_per_femtofarad / bench_.shapers;
         if (samples_.size() >= 2) {
             const auto& a = samples_[samples_.size() - 2];
             const auto& b = samples_.back();
             if (std::abs(b.first - a.first) > 1e-9 && (b.second - a.second) / (b.first - a.first) > 0)
                 slope = (b.second - a.second) / (b.first - a.first);
         }
-        train_.input_capacitance = std::max(0.0, train_.input_capacitance + (target - slew) / slope);
+        bench_.input_capacitance = std::max(0.0, bench_.input_capacitance + (target - slew) / slope);
+        want_steps(2 * rise_reach + tail, 2 * fall_reach + tail);
+    }
+
+    void keep_steps()
+    {
+        for (const Wanted& run : wanted_) {
+            const StepMeasure& step = run.measure.step;
+            Settled& settled = settled_of(first_output(step.input_direction, arc().arc.sense));
+            settled.delays.push_back(step.delay);
+            settled.output_slews.push_back(step.output_slew);
+            settled.input_slews.push_back(step.input_slew);
+            settled.lags.push_back(step.lag);
+            settled.waveforms.push_back(step.waveform);
+        }
     }
 
     void start_search()
@@ -248,6 +375,16 @@ private:
         double first = 3 * (settled_estimate() + input_slew_estimate());
         for (Side& side : sides_)
             side.search.emplace(first);
+        want_search();
+    }
+
+    void want_search()
+    {
+        wanted_.clear();
+        for (Side& side : sides_) {
+            for (double width : side.search->widths())
+                want_pulse(side.polarity, width);
+        }
     }
 
     void take_search(Side& side, const std::vector<PulseMeasure>& pulses)
@@ -267,6 +404,8 @@ private:
             probes.push_back(probe);
             if (pulse.survived)
                 side.search_points.push_back({pulse.width, 0, pulse.time, pulse.delay});
+            else
+                side.cancelled.push_back(pulse.width);
         }
         side.search->take(probes);
     }
@@ -278,6 +417,16 @@ private:
         for (Side& side : sides_) {
             side.offsets = training_offsets(limit);
             queue(side, 0);
+        }
+        want_placement();
+    }
+
+    void want_placement()
+    {
+        wanted_.clear();
+        for (Side& side : sides_) {
+            for (const Pending& pending : side.pending)
+                want_pulse(side.polarity, pending.width);
         }
     }
 
@@ -295,8 +444,9 @@ private:
 
     void take_placement(Side& side, const std::vector<PulseMeasure>& pulses)
     {
-        if (pulses.size() > side.pending.size())
-            throw Error("more placement pulses measured than queued");
+        if (pulses.size() != side.pending.size())
+            throw Error(std::to_string(pulses.size()) + " placement pulses measured for " +
+                        std::to_string(side.pending.size()) + " queued");
         for (std::size_t i = 0; i < pulses.size(); ++i) {
             const Pending& pending = side.pending[i];
             const PulseMeasure& pulse = pulses[i];
@@ -307,23 +457,18 @@ private:
             Point point{pulse.width, pending.offset, pulse.time, pulse.delay};
             (pending.training ? side.training : side.held_out).push_back(point);
         }
-        side.pending.erase(side.pending.begin(), side.pending.begin() + static_cast<long>(pulses.size()));
+        side.pending.clear();
 
         // extend the training widths until the widest is settled
-        if (side.pending.empty()) {
-            double settled = median(edge_of(side.polarity) > 0 ? rise_.delays : fall_.delays);
-            bool reached = false;
-            for (const Point& point : side.training)
-                reached = reached || std::abs(point.delay - settled) <= settled_within;
-            if (!reached) {
-                if (++side.extensions > 4)
-                    throw Error("delay not settled within " + number(settled_within) + " ps at " +
-                                number(side.offsets.back()) + " ps above the edge");
-                std::size_t first = side.offsets.size();
-                std::vector<double> longer = training_offsets(side.offsets.back() * 4);
-                side.offsets = longer;
-                queue(side, first);
-            }
+        double settled = median(settled_of(edge_of(side.polarity)).delays);
+        bool reached = false;
+        for (const Point& point : side.training)
+            reached = reached || std::abs(point.delay - settled) <= settled_within;
+        if (!reached && side.extensions < extension_limit) {
+            ++side.extensions;
+            std::size_t first = side.offsets.size();
+            side.offsets = training_offsets(side.offsets.back() * 4);
+            queue(side, first);
         }
     }
 
@@ -342,15 +487,15 @@ private:
             // training stops at the first settled point, and held-out widths end with it
             std::sort(side.training.begin(), side.training.end(), [](const Point& a, const Point& b) { return a.offset < b.offset; });
             std::sort(side.held_out.begin(), side.held_out.end(), [](const Point& a, const Point& b) { return a.offset < b.offset; });
+            // a direction that has not settled by the last extension keeps every point and says so
             std::size_t kept = side.training.size();
-            for (std::size_t i = 0; i < side.training.size(); ++i) {
+            bool settles = false;
+            for (std::size_t i = 0; i < side.training.size() && !settles; ++i) {
                 if (std::abs(side.training[i].delay - selection.settled) <= settled_within) {
                     kept = i + 1;
-                    break;
+                    settles = true;
                 }
             }
-            if (kept == side.training.size() && std::abs(side.training.back().delay - selection.settled) > settled_within)
-                throw Error("no training point settles within " + number(settled_within) + " ps");
             side.training.resize(kept);
             double last = side.training.back().offset;
             side.held_out.erase(std::remove_if(side.held_out.begin(), side.held_out.end(),
@@ -363,8 +508,10 @@ private:
             direction.settled_delay = selection.settled;
             direction.settled_spread = selection.spread;
             direction.settled_edges = static_cast<int>(own.delays.size());
+            direction.settles = settles;
             direction.output_slew = median(own.output_slews);
             direction.input_slew = median(own.input_slews);
+            direction.input_lag = median(own.lags);
             direction.minimum_delay = selection.minimum;
             direction.edge_time = side.search->edge().time;
             direction.bracket_low = side.search->low();
@@ -374,19 +521,15 @@ private:
             direction.search_runs = side.search->runs();
             direction.search_noise = side.search->noise();
             direction.search = side.search_points;
+            direction.cancelled = side.cancelled;
+            std::sort(direction.cancelled.begin(), direction.cancelled.end());
             direction.training = side.training;
             direction.held_out = side.held_out;
             direction.waveform = median_waveform(own.waveforms);
         }
+        wanted_.clear();
         phase_ = Phase::done;
     }
-
-    struct Settled {
-        std::vector<double> delays;
-        std::vector<double> output_slews;
-        std::vector<double> input_slews;
-        std::vector<std::vector<double>> waveforms;
-    };
 
     const Setup& setup_;
     const DelayPlan& plan_;
@@ -394,15 +537,51 @@ private:
     unsigned tag_;
     Phase phase_ = Phase::calibrate;
     Thresholds levels_;
-    TrainSetup train_;
+    PulseBench bench_;
     ConditionPoints points_;
-    double window_ = 0;
     std::vector<std::pair<double, double>> samples_;
-    Layout layout_;
+    std::vector<Wanted> wanted_;
+    std::vector<std::size_t> sent_;
+    std::vector<RunRecord> records_;
+    std::string positive_deck_;
+    std::string negative_deck_;
     Settled rise_;
     Settled fall_;
     Side sides_[2];
 };
+
+// every condition advances one round at a time, and the runs of a round share the pool
+void run_conditions(std::vector<std::unique_ptr<ConditionRun>>& runs, const session::PoolOptions& options)
+{
+    session::Pool pool(options);
+    for (;;) {
+        std::vector<session::Job> jobs;
+        std::vector<std::pair<std::size_t, std::size_t>> spans;
+        for (std::size_t i = 0; i < runs.size(); ++i) {
+            if (runs[i]->done())
+                continue;
+            std::vector<session::Job> own = runs[i]->next();
+            if (own.empty())
+                throw Error(runs[i]->name() + " has no run to make and is not done");
+            spans.push_back({i, jobs.size()});
+            jobs.insert(jobs.end(), own.begin(), own.end());
+        }
+        if (jobs.empty())
+            break;
+        std::vector<session::Result> results = pool.run(jobs);
+        for (std::size_t s = 0; s < spans.size(); ++s) {
+            std::size_t from = spans[s].second;
+            std::size_t to = s + 1 < spans.size() ? spans[s + 1].second : results.size();
+            runs[spans[s].first]->take(std::vector<session::Result>(results.begin() + static_cast<long>(from),
+                                                                    results.begin() + static_cast<long>(to)));
+        }
+    }
+}
+
+unsigned condition_tag(std::size_t cell, std::size_t arc, std::size_t slew, std::size_t load)
+{
+    return static_cast<unsigned>((cell * 64 + arc) * 4096 + slew * 64 + load);
+}
 
 }
 
@@ -451,44 +630,49 @@ std::vector<CellPoints> extract_cells(const Setup& setup, const std::vector<Dela
                 }
             }
             for (const auto& [s, l] : order) {
-                unsigned tag = static_cast<unsigned>((c * 64 + a) * 4096 + s * 64 + l);
-                runs.push_back(std::make_unique<ConditionRun>(setup, plan, a, "grid", plan.slews[s], plan.loads[l], tag));
+                runs.push_back(std::make_unique<ConditionRun>(setup, plan, a, "grid", plan.slews[s], plan.loads[l],
+                                                              condition_tag(c, a, s, l)));
                 owners.push_back({c, a, true});
             }
             if (plan.off_grid.size() != plan.cell.arcs.size())
                 throw Error(plan.cell.cell + ": the off-grid conditions do not match its arcs");
             for (std::size_t o = 0; o < plan.off_grid[a].size(); ++o) {
                 const OffGridCondition& off = plan.off_grid[a][o];
-                unsigned tag = static_cast<unsigned>((c * 64 + a) * 4096 + 63 * 64 + o);
-                runs.push_back(std::make_unique<ConditionRun>(setup, plan, a, off.role, off.slew, off.load, tag));
+                runs.push_back(std::make_unique<ConditionRun>(setup, plan, a, off.role, off.slew, off.load,
+                                                              condition_tag(c, a, 63, o)));
                 owners.push_back({c, a, false});
             }
         }
         cells.push_back(cell);
     }
 
-    session::PoolOptions options = pool_options(setup, executable);
-    for (;;) {
-        std::vector<std::size_t> active;
-        std::vector<session::Job> jobs;
-        for (std::size_t i = 0; i < runs.size(); ++i) {
-            if (runs[i]->done())
-                continue;
-            active.push_back(i);
-            jobs.push_back(runs[i]->next());
-        }
-        if (jobs.empty())
-            break;
-        std::vector<session::Result> results = session::run_jobs(jobs, options);
-        for (std::size_t j = 0; j < active.size(); ++j)
-            runs[active[j]]->take(results[j]);
-    }
-
+    run_conditions(runs, pool_options(setup, executable));
     for (std::size_t i = 0; i < runs.size(); ++i) {
         ArcPoints& arc = cells[owners[i].cell].arcs[owners[i].arc];
         (owners[i].grid ? arc.conditions : arc.off_grid).push_back(runs[i]->points());
     }
     return cells;
+}
+
+ConditionRuns extract_condition(const Setup& setup, const DelayPlan& plan, const ConditionChoice& choice,
+                                const std::filesystem::path& executable)
+{
+    if (choice.arc >= plan.cell.arcs.size())
+        throw Error(plan.cell.cell + " has no arc " + std::to_string(choice.arc));
+
+    // the same seed tag as in the whole extraction, so the held-out widths agree
+    unsigned tag = condition_tag(choice.cell_index, choice.arc, choice.slew_index, choice.load_index);
+    std::vector<std::unique_ptr<ConditionRun>> runs;
+    runs.push_back(std::make_unique<ConditionRun>(setup, plan, choice.arc, choice.role, choice.slew, choice.load, tag));
+    session::PoolOptions options = pool_options(setup, executable);
+    run_conditions(runs, options);
+
+    ConditionRuns result;
+    result.points = runs.front()->points();
+    result.runs = runs.front()->records();
+    result.positive_deck = runs.front()->positive_deck();
+    result.negative_deck = runs.front()->negative_deck();
+    return result;
 }
 
 }

@@ -143,6 +143,12 @@ std::string cache_key(const Job& job, double max_step, const KeyContext& context
     }
     for (const std::string& vector : job.records)
         material << "record " << vector << "\n";
+    for (const StopRule& rule : job.stops) {
+        material << "stop " << rule.after << " after";
+        for (const Count& count : rule.counts)
+            material << " " << count.vector << " " << count.threshold << " " << count.crossings << " " << count.direction;
+        material << "\n";
+    }
     material << "point limit " << job.point_limit << "\n";
     return hash_text(material.str());
 }

@@ -36,11 +36,11 @@ void CrossingDetector::add(double time, double value)
     check_sample(samples_, last_time_, time, value);
 
     if (samples_ == 0)
-        segments_.push_back({value, value});
+        segments_.push_back({value, value, time, time});
 
     auto cross = [&](double at, int direction) {
         crossings_.push_back({at, direction});
-        segments_.push_back({value, value});
+        segments_.push_back({value, value, time, time});
     };
 
     if (value == threshold_) {
@@ -67,8 +67,14 @@ void CrossingDetector::add(double time, double value)
     }
 
     Segment& segment = segments_.back();
-    segment.minimum = std::min(segment.minimum, value);
-    segment.maximum = std::max(segment.maximum, value);
+    if (value < segment.minimum) {
+        segment.minimum = value;
+        segment.minimum_time = time;
+    }
+    if (value > segment.maximum) {
+        segment.maximum = value;
+        segment.maximum_time = time;
+    }
 
     last_time_ = time;
     last_value_ = value;

@@ -15,6 +15,8 @@ public:
 
     double threshold() const { return threshold_; }
     long samples() const { return samples_; }
+    double end_time() const { return last_time_; }
+    double end_value() const { return last_value_; }
     const std::vector<Crossing>& crossings() const { return crossings_; }
     const std::vector<Segment>& segments() const { return segments_; }
 

@@ -3,7 +3,9 @@
 #include <algorithm>
 #include <cctype>
 #include <chrono>
+#include <cmath>
 #include <cstring>
+#include <limits>
 #include <sstream>
 
 #include <sharedspice.h>
@@ -112,6 +114,10 @@ int Engine::on_char(const std::string& text)
     transcript_ += text;
     transcript_ += '\n';
     std::string line = lower(text);
+
+    // the halt that ends a run at its stop rule is reported as a pause
+    if (stopped_early_ && line.find("pause requested") != std::string::npos)
+        return 0;
     static const char* patterns[] = {"error", "timestep too small", "singular matrix", "doanalyses"};
     for (const char* pattern : patterns) {
         if (line.find(pattern) != std::string::npos) {
@@ -197,6 +203,15 @@ int Engine::on_data(void* data, int)
         };
         if (!probes_.empty() || !accumulators_.empty()) {
             double time = value_at(time_index_)->creal * 1e12;
+
+            // samples past a met stop rule are dropped, so the result does not depend on when the halt lands
+            if (time > stop_at_) {
+                std::lock_guard<std::mutex> lock(guard_);
+                stopped_early_ = true;
+                halt_ = true;
+                changed_.notify_all();
+                return 0;
+            }
             for (Probe& probe : probes_) {
                 double value = value_at(probe.index)->creal;
                 for (CrossingDetector& detector : probe.detectors)
@@ -204,6 +219,25 @@ int Engine::on_data(void* data, int)
             }
             for (Accumulator& accumulator : accumulators_)
                 accumulator.integrator.add(time, value_at(accumulator.index)->creal);
+            if (std::isinf(stop_at_)) {
+                for (Rule& rule : rules_) {
+                    while (rule.stage < rule.counts.size()) {
+                        const RuleCount& count = rule.counts[rule.stage];
+                        const std::vector<Crossing>& seen = probes_[count.probe].detectors[count.detector].crossings();
+                        int counted = 0;
+                        for (std::size_t c = rule.from; c < seen.size(); ++c)
+                            counted += count.direction == 0 || seen[c].direction == count.direction;
+                        if (counted < count.crossings)
+                            break;
+                        if (++rule.stage < rule.counts.size()) {
+                            const RuleCount& next = rule.counts[rule.stage];
+                            rule.from = probes_[next.probe].detectors[next.detector].crossings().size();
+                        }
+                    }
+                    if (rule.stage == rule.counts.size())
+                        stop_at_ = std::min(stop_at_, time + rule.after);
+                }
+            }
         }
         for (Recorder& recorder : recorders_) {
             const auto* value = value_at(recorder.index);
@@ -284,6 +318,22 @@ Result Engine::attempt(const Job& job, double max_step)
     recorders_.clear();
     for (const std::string& vector : job.records)
         recorders_.push_back({-1, Record{vector, {}, {}}});
+    rules_.clear();
+    for (const StopRule& stop : job.stops) {
+        Rule rule;
+        rule.after = stop.after;
+        for (const Count& count : stop.counts) {
+            for (std::size_t p = 0; p < probes_.size(); ++p) {
+                for (std::size_t d = 0; d < probes_[p].detectors.size(); ++d) {
+                    if (probes_[p].vector == count.vector && probes_[p].detectors[d].threshold() == count.threshold)
+                        rule.counts.push_back({p, d, count.crossings, count.direction});
+                }
+            }
+        }
+        rules_.push_back(rule);
+    }
+    stop_at_ = std::numeric_limits<double>::infinity();
+    stopped_early_ = false;
 
     retryable_ = false;
     auto fail = [&](const std::string& why) {
@@ -347,6 +397,7 @@ Result Engine::attempt(const Job& job, double max_step)
     }
     result.points = points_;
 
+    result.stopped_early = stopped_early_;
     if (exited_)
         return fail("ngspice exited: " + failure_seen());
     if (!data_failure_.empty())
@@ -363,7 +414,8 @@ Result Engine::attempt(const Job& job, double max_step)
         for (Probe& probe : probes_) {
             for (CrossingDetector& detector : probe.detectors) {
                 detector.finish();
-                result.traces.push_back({probe.vector, detector.threshold(), detector.crossings(), detector.segments()});
+                result.traces.push_back({probe.vector, detector.threshold(), detector.crossings(), detector.segments(),
+                                         detector.end_time(), detector.end_value()});
             }
         }
         for (Accumulator& accumulator : accumulators_) {

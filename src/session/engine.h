@@ -74,6 +74,21 @@ private:
     std::vector<Probe> probes_;
     std::vector<Accumulator> accumulators_;
     std::vector<Recorder> recorders_;
+    struct RuleCount {
+        std::size_t probe = 0;
+        std::size_t detector = 0;
+        int crossings = 0;
+        int direction = 0;
+    };
+    struct Rule {
+        std::vector<RuleCount> counts;
+        double after = 0;
+        std::size_t stage = 0;
+        std::size_t from = 0;
+    };
+    std::vector<Rule> rules_;
+    double stop_at_ = 0;
+    std::atomic<bool> stopped_early_{false};
     int time_index_ = -1;
     bool initialised_ = false;
 };

@@ -76,6 +76,22 @@ void check_job(const Job& job)
         if (vector.empty())
             throw Error(job.label + ": a recorded vector has no name");
     }
+    for (const StopRule& rule : job.stops) {
+        if (!transient(job))
+            throw Error(job.label + ": a stop rule needs a transient run");
+        if (rule.counts.empty() || !(rule.after >= 0) || !std::isfinite(rule.after))
+            throw Error(job.label + ": a stop rule needs crossing counts and a time after them that is not negative");
+        for (const Count& count : rule.counts) {
+            bool watched = false;
+            for (const Watch& watch : job.watches) {
+                for (double threshold : watch.thresholds)
+                    watched = watched || (watch.vector == count.vector && threshold == count.threshold);
+            }
+            if (!watched || count.crossings < 1 || count.direction < -1 || count.direction > 1)
+                throw Error(job.label + ": a stop rule counts crossings of " + count.vector + " at " +
+                            std::to_string(count.threshold) + " V, which the run does not watch");
+        }
+    }
 }
 
 std::vector<std::string> declared_alters(const std::string& deck)
@@ -129,6 +145,13 @@ nlohmann::json to_json(const Job& job)
     data["integrals"] = nlohmann::json::array();
     for (const Integral& integral : job.integrals)
         data["integrals"].push_back({{"vector", integral.vector}, {"marks", integral.marks}});
+    data["stops"] = nlohmann::json::array();
+    for (const StopRule& rule : job.stops) {
+        nlohmann::json counts = nlohmann::json::array();
+        for (const Count& count : rule.counts)
+            counts.push_back({count.vector, count.threshold, count.crossings, count.direction});
+        data["stops"].push_back({{"counts", counts}, {"after", rule.after}});
+    }
     data["point_limit"] = job.point_limit;
     data["use_cache"] = job.use_cache;
     data["analysis"] = job.analysis;
@@ -150,6 +173,14 @@ Job job_from_json(const nlohmann::json& data)
         job.watches.push_back({watch.at("vector").get<std::string>(), watch.at("thresholds").get<std::vector<double>>()});
     for (const auto& integral : data.at("integrals"))
         job.integrals.push_back({integral.at("vector").get<std::string>(), integral.at("marks").get<std::vector<double>>()});
+    for (const auto& item : data.at("stops")) {
+        StopRule rule;
+        for (const auto& count : item.at("counts"))
+            rule.counts.push_back({count.at(0).get<std::string>(), count.at(1).get<double>(), count.at(2).get<int>(),
+                                   count.at(3).get<int>()});
+        rule.after = item.at("after").get<double>();
+        job.stops.push_back(rule);
+    }
     job.point_limit = data.at("point_limit").get<long>();
     job.use_cache = data.at("use_cache").get<bool>();
     job.analysis = data.at("analysis").get<std::string>();
@@ -170,9 +201,9 @@ nlohmann::json to_json(const Result& result)
             crossings.push_back({crossing.time, crossing.direction});
         nlohmann::json segments = nlohmann::json::array();
         for (const Segment& segment : trace.segments)
-            segments.push_back({segment.minimum, segment.maximum});
-        data["traces"].push_back({{"vector", trace.vector}, {"threshold", trace.threshold},
-                                  {"crossings", crossings}, {"segments", segments}});
+            segments.push_back({segment.minimum, segment.maximum, segment.minimum_time, segment.maximum_time});
+        data["traces"].push_back({{"vector", trace.vector}, {"threshold", trace.threshold}, {"crossings", crossings},
+                                  {"segments", segments}, {"end", {trace.end_time, trace.end_value}}});
     }
     data["integrals"] = result.integrals;
     data["levels"] = result.levels;
@@ -182,6 +213,7 @@ nlohmann::json to_json(const Result& result)
     data["points"] = result.points;
     data["max_step"] = result.max_step;
     data["retried"] = result.retried;
+    data["stopped_early"] = result.stopped_early;
     data["from_cache"] = result.from_cache;
     data["seconds"] = result.seconds;
     data["worker"] = result.worker;
@@ -203,7 +235,10 @@ Result result_from_json(const nlohmann::json& data)
         for (const auto& crossing : item.at("crossings"))
             trace.crossings.push_back({crossing.at(0).get<double>(), crossing.at(1).get<int>()});
         for (const auto& segment : item.at("segments"))
-            trace.segments.push_back({segment.at(0).get<double>(), segment.at(1).get<double>()});
+            trace.segments.push_back({segment.at(0).get<double>(), segment.at(1).get<double>(), segment.at(2).get<double>(),
+                                      segment.at(3).get<double>()});
+        trace.end_time = item.at("end").at(0).get<double>();
+        trace.end_value = item.at("end").at(1).get<double>();
         if (trace.segments.size() != trace.crossings.size() + 1)
             throw Error("trace of " + trace.vector + " has " + std::to_string(trace.segments.size()) +
                         " segments for " + std::to_string(trace.crossings.size()) + " crossings");
@@ -227,6 +262,7 @@ Result result_from_json(const nlohmann::json& data)
     result.points = data.at("points").get<long>();
     result.max_step = data.at("max_step").get<double>();
     result.retried = data.at("retried").get<bool>();
+    result.stopped_early = data.at("stopped_early").get<bool>();
     result.from_cache = data.at("from_cache").get<bool>();
     result.seconds = data.at("seconds").get<double>();
     result.worker = data.at("worker").get<int>();

@@ -8,7 +8,7 @@
 
 namespace cuvol::session {
 
-constexpr int result_format = 2;
+constexpr int result_format = 3;
 constexpr long default_point_limit = 200000;
 
 // longest command that libngspice takes whole
@@ -24,6 +24,21 @@ struct Integral {
     std::vector<double> marks;
 };
 
+// a run may end before its stop time: once the counts of a rule are reached one after another, each
+// counting only crossings in its direction (0 for either) since the one before was reached, it ends
+// `after` ps later
+struct Count {
+    std::string vector;
+    double threshold = 0;
+    int crossings = 0;
+    int direction = 0;
+};
+
+struct StopRule {
+    std::vector<Count> counts;
+    double after = 0;
+};
+
 struct Job {
     std::string label;
     std::string deck;
@@ -33,6 +48,7 @@ struct Job {
     double max_step = 0;
     std::vector<Watch> watches;
     std::vector<Integral> integrals;
+    std::vector<StopRule> stops;
     long point_limit = default_point_limit;
     bool use_cache = true;
 
@@ -49,6 +65,8 @@ struct Crossing {
 struct Segment {
     double minimum = 0;
     double maximum = 0;
+    double minimum_time = 0;
+    double maximum_time = 0;
 };
 
 struct Trace {
@@ -56,6 +74,8 @@ struct Trace {
     double threshold = 0;
     std::vector<Crossing> crossings;
     std::vector<Segment> segments;
+    double end_time = 0;
+    double end_value = 0;
 
     // the first or the last crossing in the given direction within [from, to), or none
     const Crossing* first(int direction, double from, double to) const;
@@ -78,6 +98,7 @@ struct Result {
     long points = 0;
     double max_step = 0;
     bool retried = false;
+    bool stopped_early = false;
     bool from_cache = false;
     double seconds = 0;
     int worker = -1;

@@ -193,9 +193,7 @@ int default_workers()
     return cores > 0 ? static_cast<int>(cores) : 1;
 }
 
-namespace {
-
-struct Slot {
+struct Pool::Slot {
     int index = 0;
     pid_t pid = -1;
     int to = -1;
@@ -205,7 +203,9 @@ struct Slot {
     long job = -1;
 };
 
-void spawn(Slot& slot, const PoolOptions& options)
+namespace {
+
+void spawn(Pool::Slot& slot, const PoolOptions& options)
 {
     int down[2];
     int up[2];
@@ -241,7 +241,7 @@ void spawn(Slot& slot, const PoolOptions& options)
     slot.job = -1;
 }
 
-void reap(Slot& slot)
+void reap(Pool::Slot& slot)
 {
     if (slot.to >= 0)
         ::close(slot.to);
@@ -257,21 +257,33 @@ void reap(Slot& slot)
 
 }
 
-std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& options)
+Pool::Pool(const PoolOptions& options) : options_(options)
+{
+    if (options_.osdi.empty() || options_.executable.empty())
+        throw Error("the pool needs the cuvol executable and the OSDI library");
+    signal(SIGPIPE, SIG_IGN);
+}
+
+Pool::~Pool()
+{
+    for (Slot& slot : slots_)
+        reap(slot);
+}
+
+std::vector<Result> Pool::run(const std::vector<Job>& jobs)
 {
     std::vector<Result> results(jobs.size());
     if (jobs.empty())
         return results;
-    if (options.osdi.empty() || options.executable.empty())
-        throw Error("the pool needs the cuvol executable and the OSDI library");
-    signal(SIGPIPE, SIG_IGN);
 
-    int count = options.workers > 0 ? options.workers : default_workers();
-    count = static_cast<int>(std::min<std::size_t>(static_cast<std::size_t>(count), jobs.size()));
-    std::vector<Slot> slots(static_cast<std::size_t>(count));
-    for (int i = 0; i < count; ++i) {
-        slots[i].index = i;
-        spawn(slots[i], options);
+    // workers stay from one call to the next, so a run of the same deck only alters it
+    int wanted = options_.workers > 0 ? options_.workers : default_workers();
+    wanted = static_cast<int>(std::min<std::size_t>(static_cast<std::size_t>(wanted), jobs.size()));
+    while (static_cast<int>(slots_.size()) < wanted) {
+        Slot slot;
+        slot.index = static_cast<int>(slots_.size());
+        spawn(slot, options_);
+        slots_.push_back(slot);
     }
 
     std::deque<long> queue;
@@ -280,6 +292,7 @@ std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& op
     std::size_t finished = 0;
     int respawns = 0;
     std::string startup_failure;
+    int count = static_cast<int>(slots_.size());
 
     auto dispatch = [&](Slot& slot) {
         if (queue.empty() || !slot.ready || slot.job >= 0)
@@ -291,11 +304,16 @@ std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& op
         if (!write_line(slot.to, request.dump()))
             slot.ready = false;
     };
+    for (Slot& slot : slots_) {
+        if (slot.pid <= 0)
+            spawn(slot, options_);
+        dispatch(slot);
+    }
 
     while (finished < jobs.size()) {
         std::vector<pollfd> waiting;
         std::vector<Slot*> owners;
-        for (Slot& slot : slots) {
+        for (Slot& slot : slots_) {
             if (slot.pid > 0) {
                 waiting.push_back({slot.from, POLLIN, 0});
                 owners.push_back(&slot);
@@ -353,17 +371,20 @@ std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& op
                 if (!queue.empty()) {
                     if (++respawns > static_cast<int>(jobs.size()) + count)
                         throw Error("workers keep stopping");
-                    spawn(slot, options);
+                    spawn(slot, options_);
                 }
                 continue;
             }
             dispatch(slot);
         }
     }
-
-    for (Slot& slot : slots)
-        reap(slot);
     return results;
+}
+
+std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& options)
+{
+    Pool pool(options);
+    return pool.run(jobs);
 }
 
 }

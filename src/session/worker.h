@@ -25,6 +25,23 @@ struct PoolOptions {
 };
 
 int default_workers();
+
+class Pool {
+public:
+    explicit Pool(const PoolOptions& options);
+    ~Pool();
+    Pool(const Pool&) = delete;
+    Pool& operator=(const Pool&) = delete;
+
+    std::vector<Result> run(const std::vector<Job>& jobs);
+
+    struct Slot;
+
+private:
+    PoolOptions options_;
+    std::vector<Slot> slots_;
+};
+
 std::vector<Result> run_jobs(const std::vector<Job>& jobs, const PoolOptions& options);
 
 }

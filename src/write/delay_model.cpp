@@ -25,6 +25,17 @@ void judge_families(ArcVerdict& verdict, ConditionVerdict& condition)
     condition.fitted = judge_family(verdict.model, "fitted", *condition.points);
 }
 
+// the reason an arc is left out when a direction's delay has not reached its settled value
+std::string unsettled(const measure::DirectionPoints& direction)
+{
+    if (direction.training.empty())
+        return "the " + direction.edge + " edge has no training point";
+    const measure::Point& last = direction.training.back();
+    return "the " + direction.edge + " delay is " + format("%.3f", last.delay) + " ps at T = " + format("%.0f", last.time) +
+           " ps, " + format("%.3f", direction.settled_delay - last.delay) + " ps short of the settled " +
+           format("%.3f", direction.settled_delay) + " ps";
+}
+
 }
 
 const FamilyVerdict& ConditionVerdict::of(const std::string& family) const
@@ -178,6 +189,10 @@ DelayModels model_cell(const measure::CellPoints& points, const measure::Corner&
                 model.waveform_fall[s][l] = points_at.fall.waveform;
                 std::string where = verdict.name + " at " + format("%g", points_at.slew) + " ps, " +
                                     format("%g", points_at.load) + " fF: ";
+                for (const measure::DirectionPoints* direction : {&points_at.rise, &points_at.fall}) {
+                    if (!direction->settles)
+                        failures.push_back(where + unsettled(*direction));
+                }
                 fit::DirectionData rise = training_of(points_at.rise);
                 fit::DirectionData fall = training_of(points_at.fall);
                 try {
@@ -213,6 +228,11 @@ DelayModels model_cell(const measure::CellPoints& points, const measure::Corner&
             ConditionVerdict condition;
             condition.points = &off;
             verdict.off_grid.push_back(condition);
+            for (const measure::DirectionPoints* direction : {&off.rise, &off.fall}) {
+                if (!direction->settles)
+                    failures.push_back(verdict.name + " at " + format("%g", off.slew) + " ps, " + format("%g", off.load) +
+                                       " fF (" + off.role + "): " + unsettled(*direction));
+            }
         }
 
         // a fit that did not converge leaves a hole in its tables, so the arc cannot be written

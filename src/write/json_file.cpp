@@ -82,6 +82,14 @@ int JsonReader::integer(const json& data, const std::string& key, const std::str
     return value.get<int>();
 }
 
+bool JsonReader::boolean(const json& data, const std::string& key, const std::string& where) const
+{
+    const json& value = at(data, key, where);
+    if (!value.is_boolean())
+        fail(where + "." + key + " is not true or false");
+    return value.get<bool>();
+}
+
 std::string JsonReader::text(const json& data, const std::string& key, const std::string& where) const
 {
     const json& value = at(data, key, where);

@@ -27,6 +27,7 @@ public:
     double number(const nlohmann::json& value, const std::string& place) const;
     double real(const nlohmann::json& data, const std::string& key, const std::string& where) const;
     int integer(const nlohmann::json& data, const std::string& key, const std::string& where) const;
+    bool boolean(const nlohmann::json& data, const std::string& key, const std::string& where) const;
     std::string text(const nlohmann::json& data, const std::string& key, const std::string& where) const;
     const nlohmann::json& list(const nlohmann::json& value, const std::string& place, std::size_t size = any,
                                const std::string& what = "entries") const;

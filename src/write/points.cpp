@@ -30,8 +30,10 @@ json direction_json(const measure::DirectionPoints& direction)
             {"settled_delay", direction.settled_delay},
             {"settled_spread", direction.settled_spread},
             {"settled_edges", direction.settled_edges},
+            {"settles", direction.settles},
             {"output_slew", direction.output_slew},
             {"input_slew", direction.input_slew},
+            {"input_lag", direction.input_lag},
             {"minimum_delay", direction.minimum_delay},
             {"edge_time", direction.edge_time},
             {"bracket", {direction.bracket_low, direction.bracket_high}},
@@ -40,6 +42,7 @@ json direction_json(const measure::DirectionPoints& direction)
             {"search_runs", direction.search_runs},
             {"search_noise", direction.search_noise},
             {"search", point_list(direction.search)},
+            {"cancelled", direction.cancelled},
             {"training", point_list(direction.training)},
             {"held_out", point_list(direction.held_out)},
             {"waveform", direction.waveform}};
@@ -54,10 +57,10 @@ json condition_json(const measure::ConditionPoints& condition)
             {"input_capacitance", condition.input_capacitance},
             {"input_rise_slew", condition.input_rise_slew},
             {"input_fall_slew", condition.input_fall_slew},
-            {"gap", condition.gap},
             {"calibration_runs", condition.calibration_runs},
             {"runs", condition.runs},
             {"retried", condition.retried},
+            {"doubled", condition.doubled},
             {"time_points", condition.time_points},
             {"seconds", condition.seconds},
             {"rise", direction_json(condition.rise)},
@@ -112,8 +115,10 @@ public:
         direction.settled_delay = real(item, "settled_delay", place);
         direction.settled_spread = real(item, "settled_spread", place);
         direction.settled_edges = integer(item, "settled_edges", place);
+        direction.settles = boolean(item, "settles", place);
         direction.output_slew = real(item, "output_slew", place);
         direction.input_slew = real(item, "input_slew", place);
+        direction.input_lag = real(item, "input_lag", place);
         direction.minimum_delay = real(item, "minimum_delay", place);
         direction.edge_time = real(item, "edge_time", place);
         const json& bracket = array(item, "bracket", place);
@@ -126,6 +131,11 @@ public:
         direction.search_runs = integer(item, "search_runs", place);
         direction.search_noise = integer(item, "search_noise", place);
         direction.search = points(item, "search", place);
+        for (const json& width : array(item, "cancelled", place)) {
+            if (!width.is_number())
+                fail(place + ".cancelled holds a value that is not a number");
+            direction.cancelled.push_back(width.get<double>());
+        }
         direction.training = points(item, "training", place);
         direction.held_out = points(item, "held_out", place);
         if (direction.training.empty() || direction.held_out.empty())
@@ -152,10 +162,10 @@ public:
         condition.input_capacitance = real(entry, "input_capacitance", where);
         condition.input_rise_slew = real(entry, "input_rise_slew", where);
         condition.input_fall_slew = real(entry, "input_fall_slew", where);
-        condition.gap = real(entry, "gap", where);
         condition.calibration_runs = integer(entry, "calibration_runs", where);
         condition.runs = integer(entry, "runs", where);
         condition.retried = integer(entry, "retried", where);
+        condition.doubled = integer(entry, "doubled", where);
         condition.time_points = static_cast<long>(real(entry, "time_points", where));
         condition.seconds = real(entry, "seconds", where);
         condition.rise = direction(entry, "rise", where);
@@ -188,6 +198,39 @@ public:
 
 };
 
+}
+
+nlohmann::json condition_runs_json(const measure::CellPoints& cell, const kit::Arc& arc, const measure::ConditionRuns& runs,
+                                   const std::string& generator)
+{
+    json data;
+    data["format"] = condition_format;
+    data["generator"] = generator;
+    data["cell"] = cell.cell;
+    data["pin"] = arc.pin;
+    data["timing_sense"] = arc.sense;
+    data["corner"] = {{"name", cell.corner}, {"voltage", cell.vdd}, {"temperature", cell.temperature}};
+    data["units"] = {{"time", "1ps"}, {"capacitance", "1ff"}};
+    data["max_step"] = cell.max_step;
+    data["held_out_seed"] = cell.held_out_seed;
+    data["condition"] = condition_json(runs.points);
+    data["decks"] = {{"positive", runs.positive_deck}, {"negative", runs.negative_deck}};
+    data["runs"] = json::array();
+    for (const measure::RunRecord& run : runs.runs) {
+        data["runs"].push_back({{"key", run.key},
+                                {"kind", run.kind == measure::SegmentKind::step ? "step" : "pulse"},
+                                {"polarity", run.polarity},
+                                {"width", run.width},
+                                {"window", run.window},
+                                {"stop", run.stop},
+                                {"pwl", run.pwl},
+                                {"points", run.points},
+                                {"seconds", run.seconds},
+                                {"doubled", run.doubled},
+                                {"complete", run.complete},
+                                {"last_crossing", run.last_crossing}});
+    }
+    return data;
 }
 
 nlohmann::json points_json(const measure::CellPoints& cell)
@@ -360,11 +403,33 @@ std::string points_report(const std::string& config, const measure::Corner& corn
             out << format("%.3f", d->settled_delay) << " | " << format("%.3f", d->minimum_delay) << " | "
                 << format("%.3f", d->edge_time) << " | " << d->training.size() << "/" << d->held_out.size() << " | ";
         }
-        out << c.runs << " | " << format("%.1f", c.seconds) << " |\n";
+        out << c.runs << " | " << c.doubled << " | " << c.time_points << " | " << format("%.1f", c.seconds) << " |\n";
     };
     std::string header = "| cell | pin | slew | load | input rise / fall slew | shapers, added C (fF) | "
-                         "δ∞↑ | δmin↑ | T_edge↑ | points↑ | δ∞↓ | δmin↓ | T_edge↓ | points↓ | runs | core-s |\n"
-                         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+                         "δ∞↑ | δmin↑ | T_edge↑ | points↑ | δ∞↓ | δmin↓ | T_edge↓ | points↓ | runs | doubled | "
+                         "time points | core-s |\n"
+                         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+
+    int runs = 0;
+    int doubled = 0;
+    long time_points = 0;
+    double seconds = 0;
+    for (const measure::CellPoints& cell : cells) {
+        for (const measure::ArcPoints& arc : cell.arcs) {
+            for (const std::vector<measure::ConditionPoints>* list : {&arc.conditions, &arc.off_grid}) {
+                for (const measure::ConditionPoints& c : *list) {
+                    runs += c.runs;
+                    doubled += c.doubled;
+                    time_points += c.time_points;
+                    seconds += c.seconds;
+                }
+            }
+        }
+    }
+    out << "\n## Runs\n\nEvery run applies one pulse or one step from the operating point and ends 20 maximum steps "
+           "after its last crossing. The conditions took " << runs << " runs, " << doubled
+        << " of them repeats with a doubled window, " << time_points << " accepted time points and "
+        << format("%.1f", seconds) << " core-seconds in ngspice.\n";
 
     out << "\n## Heaviest and lightest conditions\n\n" << header;
     for (const measure::CellPoints& cell : cells) {
@@ -396,6 +461,33 @@ std::string points_report(const std::string& config, const measure::Corner& corn
             }
         }
     }
+
+    out << "\n## Unsettled directions\n\nA direction whose widest training point, after " << measure::extension_limit
+        << " extensions, is still more than " << format("%.2f", measure::settled_within)
+        << " ps from its settled delay keeps all its points and leaves its arc out of the delay-function file.\n\n";
+    out << "| cell | pin | slew | load | edge | widest T | its delay | settled | short by |\n";
+    out << "|---|---|---|---|---|---|---|---|---|\n";
+    int unsettled = 0;
+    for (const measure::CellPoints& cell : cells) {
+        for (const measure::ArcPoints& arc : cell.arcs) {
+            for (const std::vector<measure::ConditionPoints>* list : {&arc.conditions, &arc.off_grid}) {
+                for (const measure::ConditionPoints& c : *list) {
+                    for (const measure::DirectionPoints* d : {&c.rise, &c.fall}) {
+                        if (d->settles || d->training.empty())
+                            continue;
+                        ++unsettled;
+                        const measure::Point& last = d->training.back();
+                        out << "| " << cell.cell << " | " << arc.arc.pin << " | " << format("%g", c.slew) << " | "
+                            << format("%g", c.load) << " | " << d->edge << " | " << format("%.1f", last.time) << " | "
+                            << format("%.3f", last.delay) << " | " << format("%.3f", d->settled_delay) << " | "
+                            << format("%.3f", d->settled_delay - last.delay) << " |\n";
+                    }
+                }
+            }
+        }
+    }
+    if (unsettled == 0)
+        out << "| none | | | | | | | | |\n";
 
     out << "\n## Cancellation edges\n\nThe bracket is in source width, and its span is that width times the "
            "slope of T against width at its surviving end. Noise counts survivors narrower than a cancelled pulse. "

@@ -154,12 +154,12 @@ signs (gate and drain below the source) and stored by magnitude.
      - Interpolation
    * - ``drain_current`` (mA per fin)
      - nested DC sweeps of the drain and gate sources, one run per span of the drain axis
-     - |Vgs| 0 to VDD in 10 mV steps; |Vds| 0 to 10 mV in 0.5 mV, to 50 mV in 1 mV, to VDD in 5 mV steps
-     - logarithmic in |Id| along Vgs, linear along Vds
+     - \|Vgs\| 0 to VDD in 10 mV steps; \|Vds\| 0 to 10 mV in 0.5 mV, to 50 mV in 1 mV, to VDD in 5 mV steps
+     - logarithmic in \|Id\| along Vgs, linear along Vds
    * - ``gate_capacitance`` (fF per fin)
      - one AC run at 1 MHz per point, Cgg = −Im(I\ :sub:`gate`) / (2π f), with the gate source's current
        flowing into its positive node
-     - |Vgs| as the drain current; |Vds| at 0 and VDD only
+     - \|Vgs\| as the drain current; \|Vds\| at 0 and VDD only
      - linear along both axes
 
 The drain axis is refined toward 0 V because the subthreshold current rises there as 1 − exp(−Vds/vt), and the
@@ -209,7 +209,7 @@ The source is one pulse or one step of at most five corners, sent as an alter of
 ``.nodeset`` of the source, the DUT input and its output at the rails that the run starts from, so a worker holds
 one deck per testbench and starting rail. From nothing the operating point needs dynamic gmin stepping, 243 Newton
 iterations in the ngspice program (``rusage totiter``) at INVx2_R's 8.7 ps and 0.8 fF testbench, against 5 with the
-nodeset and about 600 for a whole one-pulse run there. The nodeset is a first guess only: the operating point
+nodeset and 607 for a whole one-pulse run of 239 time points there. The nodeset is a first guess only: the operating point
 converges to the same solution, printed to 13 digits in both cases.
 
 Conditions
@@ -350,7 +350,8 @@ testbench with the same source: once to the run's window and once cut 20 maximum
 crossing at the DUT. It reports the median core-seconds of each method, their ratio, and cuvol's accepted time
 points against the cut decks', in ``build/reports/bench_delayfn.md``. ``make check`` runs it once. A time on a
 shared machine is a benchmark figure: the targets (cuvol at half the program's time or less, and within 1.5 times
-the cut decks' time points) gate nothing, but a benchmark that cannot run fails.
+the cut decks' time points) gate nothing, but a benchmark that cannot run fails. ``bench/test_delayfn_points.py``
+tests its decks and its summary, and ``make check`` runs it with the unit tests.
 
 Involution fits
 ---------------

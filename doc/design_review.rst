@@ -1,11 +1,11 @@
 Design review
 =============
 
-Five sets of failing cases were raised against the design. The first came from real ASAP7 R cells run through
+Six sets of failing cases were raised against the design. The first came from real ASAP7 R cells run through
 ngspice 45, the second from reading the design and the specification alone, the third from building the
 delay-function extraction, the fourth from fitting its points, including one case (V4) of a later review of the
-fitted family, and the fifth from the cases' glitch runs at transistor level, with two cases (W4, W5) of a review
-of the testbench in a circuit's context. Each row gives the failing case, its severity, the fix, and the test or run that covers
+fitted family, the fifth from the cases' glitch runs at transistor level, with two cases (W4, W5) of a review
+of the testbench in a circuit's context, and the sixth from sizing the delay-function runs to their pulses. Each row gives the failing case, its severity, the fix, and the test or run that covers
 it. Where the part is not built yet, the row says so and names its row in ``signoff/pending``.
 
 First review
@@ -191,8 +191,9 @@ ngspice program.
      - A pulse train of eight pulses in each direction sent its PWL by ``alter``. libngspice cut the command at
        1023 characters without a word, so the source started at the wrong rail and every later crossing was lost.
      - Wrong stimulus, with no error
-     - The engine fails any run whose alter is longer than 1023 characters. The pulse trains and the circuit
-       cases write their stimulus into the deck text.
+     - The engine fails any run whose alter is longer than 1023 characters. The circuit cases write their
+       stimulus into the deck text. A delay-function run now carries one pulse of at most five corners (P1) and
+       alters it again.
      - Session test: a train alter of exactly 1023 characters runs whole, one of 1024 fails.
    * - D2
      - One shaping INVx2_R cannot give an INVx2_R input a slew of 3 ps: with no added capacitor the input slew is
@@ -350,3 +351,72 @@ which read the design and ran the ngspice program.
        output width beside the measured T. Placing the edge at a step that holds is the subject of
        ``steps:`` rows.
      - The stage-edge table of the report.
+
+Runs sized to their pulses
+--------------------------
+
+These cases come from rebuilding the delay-function runs and from the ``.ci/run`` of commit ``e418b48``, unless a
+row says otherwise. P1 was raised by a review that timed one condition of the earlier pulse trains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A train of eight pulses a direction, each ten settled delays after the last, spent 71 to 75% of its Newton
+       iterations in the quiet gaps, lead-in and tail. INVx2_R at 8.7 ps and 0.8 fF took 11 runs, 56,551 time
+       points and 16.5 core-seconds, 4.6 times the ngspice program run once per point (1.9 times with the
+       search counted), while the testbench in a circuit's context costs 3 to 6 times more a time point.
+     - CI budget of every later stage
+     - Each run applies one pulse or one step from the operating point. Its window ends 20 maximum steps after
+       the last crossing that calibration predicts, and stop rules end it 20 maximum steps after its actual last
+       crossing. A pulse is cancelled only when the output is back within 1% of VDD of its rail and its extreme
+       lies before the last sample; any other run is repeated once with a doubled window. The pool keeps its
+       workers between rounds, so a worker only alters its deck.
+     - ``bench/delayfn_points`` in every ``.ci/run``; ``RunMeasure.*`` for the window rule;
+       ``DelayFunctionSpice.TrainingPointsMatchTheProgramOnOnePulse``.
+   * - P2
+     - From nothing, the operating point of each run needed dynamic gmin stepping: 243 Newton iterations in the
+       ngspice program on INVx2_R's testbench at 8.7 ps and 0.8 fF, against 607 for a whole one-pulse run of 239
+       time points there with the nodeset below, so one-pulse runs would have spent more than a quarter of their
+       time on it.
+     - Run time
+     - The deck sets a ``.nodeset`` of the source, the DUT input and the output at the rails that the run starts
+       from, which brings the operating point to 5 iterations. Each starting rail has its own deck. The solution
+       printed the same to 13 digits.
+     - The first edges of the widest training pulses in the ngspice program against the points file's settled
+       delays, within 0.01 ps (``DelayFunctionSpice.TrainingPointsMatchTheProgramOnOnePulse``).
+   * - P3
+     - Started from the operating point, NOR2xp33_R A's rising output is slower than the trains' settled edges
+       by 0.16 to 0.27 ps, and δ↑(T) creeps towards it over nanoseconds: at 8.7 ps and 0.2 fF it is 9.349 ps at
+       T = 101 ps, 9.417 at 501 ps, 9.470 at 2,001 ps and 9.527 at 10,001 ps, against 9.579 ps settled (a run of
+       ``cuvol delayfn --only NOR2xp33_ASAP7_75t_R/A/8.7x0.2`` on the working tree before ``e418b48``, allowed
+       four extensions and printing each). The trains' settled edges of that direction had spread by 0.025 to
+       0.068 ps, because ten settled delays did not settle it.
+     - An arc whose training cannot end
+     - Training extends at most twice. A direction that has not settled keeps its points, is marked
+       ``settles: false`` and leaves its arc out with its figures. NOR2xp33_R A stands in ``signoff/pending`` on
+       this; its widest points lie 0.061 to 0.151 ps short of settled at T of 1 to 5 ns.
+     - The Unsettled directions table of ``build/reports/delayfn_points.md``;
+       ``DelayfnCheck.UnsettledDirectionLeavesItsArcOut``.
+   * - P4
+     - libngspice reports the halt that ends a run at its stop rule as ``doAnalyses: pause requested``, which the
+       engine took for a failed run.
+     - Every stopped run failed
+     - That line is not an error for a run that met its stop rule, and only for such a run.
+     - ``Session.StopRuleEndsTheRunAfterItsCrossings``, which also runs a full job after a stopped one.
+   * - P5
+     - The first source corner kicked the output of a 6.14 ps negative pulse at INVx2_R (8.7 ps, 0.8 fF) across
+       1% of VDD and back (at 1.23 and 2.36 ps). A rule that counted two crossings of that level ended the run
+       5 ps after the input's second crossing, with the output still 0.057 V from its rail, and the repeat, ended
+       by the same rule, failed its job.
+     - A condition that cannot finish
+     - The counts of a rule are ordered: each counts only crossings in its direction made after the one before it
+       was reached, so the output must come back after the input's second crossing. A repeat runs its whole
+       doubled window with no stop rule.
+     - ``Session.StopRuleCountsInOrderAndInItsDirection``; ``RunMeasure.ExtremeAtTheWindowsEndIsRepeatedWithADoubledWindow``.

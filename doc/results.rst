@@ -12,7 +12,11 @@ the delay-function writer come from ``.ci/run`` on a clean clone of commit ``f8c
 ``CUVOL_JOBS=2`` on two cores, and are read from ``build/reports/delayfn.md``, the output of ``cuvol check delayfn``
 and of the unit tests, and the fault logs under ``build/signoff/cuvol/faults/`` of that run. The circuits at
 transistor level come from ``.ci/run`` on a clean clone of commit ``c8afd4a``, on 2026-12-20, with
-``CUVOL_JOBS=2`` on two cores, read from ``build/reports/circuits.md`` of that run.
+``CUVOL_JOBS=2`` on two cores, read from ``build/reports/circuits.md`` of that run. The runs sized to their pulses
+and their benchmark come from ``.ci/run`` on a clean clone of commit ``e418b48``, on 2026-12-20, with
+``CUVOL_JOBS=2`` on two cores, read from ``build/reports/delayfn_points.md``, ``build/reports/bench_delayfn.md``
+and the points files of that run, and compared with the points and delay-function files of the ``.ci/run`` of
+commit ``4f02371``.
 
 Settled tables against ngspice
 ------------------------------
@@ -100,7 +104,7 @@ The figures below come from ``cuvol devices`` and ``cuvol check devices`` with `
 run on 2026-12-20 in the build folder of ``.ci/run`` on a clean clone of commit ``fa40f55``. The CI run of the same
 commit judged ``nmos_rvt`` and ``pmos_rvt`` and gave the same figures for them. Each figure is the worst error of the
 table against a direct ngspice operating point or AC run. The grid is the one in the reference manual: 71 points of
-|Vgs| and 191 of |Vds| for the drain current, and the same 71 points of |Vgs| at |Vds| = 0 and VDD for Cgg.
+\|Vgs\| and 191 of \|Vds\| for the drain current, and the same 71 points of \|Vgs\| at \|Vds\| = 0 and VDD for Cgg.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +146,7 @@ table against a direct ngspice operating point or AC run. The grid is the one in
      - 0.11%
 
 The worst drain-current error of every device lies in the first Vds interval (below 0.5 mV), between 0.09 and
-0.19 V of |Vgs|, where the subthreshold current bends fastest. The gate leakage at Vds = 0 is itself below 1 pA
+0.19 V of \|Vgs\|, where the subthreshold current bends fastest. The gate leakage at Vds = 0 is itself below 1 pA
 everywhere in the written tables (at most 0.51 pA, ``nmos_slvt`` at Vgs = VDD), so the 1 pA bound of that row would be
 met by a table of zeros. The note of each row gives the relative
 error too, at most 0.23% (``pmos_rvt``). Currents scale with the fin count within 0.2%, and that error includes the
@@ -265,7 +269,8 @@ searches, all on the falling edge of NOR2xp33_R pin A, saw one survivor narrower
 54 edges the narrowest survivor's output pulse is under 0.01 ps wide, and its least delay equals −T_edge within that
 width, as an involution's fixed point requires. The settled edges of a condition agree within 0.0001 ps for
 INVx2_R and 0.01 ps for NOR2xp33_R pin B. For pin A they differ by up to 0.068 ps (3 ps, 1.1 fF, rising output)
-although every pulse starts at a rail. This was not traced further.
+although every pulse starts at a rail. Runs from the operating point later traced this to a rising delay that
+settles over nanoseconds (Runs sized to their pulses, below).
 
 ``cuvol check steps`` misses on all three arcs. At 0.025 ps the narrowest survivors that the 0.25 ps search found
 are cancelled, both of them on INVx2_R and on NOR2xp33_R pin B and one on pin A. The three rows stand in
@@ -284,6 +289,122 @@ Second simulations in the unit tests of the same run, each in the ngspice progra
 * the INVx2_R driver's delay into the delay-equivalent capacitor against its delay into a real INVx2_R driving its
   copy, within 0.1 ps on each edge, while the full-swing charge as a capacitor is more than 0.5 ps slower;
 * the delay-equivalent load of INVx2_R within 10% of 0.81 fF.
+
+Runs sized to their pulses
+--------------------------
+
+Every delay-function run now applies one pulse or one step from the operating point and ends 20 maximum steps
+after its last crossing. On two cores the delay-function stage of ``.ci/run`` took 278 s, against 459 s on commit
+``4f02371``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Runs, before and after
+     - Accepted time points, before and after
+     - Seconds in ngspice, before and after
+   * - INVx2_R A
+     - 136, 1,471
+     - 911,842, 234,814
+     - 232.5, 110.6
+   * - NOR2xp33_R A
+     - 127, 1,554
+     - 1,465,059, 787,515
+     - 324.9, 254.9
+   * - NOR2xp33_R B
+     - 131, 1,466
+     - 1,457,911, 336,414
+     - 309.4, 136.7
+   * - All 33 conditions
+     - 394, 4,491
+     - 3,834,812, 1,358,743
+     - 866.8, 502.1
+
+The seconds are each run's time in its worker, summed. Time points fell by 3.9 and 4.3 times on the arcs that
+settle, and the time by 2.1 and 2.3 times. NOR2xp33_R A took more than half of the time points, because its rising
+delay does not settle and its training runs to two extensions, with pulses of 1 to 5 ns. One run of the 4,491 was
+repeated with a doubled window, a calibration step of INVx2_R at 25 ps and 0.2 fF.
+
+``bench/delayfn_points`` on INVx2_R A at 8.7 ps and 0.8 fF, three rounds on one core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Runs
+     - Accepted time points
+     - Core-seconds, median (range)
+   * - cuvol from an empty cache, calibration included
+     - 122
+     - 15,759
+     - 6.57 (6.01 to 6.71)
+   * - ngspice program, one deck a point, to cuvol's windows
+     - 116
+     - 19,824
+     - 6.93 (6.82 to 7.29)
+   * - ngspice program, decks cut 20 maximum steps after their last crossing
+     - 116
+     - 14,333
+     - 6.68 (5.23 to 7.50)
+
+cuvol took 0.95 times the program's time, against a target of 0.5 or less, which it misses. Its time points are
+1.10 times those of the cut decks, within the target of 1.5. The program's decks carry cuvol's nodeset, which took
+the operating point from 243 Newton iterations to 5 (design review P2), so they no longer pay the operating point
+that made up part of the target's baseline. How the program's remaining time splits between process start, parsing
+and the transient was not measured. The same condition had cost cuvol 56,551 time points and 16.5 core-seconds in
+the review that set the targets.
+
+The settled edges of every direction, 12 to 32 of them (the last calibration step and the first edges of the pulses
+that cross before their source turns back), agree within 0.00015 ps (NOR2xp33_R A at 3 ps and 1.1 fF, rising).
+
+Points and fits against those of commit ``4f02371``, compared at equal offsets above the narrowest survivor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Settled delay
+     - T_edge
+     - T of a point
+     - δ of a point
+     - Written channel
+   * - INVx2_R A
+     - 0.0000
+     - 0.0020
+     - 0.0255
+     - 0.0229
+     - δ_p 0.0020, τ 0.0013, fitted waveforms 0.0061
+   * - NOR2xp33_R B
+     - 0.0000
+     - 0.0082
+     - 0.0082
+     - 0.0072
+     - δ_p 0.0082, τ 0.0027, fitted waveforms 0.0233
+   * - NOR2xp33_R A, rising
+     - +0.163 to +0.274
+     - 0.0530
+     - 0.0491
+     - 0.0390
+     - left out
+   * - NOR2xp33_R A, falling
+     - 0.0089
+     - 0.1816
+     - 0.1541
+     - 0.2020
+     - left out
+
+Figures are the largest differences in ps. On the two arcs that settle every figure is within 0.05 ps; the largest
+is 0.0255 ps in T (INVx2_R at 25 ps and 0.8 fF, 0.005 ps above the edge). NOR2xp33_R A changes because its pulses
+now start settled: from the operating point its rising output is 0.16 to 0.27 ps slower than the trains' settled
+edges, whose ten settled delays had not settled it, and its falling points move with the state that their first
+(rising) edge starts from. Its rising delay stays short of settled at the widest training point, by 0.061 to
+0.151 ps at T of 1 to 5 ns, so the arc is left out and stands in ``signoff/pending`` on that (design review P3).
+
+Second simulation in the unit tests of the same run: the first edges of the widest training pulses of INVx2_R A at
+3 ps and 3.3 fF, each a single pulse in the ngspice program, gave 9.94763 ps rising and 8.97964 ps falling, against
+the points file's settled delays of 9.94764 and 8.97960 ps. The training points 2 ps above the edge agreed with the
+program within 0.0001 ps in T and δ.
 
 Involution fits
 ---------------
@@ -587,3 +708,8 @@ delay functions 574 s, unit tests 116 s (of which about 83 s are the second simu
 train), ``cuvol check workers`` 8 s, ``cuvol check steps`` 28 s, ``cuvol circuits`` 477 s (831 core-seconds, three
 cases, the slices and four stage-edge searches) and ``signoff run`` 61 s.
 
+On commit ``4f02371`` ``.ci/run`` took 1439 s for ``make check`` on two cores: build 437 s, delay functions 459 s,
+unit tests 84 s, ``cuvol circuits`` 360 s and ``signoff run`` 53 s. On commit ``e418b48`` it took 1470 s: build 508 s,
+characterisation 22 s, delay functions 278 s, unit tests 106 s (310 tests) and 20 writer tests, ``cuvol check
+workers`` 6 s, ``cuvol check steps`` 5 s, ``cuvol check devices`` 1 s, ``cuvol check cases`` 2 s, ``cuvol check
+delayfn`` under 1 s, ``cuvol circuits`` 397 s, ``bench/delayfn_points`` 65 s and ``signoff run`` 78 s.

@@ -135,15 +135,7 @@ int extract_one_condition(const Options& options, const measure::Config& config,
     measure::ConditionChoice choice = measure::choose_condition(plan, only);
     measure::ConditionRuns runs = measure::extract_condition(setup, plan, choice, self());
 
-    measure::CellPoints cell;
-    cell.cell = plan.cell.cell;
-    cell.output = plan.cell.kit_cell.output;
-    cell.corner = setup.corner.name;
-    cell.vdd = setup.corner.vdd;
-    cell.temperature = setup.corner.temperature;
-    cell.max_step = setup.max_step;
-    cell.shaper = plan.shaper;
-    cell.held_out_seed = plan.held_out_seed;
+    measure::CellPoints cell = measure::cell_points(setup, plan);
     const kit::Arc& arc = plan.cell.arcs[choice.arc].arc;
     std::string name = cell.cell + "_" + arc.pin + "_" + measure::deck_number(choice.slew) + "x" +
                        measure::deck_number(choice.load);

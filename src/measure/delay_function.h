@@ -266,6 +266,9 @@ struct PulseBench {
 session::Job pulse_job(const Setup& setup, const DelayPlan& plan, const ArcPlan& arc, const PulseBench& bench,
                        const Layout& layout, double max_step, const std::string& label);
 
+// a cell's points without its pin loads and arcs
+CellPoints cell_points(const Setup& setup, const DelayPlan& plan);
+
 std::vector<CellPoints> extract_cells(const Setup& setup, const std::vector<DelayPlan>& plans,
                                       const std::map<std::string, std::vector<PinLoad>>& pins,
                                       const std::filesystem::path& executable);

@@ -585,6 +585,20 @@ unsigned condition_tag(std::size_t cell, std::size_t arc, std::size_t slew, std:
 
 }
 
+CellPoints cell_points(const Setup& setup, const DelayPlan& plan)
+{
+    CellPoints cell;
+    cell.cell = plan.cell.cell;
+    cell.output = plan.cell.kit_cell.output;
+    cell.corner = setup.corner.name;
+    cell.vdd = setup.corner.vdd;
+    cell.temperature = setup.corner.temperature;
+    cell.max_step = setup.max_step;
+    cell.shaper = plan.shaper;
+    cell.held_out_seed = plan.held_out_seed;
+    return cell;
+}
+
 std::vector<CellPoints> extract_cells(const Setup& setup, const std::vector<DelayPlan>& plans,
                                       const std::map<std::string, std::vector<PinLoad>>& pins,
                                       const std::filesystem::path& executable)
@@ -600,15 +614,7 @@ std::vector<CellPoints> extract_cells(const Setup& setup, const std::vector<Dela
 
     for (std::size_t c = 0; c < plans.size(); ++c) {
         const DelayPlan& plan = plans[c];
-        CellPoints cell;
-        cell.cell = plan.cell.cell;
-        cell.output = plan.cell.kit_cell.output;
-        cell.corner = setup.corner.name;
-        cell.vdd = setup.corner.vdd;
-        cell.temperature = setup.corner.temperature;
-        cell.max_step = setup.max_step;
-        cell.shaper = plan.shaper;
-        cell.held_out_seed = plan.held_out_seed;
+        CellPoints cell = cell_points(setup, plan);
         auto found = pins.find(plan.cell.cell);
         if (found == pins.end())
             throw Error(plan.cell.cell + " has no delay-equivalent pin loads");

@@ -350,7 +350,8 @@ testbench with the same source: once to the run's window and once cut 20 maximum
 crossing at the DUT. It reports the median core-seconds of each method, their ratio, and cuvol's accepted time
 points against the cut decks', in ``build/reports/bench_delayfn.md``. ``make check`` runs it once. A time on a
 shared machine is a benchmark figure: the targets (cuvol at half the program's time or less, and within 1.5 times
-the cut decks' time points) gate nothing, but a benchmark that cannot run fails. ``bench/test_delayfn_points.py``
+the cut decks' time points) gate nothing, but a benchmark that cannot run fails. A missed target stands in
+``signoff/pending`` with its figure and the run that measured it. ``bench/test_delayfn_points.py``
 tests its decks and its summary, and ``make check`` runs it with the unit tests.
 
 Involution fits

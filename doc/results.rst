@@ -353,7 +353,8 @@ cuvol took 0.95 times the program's time, against a target of 0.5 or less, which
 the operating point from 243 Newton iterations to 5 (design review P2), so they no longer pay the operating point
 that made up part of the target's baseline. How the program's remaining time splits between process start, parsing
 and the transient was not measured. The same condition had cost cuvol 56,551 time points and 16.5 core-seconds in
-the review that set the targets.
+the review that set the targets. The missed time target stands in ``signoff/pending`` as
+``bench:delayfn-points/time``.
 
 The settled edges of every direction, 12 to 32 of them (the last calibration step and the first edges of the pulses
 that cross before their source turns back), agree within 0.00015 ps (NOR2xp33_R A at 3 ps and 1.1 fF, rising).

@@ -387,8 +387,8 @@ row says otherwise. P1 was raised by a review that timed one condition of the ea
        time on it.
      - Run time
      - The deck sets a ``.nodeset`` of the source, the DUT input and the output at the rails that the run starts
-       from, which brings the operating point to 5 iterations. Each starting rail has its own deck. The solution
-       printed the same to 13 digits.
+       from, which brings the operating point to 5 iterations. Each starting rail has its own deck. The program
+       printed the same solution with and without it (7 digits).
      - The first edges of the widest training pulses in the ngspice program against the points file's settled
        delays, within 0.01 ps (``DelayFunctionSpice.TrainingPointsMatchTheProgramOnOnePulse``).
    * - P3

@@ -209,8 +209,9 @@ The source is one pulse or one step of at most five corners, sent as an alter of
 ``.nodeset`` of the source, the DUT input and its output at the rails that the run starts from, so a worker holds
 one deck per testbench and starting rail. From nothing the operating point needs dynamic gmin stepping, 243 Newton
 iterations in the ngspice program (``rusage totiter``) at INVx2_R's 8.7 ps and 0.8 fF testbench, against 5 with the
-nodeset and 607 for a whole one-pulse run of 239 time points there. The nodeset is a first guess only: the operating point
-converges to the same solution, printed to 13 digits in both cases.
+nodeset and 607 for a whole one-pulse run of 239 time points there. The nodeset is a first guess only: the operating
+point converges to the same solution with it and without it, as far as the program prints it (7 digits), and a run
+after another run of the same deck starts from the same solution (13 digits in the program).
 
 Conditions
 ~~~~~~~~~~
@@ -283,13 +284,14 @@ twice the time from the source's turn to 99% of the output swing in the round be
 Cancellation edge
 ~~~~~~~~~~~~~~~~~
 
-For each direction the search tests eight source widths a run. The first run spreads them up to three times the
-settled delay plus the input slew, and fails if none survives. Each later run spreads them over the bracket
-between the widest cancelled and the narrowest surviving width or, where the squared output widths of the two
-narrowest survivors predict the edge inside the bracket, over a ninth of the bracket around that prediction.
+For each direction the search tests eight source widths a round, each in a run of its own. The first round spreads
+them up to three times the settled delay plus the input slew, and fails if none survives. Each later round spreads
+them over the bracket between the widest cancelled and the narrowest surviving width or, where the squared output
+widths of the two narrowest survivors predict the edge inside the bracket, over a ninth of the bracket around that
+prediction.
 
 The search ends when the width bracket, times the slope of T against width from the narrowest survivor to the
-first survivor at least 0.005 ps wider, spans less than 0.05 ps, and fails after eight runs. T_edge is the measured
+first survivor at least 0.005 ps wider, spans less than 0.05 ps, and fails after eight rounds. T_edge is the measured
 T of the narrowest survivor. At a 0.25 ps step a survivor narrower than a cancelled pulse can occur within about
 0.0001 ps of the edge. It is counted as noise, and the bracket keeps the widest cancelled width and the narrowest
 survivor above it.

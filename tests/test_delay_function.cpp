@@ -138,7 +138,7 @@ TEST(EdgeSearch, SearchThatCannotNarrowFailsAtTheRunLimit)
     };
     measure::EdgeSearch edge_search(30.0);
     std::string message = error_of([&] { search(edge_search, steep); });
-    EXPECT_TRUE(contains(message, "after 8 runs")) << message;
+    EXPECT_TRUE(contains(message, "after 8 rounds")) << message;
     EXPECT_EQ(edge_search.runs(), measure::search_run_limit);
 }
 

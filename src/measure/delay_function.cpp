@@ -382,7 +382,7 @@ void EdgeSearch::take(const std::vector<Probe>& probes)
     done_ = span_ < search_span_limit;
     if (!done_ && runs_ >= search_run_limit)
         throw Error("cancellation edge not within " + deck_number(search_span_limit) + " ps in T after " +
-                    std::to_string(runs_) + " runs (bracket " + deck_number(low_) + " to " + deck_number(high_) +
+                    std::to_string(runs_) + " rounds (bracket " + deck_number(low_) + " to " + deck_number(high_) +
                     " ps, span " + deck_number(span_) + " ps)");
 }
 

@@ -493,7 +493,7 @@ std::string points_report(const std::string& config, const measure::Corner& corn
            "slope of T against width at its surviving end. Noise counts survivors narrower than a cancelled pulse. "
            "The settled spread is the range of the settled edges' delays.\n\n";
     out << "| cell | pin | slew | load | edge | bracket (ps) | span in T (ps) | output width at the edge (ps) | "
-           "search runs | noise | settled spread (ps) |\n";
+           "search rounds | noise | settled spread (ps) |\n";
     out << "|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const measure::CellPoints& cell : cells) {
         for (const measure::ArcPoints& arc : cell.arcs) {

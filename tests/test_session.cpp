@@ -743,11 +743,17 @@ TEST(Session, StopRuleOnAnUnwatchedThresholdIsRefused)
     ScratchFolder folder;
     session::Job job = stopped_rc_job({{"v(out)", 0.25, 1, 0}});
     session::Job none = stopped_rc_job({});
-    std::vector<session::Result> results = session::run_jobs({job, none}, pool(folder.path(), 1));
+    session::Job zero = stopped_rc_job({{"v(out)", 0.5, 0, 1}});
+    session::Job sideways = stopped_rc_job({{"v(out)", 0.5, 1, 2}});
+    std::vector<session::Result> results = session::run_jobs({job, none, zero, sideways}, pool(folder.path(), 1));
     EXPECT_FALSE(results[0].ok);
     EXPECT_TRUE(contains(results[0].failure, "does not watch")) << results[0].failure;
     EXPECT_FALSE(results[1].ok);
     EXPECT_TRUE(contains(results[1].failure, "needs crossing counts")) << results[1].failure;
+    for (std::size_t i : {2u, 3u}) {
+        EXPECT_FALSE(results[i].ok);
+        EXPECT_TRUE(contains(results[i].failure, "needs one crossing or more")) << results[i].failure;
+    }
 }
 
 TEST(Session, StopRulesSurviveTheWorkerProtocol)

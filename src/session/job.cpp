@@ -87,9 +87,13 @@ void check_job(const Job& job)
                 for (double threshold : watch.thresholds)
                     watched = watched || (watch.vector == count.vector && threshold == count.threshold);
             }
-            if (!watched || count.crossings < 1 || count.direction < -1 || count.direction > 1)
+            if (!watched)
                 throw Error(job.label + ": a stop rule counts crossings of " + count.vector + " at " +
                             std::to_string(count.threshold) + " V, which the run does not watch");
+            if (count.crossings < 1 || count.direction < -1 || count.direction > 1)
+                throw Error(job.label + ": a stop rule on " + count.vector + " needs one crossing or more, in direction "
+                            "-1, 0 or +1, not " + std::to_string(count.crossings) + " in direction " +
+                            std::to_string(count.direction));
         }
     }
 }

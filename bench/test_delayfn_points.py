@@ -24,9 +24,9 @@ def condition_file():
     run = {"kind": "pulse", "polarity": 1, "complete": True, "pwl": "[ 0 0.7 1.013e-12 0.7 2.013e-12 0 ]",
            "stop": 40.0, "last_crossing": 12.5}
     return {
-        "format": "cuvol-delayfn-condition 1",
+        "format": "cuvol-delayfn-condition 2",
         "max_step": 0.25,
-        "condition": {"input_capacitance": 0.557, "load": 0.8},
+        "condition": {"input_capacitance": 0.557, "load": 1.63, "top_up": 0.81},
         "decks": {"positive": DECK.format(source=0.7), "negative": DECK.format(source=0)},
         "runs": [
             {"kind": "step", "polarity": 1, "complete": True, "pwl": "[ 0 0.7 1.013e-12 0 ]", "stop": 30.0,
@@ -46,7 +46,7 @@ class ProgramDecks(unittest.TestCase):
         self.assertIn(".nodeset v(source)=0.7", decks[0])
         self.assertIn(".nodeset v(source)=0", decks[1])
         self.assertIn("cin drive 0 0.557f", decks[0])
-        self.assertIn("cload out 0 0.8f", decks[0])
+        self.assertIn("cload out 0 0.81f", decks[0])
         self.assertIn(".tran 0.25p 40p 0 0.25p", decks[0])
         self.assertIn(".tran 0.25p 50p 0 0.25p", decks[1])
         self.assertTrue(decks[0].rstrip().endswith(".end"))
@@ -55,6 +55,12 @@ class ProgramDecks(unittest.TestCase):
         decks = bench.program_decks(condition_file(), cut=True)
         self.assertIn(".tran 0.25p 17.5p 0 0.25p", decks[0])
         self.assertIn(".tran 0.25p 25p 0 0.25p", decks[1])
+
+    def test_condition_without_its_top_up_capacitor_fails(self):
+        data = condition_file()
+        del data["condition"]["top_up"]
+        with self.assertRaises(SystemExit):
+            bench.program_decks(data, cut=False)
 
     def test_garbled_source_fails(self):
         data = condition_file()

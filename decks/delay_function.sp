@@ -1,4 +1,4 @@
-* one pulse or step into {cell} input {pin} through {shapers} shaping {shaper}
+* one pulse or step into {cell} input {pin}: {pre_drivers} {pre_driver} into {drivers} {driver}, out to {receivers} {receiver}
 * alters: cin cload @vsource[pwl]
 .include "{models}"
 {netlists}
@@ -8,10 +8,12 @@
 vsupply supply 0 {vdd}
 vground ground 0 0
 vsource source 0 pwl(0 0 1p 0)
-{shaping}
+{pre_driving}
+{driving}
 cin drive 0 1f
 {sides}
 xdut {ports} {cell}
+{receiving}
 cload out 0 1f
 {nodeset}
 

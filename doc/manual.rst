@@ -49,8 +49,10 @@ A transient job may carry stop rules. A rule is a sequence of crossing counts, e
 threshold, in a direction or either; each count only takes crossings made after the one before it was reached. Once
 every count of a rule is reached, the run ends a given time later: samples past that time are dropped and the run is
 halted with ``bg_halt``. Because the dropped samples never reach a detector, the result does not depend on when the
-halt lands. ngspice reports that halt as ``doAnalyses: pause requested``, which is not an error for a run that met
-its rule.
+halt lands. ngspice reports that halt as ``doAnalyses: pause requested``, or as ``Too many iterations without
+convergence`` where it lands inside a Newton iteration, which the delay-function testbench with its receivers met on
+most runs. Nothing that ngspice prints after the run has passed its stop time is an error of the run, because every
+sample that the run keeps lies before it.
 
 A job may run a DC sweep, an AC analysis or an operating point in place of the transient. Such a job watches no
 crossings. It names the vectors that it records, and each arrives through the same callback, sample by sample, with
@@ -176,9 +178,9 @@ Delay functions
 
 ``cuvol delayfn --config config/ci.toml`` measures the delay functions of every cell of ``delayfn.cells``. For each
 arc and condition it writes the training and held-out points of δ↑(T) and δ↓(T), the settled and least delays,
-and the cancellation edge, to ``build/delayfn/points/tt/CELL.json`` (format ``cuvol-delayfn-points 2``). The
+and the cancellation edge, to ``build/delayfn/points/tt/CELL.json`` (format ``cuvol-delayfn-points 3``). The
 delay-equivalent pin loads go to the same file and, for the cells of ``delayfn.receivers`` too, to
-``build/delayfn/pins/tt.json``. The report is ``build/reports/delayfn_points.md``. T is the time from an output
+``build/delayfn/pins/tt.json``, with those of every arc's receiver. The report is ``build/reports/delayfn_points.md``. T is the time from an output
 crossing to the next input crossing, negative when the input turns back before the output has crossed, and the
 delay runs from that input crossing to the output crossing it causes.
 
@@ -190,34 +192,83 @@ functions take loads in delay-equivalent capacitance. ``decks/pin_load.sp`` driv
 cell's flavour whose input is a straight ramp of ``delayfn.driver_slew_ps`` (10 ps). The pin's cell drives a copy of
 itself, through the same pin, and the other inputs sit at the state of the pin's first arc. A secant search then
 finds, for each input edge, the linear capacitor that gives the driver the same delay, within 0.002 ps, in at most
-12 runs. The full-swing charge drawn by the pin is reported beside it.
+12 runs. The full-swing charge drawn by the pin is reported beside it. Pin loads are measured for every cell of
+``delayfn.cells`` and ``delayfn.receivers`` and for every cell that receives an arc in its testbench.
 
 Testbench
 ~~~~~~~~~
 
-``decks/delay_function.sp`` drives the DUT's pin from a shaping stage fed by an ideal PWL source with 1 ps ramps. A
-capacitor at the DUT input sets the input slew, and the DUT drives a linear load. The other inputs sit at the arc's
-state. The maximum step is 0.25 ps (``delayfn.max_step_ps``).
+``decks/delay_function.sp`` places the DUT where a circuit places it. An ideal PWL source with 1 ps ramps drives a
+row of pre-drivers in parallel, which drive the drivers in parallel, which drive the DUT's pin. The DUT's output
+drives real receivers, and each receiver's output drives one more input of its own cell, whose output is left open.
+Capacitors at the DUT's input (``cin``) and output (``cload``) make up the rest of the slew and the load. The other
+inputs of the DUT sit at the arc's state, and the other inputs of every driver and receiver at the state of the
+first arc of the pin it uses. The maximum step is 0.25 ps (``delayfn.max_step_ps``).
 
-The shaping stage is one or more INVx2 of the DUT's flavour in parallel. One INVx2 cannot reach 3 ps at an INVx2
-input, whose Miller charge slows its own input to 8.4 ps rising and 6.3 ps falling at a 0.2 fF load, so the stage
-takes the fewest copies, up to eight, that reach the condition's slew with no capacitor, and the capacitor makes up
-the rest. The slew of a condition is the mean of the measured 10 to 90% rising and falling input slews, within 1% of
-the grid value. Both are recorded.
+.. list-table::
+   :header-rows: 1
 
-The source is one pulse or one step of at most five corners, sent as an alter of ``@vsource[pwl]``. The deck sets a
-``.nodeset`` of the source, the DUT input and its output at the rails that the run starts from, so a worker holds
-one deck per testbench and starting rail. From nothing the operating point needs dynamic gmin stepping, 243 Newton
-iterations in the ngspice program (``rusage totiter``) at INVx2_R's 8.7 ps and 0.8 fF testbench, against 5 with the
-nodeset and 607 for a whole one-pulse run of 239 time points there. The nodeset is a first guess only: the operating
-point converges to the same solution with it and without it, as far as the program prints it (7 digits), and a run
-after another run of the same deck starts from the same solution (13 digits in the program).
+   * - Stage
+     - Cell
+   * - pre-driver
+     - INVx2 of the DUT's flavour, pin A
+   * - driver
+     - the cell and pin that most often drive the arc's pin in the circuit cases (NAND2xp33_R pin A for NOR2xp33_R
+       pin A, NAND2xp33_R pin B for pin B); INVx2 A of the flavour where no case drives the cell, or where the cases'
+       driver cannot reach the condition's slew
+   * - receiver
+     - the pin that the outputs of the arc's gates most often drive in the cases (INVx2_R A for INVx2_R, NAND2xp33_R
+       B for NOR2xp33_R pin A, NAND2xp33_R A for pin B); INVx2 A of the flavour for a cell that no case uses
+
+A pin that no gate of the cases uses takes the driver and receiver of the cell's other gates. A primary input drives
+no arc here, and a stated load cell of a case counts as a receiver.
+
+The driver stage is sized with its pre-drivers. One INVx2 pre-driver cannot bring the DUT's input under 5.8 ps,
+whatever the number of drivers, because the drivers' own input then slows. The calibration therefore steps through
+rungs of 1 pre-driver into 1 driver, 2 into 2, 4 into 3 and 8 into 4, first of the cases' driving cell and then of
+INVx2, and takes the first rung that is as fast as the condition or faster; the capacitor ``cin`` then makes up the
+rest. In the ngspice program on INVx2_R, these rungs gave the DUT's input 7.31, 4.56, 3.57 and 2.96 ps with INVx2
+drivers, and 12.63, 9.06, 7.90 and 7.32 ps with NAND2xp33_R drivers into NOR2xp33_R. The slew of a condition is the
+mean of the measured 10 to 90% rising and falling input slews, within 1% of the grid value, and both are recorded.
+A strong pre-driver kicks the DUT's input towards its near slew threshold through the drivers' Miller coupling
+before it swings, so each slew runs from the last crossing of the near threshold before VDD/2 to the first crossing
+of the far threshold after it.
+
+The pre-driver inverts and so, in these cells, does the driver, so the source moves as the DUT's input does. The
+source is one pulse or one step of at most five corners, sent as an alter of ``@vsource[pwl]``. The deck sets a
+``.nodeset`` of the source, the node between pre-drivers and drivers, the DUT's input and output, and every
+receiver's and loaded copy's output, at the rails that the run starts from, so a worker holds one deck per testbench
+and starting rail. The nodeset is a first guess only. In the ngspice program, on INVx2_R with one receiver, the
+operating point took 6 Newton iterations (``rusage totiter``) with it, and 247 to 253 with dynamic gmin stepping
+where the receivers' outputs were left out of it or it was dropped.
+
+A search for the cancellation edge fails when the widest cancelled pulse of its bracket never crossed VDD/2 at the
+DUT's input, because the edge would then be the driver's.
+
+Load
+~~~~
+
+The load of a condition is counted in receivers. One receiver's load is the mean of its pin's delay-equivalent
+loads for a rising and a falling input, so a grid point of ``n`` receivers is ``n`` times that in fF. A testbench
+builds whole receivers up to ``delayfn.whole_receivers`` and makes up the rest with the top-up capacitor
+``cload``, which is therefore zero for a whole count within the limit. A load below one receiver is refused, because
+it would be a capacitor alone, which drew more Miller charge than a receiver that does not complete its own switching
+on a glitch and set δ up to 1.45 ps too long at small T.
+
+Each condition stores the load of each output edge: the receivers' delay-equivalent loads of that edge plus the
+top-up capacitor. They differ because one pin loads the two edges differently (NAND2xp33_R A: 0.230 fF for a rising
+output and 0.274 fF for a falling one). The load of a condition, and ``index_2``, is their mean. The delay-function
+file keeps both per-edge axes, and every reader looks each edge up on its own.
+
+CI builds one receiver and tops the load up with the capacitor (``whole_receivers = 1``), and the release
+configuration builds up to eight. ``make check`` measures INVx2_R A at 25 ps and four receivers both ways and writes
+the difference to ``build/reports/whole_receivers.md`` (see One condition).
 
 Conditions
 ~~~~~~~~~~
 
-Each arc has a grid of input slew (``delayfn.slews_ps``) and delay-equivalent load (``delayfn.loads_ff.CELL``). The
-grid must hold every gate of the circuit cases. Loads run from 0.2 fF, below the lightest fanout, to four times the
+Each arc has a grid of input slew (``delayfn.slews_ps``) and load (``delayfn.load_receivers.CELL``, in receivers). The
+grid must hold every gate of the circuit cases. Loads run from one receiver, the lightest fanout, to four times the
 heaviest fanout of the cell in the cases.
 
 .. list-table::
@@ -225,21 +276,21 @@ heaviest fanout of the cell in the cases.
 
    * - Cell
      - Slews (ps)
-     - Loads (fF)
+     - Loads (receivers)
      - Heaviest fanout in the cases
    * - INVx2_ASAP7_75t_R
      - 3, 8.7, 25
-     - 0.2, 0.8, 3.3
-     - one INVx2_R input, 0.82 fF
+     - 1, 2, 4 of INVx2_R A (0.814, 1.63 and 3.25 fF)
+     - one INVx2_R input
    * - NOR2xp33_ASAP7_75t_R
      - 3, 8.7, 25
-     - 0.2, 0.5, 1.1
-     - one NAND2xp33_R input, 0.27 fF
+     - 1, 2, 4 of NAND2xp33_R B for pin A and of NAND2xp33_R A for pin B
+     - one NAND2xp33_R input
 
 Runs
 ~~~~
 
-Each run applies one pulse or one step to the shaping stage, starting from the operating point, so every pulse
+Each run applies one pulse or one step to the pre-drivers, starting from the operating point, so every pulse
 starts from a settled state. The source leaves its rail 1 ps after time zero, at an offset that keeps every corner
 off the grids of the maximum step and of a tenth of it. A positive pulse at the DUT input gives a point of the
 output edge that its second input edge causes, and a negative pulse gives the other edge.
@@ -330,24 +381,33 @@ file and never enter a fit.
 One condition
 ~~~~~~~~~~~~~
 
-``cuvol delayfn --only CELL/PIN/SLEWxLOAD`` measures one arc at one condition and nothing else: no pin loads, fits,
-points files or delay-function files. The cell must be one of ``delayfn.cells`` and the pin must have one arc; the
-condition is a grid condition or the centre of the grid's last cell, written as the grid writes it
-(``INVx2_ASAP7_75t_R/A/8.7x0.8``). The cases condition needs the pin loads and the cases' operation and is not
-taken alone. An unknown cell, pin or condition fails with its name and what the configuration has. The held-out
-widths are drawn with the condition's own seed, so they are those of the whole extraction.
+``cuvol delayfn --only CELL/PIN/SLEWxLOAD`` measures one arc at one condition and nothing else: no fits, points
+files or delay-function files. The cell must be one of ``delayfn.cells`` and the pin must have one arc; the
+condition is a grid condition or the centre of the grid's last cell, with the load in receivers as the grid writes
+it (``INVx2_ASAP7_75t_R/A/8.7x1``). The receiver's pin load is read from ``build/delayfn/pins/tt.json`` and measured
+where that file lacks it. The cases condition needs the cases' operation and is not taken alone. An unknown cell,
+pin or condition fails with its name and what the configuration has. The held-out widths are drawn with the
+condition's own seed, so they are those of the whole extraction.
 
-The result is ``build/delayfn/only/tt/CELL_PIN_SLEWxLOAD.json`` (format ``cuvol-delayfn-condition 1``): the
+The result is ``build/delayfn/only/tt/CELL_PIN_SLEWxLOAD.json`` (format ``cuvol-delayfn-condition 2``): the
 condition as the points file holds it, the testbench deck of each starting rail, and every run with its cache key,
 kind, polarity, width, window, stop, source PWL, accepted time points, seconds in ngspice, whether it was a repeat
 and whether it was complete, and its last crossing at the DUT.
 
+With ``--whole-receivers N`` the condition is built with up to ``N`` whole receivers in place of the
+configuration's count, and written as ``CELL_PIN_SLEWxLOAD_wN.json``. It is then compared with the same grid
+condition of the points file in ``build/reports/whole_receivers.md``: both testbenches, their per-edge loads,
+settled delays and slews, least delays and edges, and their cost, with the differences (whole receivers less top-up),
+and the worst error of the written channel at that grid point against every training and held-out point of the
+whole-receiver run. The channel was fitted on the top-up condition, so all of those points are unseen by it. The
+figure is a score and gates nothing. ``make check`` runs it at INVx2_R A, 25 ps and four receivers.
+
 Benchmark
 ~~~~~~~~~
 
-``bench/delayfn_points`` (Python 3, standard library) times one condition, INVx2_R A at 8.7 ps and 0.8 fF unless
+``bench/delayfn_points`` (Python 3, standard library) times one condition, INVx2_R A at 8.7 ps and one receiver unless
 ``--only`` names another, on one core. Each of three rounds runs ``cuvol delayfn --only`` from an empty cache with
-one worker, then the ngspice program once per complete pulse run of that condition, on a deck of the same
+one worker and the build's pin loads, then the ngspice program once per complete pulse run of that condition, on a deck of the same
 testbench with the same source: once to the run's window and once cut 20 maximum steps after the run's last
 crossing at the DUT. It reports the median core-seconds of each method, their ratio, and cuvol's accepted time
 points against the cut decks', in ``build/reports/bench_delayfn.md``. ``make check`` runs it once. A time on a
@@ -462,7 +522,9 @@ Delay-function file
 -------------------
 
 ``cuvol delayfn`` writes ``build/delayfn/tt/CELL.json`` for every cell of ``delayfn.cells``. Tables are rows over
-``index_1`` (input slew, ps) and columns over ``index_2`` (delay-equivalent load, fF), as in Liberty.
+``index_1`` (input slew, ps) and columns over ``index_2`` (delay-equivalent load, fF), as in Liberty. A column's
+load differs between a rising and a falling output, so each arc also gives the load of each column for either
+edge, and ``index_2`` is their mean.
 
 .. list-table::
    :header-rows: 1
@@ -470,7 +532,7 @@ Delay-function file
    * - Key
      - Content
    * - ``format``, ``generator``
-     - ``cuvol-delayfn 1``, and the command that wrote the file
+     - ``cuvol-delayfn 2``, and the command that wrote the file
    * - ``cell``, ``corner``, ``threshold``, ``units``
      - cell name; name, process, voltage and temperature; 0.5 of VDD; ``1ps`` and ``1ff``
    * - ``pins``
@@ -478,6 +540,8 @@ Delay-function file
    * - ``arcs[]``
      - ``pin``, ``output``, ``when``, ``timing_sense``, ``family`` (``exp``, ``waveform`` or ``fitted``),
        ``index_1``, ``index_2``
+   * -
+     - ``load_rise``, ``load_fall``: the load of each ``index_2`` column for a rising and for a falling output
    * -
      - ``settled_rise``, ``settled_fall``, ``slew_rise``, ``slew_fall``: settled delay and output slew per edge
    * -
@@ -499,9 +563,13 @@ Delay-function file
 Every arc carries the tables of all three families, whichever is written. The reader refuses a missing key, a wrong
 type, a non-finite number and a table whose shape does not match its indexes, naming the file. It also refuses
 fitted levels that do not start at ½ and rise strictly below 1, fitted times that do not rise strictly from after
-``fitted_delay_pure``, and a condition whose earlier edge is not −``fitted_delay_pure``. Between grid points every table, and each level of a waveform, is interpolated
-bilinearly. A condition outside an axis by up to 0.5% of its span is clamped onto the edge, and anything further
-out is refused.
+``fitted_delay_pure``, a condition whose earlier edge is not −``fitted_delay_pure``, and per-edge loads that do not
+rise strictly or do not average to ``index_2``. Between grid points every table, and each level of a waveform, is
+interpolated bilinearly: the tables of a rising output (``settled_rise``, ``slew_rise``, ``tau_rise``,
+``waveform_rise``, ``fitted_rise`` and ``edge_rise``) along ``load_rise`` at the load of that edge, those of a falling
+output along ``load_fall``, and the pure delays, which both edges share, along ``index_2`` at the mean of the two
+loads. A condition outside an axis by up to 0.5% of its span is clamped onto the edge, and anything further out is
+refused.
 
 Circuit cases
 -------------
@@ -565,8 +633,11 @@ session layer and holds what each gate of a measured cell does against the delay
    * - ``build/reports/circuits.md``
      - the steps, the figures of every gate, the cancelled pulses in the window and the stage edges
 
-The figures gate nothing yet. The command fails when a run fails, when a crossing cannot be paired, and when a gate
-has no arc, condition or settled delay to be held against.
+Each gate is one item, ``circuits:CASE/GATE/pairs``: the worst error of its pairs over both T ranges against 2 ps.
+A gate also misses where the reference cancels a pulse that the gate passes, and where it has no pair to judge. A
+missed gate stays in the cases and on the list with its figures, so the command exits non-zero only on an unlisted
+miss or a row that no longer misses. The command fails when a run fails, when a crossing cannot be paired, and when
+a gate has no arc, condition or settled delay to be held against.
 
 Step
 ~~~~
@@ -656,8 +727,12 @@ compare misses with ``signoff/pending``.
    * - ``cuvol check cases``
      - every gate of a measured cell in ``tests/cases/circuits``: its input slew (the mean of the rising and falling
        slews of a settled transistor-level run of the case) and its load (the delay-equivalent loads of its fanout
-       pins, each edge), outside its arc's grid as a share of the axis span
+       pins, each edge on that edge's axis), outside its arc's grid as a share of the axis span
      - 0.5%
+   * - ``cuvol circuits``
+     - every gate of a measured cell in the cases: the worst error of its pairs against its reference, both T ranges
+       (see Glitch runs)
+     - 2 ps
    * - ``cuvol check delayfn``
      - per written arc and condition (the grid and both off-grid conditions): the written family's held-out error,
        involution and fixed-point residuals and settled delays, as above
@@ -733,6 +808,7 @@ Open items
 
 ``signoff/pending`` is the one list of what is not met. Each row is a key and its reason. Keys that start with
 ``cuvol:`` follow signoff's rules. The project's own keys are ``brief:ITEM`` and ``fault:NAME`` for parts that are
-not built, and ``devices:DEVICE``, ``delayfn:CELL/ARC``, ``charlie:CELL/PAIR``, ``circuits:CASE``, ``cases:CASE/GATE``, ``steps:ITEM``
+not built, and ``devices:DEVICE``, ``delayfn:CELL/ARC``, ``charlie:CELL/PAIR``, ``circuits:CASE``, ``circuits:CASE/GATE/pairs``,
+``cases:CASE/GATE``, ``steps:ITEM``
 and ``workers:ITEM`` for measured items. A timed path is an accuracy gate: the list reader refuses a ``paths:``
 row, so a missed path fails CI. ``make check`` prints the list.

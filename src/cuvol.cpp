@@ -2,6 +2,7 @@
 #include <chrono>
 #include <cstdlib>
 #include <iostream>
+#include <utility>
 
 #include <CLI/CLI.hpp>
 
@@ -26,6 +27,7 @@
 #include "write/json_file.h"
 #include "write/liberty_writer.h"
 #include "write/points.h"
+#include "write/receivers.h"
 #include "write/report.h"
 
 namespace fs = std::filesystem;
@@ -40,6 +42,7 @@ struct Options {
     fs::path root = ".";
     fs::path pending = "signoff/pending";
     std::string only;
+    int whole_receivers = 0;
 };
 
 measure::Setup make_setup(const Options& options, const measure::Config& config)
@@ -126,21 +129,62 @@ int characterise_devices(const Options& options)
     return 0;
 }
 
-// one arc and condition alone: no pin loads, fits or files beyond its own
+// the driver and receiver of every arc from the cases' netlists, and the cells whose pin loads name the loads
+struct DelayContexts {
+    std::vector<circuits::Circuit> circuits;
+    std::map<std::string, std::vector<measure::ArcContext>> arcs;
+    std::vector<std::string> receivers;
+};
+
+DelayContexts delay_contexts(const Options& options, const measure::Setup& setup, const std::vector<std::string>& cells)
+{
+    DelayContexts contexts;
+    contexts.circuits = circuits::prepare_cases(setup, options.root / "tests" / "cases" / "circuits");
+    for (const std::string& cell : cells) {
+        contexts.arcs[cell] = circuits::arc_contexts(contexts.circuits, measure::plan_cell(setup, cell, {}));
+        for (const measure::ArcContext& arc : contexts.arcs[cell]) {
+            if (std::find(contexts.receivers.begin(), contexts.receivers.end(), arc.receiver.cell) == contexts.receivers.end())
+                contexts.receivers.push_back(arc.receiver.cell);
+        }
+    }
+    return contexts;
+}
+
+// one arc and condition alone: the pin loads come from the build's pins file where it holds the receiver
 int extract_one_condition(const Options& options, const measure::Config& config, const measure::Setup& setup)
 {
-    const measure::DelayFunctionConfig& delay = config.delay_functions;
+    measure::DelayFunctionConfig delay = config.delay_functions;
     measure::OnlyCondition only = measure::parse_only(options.only, delay.cells);
-    measure::DelayPlan plan = measure::plan_delay_function(setup, only.cell, delay);
+    if (options.whole_receivers > 0)
+        delay.whole_receivers = options.whole_receivers;
+    DelayContexts contexts = delay_contexts(options, setup, {only.cell});
+
+    fs::path pin_path = options.build / "delayfn" / "pins" / (config.corner.name + ".json");
+    std::map<std::string, std::vector<measure::PinLoad>> pins;
+    if (fs::exists(pin_path))
+        pins = write::read_pin_loads(pin_path);
+    std::vector<std::string> missing;
+    for (const std::string& cell : contexts.receivers) {
+        if (pins.find(cell) == pins.end())
+            missing.push_back(cell);
+    }
+    if (!missing.empty()) {
+        for (const auto& [cell, loads] : measure::measure_pin_loads(setup, missing, delay.driver_slew, self()))
+            pins[cell] = loads;
+    }
+
+    measure::DelayPlan plan = measure::plan_delay_function(setup, only.cell, delay, contexts.arcs.at(only.cell), pins);
     measure::ConditionChoice choice = measure::choose_condition(plan, only);
     measure::ConditionRuns runs = measure::extract_condition(setup, plan, choice, self());
 
     measure::CellPoints cell = measure::cell_points(setup, plan);
     const kit::Arc& arc = plan.cell.arcs[choice.arc].arc;
-    std::string name = cell.cell + "_" + arc.pin + "_" + measure::deck_number(choice.slew) + "x" +
-                       measure::deck_number(choice.load);
+    std::string name = cell.cell + "_" + arc.pin + "_" + measure::deck_number(only.slew) + "x" +
+                       measure::deck_number(only.load) +
+                       (options.whole_receivers > 0 ? "_w" + std::to_string(options.whole_receivers) : "");
     fs::path target = options.build / "delayfn" / "only" / config.corner.name / (name + ".json");
-    std::string generator = "cuvol delayfn --config " + options.config.string() + " --only " + options.only;
+    std::string generator = "cuvol delayfn --config " + options.config.string() + " --only " + options.only +
+                            (options.whole_receivers > 0 ? " --whole-receivers " + std::to_string(options.whole_receivers) : "");
     write_atomically(target, write::condition_runs_json(cell, arc, runs, generator).dump(1) + "\n");
 
     const measure::ConditionPoints& points = runs.points;
@@ -158,6 +202,31 @@ int extract_one_condition(const Options& options, const measure::Config& config,
                   << " search survivors, " << direction->cancelled.size() << " cancelled\n";
     }
     std::cout << "wrote " << target.string() << "\n";
+    if (options.whole_receivers == 0)
+        return 0;
+
+    // the same grid condition of the whole extraction, built with a top-up capacitor
+    fs::path points_path = options.build / "delayfn" / "points" / config.corner.name / (cell.cell + ".json");
+    measure::CellPoints measured = write::read_points(points_path);
+    const measure::ArcPoints* grid_arc = nullptr;
+    for (const measure::ArcPoints& candidate : measured.arcs) {
+        if (candidate.arc.pin == arc.pin && candidate.arc.when == arc.when)
+            grid_arc = &candidate;
+    }
+    if (!grid_arc)
+        throw Error(points_path.string() + " holds no arc of pin " + arc.pin);
+    fs::path file = options.build / "delayfn" / config.corner.name / (cell.cell + ".json");
+    write::DelayFile written = write::read_delay_file(file);
+    const write::ArcModel* model = nullptr;
+    for (const write::ArcModel& candidate : written.arcs) {
+        if (candidate.pin == arc.pin && candidate.when == arc.when)
+            model = &candidate;
+    }
+    write::ReceiverComparison comparison = write::compare_receivers(cell.cell, *grid_arc, runs.points, model);
+    fs::path report = options.build / "reports" / "whole_receivers.md";
+    std::string text = write::receivers_report(generator, comparison);
+    write_atomically(report, text);
+    std::cout << text << "wrote " << report.string() << "\n";
     return 0;
 }
 
@@ -172,11 +241,16 @@ int extract_delay_functions(const Options& options)
     setup.max_step = delay.max_step;
     if (!options.only.empty())
         return extract_one_condition(options, config, setup);
+    if (options.whole_receivers > 0)
+        throw Error("--whole-receivers takes one condition, named by --only");
 
+    DelayContexts contexts = delay_contexts(options, setup, delay.cells);
     std::vector<std::string> measured = delay.cells;
-    for (const std::string& cell : delay.receivers) {
-        if (std::find(measured.begin(), measured.end(), cell) == measured.end())
-            measured.push_back(cell);
+    for (const std::vector<std::string>* list : {&delay.receivers, &std::as_const(contexts.receivers)}) {
+        for (const std::string& cell : *list) {
+            if (std::find(measured.begin(), measured.end(), cell) == measured.end())
+                measured.push_back(cell);
+        }
     }
     std::map<std::string, std::vector<measure::PinLoad>> pins =
         measure::measure_pin_loads(setup, measured, delay.driver_slew, self());
@@ -184,11 +258,10 @@ int extract_delay_functions(const Options& options)
     write_atomically(pin_path, write::pin_loads_json(pins, config.corner, delay.driver_slew).dump(1) + "\n");
     std::cout << "wrote " << pin_path.string() << "\n";
 
-    circuits::CaseOperation cases =
-        circuits::operate_cases(setup, delay.cells, pins, options.root / "tests" / "cases" / "circuits", self());
+    circuits::CaseOperation cases = circuits::operate_circuits(setup, delay.cells, pins, contexts.circuits, self());
     std::vector<measure::DelayPlan> plans;
     for (const std::string& cell : delay.cells) {
-        measure::DelayPlan plan = measure::plan_delay_function(setup, cell, delay);
+        measure::DelayPlan plan = measure::plan_delay_function(setup, cell, delay, contexts.arcs.at(cell), pins);
         for (std::size_t a = 0; a < plan.cell.arcs.size(); ++a)
             plan.off_grid[a].push_back(circuits::most_used(cases.gates, cell, plan.cell.arcs[a].arc.pin));
         plans.push_back(plan);
@@ -225,6 +298,13 @@ int extract_delay_functions(const Options& options)
     return 0;
 }
 
+int finish(const std::string& check, const std::vector<check::Item>& items, const Options& options)
+{
+    check::Pending pending = check::Pending::read(options.pending);
+    check::Verdict verdict = check::judge(check, items, pending, std::cout);
+    return verdict.passed() ? 0 : 1;
+}
+
 int run_circuits(const Options& options)
 {
     auto started = std::chrono::steady_clock::now();
@@ -247,14 +327,7 @@ int run_circuits(const Options& options)
     std::string text = circuits::circuits_report(options.config.string(), cases, wall);
     write_atomically(report, text);
     std::cout << text << "wrote " << report.string() << "\n";
-    return 0;
-}
-
-int finish(const std::string& check, const std::vector<check::Item>& items, const Options& options)
-{
-    check::Pending pending = check::Pending::read(options.pending);
-    check::Verdict verdict = check::judge(check, items, pending, std::cout);
-    return verdict.passed() ? 0 : 1;
+    return finish("cuvol circuits", circuits::pair_items(cases), options);
 }
 
 int check_steps(const Options& options)
@@ -356,7 +429,12 @@ int main(int argc, char** argv)
 
     auto* delayfn_command = app.add_subcommand("delayfn", "measure delay-function points and delay-equivalent pin loads");
     delayfn_command->add_option("--config", options.config)->capture_default_str();
-    delayfn_command->add_option("--only", options.only, "one arc and condition alone, as CELL/PIN/SLEWxLOAD");
+    delayfn_command->add_option("--only", options.only,
+                                "one arc and condition alone, as CELL/PIN/SLEWxLOAD with the load in receivers");
+    delayfn_command
+        ->add_option("--whole-receivers", options.whole_receivers,
+                     "with --only: build this many receivers of the load, in place of the configuration's count")
+        ->check(CLI::Range(1, 64));
 
     auto* circuits_command =
         app.add_subcommand("circuits", "glitch runs of the circuit cases at transistor level and the pairs their gates see");

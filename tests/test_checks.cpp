@@ -10,6 +10,7 @@
 #include "kit/kit.h"
 #include "measure/config.h"
 #include "measure/settled.h"
+#include "write/points.h"
 #include "support.h"
 
 namespace {
@@ -338,6 +339,14 @@ TEST(StepShift, DelayFunctionCheckWithoutItsPointsFails)
     measure::Setup setup = ci_setup(folder.path() / "build");
     measure::Config config = measure::read_config(std::filesystem::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
     std::string message = error_of([&] { check::delay_step_items(setup, config, CUVOL_EXECUTABLE); });
+    EXPECT_TRUE(contains(message, "cannot read")) << message;
+    EXPECT_TRUE(contains(message, "pins/tt.json")) << message;
+
+    // with the pin loads in place, the missing points file is named
+    std::map<std::string, std::vector<measure::PinLoad>> pins = {{"INVx2_ASAP7_75t_R", {{"A", 0.808, 0.819, 1.17, 1.17, 5, 4, 9}}}};
+    std::filesystem::create_directories(setup.build / "delayfn" / "pins");
+    spill(setup.build / "delayfn" / "pins" / "tt.json", write::pin_loads_json(pins, config.corner, 10).dump());
+    message = error_of([&] { check::delay_step_items(setup, config, CUVOL_EXECUTABLE); });
     EXPECT_TRUE(contains(message, "cannot read")) << message;
     EXPECT_TRUE(contains(message, "INVx2_ASAP7_75t_R.json")) << message;
 }

@@ -112,8 +112,10 @@ max_step_ps = 0.25
 driver_slew_ps = 10.0
 slews_ps = [3.0, 8.7, 25.0]
 
-[delayfn.loads_ff]
-INVx2_ASAP7_75t_R = [0.2, 0.8, 3.3]
+whole_receivers = 1
+
+[delayfn.load_receivers]
+INVx2_ASAP7_75t_R = [1, 2, 4]
 )";
 
 }
@@ -128,7 +130,8 @@ TEST(Config, DelayFunctionGridIsRead)
     EXPECT_EQ(delay.receivers, std::vector<std::string>({"NAND2xp33_ASAP7_75t_R"}));
     EXPECT_DOUBLE_EQ(delay.max_step, 0.25);
     EXPECT_EQ(delay.slews, std::vector<double>({3.0, 8.7, 25.0}));
-    EXPECT_EQ(delay.loads.at("INVx2_ASAP7_75t_R"), std::vector<double>({0.2, 0.8, 3.3}));
+    EXPECT_EQ(delay.load_receivers.at("INVx2_ASAP7_75t_R"), std::vector<double>({1, 2, 4}));
+    EXPECT_EQ(delay.whole_receivers, 1);
     EXPECT_EQ(delay.held_out_seed, 2u);
 }
 
@@ -160,8 +163,12 @@ TEST(Config, DelayFunctionGridThatDoesNotIncreaseOrLacksALoadAxisFails)
     };
     fails("[3.0, 8.7, 25.0]", "[3.0, 25.0, 8.7]", "strictly increasing");
     fails("[3.0, 8.7, 25.0]", "[3.0]", "two values at least");
-    fails("[0.2, 0.8, 3.3]", "[0.0, 0.8, 3.3]", "positive");
-    fails("INVx2_ASAP7_75t_R = [0.2", "NAND2xp33_ASAP7_75t_R = [0.2", "delayfn.loads_ff.INVx2_ASAP7_75t_R");
+    fails("[1, 2, 4]", "[0, 2, 4]", "positive");
+    fails("[1, 2, 4]", "[0.999, 2, 4]", "below one receiver");
+    fails("INVx2_ASAP7_75t_R = [1", "NAND2xp33_ASAP7_75t_R = [1", "delayfn.load_receivers.INVx2_ASAP7_75t_R");
+    fails("whole_receivers = 1", "whole_receivers = 0", "whole_receivers");
+    fails("whole_receivers = 1", "whole_receivers = 1.5", "whole_receivers");
+    fails("whole_receivers = 1", "", "whole_receivers");
     fails("max_step_ps = 0.25", "max_step_ps = 0.0", "must be positive");
 }
 

@@ -58,6 +58,10 @@ write::ArcModel arc(const std::string& pin, const std::string& family, double of
     arc.family = family;
     arc.index_1 = {5, 10.25, 40 + offset};
     arc.index_2 = {0.5, 1.2345678901234567, 3.7};
+    for (double load : arc.index_2) {
+        arc.load_rise.push_back(load - 0.0625);
+        arc.load_fall.push_back(load + 0.0625);
+    }
     arc.settled_rise = table(arc.index_1, arc.index_2, offset + 1);
     arc.settled_fall = table(arc.index_1, arc.index_2, offset + 2);
     arc.slew_rise = table(arc.index_1, arc.index_2, offset + 3);
@@ -259,7 +263,7 @@ TEST_F(DelayFileErrors, MissingKey)
 
 TEST_F(DelayFileErrors, WrongFormat)
 {
-    std::string text = failure([](json& data) { data["format"] = "cuvol-delayfn 2"; });
+    std::string text = failure([](json& data) { data["format"] = "cuvol-delayfn 1"; });
     EXPECT_TRUE(contains(text, "format")) << text;
 }
 
@@ -269,6 +273,23 @@ TEST_F(DelayFileErrors, WrongRowCount)
     EXPECT_TRUE(contains(text, "arcs[0].slew_fall")) << text;
     text = failure([](json& data) { data["arcs"][1]["waveform_rise"][1][2].erase(0); });
     EXPECT_TRUE(contains(text, "arcs[1].waveform_rise[1][2]")) << text;
+}
+
+TEST_F(DelayFileErrors, EdgeLoadsMissingOrOffTheirMean)
+{
+    std::string text = failure([](json& data) { data["arcs"][1].erase("load_fall"); });
+    EXPECT_TRUE(contains(text, "arcs[1] lacks load_fall")) << text;
+    text = failure([](json& data) { data["arcs"][0]["load_rise"].erase(2); });
+    EXPECT_TRUE(contains(text, "arcs[0].load_rise")) << text;
+    text = failure([](json& data) { data["arcs"][2]["load_rise"][1] = data["arcs"][2]["load_rise"][1].get<double>() + 0.001; });
+    EXPECT_TRUE(contains(text, "do not average")) << text;
+    text = failure([](json& data) {
+        data["arcs"][0]["load_rise"][1] = 0.3;
+        data["arcs"][0]["load_fall"][1] = 2 * data["arcs"][0]["index_2"][1].get<double>() - 0.3;
+    });
+    EXPECT_TRUE(contains(text, "strictly increasing")) << text;
+    text = failure([](json& data) { data["arcs"][0]["load_fall"][0] = "0.5"; });
+    EXPECT_TRUE(contains(text, "arcs[0].load_fall")) << text;
 }
 
 TEST_F(DelayFileErrors, UnknownFamily)
@@ -343,6 +364,8 @@ TEST(DelayFileArcAt, WaveformLevelByLevel)
     write::ArcModel model = arc("A", "waveform", 0);
     model.index_1 = {5, 10, 40};
     model.index_2 = {0.5, 1, 3};
+    model.load_rise = {0.4, 0.9, 2.9};
+    model.load_fall = {0.6, 1.1, 3.1};
     model.waveform_levels = {0.2, 0.5, 0.8};
     model.waveform_rise = model.waveform_fall = std::vector<std::vector<std::vector<double>>>(
         3, std::vector<std::vector<double>>(3, {0.0, 0.0, 0.0}));
@@ -353,8 +376,11 @@ TEST(DelayFileArcAt, WaveformLevelByLevel)
             model.waveform_fall[i][j] = {1.0 + i, 2.0 + j, 3.0 + i * j};
         }
     model.tau_rise = grid;
+    model.tau_fall = grid;
+    model.delay_pure = grid;
 
-    write::ArcAt at = write::arc_at(model, 34, 1.5);
+    // a rising load 0.25 of the way along its last interval, a falling one halfway, and their mean 0.375
+    write::ArcAt at = write::arc_at(model, 34, 1.4, 2.1);
     ASSERT_EQ(at.waveform_rise.levels, model.waveform_levels);
     ASSERT_EQ(at.waveform_rise.times.size(), 3u);
     EXPECT_NEAR(at.waveform_rise.times[1], 51.5, 1e-12);
@@ -362,21 +388,38 @@ TEST(DelayFileArcAt, WaveformLevelByLevel)
     EXPECT_NEAR(at.waveform_rise.times[0], 51.5 - 1 - 1.8, 1e-12);
     // level 0.8: 2 * grid + j; 0.25 of the way to column 2 -> 103 + 1.25
     EXPECT_NEAR(at.waveform_rise.times[2], 103 + 1.25, 1e-12);
-    EXPECT_NEAR(at.waveform_fall.times[2], 3.0 + (0.2 * 1 + 0.8 * 2) * (0.75 * 1 + 0.25 * 2), 1e-12);
     EXPECT_NEAR(at.exp.tau_rise, 51.5, 1e-12);
 
-    write::Lookup look(model.index_1, model.index_2, 34, 1.5);
-    EXPECT_EQ(at.settled_rise, look(model.settled_rise));
-    EXPECT_EQ(at.slew_fall, look(model.slew_fall));
-    EXPECT_EQ(at.exp.tau_fall, look(model.tau_fall));
-    EXPECT_EQ(at.exp.delay_pure, look(model.exp_delay_pure));
-    EXPECT_EQ(at.delay_pure, look(model.delay_pure));
-    EXPECT_EQ(at.waveform_delay_pure, look(model.waveform_delay_pure));
-    EXPECT_EQ(at.fitted_rise.times, look(model.fitted_rise));
+    // the falling edge halfway along its last load interval: 0.2 * (19 + 33) / 2 + 0.8 * (45 + 100) / 2
+    EXPECT_NEAR(at.exp.tau_fall, 63.2, 1e-12);
+    EXPECT_NEAR(at.waveform_fall.times[2], 3.0 + 0.2 * 1.5 + 0.8 * 3, 1e-12);
+    // the shared pure delay at the mean load: 0.2 * (0.625 * 19 + 0.375 * 33) + 0.8 * (0.625 * 45 + 0.375 * 100)
+    EXPECT_NEAR(at.delay_pure, 0.2 * 24.25 + 0.8 * 65.625, 1e-12);
+
+    write::Lookup rise(model.index_1, model.load_rise, 34, 1.4);
+    write::Lookup fall(model.index_1, model.load_fall, 34, 2.1);
+    write::Lookup both(model.index_1, model.index_2, 34, 1.75);
+    EXPECT_EQ(at.settled_rise, rise(model.settled_rise));
+    EXPECT_EQ(at.settled_fall, fall(model.settled_fall));
+    EXPECT_EQ(at.slew_rise, rise(model.slew_rise));
+    EXPECT_EQ(at.slew_fall, fall(model.slew_fall));
+    EXPECT_EQ(at.exp.delay_pure, both(model.exp_delay_pure));
+    EXPECT_EQ(at.waveform_delay_pure, both(model.waveform_delay_pure));
+    EXPECT_EQ(at.fitted_rise.times, rise(model.fitted_rise));
+    EXPECT_EQ(at.fitted_fall.times, fall(model.fitted_fall));
     EXPECT_EQ(at.fitted_fall.levels, model.fitted_levels);
-    EXPECT_EQ(at.fitted_delay_pure, look(model.fitted_delay_pure));
-    EXPECT_EQ(at.edge_rise, look(model.edge_rise));
-    EXPECT_EQ(at.edge_fall, look(model.edge_fall));
+    EXPECT_EQ(at.fitted_delay_pure, both(model.fitted_delay_pure));
+    EXPECT_EQ(at.edge_rise, rise(model.edge_rise));
+    EXPECT_EQ(at.edge_fall, fall(model.edge_fall));
+
+    // a falling load past its own axis is refused by that axis's name
+    std::string past = error_of([&] { write::arc_at(model, 34, 1.4, 3.2); });
+    EXPECT_TRUE(contains(past, "load_fall 0.6 to 3.1")) << past;
+
+    // the same loads with the edges exchanged read other values, so a swapped axis shows
+    write::ArcAt swapped = write::arc_at(model, 34, 2.1, 1.4);
+    EXPECT_GT(std::abs(swapped.exp.tau_rise - at.exp.tau_rise), 1);
+    EXPECT_GT(std::abs(swapped.exp.tau_fall - at.exp.tau_fall), 1);
 }
 
 }

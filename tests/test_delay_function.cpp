@@ -238,7 +238,7 @@ TEST(Placement, OffsetsThatDoNotIncreaseFail)
 
 TEST(RunLayout, OnePulseFromTheOperatingPoint)
 {
-    measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, 1, 4.0, 10.0, 0.7, {0.25, 0.025});
+    measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, 1, 4.0, 10.0, 0.7, {0.25, 0.025}, 1);
     const measure::Segment& segment = layout.segment;
     EXPECT_GE(segment.start, measure::lead_in);
     EXPECT_LT(segment.start, measure::lead_in + 1);
@@ -248,8 +248,9 @@ TEST(RunLayout, OnePulseFromTheOperatingPoint)
     ASSERT_EQ(layout.marks.size(), 1u);
     EXPECT_NEAR(layout.marks[0], segment.start - 0.5, 1e-12);
 
-    // the shaping stage inverts, so a positive pulse at the DUT starts with the source high
-    EXPECT_EQ(layout.pwl.substr(0, 8), "[ 0 0.7 ") << layout.pwl;
+    // an inverting pre-driver into an inverting driver passes the source's sense, so the source starts low
+    EXPECT_EQ(layout.pwl.substr(0, 6), "[ 0 0 ") << layout.pwl;
+    EXPECT_EQ(layout.source_sense, 1);
     EXPECT_EQ(layout.pwl.back(), ']');
     std::istringstream words(layout.pwl.substr(1, layout.pwl.size() - 2));
     std::vector<double> values;
@@ -258,12 +259,23 @@ TEST(RunLayout, OnePulseFromTheOperatingPoint)
     ASSERT_EQ(values.size(), 10u) << layout.pwl;
     EXPECT_NEAR(values[2] * 1e12, segment.start, 1e-9);
     EXPECT_NEAR(values[8] * 1e12, segment.end, 1e-9);
-    EXPECT_EQ(values[5], 0.0);
+    EXPECT_EQ(values[5], 0.7);
+}
+
+TEST(RunLayout, SourceMovesTheOtherWayBehindAnInvertingPair)
+{
+    measure::Layout same = measure::lay_out(measure::SegmentKind::pulse, -1, 4.0, 10.0, 0.7, {0.25}, 1);
+    measure::Layout inverted = measure::lay_out(measure::SegmentKind::pulse, -1, 4.0, 10.0, 0.7, {0.25}, -1);
+    EXPECT_EQ(same.pwl.substr(0, 8), "[ 0 0.7 ") << same.pwl;
+    EXPECT_EQ(inverted.pwl.substr(0, 6), "[ 0 0 ") << inverted.pwl;
+    EXPECT_EQ(inverted.segment.polarity, -1);
+    EXPECT_EQ(inverted.source_sense, -1);
+    EXPECT_DOUBLE_EQ(same.segment.start, inverted.segment.start);
 }
 
 TEST(RunLayout, NarrowPulseTurnsBackBeforeTheRail)
 {
-    measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, 1, 0.5, 5.0, 0.7, {0.25, 0.025});
+    measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, 1, 0.5, 5.0, 0.7, {0.25, 0.025}, 1);
     const measure::Segment& segment = layout.segment;
     EXPECT_NEAR(segment.turn - segment.start, 0.5, 1e-12);
     EXPECT_NEAR(segment.end - segment.start, 1.0, 1e-12);
@@ -272,9 +284,9 @@ TEST(RunLayout, NarrowPulseTurnsBackBeforeTheRail)
 
 TEST(RunLayout, StepTurnsAtItsStart)
 {
-    measure::Layout layout = measure::lay_out(measure::SegmentKind::step, -1, 0, 8.0, 0.7, {0.25});
+    measure::Layout layout = measure::lay_out(measure::SegmentKind::step, -1, 0, 8.0, 0.7, {0.25}, 1);
     const measure::Segment& segment = layout.segment;
-    EXPECT_EQ(layout.pwl.substr(0, 6), "[ 0 0 ") << layout.pwl;
+    EXPECT_EQ(layout.pwl.substr(0, 8), "[ 0 0.7 ") << layout.pwl;
     EXPECT_NEAR(segment.turn, segment.start, 1e-12);
     EXPECT_NEAR(segment.end - segment.start, measure::source_ramp, 1e-12);
     EXPECT_NEAR(layout.stop, segment.start + 8.0, 1e-12);
@@ -284,7 +296,7 @@ TEST(RunLayout, StepTurnsAtItsStart)
 TEST(RunLayout, EveryCornerLiesOffTheStepGrids)
 {
     for (double width : {0.25, 0.5, 0.987, 1.0, 2.25, 10.0, 37.75}) {
-        measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, -1, width, 6.0, 0.7, {0.25, 0.025});
+        measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, -1, width, 6.0, 0.7, {0.25, 0.025}, 1);
         const measure::Segment& segment = layout.segment;
         for (double corner : {segment.start, segment.turn, segment.end}) {
             for (double step : {0.25, 0.25 * 0.97, 0.025, 0.025 * 0.97}) {
@@ -299,12 +311,13 @@ TEST(RunLayout, EveryCornerLiesOffTheStepGrids)
 TEST(RunLayout, RefusesWhatCannotRun)
 {
     using measure::SegmentKind;
-    EXPECT_TRUE(contains(error_of([] { measure::lay_out(SegmentKind::pulse, 1, 0.0, 10, 0.7, {0.25}); }), "not positive"));
-    EXPECT_TRUE(contains(error_of([] { measure::lay_out(SegmentKind::pulse, 0, 1.0, 10, 0.7, {0.25}); }), "+1 or -1"));
+    EXPECT_TRUE(contains(error_of([] { measure::lay_out(SegmentKind::pulse, 1, 0.0, 10, 0.7, {0.25}, 1); }), "not positive"));
+    EXPECT_TRUE(contains(error_of([] { measure::lay_out(SegmentKind::pulse, 0, 1.0, 10, 0.7, {0.25}, 1); }), "+1 or -1"));
+    EXPECT_TRUE(contains(error_of([] { measure::lay_out(SegmentKind::pulse, 1, 1.0, 10, 0.7, {0.25}, 0); }), "invert"));
 
     // a window of exactly 20 maximum steps runs, one just shorter does not
-    EXPECT_NO_THROW(measure::lay_out(SegmentKind::pulse, 1, 1.0, 5.0, 0.7, {0.25}));
-    EXPECT_TRUE(contains(error_of([] { measure::lay_out(SegmentKind::pulse, 1, 1.0, 5.0 - 1e-9, 0.7, {0.25}); }),
+    EXPECT_NO_THROW(measure::lay_out(SegmentKind::pulse, 1, 1.0, 5.0, 0.7, {0.25}, 1));
+    EXPECT_TRUE(contains(error_of([] { measure::lay_out(SegmentKind::pulse, 1, 1.0, 5.0 - 1e-9, 0.7, {0.25}, 1); }),
                          "shorter than 20"));
 }
 
@@ -384,7 +397,7 @@ struct PulseCase {
 PulseCase positive_pulse(double width = 10)
 {
     PulseCase c;
-    c.layout = measure::lay_out(measure::SegmentKind::pulse, 1, width, 20, 1.0, {0.25});
+    c.layout = measure::lay_out(measure::SegmentKind::pulse, 1, width, 20, 1.0, {0.25}, 1);
     double start = c.layout.segment.start + 1;
     double turn = c.layout.segment.turn + 1;
     c.input = {{0, 0}, {start, 0}, {start + 0.8, 1}, {turn, 1}, {turn + 0.8, 0}};
@@ -477,7 +490,7 @@ TEST(RunMeasure, OutputThatNeverReturnsFailsItsJob)
 // a negative pulse starts with the output low, so its extreme is a maximum
 TEST(RunMeasure, NegativePulseTakesTheMaximumAsItsExtreme)
 {
-    measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, -1, 2, 20, 1.0, {0.25});
+    measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, -1, 2, 20, 1.0, {0.25}, 1);
     double start = layout.segment.start + 1;
     double turn = layout.segment.turn + 1;
     Corners input = {{0, 1}, {start, 1}, {start + 0.8, 0}, {turn, 0}, {turn + 0.8, 1}};
@@ -543,7 +556,7 @@ struct StepCase {
 StepCase rising_step(double output_end = 0)
 {
     StepCase c;
-    c.layout = measure::lay_out(measure::SegmentKind::step, 1, 0, 20, 1.0, {0.25});
+    c.layout = measure::lay_out(measure::SegmentKind::step, 1, 0, 20, 1.0, {0.25}, 1);
     double start = c.layout.segment.start + 1;
     c.input = {{0, 0}, {start, 0}, {start + 0.8, 1}};
     double cross = start + 0.4 + 3;
@@ -598,14 +611,17 @@ measure::DelayPlan small_plan()
         plan.cell.arcs.push_back(arc);
     }
     plan.slews = {3, 8.7, 25};
-    plan.loads = {0.2, 0.5, 1.1};
+    plan.load_receivers = {1, 2, 4};
+    plan.benches.resize(2);
+    plan.benches[0].loads = {0.25, 0.5, 1.0};
+    plan.benches[1].loads = {0.23, 0.46, 0.92};
     return plan;
 }
 
 TEST(OnlyCondition, GridConditionAndCentreOfTheLastCell)
 {
     std::vector<std::string> cells = {"INVx2_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R"};
-    measure::OnlyCondition only = measure::parse_only("NOR2xp33_ASAP7_75t_R/B/8.7x0.5", cells);
+    measure::OnlyCondition only = measure::parse_only("NOR2xp33_ASAP7_75t_R/B/8.7x2", cells);
     EXPECT_EQ(only.cell_index, 1u);
     EXPECT_EQ(only.pin, "B");
     measure::ConditionChoice grid = measure::choose_condition(small_plan(), only);
@@ -613,12 +629,13 @@ TEST(OnlyCondition, GridConditionAndCentreOfTheLastCell)
     EXPECT_EQ(grid.slew_index, 1u);
     EXPECT_EQ(grid.load_index, 1u);
     EXPECT_EQ(grid.role, "grid");
+    EXPECT_DOUBLE_EQ(grid.load, 0.46) << "two receivers of pin B's own receiver";
 
     measure::ConditionChoice centre =
-        measure::choose_condition(small_plan(), measure::parse_only("NOR2xp33_ASAP7_75t_R/A/16.85x0.8", cells));
+        measure::choose_condition(small_plan(), measure::parse_only("NOR2xp33_ASAP7_75t_R/A/16.85x3", cells));
     EXPECT_EQ(centre.role, "last cell centre");
     EXPECT_DOUBLE_EQ(centre.slew, 16.85);
-    EXPECT_DOUBLE_EQ(centre.load, 0.8);
+    EXPECT_DOUBLE_EQ(centre.load, 0.75);
 }
 
 TEST(OnlyCondition, UnknownCellPinOrConditionFailsWithTheName)
@@ -629,9 +646,10 @@ TEST(OnlyCondition, UnknownCellPinOrConditionFailsWithTheName)
     std::string pin = error_of([&] { measure::choose_condition(small_plan(), measure::parse_only("NOR2xp33_ASAP7_75t_R/C/8.7x0.5", cells)); });
     EXPECT_TRUE(contains(pin, "pin C")) << pin;
     std::string condition =
-        error_of([&] { measure::choose_condition(small_plan(), measure::parse_only("NOR2xp33_ASAP7_75t_R/A/8.7x0.8", cells)); });
-    EXPECT_TRUE(contains(condition, "8.7x0.8")) << condition;
+        error_of([&] { measure::choose_condition(small_plan(), measure::parse_only("NOR2xp33_ASAP7_75t_R/A/8.7x0.5", cells)); });
     EXPECT_TRUE(contains(condition, "8.7x0.5")) << condition;
+    EXPECT_TRUE(contains(condition, "8.7x2")) << condition;
+    EXPECT_TRUE(contains(condition, "in receivers")) << condition;
 }
 
 TEST(OnlyCondition, GarbledTextFails)
@@ -644,6 +662,80 @@ TEST(OnlyCondition, GarbledTextFails)
     }
 }
 
+// testbench loads and drivers
+
+TEST(LoadMakeup, WholeReceiversThenATopUpCapacitor)
+{
+    measure::PinLoad receiver{"A", 0.808, 0.819, 1.17, 1.17, 5, 4, 9};
+    double single = (0.808 + 0.819) / 2;
+
+    measure::LoadMakeup one = measure::load_makeup(receiver, single, 4);
+    EXPECT_EQ(one.receivers, 1);
+    EXPECT_NEAR(one.top_up, 0, 1e-12);
+    EXPECT_NEAR(one.rise, 0.808, 1e-12);
+    EXPECT_NEAR(one.fall, 0.819, 1e-12);
+
+    measure::LoadMakeup four = measure::load_makeup(receiver, 4 * single, 4);
+    EXPECT_EQ(four.receivers, 4);
+    EXPECT_NEAR(four.top_up, 0, 1e-12);
+    EXPECT_NEAR(four.rise, 3.232, 1e-12);
+    EXPECT_NEAR(four.fall, 3.276, 1e-12);
+
+    // above the last whole receiver a capacitor makes up the rest, on both edges alike
+    measure::LoadMakeup between = measure::load_makeup(receiver, 2.5 * single, 4);
+    EXPECT_EQ(between.receivers, 2);
+    EXPECT_NEAR(between.top_up, 0.5 * single, 1e-12);
+    EXPECT_NEAR(between.rise, 2 * 0.808 + 0.5 * single, 1e-12);
+    EXPECT_NEAR(between.fall, 2 * 0.819 + 0.5 * single, 1e-12);
+    EXPECT_NEAR((between.rise + between.fall) / 2, 2.5 * single, 1e-12);
+
+    // a testbench limited to one receiver builds the rest as a capacitor
+    measure::LoadMakeup limited = measure::load_makeup(receiver, 4 * single, 1);
+    EXPECT_EQ(limited.receivers, 1);
+    EXPECT_NEAR(limited.top_up, 3 * single, 1e-12);
+    EXPECT_NEAR(limited.rise, 0.808 + 3 * single, 1e-12);
+}
+
+TEST(LoadMakeup, LoadJustBelowOneReceiverIsRefused)
+{
+    measure::PinLoad receiver{"A", 0.230, 0.274, 0.33, 0.33, 5, 4, 9};
+    double single = (0.230 + 0.274) / 2;
+    EXPECT_NO_THROW(measure::load_makeup(receiver, single, 1));
+    std::string below = error_of([&] { measure::load_makeup(receiver, single * 0.999, 1); });
+    EXPECT_TRUE(contains(below, "below one receiver")) << below;
+    EXPECT_FALSE(error_of([&] { measure::load_makeup(receiver, 0.2, 4); }).empty());
+    EXPECT_FALSE(error_of([&] { measure::load_makeup(receiver, single, 0); }).empty());
+    measure::PinLoad unmeasured{"A", 0, 0.274, 0.33, 0.33, 5, 4, 9};
+    EXPECT_FALSE(error_of([&] { measure::load_makeup(unmeasured, single, 1); }).empty());
+    EXPECT_FALSE(error_of([&] { measure::load_makeup(receiver, std::nan(""), 1); }).empty());
+}
+
+TEST(DriverRungs, EachDriversRungsInTurnWithPreDriversDoubling)
+{
+    measure::ArcBench bench;
+    bench.drivers.resize(2);
+    std::vector<measure::Rung> rungs = measure::driver_rungs(bench);
+    ASSERT_EQ(rungs.size(), 8u);
+    int pre[] = {1, 2, 4, 8};
+    int driving[] = {1, 2, 3, 4};
+    for (std::size_t i = 0; i < rungs.size(); ++i) {
+        EXPECT_EQ(rungs[i].driver, i / 4);
+        EXPECT_EQ(rungs[i].pre_drivers, pre[i % 4]);
+        EXPECT_EQ(rungs[i].drivers, driving[i % 4]);
+    }
+    EXPECT_TRUE(measure::driver_rungs(measure::ArcBench{}).empty());
+}
+
+TEST(CellPin, ReadsCellSlashPinAndRefusesTheRest)
+{
+    measure::CellPin pin = measure::parse_cell_pin("NAND2xp33_ASAP7_75t_R/B");
+    EXPECT_EQ(pin.cell, "NAND2xp33_ASAP7_75t_R");
+    EXPECT_EQ(pin.pin, "B");
+    EXPECT_EQ(pin.name(), "NAND2xp33_ASAP7_75t_R/B");
+    for (const char* text : {"", "NAND2xp33_ASAP7_75t_R", "/B", "NAND2xp33_ASAP7_75t_R/", "a/b/c"})
+        EXPECT_FALSE(error_of([&] { measure::parse_cell_pin(text); }).empty()) << text;
+}
+
 // points file
 
 measure::CellPoints small_points()
@@ -654,19 +746,27 @@ measure::CellPoints small_points()
     cell.vdd = 0.7;
     cell.temperature = 25;
     cell.max_step = 0.25;
-    cell.shaper = "INVx2_ASAP7_75t_R";
+    cell.pre_driver = "INVx2_ASAP7_75t_R/A";
+    cell.whole_receivers = 1;
     cell.pins = {{"A", 0.81, 0.82, 1.17, 1.17, 5.0, 4.0, 9}};
     measure::ArcPoints arc;
     arc.arc.pin = "A";
     arc.arc.sense = "negative_unate";
+    arc.receiver = "INVx2_ASAP7_75t_R/A";
     arc.slews = {3, 25};
-    arc.loads = {0.2, 3.3};
+    arc.loads = {0.815, 3.26};
     for (double slew : arc.slews) {
         for (double load : arc.loads) {
             measure::ConditionPoints condition;
             condition.slew = slew;
             condition.load = load;
-            condition.shapers = 1;
+            condition.load_rise = load - 0.0055;
+            condition.load_fall = load + 0.0055;
+            condition.driver = "INVx2_ASAP7_75t_R/A";
+            condition.pre_drivers = 1;
+            condition.drivers = 1;
+            condition.receivers = 1;
+            condition.top_up = load - 0.815;
             for (measure::DirectionPoints* direction : {&condition.rise, &condition.fall}) {
                 direction->edge = direction == &condition.rise ? "rise" : "fall";
                 direction->settled_delay = 5 + load;
@@ -692,8 +792,14 @@ TEST(PointsFile, WrittenPointsReadBack)
     ASSERT_EQ(back.arcs.size(), 1u);
     ASSERT_EQ(back.arcs[0].conditions.size(), 4u);
     const measure::ConditionPoints& heavy = back.arcs[0].at(1, 1);
-    EXPECT_DOUBLE_EQ(heavy.rise.settled_delay, 8.3);
+    EXPECT_DOUBLE_EQ(heavy.rise.settled_delay, 8.26);
     EXPECT_DOUBLE_EQ(heavy.fall.training[0].time, -0.5);
+    EXPECT_DOUBLE_EQ(heavy.load_rise, 3.2545);
+    EXPECT_DOUBLE_EQ(heavy.load_fall, 3.2655);
+    EXPECT_DOUBLE_EQ(heavy.top_up, 3.26 - 0.815);
+    EXPECT_EQ(heavy.driver, "INVx2_ASAP7_75t_R/A");
+    EXPECT_EQ(back.arcs[0].receiver, "INVx2_ASAP7_75t_R/A");
+    EXPECT_EQ(back.whole_receivers, 1);
     EXPECT_DOUBLE_EQ(back.pins[0].fall, 0.82);
 }
 
@@ -726,6 +832,14 @@ TEST(PointsFile, GarbledFilesFail)
     EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][0]["rise"]["held_out"] =
                                                             nlohmann::json::array(); }),
                          "no training or no held-out"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][1]["load_rise"] = 0.8; }),
+                         "do not average to its load"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][2]["receivers"] = 0; }),
+                         "no pre-driver, driver or receiver"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0]["conditions"][3]["top_up"] = -0.1; }),
+                         "negative capacitor"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["arcs"][0].erase("receiver"); }), "lacks receiver"));
+    EXPECT_TRUE(contains(broken([](nlohmann::json& d) { d["whole_receivers"] = 0; }), "whole_receivers"));
 
     ScratchFolder folder;
     testing::spill(folder.path() / "cut.json", good.dump().substr(0, 200));
@@ -774,13 +888,15 @@ TEST(PinLoad, PinLoadFileReadsBackAndRefusesAZeroLoad)
 namespace cuvol {
 namespace {
 
-// slews 3 to 25 ps (span 22) and loads 0.2 to 3.3 fF (span 3.1)
+// slews 3 to 25 ps (span 22), and loads of a rising output 0.2 to 3.3 fF and of a falling one 0.3 to 3.4 fF
+// (span 3.1 each)
 const std::vector<double> grid_slews = {3, 8.7, 25};
-const std::vector<double> grid_loads = {0.2, 0.8, 3.3};
+const std::vector<double> rise_loads = {0.2, 0.8, 3.3};
+const std::vector<double> fall_loads = {0.3, 0.9, 3.4};
 
 check::Item gate_item(double slew, double rise_load, double fall_load)
 {
-    return check::grid_item({"cases:chain/g1", slew, rise_load, fall_load}, grid_slews, grid_loads);
+    return check::grid_item({"cases:chain/g1", slew, rise_load, fall_load}, grid_slews, rise_loads, fall_loads);
 }
 
 TEST(CaseGrid, GateInsideTheGridPasses)
@@ -798,16 +914,29 @@ TEST(CaseGrid, JustInsideTheClampPassesAndJustPastItFailsOnEachSide)
     EXPECT_FALSE(gate_item(25 + 0.006 * 22, 1, 1).pass);
     EXPECT_TRUE(gate_item(10, 0.2 - 0.004 * 3.1, 1).pass);
     EXPECT_FALSE(gate_item(10, 0.2 - 0.006 * 3.1, 1).pass);
-    EXPECT_TRUE(gate_item(10, 1, 3.3 + 0.004 * 3.1).pass);
-    EXPECT_FALSE(gate_item(10, 1, 3.3 + 0.006 * 3.1).pass);
+    EXPECT_TRUE(gate_item(10, 1, 3.4 + 0.004 * 3.1).pass);
+    EXPECT_FALSE(gate_item(10, 1, 3.4 + 0.006 * 3.1).pass);
+}
+
+TEST(CaseGrid, EachEdgeIsHeldToItsOwnAxis)
+{
+    // 0.25 fF lies on the rising axis and below the falling one, 3.35 fF the other way round
+    EXPECT_TRUE(gate_item(10, 0.25, 1).pass);
+    EXPECT_FALSE(gate_item(10, 1, 0.25).pass);
+    EXPECT_TRUE(gate_item(10, 1, 3.35).pass);
+    EXPECT_FALSE(gate_item(10, 3.35, 1).pass);
 }
 
 TEST(CaseGrid, WorstEdgeDecidesInEitherOrder)
 {
     check::Item rise_out = gate_item(10, 3.3 + 0.1 * 3.1, 1.0);
-    check::Item fall_out = gate_item(10, 1.0, 3.3 + 0.1 * 3.1);
+    check::Item fall_out = gate_item(10, 1.0, 3.4 + 0.1 * 3.1);
+    check::Item both = gate_item(10, 3.3 + 0.1 * 3.1, 3.4 + 0.2 * 3.1);
+    check::Item swapped = gate_item(10, 3.3 + 0.2 * 3.1, 3.4 + 0.1 * 3.1);
     EXPECT_NEAR(rise_out.figure, 0.1, 1e-12);
     EXPECT_NEAR(fall_out.figure, 0.1, 1e-12);
+    EXPECT_NEAR(both.figure, 0.2, 1e-12);
+    EXPECT_NEAR(swapped.figure, 0.2, 1e-12);
     EXPECT_FALSE(rise_out.pass);
     EXPECT_FALSE(fall_out.pass);
 }
@@ -815,7 +944,8 @@ TEST(CaseGrid, WorstEdgeDecidesInEitherOrder)
 TEST(CaseGrid, NonFiniteConditionOrFlatAxisFails)
 {
     EXPECT_TRUE(contains(error_of([] { gate_item(std::nan(""), 1, 1); }), "not a finite number"));
-    EXPECT_TRUE(contains(error_of([] { check::grid_item({"k", 5, 1, 1}, {3}, grid_loads); }), "two increasing"));
+    EXPECT_TRUE(contains(error_of([] { check::grid_item({"k", 5, 1, 1}, {3}, rise_loads, fall_loads); }), "two increasing"));
+    EXPECT_TRUE(contains(error_of([] { check::grid_item({"k", 5, 1, 1}, grid_slews, rise_loads, {1}); }), "two increasing"));
 }
 
 }

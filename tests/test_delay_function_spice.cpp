@@ -4,6 +4,8 @@
 #include <cstdlib>
 #include <iostream>
 #include <regex>
+#include <set>
+#include <sstream>
 
 #include "measure/delay_function.h"
 #include "measure/pin_load.h"
@@ -26,6 +28,96 @@ measure::Setup delay_setup(const fs::path& build)
     return setup;
 }
 
+// the extraction's files in the build folder of this test binary
+fs::path extraction_folder()
+{
+    return fs::path(CUVOL_EXECUTABLE).parent_path() / "delayfn";
+}
+
+std::map<std::string, std::vector<measure::PinLoad>> extracted_pins(const measure::Config& config)
+{
+    return write::read_pin_loads(extraction_folder() / "pins" / (config.corner.name + ".json"));
+}
+
+// each arc's receiver from the points file, and the driver that the given condition of the chosen arc used; the
+// other arcs take the driver of their first condition
+std::vector<measure::ArcContext> recorded_contexts(const measure::CellPoints& cell, std::size_t arc,
+                                                   const measure::ConditionPoints& condition)
+{
+    std::vector<measure::ArcContext> contexts;
+    for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
+        const measure::ArcPoints& points = cell.arcs[a];
+        if (points.conditions.empty())
+            throw std::runtime_error(cell.cell + "/" + points.arc.pin + " has no condition");
+        const std::string& driver = a == arc ? condition.driver : points.conditions.front().driver;
+        contexts.push_back({measure::parse_cell_pin(driver), measure::parse_cell_pin(points.receiver)});
+    }
+    return contexts;
+}
+
+// the testbench of a condition, as its points record it
+measure::PulseBench recorded_bench(const measure::DelayPlan& plan, std::size_t arc, const measure::ConditionPoints& condition)
+{
+    const measure::ArcBench& context = plan.benches.at(arc);
+    measure::PulseBench bench;
+    bench.rung = {context.drivers.size(), condition.pre_drivers, condition.drivers};
+    for (std::size_t d = 0; d < context.drivers.size(); ++d) {
+        if (context.drivers[d].name() == condition.driver)
+            bench.rung.driver = d;
+    }
+    if (bench.rung.driver == context.drivers.size())
+        throw std::runtime_error(plan.cell.cell + " has no driver " + condition.driver + " in its testbench");
+    bench.input_capacitance = condition.input_capacitance;
+    bench.receivers = condition.receivers;
+    bench.top_up = condition.top_up;
+    return bench;
+}
+
+void expect_same_arcs(const measure::DelayPlan& plan, const measure::CellPoints& cell)
+{
+    ASSERT_EQ(plan.cell.arcs.size(), cell.arcs.size());
+    for (std::size_t a = 0; a < cell.arcs.size(); ++a) {
+        EXPECT_EQ(plan.cell.arcs[a].arc.pin, cell.arcs[a].arc.pin);
+        EXPECT_EQ(plan.cell.arcs[a].arc.when, cell.arcs[a].arc.when);
+        EXPECT_EQ(plan.benches[a].receiver.name(), cell.arcs[a].receiver);
+    }
+}
+
+double apart(const measure::ConditionPoints& condition)
+{
+    return std::abs(condition.rise.settled_delay - condition.fall.settled_delay);
+}
+
+const measure::ConditionPoints* widest_apart(const std::vector<measure::ConditionPoints>& conditions)
+{
+    const measure::ConditionPoints* chosen = nullptr;
+    for (const measure::ConditionPoints& condition : conditions) {
+        if (!chosen || apart(condition) > apart(*chosen))
+            chosen = &condition;
+    }
+    return chosen;
+}
+
+// take the first training point 2 ps or more above the edge in T, because at the edge the step moves T
+const measure::Point* moderate_point(const measure::DirectionPoints& direction)
+{
+    for (const measure::Point& point : direction.training) {
+        if (point.time >= direction.edge_time + 2.0)
+            return &point;
+    }
+    return nullptr;
+}
+
+// the DUT input polarity of the pulse whose second edge gives this output edge
+int polarity_of(int edge, const std::string& sense)
+{
+    for (int candidate : {1, -1}) {
+        if (-measure::first_output(candidate, sense) == edge)
+            return candidate;
+    }
+    throw std::runtime_error("no pulse gives that edge");
+}
+
 std::string replaced(std::string text, const std::string& from, const std::string& to)
 {
     std::size_t at = text.find(from);
@@ -35,7 +127,7 @@ std::string replaced(std::string text, const std::string& from, const std::strin
 }
 
 // a run's deck for the ngspice program: its capacitors and source written in, and a transient to its stop
-std::string program_deck(const session::Job& job, double input_capacitance, double load, const std::string& measures)
+std::string program_deck(const session::Job& job, double input_capacitance, double top_up, const std::string& measures)
 {
     std::string pwl;
     for (const auto& [target, value] : job.alters) {
@@ -45,25 +137,38 @@ std::string program_deck(const session::Job& job, double input_capacitance, doub
     if (pwl.empty())
         throw std::runtime_error(job.label + " alters no source");
     std::string deck = replaced(job.deck, "cin drive 0 1f", "cin drive 0 " + number(input_capacitance) + "f");
-    deck = replaced(deck, "cload out 0 1f", "cload out 0 " + number(load) + "f");
+    deck = replaced(deck, "cload out 0 1f", "cload out 0 " + number(top_up) + "f");
     deck = replaced(deck, "vsource source 0 pwl(0 0 1p 0)", "vsource source 0 pwl(" + pwl + ")");
     return replaced(deck, "\n.end", "\n.tran " + number(job.max_step) + "p " + number(job.stop) + "p 0 " +
                                         number(job.max_step) + "p\n" + measures + ".end");
 }
 
-// a settled step of each input direction, as cuvol lays it out
-std::vector<session::Job> step_jobs(const measure::Setup& setup, const measure::DelayPlan& plan, const measure::ArcPlan& arc,
-                                    const measure::PulseBench& bench, double window)
+std::string when(const std::string& label, const std::string& node, double level, int direction)
 {
-    std::vector<session::Job> jobs;
+    return ".meas tran " + label + " when v(" + node + ")=" + number(level) + " " + (direction > 0 ? "rise=1" : "fall=1") + "\n";
+}
+
+struct StepRun {
+    measure::Layout layout;
+    session::Job job;
+};
+
+// a settled step of each input direction, as cuvol lays it out
+std::vector<StepRun> step_runs(const measure::Setup& setup, const measure::DelayPlan& plan, std::size_t arc,
+                               const measure::PulseBench& bench, double window)
+{
+    int sense = measure::source_sense(plan, plan.benches.at(arc), bench.rung);
+    std::vector<StepRun> runs;
     for (int polarity : {1, -1}) {
-        measure::Layout layout = measure::lay_out(measure::SegmentKind::step, polarity, 0, window, setup.corner.vdd, {setup.max_step});
-        jobs.push_back(measure::pulse_job(setup, plan, arc, bench, layout, setup.max_step,
-                                          polarity > 0 ? "rising step" : "falling step"));
-        jobs.back().use_cache = false;
-        jobs.back().stops.clear();
+        StepRun run;
+        run.layout = measure::lay_out(measure::SegmentKind::step, polarity, 0, window, setup.corner.vdd, {setup.max_step}, sense);
+        run.job = measure::pulse_job(setup, plan, arc, bench, run.layout, setup.max_step,
+                                     polarity > 0 ? "rising step" : "falling step");
+        run.job.use_cache = false;
+        run.job.stops.clear();
+        runs.push_back(run);
     }
-    return jobs;
+    return runs;
 }
 
 // the settled delays of one condition, from the session and from the ngspice program on the same deck
@@ -72,37 +177,53 @@ TEST(DelayFunctionSpice, SettledDelayMatchesTheProgramOnTheSameDeck)
     ScratchFolder folder;
     measure::Setup setup = delay_setup(folder.path() / "build");
     measure::Config config = measure::read_config(fs::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
-    measure::DelayPlan plan = measure::plan_delay_function(setup, "NOR2xp33_ASAP7_75t_R", config.delay_functions);
+    const std::string receiver = "NAND2xp33_ASAP7_75t_R";
+    std::map<std::string, std::vector<measure::PinLoad>> pins =
+        measure::measure_pin_loads(setup, {receiver}, config.delay_functions.driver_slew, CUVOL_EXECUTABLE);
+    measure::ArcContext context{{receiver, "A"}, {receiver, "B"}};
+    measure::DelayPlan plan =
+        measure::plan_delay_function(setup, "NOR2xp33_ASAP7_75t_R", config.delay_functions, {context, context}, pins);
+    ASSERT_EQ(plan.cell.arcs.size(), 2u);
+    EXPECT_EQ(plan.cell.arcs[0].arc.pin, "A");
+    EXPECT_EQ(plan.cell.arcs[1].arc.pin, "B");
     const measure::ArcPlan& arc = plan.cell.arcs.front();
 
+    // two receivers' load on one whole receiver, so the top-up capacitor is in the deck too
+    measure::LoadMakeup makeup = measure::load_makeup(plan.benches[0].receiver_load, plan.benches[0].loads.at(1), 1);
     measure::PulseBench bench;
-    bench.shapers = 1;
+    bench.rung = {0, 1, 1};
     bench.input_capacitance = 1.3;
-    bench.load = 0.9;
-    std::vector<session::Job> jobs = step_jobs(setup, plan, arc, bench, 150);
+    bench.receivers = makeup.receivers;
+    bench.top_up = makeup.top_up;
+    ASSERT_EQ(bench.receivers, 1);
+    ASSERT_GT(bench.top_up, 0);
+    ASSERT_EQ(plan.benches[0].drivers[0].name(), receiver + "/A");
+
+    std::vector<StepRun> runs = step_runs(setup, plan, 0, bench, 150);
+    std::vector<session::Job> jobs;
+    for (const StepRun& run : runs)
+        jobs.push_back(run.job);
     session::PoolOptions options = measure::pool_options(setup, CUVOL_EXECUTABLE);
     options.workers = 1;
     std::vector<session::Result> results = session::run_jobs(jobs, options);
     std::vector<double> session_delays;
     std::vector<double> program_delays;
-    for (std::size_t i = 0; i < jobs.size(); ++i) {
+    for (std::size_t i = 0; i < runs.size(); ++i) {
         ASSERT_TRUE(results[i].ok) << results[i].failure;
-        measure::Layout layout = measure::lay_out(measure::SegmentKind::step, i == 0 ? 1 : -1, 0, 150, setup.corner.vdd,
-                                                  {setup.max_step});
         measure::RunMeasure measure =
-            measure::measure_run(layout, measure::thresholds(plan.cell.kit_cell.header), arc.arc.sense, results[i]);
+            measure::measure_run(runs[i].layout, measure::thresholds(plan.cell.kit_cell.header), arc.arc.sense, results[i]);
         ASSERT_TRUE(measure.complete) << measure.shortfall;
         session_delays.push_back(measure.step.delay);
 
         // the input rises first, so the first step gives the falling output of this inverting arc
-        std::string input = i == 0 ? "rise" : "fall";
-        std::string output = i == 0 ? "fall" : "rise";
-        std::string deck = program_deck(jobs[i], 1.3, 0.9,
-                                        ".meas tran input when v(drive)=0.35 " + input + "=1\n"
-                                        ".meas tran output when v(out)=0.35 " + output + "=1\n");
+        int input = i == 0 ? 1 : -1;
+        std::string deck = program_deck(jobs[i], bench.input_capacitance, bench.top_up,
+                                        when("input", "drive", 0.35, input) + when("output", "out", 0.35, -input));
         std::string transcript = run_program(setup, folder.path(), "step" + std::to_string(i), deck);
         program_delays.push_back((printed(transcript, "output") - printed(transcript, "input")) * 1e12);
     }
+    std::cout << "NOR2xp33_R A settled output fall / rise: session " << session_delays[0] << " / " << session_delays[1]
+              << " ps, program " << program_delays[0] << " / " << program_delays[1] << " ps\n";
     EXPECT_NEAR(session_delays[0], program_delays[0], 0.05);
     EXPECT_NEAR(session_delays[1], program_delays[1], 0.05);
     EXPECT_GT(std::abs(program_delays[0] - program_delays[1]), 0.1) << "the edges are too close to tell a swap";
@@ -151,14 +272,13 @@ TEST(DelayFunctionSpice, DelayEquivalentLoadOfAnInverterMatchesItsReceiver)
 // points come from the sample's own extraction in this build folder
 TEST(DelayFunctionSpice, TimeConstantsAgreeWithSettledEdgesOfTheProgram)
 {
-    fs::path build = fs::path(CUVOL_EXECUTABLE).parent_path();
     measure::Config config = measure::read_config(fs::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
     ASSERT_FALSE(config.delay_functions.cells.empty());
 
     std::vector<measure::CellPoints> cells;
     std::vector<write::DelayModels> models;
     for (const std::string& cell : config.delay_functions.cells) {
-        cells.push_back(write::read_points(build / "delayfn" / "points" / config.corner.name / (cell + ".json")));
+        cells.push_back(write::read_points(extraction_folder() / "points" / config.corner.name / (cell + ".json")));
         models.push_back(write::model_cell(cells.back(), config.corner, "test"));
     }
     std::size_t chosen_cell = 0;
@@ -169,8 +289,7 @@ TEST(DelayFunctionSpice, TimeConstantsAgreeWithSettledEdgesOfTheProgram)
             if (!models[c].arcs.at(a).complete)
                 continue;
             for (const measure::ConditionPoints& condition : cells[c].arcs[a].conditions) {
-                double apart = std::abs(condition.rise.settled_delay - condition.fall.settled_delay);
-                if (!chosen || apart > std::abs(chosen->rise.settled_delay - chosen->fall.settled_delay)) {
+                if (!chosen || apart(condition) > apart(*chosen)) {
                     chosen = &condition;
                     chosen_cell = c;
                     chosen_arc = a;
@@ -181,22 +300,24 @@ TEST(DelayFunctionSpice, TimeConstantsAgreeWithSettledEdgesOfTheProgram)
     ASSERT_NE(chosen, nullptr) << "no arc of the sample is fitted";
     const measure::CellPoints& cell = cells[chosen_cell];
     const write::ArcVerdict& verdict = models[chosen_cell].arcs.at(chosen_arc);
-    write::ArcAt at = write::arc_at(verdict.model, chosen->slew, chosen->load);
+    write::ArcAt at = write::arc_at(verdict.model, chosen->slew, chosen->load_rise, chosen->load_fall);
 
     ScratchFolder folder;
     measure::Setup setup = delay_setup(folder.path() / "build");
-    measure::DelayPlan plan = measure::plan_delay_function(setup, cell.cell, config.delay_functions);
+    setup.max_step = cell.max_step;
+    measure::DelayPlan plan = measure::plan_delay_function(setup, cell.cell, config.delay_functions,
+                                                           recorded_contexts(cell, chosen_arc, *chosen), extracted_pins(config));
+    ASSERT_NO_FATAL_FAILURE(expect_same_arcs(plan, cell));
     const measure::ArcPlan& arc = plan.cell.arcs.at(chosen_arc);
-    measure::PulseBench bench{chosen->shapers, chosen->input_capacitance, chosen->load};
-    std::vector<session::Job> jobs = step_jobs(setup, plan, arc, bench, 4 * (chosen->rise.waveform.back() + chosen->fall.waveform.back()));
     ASSERT_EQ(arc.arc.sense, "negative_unate");
+    measure::PulseBench bench = recorded_bench(plan, chosen_arc, *chosen);
+    std::vector<StepRun> runs =
+        step_runs(setup, plan, chosen_arc, bench, 4 * (chosen->rise.waveform.back() + chosen->fall.waveform.back()));
     std::vector<double> settled;
-    for (std::size_t i = 0; i < jobs.size(); ++i) {
-        std::string input = i == 0 ? "rise" : "fall";
-        std::string output = i == 0 ? "fall" : "rise";
-        std::string deck = program_deck(jobs[i], chosen->input_capacitance, chosen->load,
-                                        ".meas tran input when v(drive)=0.35 " + input + "=1\n"
-                                        ".meas tran output when v(out)=0.35 " + output + "=1\n");
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        int input = i == 0 ? 1 : -1;
+        std::string deck = program_deck(runs[i].job, bench.input_capacitance, bench.top_up,
+                                        when("input", "drive", 0.35, input) + when("output", "out", 0.35, -input));
         std::string transcript = run_program(setup, folder.path(), "settled" + std::to_string(i), deck);
         settled.push_back((printed(transcript, "output") - printed(transcript, "input")) * 1e12);
     }
@@ -205,9 +326,9 @@ TEST(DelayFunctionSpice, TimeConstantsAgreeWithSettledEdgesOfTheProgram)
 
     double tau_rise = (settled_rise - at.exp.delay_pure) / std::log(2.0);
     double tau_fall = (settled_fall - at.exp.delay_pure) / std::log(2.0);
-    std::cout << cell.cell << " " << arc.arc.pin << " at " << chosen->slew << " ps, " << chosen->load << " fF: fitted tau "
-              << at.exp.tau_rise << " / " << at.exp.tau_fall << " ps, from the program's settled edges " << tau_rise
-              << " / " << tau_fall << " ps\n";
+    std::cout << cell.cell << " " << arc.arc.pin << " at " << chosen->slew << " ps, " << chosen->load << " fF ("
+              << chosen->load_rise << " / " << chosen->load_fall << " fF): fitted tau " << at.exp.tau_rise << " / "
+              << at.exp.tau_fall << " ps, from the program's settled edges " << tau_rise << " / " << tau_fall << " ps\n";
     EXPECT_NEAR(at.exp.tau_rise, tau_rise, 0.25 * tau_rise);
     EXPECT_NEAR(at.exp.tau_fall, tau_fall, 0.25 * tau_fall);
     EXPECT_EQ(at.exp.tau_rise > at.exp.tau_fall, settled_rise > settled_fall);
@@ -216,34 +337,18 @@ TEST(DelayFunctionSpice, TimeConstantsAgreeWithSettledEdgesOfTheProgram)
 // a training point of each output edge of INVx2_R, from the points file and from the ngspice program on one pulse
 TEST(DelayFunctionSpice, TrainingPointsMatchTheProgramOnOnePulse)
 {
-    fs::path build = fs::path(CUVOL_EXECUTABLE).parent_path();
     measure::Config config = measure::read_config(fs::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
     const std::string name = "INVx2_ASAP7_75t_R";
-    fs::path file = build / "delayfn" / "points" / config.corner.name / (name + ".json");
+    fs::path file = extraction_folder() / "points" / config.corner.name / (name + ".json");
     ASSERT_TRUE(fs::exists(file)) << file << " is missing; make library writes it";
     measure::CellPoints cell = write::read_points(file);
     ASSERT_EQ(cell.arcs.size(), 1u);
     const measure::ArcPoints& points = cell.arcs.front();
 
-    // condition where the settled edges differ most
-    const measure::ConditionPoints* chosen = nullptr;
-    for (const measure::ConditionPoints& condition : points.conditions) {
-        double apart = std::abs(condition.rise.settled_delay - condition.fall.settled_delay);
-        if (!chosen || apart > std::abs(chosen->rise.settled_delay - chosen->fall.settled_delay))
-            chosen = &condition;
-    }
+    const measure::ConditionPoints* chosen = widest_apart(points.conditions);
     ASSERT_NE(chosen, nullptr);
-
-    // take the first training point 2 ps or more above the edge in T, because at the edge the step moves T
-    auto moderate = [](const measure::DirectionPoints& direction) -> const measure::Point* {
-        for (const measure::Point& point : direction.training) {
-            if (point.time >= direction.edge_time + 2.0)
-                return &point;
-        }
-        return nullptr;
-    };
-    const measure::Point* rise = moderate(chosen->rise);
-    const measure::Point* fall = moderate(chosen->fall);
+    const measure::Point* rise = moderate_point(chosen->rise);
+    const measure::Point* fall = moderate_point(chosen->fall);
     ASSERT_NE(rise, nullptr);
     ASSERT_NE(fall, nullptr);
     ASSERT_GT(std::abs(rise->delay - fall->delay), 0.1) << "the edges are too close to tell a swap";
@@ -251,12 +356,13 @@ TEST(DelayFunctionSpice, TrainingPointsMatchTheProgramOnOnePulse)
     ScratchFolder folder;
     measure::Setup setup = delay_setup(folder.path() / "build");
     setup.max_step = cell.max_step;
-    measure::DelayPlan plan = measure::plan_delay_function(setup, name, config.delay_functions);
-    ASSERT_EQ(plan.cell.arcs.size(), 1u);
+    measure::DelayPlan plan = measure::plan_delay_function(setup, name, config.delay_functions,
+                                                           recorded_contexts(cell, 0, *chosen), extracted_pins(config));
+    ASSERT_NO_FATAL_FAILURE(expect_same_arcs(plan, cell));
     const measure::ArcPlan& arc = plan.cell.arcs.front();
-    ASSERT_EQ(arc.arc.pin, points.arc.pin);
-    measure::PulseBench bench{chosen->shapers, chosen->input_capacitance, chosen->load};
-    std::string middle = number(cell.vdd / 2);
+    measure::PulseBench bench = recorded_bench(plan, 0, *chosen);
+    int sense = measure::source_sense(plan, plan.benches.front(), bench.rung);
+    double middle = cell.vdd / 2;
 
     // T and δ of the second edge of one pulse, and the delay of its first edge
     struct Crossings {
@@ -267,25 +373,19 @@ TEST(DelayFunctionSpice, TrainingPointsMatchTheProgramOnOnePulse)
     };
     auto program = [&](int edge, const measure::DirectionPoints& direction, const measure::Point& point) {
         EXPECT_EQ(direction.edge, edge > 0 ? "rise" : "fall");
-        int polarity = 0;
-        for (int candidate : {1, -1}) {
-            if (-measure::first_output(candidate, arc.arc.sense) == edge)
-                polarity = candidate;
-        }
+        int polarity = polarity_of(edge, arc.arc.sense);
         EXPECT_EQ(direction.polarity, polarity) << direction.edge << " points come from the other pulse";
 
         double window = direction.input_lag + direction.waveform.back() + measure::tail_steps * setup.max_step;
         measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, polarity, point.width, window,
-                                                  setup.corner.vdd, {setup.max_step, setup.max_step / 10});
-        session::Job job = measure::pulse_job(setup, plan, arc, bench, layout, setup.max_step, direction.edge + " pulse");
-        auto when = [&](const std::string& label, const std::string& node, int direction) {
-            return ".meas tran " + label + " when v(" + node + ")=" + middle + " " + (direction > 0 ? "rise=1" : "fall=1") +
-                   "\n";
-        };
+                                                  setup.corner.vdd, {setup.max_step, setup.max_step / 10}, sense);
+        session::Job job = measure::pulse_job(setup, plan, 0, bench, layout, setup.max_step, direction.edge + " pulse");
         int output = measure::first_output(polarity, arc.arc.sense);
-        std::string deck = program_deck(job, chosen->input_capacitance, chosen->load,
-                                        when("input_first", "drive", polarity) + when("input_second", "drive", -polarity) +
-                                            when("output_first", "out", output) + when("output_second", "out", -output));
+        std::string deck = program_deck(job, bench.input_capacitance, bench.top_up,
+                                        when("input_first", "drive", middle, polarity) +
+                                            when("input_second", "drive", middle, -polarity) +
+                                            when("output_first", "out", middle, output) +
+                                            when("output_second", "out", middle, -output));
         std::string transcript = run_program(setup, folder.path(), direction.edge + number(point.width), deck);
 
         std::map<std::string, double> times;
@@ -318,7 +418,9 @@ TEST(DelayFunctionSpice, TrainingPointsMatchTheProgramOnOnePulse)
     EXPECT_NEAR(rise_first.first_delay, chosen->fall.settled_delay, 0.01);
 
     std::cout << name << " " << points.arc.pin << " at " << chosen->slew << " ps, " << chosen->load << " fF, "
-              << chosen->shapers << " shapers, " << chosen->input_capacitance << " fF at the input\n"
+              << chosen->pre_drivers << " " << cell.pre_driver << " into " << chosen->drivers << " " << chosen->driver
+              << ", " << chosen->input_capacitance << " fF at the input, " << chosen->receivers << " receivers and "
+              << chosen->top_up << " fF at the output\n"
               << "  rise, width " << rise->width << " ps (offset " << rise->offset << "): points file T " << rise->time
               << " ps, delay " << rise->delay << " ps; program T " << rise_program.time << " ps, delay "
               << rise_program.delay << " ps\n"
@@ -329,6 +431,376 @@ TEST(DelayFunctionSpice, TrainingPointsMatchTheProgramOnOnePulse)
     EXPECT_NEAR(rise->delay, rise_program.delay, 0.05);
     EXPECT_NEAR(fall->time, fall_program.time, 0.05);
     EXPECT_NEAR(fall->delay, fall_program.delay, 0.05);
+}
+
+// one instance line, its nodes in the order of the cell's subcircuit ports
+std::string instance(const std::string& name, const measure::CellPlan& cell, const std::map<std::string, std::string>& nodes)
+{
+    std::string line = name;
+    for (const std::string& port : cell.ports) {
+        auto node = nodes.find(port);
+        if (node == nodes.end())
+            throw std::runtime_error(cell.cell + " port " + port + " has no node in the deck");
+        line += " " + node->second;
+    }
+    return line + " " + cell.cell + "\n";
+}
+
+// a driver or receiver, with its other inputs on the rails of its pin's first arc
+std::string stage_instance(const std::string& name, const measure::Stage& stage, const std::string& input,
+                           const std::string& output)
+{
+    std::map<std::string, std::string> nodes = {{"VDD", "supply"}, {"VSS", "ground"}};
+    for (const auto& [pin, high] : stage.arc.side)
+        nodes[pin] = high ? "supply" : "ground";
+    nodes[stage.pin] = input;
+    nodes[stage.cell.kit_cell.output] = output;
+    return instance(name, stage.cell, nodes);
+}
+
+// the source's corners in ps and volts, from where the layout places the segment
+std::vector<std::pair<double, double>> source_corners(const measure::Layout& layout, double vdd)
+{
+    const measure::Segment& segment = layout.segment;
+    double base = segment.polarity * layout.source_sense > 0 ? 0.0 : vdd;
+    double away = vdd - base;
+    double start = segment.start;
+    double width = segment.width;
+    double ramp = measure::source_ramp;
+    if (width > ramp)
+        return {{0, base}, {start, base}, {start + ramp, away}, {start + width, away}, {start + width + ramp, base}};
+    double reached = base + (away - base) * width / ramp;
+    return {{0, base}, {start, base}, {start + width, reached}, {start + 2 * width, base}};
+}
+
+// the numbers of a layout's source, "[ t v t v ... ]" with times in seconds
+std::vector<double> pwl_numbers(const std::string& pwl)
+{
+    std::istringstream words(pwl);
+    std::vector<double> numbers;
+    std::string word;
+    while (words >> word) {
+        if (word != "[" && word != "]")
+            numbers.push_back(std::stod(word));
+    }
+    return numbers;
+}
+
+// one training point of INVx2_R in the ngspice program, on a deck that the test writes itself with the circuit
+// context of its condition, against the points file
+TEST(DelayFunctionSpice, TrainingPointMatchesTheProgramOnAnOwnDeck)
+{
+    measure::Config config = measure::read_config(fs::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
+    const std::string name = "INVx2_ASAP7_75t_R";
+    fs::path file = extraction_folder() / "points" / config.corner.name / (name + ".json");
+    ASSERT_TRUE(fs::exists(file)) << file << " is missing; make library writes it";
+    measure::CellPoints cell = write::read_points(file);
+    ASSERT_EQ(cell.arcs.size(), 1u);
+    const measure::ArcPoints& points = cell.arcs.front();
+
+    const measure::ConditionPoints* chosen = widest_apart(points.conditions);
+    ASSERT_NE(chosen, nullptr);
+    const measure::Point* rise = moderate_point(chosen->rise);
+    const measure::Point* fall = moderate_point(chosen->fall);
+    ASSERT_NE(rise, nullptr);
+    ASSERT_NE(fall, nullptr);
+
+    ScratchFolder folder;
+    measure::Setup setup = delay_setup(folder.path() / "build");
+    setup.max_step = cell.max_step;
+    measure::DelayPlan plan = measure::plan_delay_function(setup, name, config.delay_functions,
+                                                           recorded_contexts(cell, 0, *chosen), extracted_pins(config));
+    ASSERT_NO_FATAL_FAILURE(expect_same_arcs(plan, cell));
+    const measure::ArcPlan& arc = plan.cell.arcs.front();
+    const measure::ArcBench& context = plan.benches.front();
+    measure::PulseBench bench = recorded_bench(plan, 0, *chosen);
+    const measure::Stage& driver = context.drivers.at(bench.rung.driver);
+    int sense = measure::source_sense(plan, context, bench.rung);
+    double vdd = setup.corner.vdd;
+    ASSERT_NEAR(cell.vdd, vdd, 1e-12);
+    double middle = vdd / 2;
+
+    // the circuit context without its source
+    std::set<std::string> netlists;
+    for (const measure::CellPlan* used :
+         std::initializer_list<const measure::CellPlan*>{&plan.cell, &plan.pre_driver.cell, &driver.cell, &context.receiver.cell})
+        netlists.insert(fs::absolute(used->netlist).string());
+    std::string circuit = "* " + name + " " + arc.arc.pin + " in its circuit context\n";
+    circuit += ".include \"" + kit::model_card(setup.location, setup.kit, setup.corner.process).string() + "\"\n";
+    for (const std::string& netlist : netlists)
+        circuit += ".include \"" + netlist + "\"\n";
+    circuit += ".temp " + number(setup.corner.temperature) + "\n.options tnom=" + number(setup.corner.temperature) + "\n";
+    circuit += "vsupply supply 0 " + number(vdd) + "\nvground ground 0 0\n";
+    for (int i = 1; i <= bench.rung.pre_drivers; ++i)
+        circuit += stage_instance("xpre" + std::to_string(i), plan.pre_driver, "source", "pre");
+    for (int i = 1; i <= bench.rung.drivers; ++i)
+        circuit += stage_instance("xdriver" + std::to_string(i), driver, "pre", "drive");
+    circuit += "cin drive 0 " + number(bench.input_capacitance) + "f\n";
+    std::map<std::string, std::string> dut = {{arc.arc.pin, "drive"},
+                                              {plan.cell.kit_cell.output, "out"},
+                                              {"VDD", "supply"},
+                                              {"VSS", "ground"}};
+    for (const auto& [pin, high] : arc.arc.side) {
+        dut[pin] = "side_" + pin;
+        circuit += "vside_" + pin + " side_" + pin + " 0 " + number(high ? vdd : 0.0) + "\n";
+    }
+    circuit += instance("xdut", plan.cell, dut);
+    for (int i = 1; i <= bench.receivers; ++i) {
+        std::string own = std::to_string(i);
+        circuit += stage_instance("xreceiver" + own, context.receiver, "out", "receiver" + own);
+        circuit += stage_instance("xload" + own, context.receiver, "receiver" + own, "load" + own);
+    }
+    circuit += "cload out 0 " + number(bench.top_up) + "f\n";
+
+    struct Crossings {
+        double time = 0;
+        double delay = 0;
+    };
+    auto program = [&](int edge, const measure::DirectionPoints& direction, const measure::Point& point) {
+        int polarity = polarity_of(edge, arc.arc.sense);
+        EXPECT_EQ(direction.polarity, polarity) << direction.edge << " points come from the other pulse";
+        double window = direction.input_lag + direction.waveform.back() + measure::tail_steps * setup.max_step;
+        measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, polarity, point.width, window, vdd,
+                                                  {setup.max_step, setup.max_step / 10}, sense);
+
+        // own corners, checked against the layout's source
+        std::vector<std::pair<double, double>> corners = source_corners(layout, vdd);
+        std::vector<double> laid = pwl_numbers(layout.pwl);
+        EXPECT_EQ(laid.size(), 2 * corners.size()) << layout.pwl;
+        std::string pwl;
+        for (std::size_t c = 0; c < corners.size(); ++c) {
+            if (2 * c + 1 < laid.size()) {
+                EXPECT_NEAR(corners[c].first, laid[2 * c] * 1e12, 1e-6) << layout.pwl;
+                EXPECT_NEAR(corners[c].second, laid[2 * c + 1], 1e-9) << layout.pwl;
+            }
+            pwl += (c ? " " : "") + number(corners[c].first) + "p " + number(corners[c].second);
+        }
+
+        int output = measure::first_output(polarity, arc.arc.sense);
+        std::string deck = circuit + "vsource source 0 pwl(" + pwl + ")\n" + ".tran " + number(setup.max_step) + "p " +
+                           number(layout.stop) + "p 0 " + number(setup.max_step) + "p\n" +
+                           when("input_first", "drive", middle, polarity) + when("input_second", "drive", middle, -polarity) +
+                           when("output_first", "out", middle, output) + when("output_second", "out", middle, -output) +
+                           ".end\n";
+        std::string transcript = run_program(setup, folder.path(), "own_" + direction.edge, deck);
+
+        std::map<std::string, double> times;
+        for (const char* label : {"input_first", "input_second", "output_first", "output_second"})
+            times[label] = printed(transcript, label) * 1e12;
+        EXPECT_LT(times["input_first"], times["output_first"]) << direction.edge;
+        EXPECT_LT(times["output_first"], times["output_second"]) << direction.edge;
+        EXPECT_LT(times["output_second"], layout.stop) << direction.edge << " lies past the window";
+        return Crossings{times["input_second"] - times["output_first"], times["output_second"] - times["input_second"]};
+    };
+    Crossings rise_program = program(1, chosen->rise, *rise);
+    Crossings fall_program = program(-1, chosen->fall, *fall);
+
+    std::ostringstream figures;
+    figures.precision(8);
+    figures << name << " " << points.arc.pin << " at " << chosen->slew << " ps, " << chosen->load << " fF ("
+            << chosen->load_rise << " / " << chosen->load_fall << " fF), " << bench.rung.pre_drivers << " "
+            << plan.pre_driver.name() << " into " << bench.rung.drivers << " " << driver.name() << ", "
+            << bench.input_capacitance << " fF at the input, " << bench.receivers << " " << context.receiver.name()
+            << " and " << bench.top_up << " fF at the output\n"
+            << "  rise, width " << rise->width << " ps: points file T " << rise->time << " ps, delay " << rise->delay
+            << " ps; program T " << rise_program.time << " ps, delay " << rise_program.delay << " ps\n"
+            << "  fall, width " << fall->width << " ps: points file T " << fall->time << " ps, delay " << fall->delay
+            << " ps; program T " << fall_program.time << " ps, delay " << fall_program.delay << " ps\n";
+    std::cout << figures.str();
+    EXPECT_NEAR(rise->time, rise_program.time, 0.05);
+    EXPECT_NEAR(rise->delay, rise_program.delay, 0.05);
+    EXPECT_NEAR(fall->time, fall_program.time, 0.05);
+    EXPECT_NEAR(fall->delay, fall_program.delay, 0.05);
+    EXPECT_GT(std::abs(rise_program.delay - fall_program.delay), 0.1) << "the edges are too close to tell a swap";
+}
+
+// lines of a deck that start with an instance prefix and a number
+std::vector<std::string> instances(const std::string& deck, const std::string& prefix)
+{
+    std::vector<std::string> found;
+    std::istringstream lines(deck);
+    std::string line;
+    std::regex pattern("^" + prefix + "[0-9]+ .*");
+    while (std::getline(lines, line)) {
+        if (std::regex_match(line, pattern))
+            found.push_back(line);
+    }
+    return found;
+}
+
+// a stage's rails: its own supply pins and the side inputs of its pin's first arc
+void expect_rails(const std::string& line, const measure::Stage& stage, const std::string& where)
+{
+    int high = 1;
+    int low = 1;
+    for (const auto& [pin, level] : stage.arc.side)
+        ++(level ? high : low);
+    std::map<std::string, int> seen;
+    std::istringstream words(line);
+    std::string word;
+    while (words >> word)
+        ++seen[word];
+    EXPECT_EQ(seen["supply"], high) << where << ": " << line;
+    EXPECT_EQ(seen["ground"], low) << where << ": " << line;
+}
+
+double altered(const session::Job& job, const std::string& target)
+{
+    for (const auto& [name, value] : job.alters) {
+        if (name == target)
+            return std::stod(value);
+    }
+    throw std::runtime_error(job.label + " alters no " + target);
+}
+
+// pin loads with unequal edges, so that no test here needs a simulation
+std::map<std::string, std::vector<measure::PinLoad>> fixed_pins()
+{
+    return {{"INVx2_ASAP7_75t_R", {{"A", 0.808, 0.819, 1.174, 1.174, 6.5, 6.0, 10}}},
+            {"NAND2xp33_ASAP7_75t_R",
+             {{"A", 0.230, 0.274, 0.325, 0.325, 4.9, 4.6, 13}, {"B", 0.218, 0.241, 0.354, 0.354, 4.9, 4.5, 13}}}};
+}
+
+std::vector<measure::ArcContext> fixed_contexts(const std::string& cell)
+{
+    if (cell == "INVx2_ASAP7_75t_R")
+        return {{{cell, "A"}, {cell, "A"}}};
+    measure::ArcContext nand{{"NAND2xp33_ASAP7_75t_R", "A"}, {"NAND2xp33_ASAP7_75t_R", "B"}};
+    return {nand, nand};
+}
+
+TEST(DelayFunctionDeck, BuildsEveryReceiverAndTopsUpOnlyAboveTheLastWholeOne)
+{
+    ScratchFolder folder;
+    measure::Setup setup = delay_setup(folder.path() / "build");
+    measure::Config config = measure::read_config(fs::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
+    std::map<std::string, std::vector<measure::PinLoad>> pins = fixed_pins();
+    const double input_capacitance = 0.4;
+    int checked = 0;
+
+    for (std::string name : {"INVx2_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R"}) {
+        for (int whole : {1, 4}) {
+            measure::DelayFunctionConfig delay = config.delay_functions;
+            delay.whole_receivers = whole;
+            measure::DelayPlan plan = measure::plan_delay_function(setup, name, delay, fixed_contexts(name), pins);
+            ASSERT_EQ(plan.whole_receivers, whole);
+            ASSERT_EQ(plan.benches.size(), plan.cell.arcs.size());
+            ASSERT_EQ(plan.load_receivers, config.delay_functions.load_receivers.at(name));
+
+            for (std::size_t a = 0; a < plan.benches.size(); ++a) {
+                const measure::ArcBench& context = plan.benches[a];
+                const measure::PinLoad& receiver = context.receiver_load;
+                double single = (receiver.rise + receiver.fall) / 2;
+                ASSERT_EQ(context.loads.size(), plan.load_receivers.size());
+
+                for (std::size_t l = 0; l < context.loads.size(); ++l) {
+                    double count = plan.load_receivers[l];
+                    double load = context.loads[l];
+                    std::string where = name + "/" + plan.cell.arcs[a].arc.pin + " at " + number(count) +
+                                        " receivers, " + std::to_string(whole) + " whole";
+                    EXPECT_NEAR(load, count * single, 1e-12) << where;
+
+                    // load makeup
+                    measure::LoadMakeup makeup = measure::load_makeup(receiver, load, whole);
+                    int built = std::min(whole, static_cast<int>(std::floor(count + 1e-9)));
+                    EXPECT_EQ(makeup.receivers, built) << where;
+                    EXPECT_NEAR(makeup.top_up, (count - built) * single, 1e-12) << where;
+                    EXPECT_NEAR(makeup.rise, makeup.receivers * receiver.rise + makeup.top_up, 1e-12) << where;
+                    EXPECT_NEAR(makeup.fall, makeup.receivers * receiver.fall + makeup.top_up, 1e-12) << where;
+                    bool whole_within = std::abs(count - std::round(count)) < 1e-9 && count <= whole + 1e-9;
+                    EXPECT_EQ(makeup.top_up == 0, whole_within) << where << ": top-up " << makeup.top_up << " fF";
+
+                    for (const measure::Rung& rung : measure::driver_rungs(context)) {
+                        measure::PulseBench bench{rung, input_capacitance, makeup.receivers, makeup.top_up};
+                        const measure::Stage& driver = context.drivers.at(rung.driver);
+                        measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, 1, 5.0, 40.0, setup.corner.vdd,
+                                                                  {setup.max_step, setup.max_step / 10},
+                                                                  measure::source_sense(plan, context, rung));
+                        session::Job job = measure::pulse_job(setup, plan, a, bench, layout, setup.max_step, where);
+                        std::string stages = where + ", " + std::to_string(rung.pre_drivers) + " pre-drivers into " +
+                                             std::to_string(rung.drivers) + " " + driver.name();
+
+                        // stages around the DUT
+                        std::vector<std::string> pre = instances(job.deck, "xpre");
+                        std::vector<std::string> drivers = instances(job.deck, "xdriver");
+                        std::vector<std::string> receivers = instances(job.deck, "xreceiver");
+                        std::vector<std::string> loads = instances(job.deck, "xload");
+                        ASSERT_EQ(pre.size(), static_cast<std::size_t>(rung.pre_drivers)) << stages;
+                        ASSERT_EQ(drivers.size(), static_cast<std::size_t>(rung.drivers)) << stages;
+                        ASSERT_EQ(receivers.size(), static_cast<std::size_t>(makeup.receivers)) << stages;
+                        ASSERT_EQ(loads.size(), static_cast<std::size_t>(makeup.receivers)) << stages;
+                        for (const std::string& line : pre) {
+                            EXPECT_TRUE(contains(line, " " + plan.pre_driver.cell.cell) && contains(line, " source ") &&
+                                        contains(line, " pre "))
+                                << stages << ": " << line;
+                            expect_rails(line, plan.pre_driver, stages);
+                        }
+                        for (const std::string& line : drivers) {
+                            EXPECT_TRUE(contains(line, " " + driver.cell.cell) && contains(line, " pre ") &&
+                                        contains(line, " drive "))
+                                << stages << ": " << line;
+                            expect_rails(line, driver, stages);
+                        }
+                        for (int k = 1; k <= makeup.receivers; ++k) {
+                            std::string own = std::to_string(k);
+                            const std::string& received = receivers[k - 1];
+                            const std::string& loaded = loads[k - 1];
+                            EXPECT_TRUE(contains(received, " " + context.receiver.cell.cell) && contains(received, " out ") &&
+                                        contains(received, " receiver" + own + " "))
+                                << stages << ": " << received;
+                            EXPECT_TRUE(contains(loaded, " " + context.receiver.cell.cell) &&
+                                        contains(loaded, " receiver" + own + " ") && contains(loaded, " load" + own + " "))
+                                << stages << ": " << loaded;
+                            expect_rails(received, context.receiver, stages);
+                            expect_rails(loaded, context.receiver, stages);
+                        }
+                        EXPECT_EQ(contains(job.deck, "\nvside_"), !plan.cell.arcs[a].arc.side.empty()) << stages;
+                        for (const auto& [pin, high] : plan.cell.arcs[a].arc.side) {
+                            std::string source = "\nvside_" + pin + " side_" + pin + " 0 " + number(high ? setup.corner.vdd : 0.0);
+                            EXPECT_TRUE(contains(job.deck, source + "\n")) << stages << ": side input " << pin;
+                        }
+
+                        // capacitors
+                        EXPECT_NEAR(altered(job, "cin"), input_capacitance * 1e-15, 1e-24) << stages;
+                        double top_up = altered(job, "cload");
+                        EXPECT_NEAR(top_up, makeup.top_up * 1e-15, 1e-24) << stages;
+                        EXPECT_EQ(top_up == 0, whole_within) << stages << ": cload " << top_up;
+                        EXPECT_EQ(top_up > 0, count > makeup.receivers + 1e-9) << stages << ": cload " << top_up;
+                        ++checked;
+                    }
+                }
+            }
+        }
+    }
+    // one inverter arc of 4 rungs and two nor arcs of 8, at 3 loads and 2 limits
+    EXPECT_EQ(checked, (4 + 2 * 8) * 3 * 2);
+}
+
+TEST(DelayFunctionDeck, RefusesAGridLoadBelowOneReceiver)
+{
+    ScratchFolder folder;
+    measure::Setup setup = delay_setup(folder.path() / "build");
+    measure::Config config = measure::read_config(fs::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
+    std::map<std::string, std::vector<measure::PinLoad>> pins = fixed_pins();
+
+    for (std::string name : {"INVx2_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R"}) {
+        for (int whole : {1, 4}) {
+            measure::DelayFunctionConfig delay = config.delay_functions;
+            delay.whole_receivers = whole;
+            delay.load_receivers[name] = {0.5, 1, 2};
+            std::string refused = error_of([&] { measure::plan_delay_function(setup, name, delay, fixed_contexts(name), pins); });
+            EXPECT_TRUE(contains(refused, "below one receiver")) << name << ": " << refused;
+
+            delay.load_receivers[name] = {1, 2, 4};
+            measure::DelayPlan plan = measure::plan_delay_function(setup, name, delay, fixed_contexts(name), pins);
+            for (const measure::ArcBench& context : plan.benches) {
+                double single = (context.receiver_load.rise + context.receiver_load.fall) / 2;
+                std::string below = error_of([&] { measure::load_makeup(context.receiver_load, 0.5 * single, whole); });
+                EXPECT_TRUE(contains(below, "below one receiver")) << name << ": " << below;
+                EXPECT_NO_THROW(measure::load_makeup(context.receiver_load, single, whole)) << name;
+            }
+        }
+    }
 }
 
 }

@@ -10,7 +10,9 @@
 #include "check/delayfn_check.h"
 #include "error.h"
 #include "fit/judge.h"
+#include "text.h"
 #include "write/delay_model.h"
+#include "write/receivers.h"
 
 namespace {
 
@@ -244,6 +246,8 @@ measure::ConditionPoints condition_points(const std::string& role, double slew, 
     condition.role = role;
     condition.slew = slew;
     condition.load = load;
+    condition.load_rise = load - 0.01;
+    condition.load_fall = load + 0.01;
     condition.rise = direction_points(channel, 1);
     condition.fall = direction_points(channel, -1);
     return condition;
@@ -289,6 +293,8 @@ measure::ConditionPoints ramp_condition(const std::string& role, double slew, do
     condition.role = role;
     condition.slew = slew;
     condition.load = load;
+    condition.load_rise = load - 0.01;
+    condition.load_fall = load + 0.01;
     condition.rise = ramp_points(channel, 1, 4 * at.tau_rise);
     condition.fall = ramp_points(channel, -1, 4 * at.tau_fall);
     return condition;
@@ -545,6 +551,82 @@ TEST(DelayfnWriter, WrittenFileOfSyntheticPointsPassesItsCheck)
                       << "\n";
     }
     std::filesystem::remove_all(folder);
+}
+
+// whole receivers against a top-up capacitor
+
+struct Repeated {
+    measure::CellPoints cell;
+    write::DelayModels models;
+    measure::ConditionPoints whole;
+};
+
+Repeated repeated()
+{
+    Repeated made;
+    made.cell = synthetic_cell();
+    for (measure::ConditionPoints& condition : made.cell.arcs[0].conditions) {
+        condition.receivers = 1;
+        condition.top_up = condition.load - 0.815;
+    }
+    made.models = write::model_cell(made.cell, {"tt", "tt", 0.7, 25}, "test");
+    made.whole = made.cell.arcs[0].at(1, 1);
+    made.whole.receivers = 4;
+    made.whole.top_up = 0;
+    return made;
+}
+
+TEST(WholeReceivers, DifferenceIsWholeLessTopUpInEitherOrder)
+{
+    Repeated made = repeated();
+    made.whole.rise.settled_delay += 0.2;
+    made.whole.fall.settled_delay -= 0.3;
+    const measure::ConditionPoints& grid = made.cell.arcs[0].at(1, 1);
+    write::ReceiverComparison comparison = write::compare_receivers("INVx2_ASAP7_75t_R", made.cell.arcs[0], made.whole, nullptr);
+    EXPECT_EQ(comparison.top_up, &grid);
+    std::string text = write::receivers_report("test", comparison);
+    EXPECT_NE(text.find("| δ∞↑ | " + cuvol::format("%.3f", grid.rise.settled_delay) + " | " +
+                        cuvol::format("%.3f", grid.rise.settled_delay + 0.2) + " | +0.200 |"),
+              std::string::npos)
+        << text;
+    EXPECT_NE(text.find("| δ∞↓ | " + cuvol::format("%.3f", grid.fall.settled_delay) + " | " +
+                        cuvol::format("%.3f", grid.fall.settled_delay - 0.3) + " | -0.300 |"),
+              std::string::npos)
+        << text;
+    EXPECT_NE(text.find("| receivers | 1 | 4 | +3 |"), std::string::npos) << text;
+    EXPECT_NE(text.find("left out"), std::string::npos) << text;
+    EXPECT_TRUE(comparison.fitted_afresh);
+    EXPECT_EQ(comparison.family, "fitted");
+}
+
+TEST(WholeReceivers, WrittenChannelScoresEveryPointOfTheWholeRun)
+{
+    Repeated made = repeated();
+    ASSERT_EQ(made.models.file.arcs.size(), 1u);
+    const write::ArcModel* written = &made.models.file.arcs[0];
+    write::ReceiverComparison same = write::compare_receivers("INVx2_ASAP7_75t_R", made.cell.arcs[0], made.whole, written);
+    EXPECT_EQ(same.family, "exp");
+    EXPECT_LT(same.worst, 1e-6);
+    const measure::ConditionPoints& whole = made.whole;
+    EXPECT_EQ(same.points, static_cast<int>(whole.rise.training.size() + whole.rise.held_out.size() +
+                                            whole.fall.training.size() + whole.fall.held_out.size()));
+
+    // a training point moved by half a picosecond is seen too, on its own edge
+    made.whole.fall.training[3].delay += 0.5;
+    write::ReceiverComparison moved = write::compare_receivers("INVx2_ASAP7_75t_R", made.cell.arcs[0], made.whole, written);
+    EXPECT_NEAR(moved.worst, 0.5, 1e-6);
+    EXPECT_EQ(moved.worst_direction, -1);
+    EXPECT_NEAR(moved.worst_time, made.whole.fall.training[3].time, 1e-12);
+}
+
+TEST(WholeReceivers, ConditionOffTheGridOrBuiltAlikeIsRefused)
+{
+    Repeated made = repeated();
+    measure::ConditionPoints off = made.whole;
+    off.load = 2.0;
+    EXPECT_THROW(write::compare_receivers("INVx2_ASAP7_75t_R", made.cell.arcs[0], off, nullptr), Error);
+    measure::ConditionPoints alike = made.cell.arcs[0].at(1, 1);
+    EXPECT_THROW(write::compare_receivers("INVx2_ASAP7_75t_R", made.cell.arcs[0], alike, nullptr), Error);
 }
 
 }

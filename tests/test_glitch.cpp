@@ -295,7 +295,8 @@ TEST(GlitchCases, StageOutcomesInBothFrames)
     EXPECT_FALSE(error_of([&] { circuits::stage_outcomes(slice, traces, "n2", "n3", -1, settled, 2); }).empty());
 }
 
-// a 2 x 2 grid on which every table is linear in load, so a lookup is a hand calculation
+// a 2 x 2 grid on which every table is linear in its column's mean load, so a lookup is a hand calculation; each
+// edge's own loads lie 0.1 fF below (rising) or above (falling) the mean
 write::ArcModel linear_arc()
 {
     write::ArcModel arc;
@@ -305,6 +306,8 @@ write::ArcModel linear_arc()
     arc.family = "exp";
     arc.index_1 = {5, 10};
     arc.index_2 = {0.5, 1.5};
+    arc.load_rise = {0.4, 1.4};
+    arc.load_fall = {0.6, 1.6};
     auto linear = [&](double base, double slope) {
         write::Values values;
         for (std::size_t i = 0; i < 2; ++i) {
@@ -336,17 +339,18 @@ TEST(GlitchReference, WrittenChannelTakesEachEdgeAtItsOwnLoad)
     gate.fall_load = 1.3;
     circuits::GateReference reference = circuits::written_reference(linear_arc(), gate);
     EXPECT_EQ(reference.family, "exp");
-    EXPECT_NEAR(reference.settled_rise, 4 + 2 * 0.7, 1e-12);
-    EXPECT_NEAR(reference.settled_fall, 5 + 3 * 1.3, 1e-12);
-    EXPECT_NEAR(reference.reference->edge(1), -0.6 - 0.1 * 0.7, 1e-12);
-    EXPECT_NEAR(reference.reference->edge(-1), -0.4 - 0.2 * 1.3, 1e-12);
+    // 0.7 fF is 0.3 of the rising axis, a mean load of 0.8 fF; 1.3 fF is 0.7 of the falling axis, 1.2 fF
+    EXPECT_NEAR(reference.settled_rise, 4 + 2 * 0.8, 1e-12);
+    EXPECT_NEAR(reference.settled_fall, 5 + 3 * 1.2, 1e-12);
+    EXPECT_NEAR(reference.reference->edge(1), -0.6 - 0.1 * 0.8, 1e-12);
+    EXPECT_NEAR(reference.reference->edge(-1), -0.4 - 0.2 * 1.2, 1e-12);
 
     // the exp channel settles at its pure delay plus tau ln 2
     std::optional<double> rise = reference.reference->delay(1, 1e4);
     std::optional<double> fall = reference.reference->delay(-1, 1e4);
     ASSERT_TRUE(rise && fall);
-    EXPECT_NEAR(*rise, 0.5 + (1 + 0.7) * std::log(2.0), 1e-9);
-    EXPECT_NEAR(*fall, 0.5 + (2 + 1.3) * std::log(2.0), 1e-9);
+    EXPECT_NEAR(*rise, 0.5 + (1 + 0.8) * std::log(2.0), 1e-9);
+    EXPECT_NEAR(*fall, 0.5 + (2 + 1.2) * std::log(2.0), 1e-9);
 }
 
 measure::DirectionPoints direction(double settled, double edge, const std::vector<std::pair<double, double>>& points)
@@ -385,6 +389,56 @@ TEST(GlitchReference, CasesConditionMovesEachEdgeByItsSettledDifference)
     ASSERT_TRUE(rise && fall);
     EXPECT_NEAR(*rise, 5.5, 1e-6);
     EXPECT_NEAR(*fall, 5.8, 1e-6);
+}
+
+// pair items
+
+circuits::GateResult judged_gate(double below, int below_count, double above, int above_count)
+{
+    circuits::GateResult gate;
+    gate.gate.operation.instance = "g4";
+    gate.gate.operation.cell = "NOR2xp33_ASAP7_75t_R";
+    gate.gate.operation.pin = "B";
+    gate.source = "written channel";
+    gate.comparison.below = {below_count, below, 1.5, std::abs(below)};
+    gate.comparison.above = {above_count, above, 12.0, std::abs(above) / 2};
+    return gate;
+}
+
+TEST(PairItems, JustPastTwoPicosecondsIsAMissAndJustInsidePasses)
+{
+    check::Item inside = circuits::pair_item("nand_nor_chain_r", judged_gate(1.999, 2, -0.4, 30));
+    check::Item past = circuits::pair_item("nand_nor_chain_r", judged_gate(0.3, 2, -2.001, 30));
+    EXPECT_EQ(inside.key, "circuits:nand_nor_chain_r/g4/pairs");
+    EXPECT_TRUE(inside.pass);
+    EXPECT_NEAR(inside.figure, 1.999, 1e-12);
+    EXPECT_FALSE(past.pass);
+    EXPECT_NEAR(past.figure, 2.001, 1e-12);
+    EXPECT_DOUBLE_EQ(past.bound, 2.0);
+    EXPECT_TRUE(contains(past.note, "T >= 5 ps: 30 pairs, worst -2.001")) << past.note;
+}
+
+TEST(PairItems, WorstOfBothRangesInEitherOrder)
+{
+    EXPECT_NEAR(circuits::pair_item("c", judged_gate(-1.2, 3, 0.7, 20)).figure, 1.2, 1e-12);
+    EXPECT_NEAR(circuits::pair_item("c", judged_gate(0.7, 3, -1.2, 20)).figure, 1.2, 1e-12);
+
+    // a range without pairs holds no figure, whatever its fields say
+    EXPECT_NEAR(circuits::pair_item("c", judged_gate(5.0, 0, 0.7, 20)).figure, 0.7, 1e-12);
+}
+
+TEST(PairItems, ReferenceThatCancelsAPassedPulseOrAGateWithoutPairsIsAMiss)
+{
+    circuits::GateResult cancels = judged_gate(0.2, 2, 0.1, 10);
+    cancels.comparison.reference_cancels = 1;
+    check::Item item = circuits::pair_item("c", cancels);
+    EXPECT_FALSE(item.pass);
+    EXPECT_TRUE(contains(item.note, "cancels 1 pulses")) << item.note;
+
+    check::Item empty = circuits::pair_item("c", judged_gate(0, 0, 0, 0));
+    EXPECT_FALSE(empty.pass);
+    EXPECT_TRUE(contains(empty.note, "no pair to judge")) << empty.note;
+    EXPECT_TRUE(circuits::pair_items({}).empty());
 }
 
 }

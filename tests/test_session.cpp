@@ -721,6 +721,25 @@ TEST(Session, StopRuleEndsTheRunAfterItsCrossings)
     EXPECT_EQ(results[2].trace("v(out)", 0.5).end_time, results[0].trace("v(out)", 0.5).end_time);
 }
 
+TEST(Session, ErrorAfterAMetStopRuleIsNoFailure)
+{
+    // the deck's source fails from 42 ps on, a few steps after the stop rule has ended the run at about 39 ps, and
+    // before the halt lands
+    ScratchFolder folder;
+    session::Job full = rc_job(2);
+    full.deck = session::read_deck(decks / "rc_late_error.sp");
+    full.use_cache = false;
+    session::Job stopped = full;
+    stopped.stops = {{{{"v(in)", 0.5, 1, 1}, {"v(out)", 0.5, 1, 1}}, 5}};
+
+    std::vector<session::Result> results = session::run_jobs({full, stopped}, pool(folder.path(), 1));
+    EXPECT_FALSE(results[0].ok) << "the whole run reaches the failing source";
+    EXPECT_TRUE(contains(results[0].failure, "out of range")) << results[0].failure;
+    ASSERT_TRUE(results[1].ok) << results[1].failure;
+    EXPECT_TRUE(results[1].stopped_early);
+    EXPECT_LT(results[1].trace("v(out)", 0.5).end_time, 42);
+}
+
 TEST(Session, StopRuleCountsInOrderAndInItsDirection)
 {
     ScratchFolder folder;

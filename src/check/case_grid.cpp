@@ -12,19 +12,21 @@ namespace cuvol::check {
 
 namespace fs = std::filesystem;
 
-Item grid_item(const GateCondition& gate, const std::vector<double>& slews, const std::vector<double>& loads)
+Item grid_item(const GateCondition& gate, const std::vector<double>& slews, const std::vector<double>& rise_loads,
+               const std::vector<double>& fall_loads)
 {
     Item item;
     item.key = gate.key;
-    item.figure = std::max({write::outside_share(gate.slew, slews), write::outside_share(gate.rise_load, loads),
-                            write::outside_share(gate.fall_load, loads)});
+    item.figure = std::max({write::outside_share(gate.slew, slews), write::outside_share(gate.rise_load, rise_loads),
+                            write::outside_share(gate.fall_load, fall_loads)});
     item.bound = write::clamp_share;
     item.unit = "of span";
     item.pass = item.figure <= write::clamp_share;
     item.note = "slew " + format("%.2f", gate.slew) + " ps in " + format("%g", slews.front()) + " to " +
-                format("%g", slews.back()) + ", load " + format("%.3f", gate.rise_load) + " / " +
-                format("%.3f", gate.fall_load) + " fF in " + format("%g", loads.front()) + " to " +
-                format("%g", loads.back());
+                format("%g", slews.back()) + ", load " + format("%.3f", gate.rise_load) + " fF rising in " +
+                format("%.3f", rise_loads.front()) + " to " + format("%.3f", rise_loads.back()) + " and " +
+                format("%.3f", gate.fall_load) + " fF falling in " + format("%.3f", fall_loads.front()) + " to " +
+                format("%.3f", fall_loads.back());
     return item;
 }
 
@@ -57,7 +59,13 @@ CaseGrid case_grid_items(const measure::Setup& settled_setup, const measure::Con
         gate.slew = operated.slew;
         gate.rise_load = operated.rise_load;
         gate.fall_load = operated.fall_load;
-        grid.items.push_back(grid_item(gate, arc->slews, arc->loads));
+        std::vector<double> rise_loads;
+        std::vector<double> fall_loads;
+        for (std::size_t l = 0; l < arc->loads.size(); ++l) {
+            rise_loads.push_back(arc->at(0, l).load_rise);
+            fall_loads.push_back(arc->at(0, l).load_fall);
+        }
+        grid.items.push_back(grid_item(gate, arc->slews, rise_loads, fall_loads));
     }
     grid.not_measured = operation.not_measured;
     return grid;

@@ -17,7 +17,9 @@ struct GateCondition {
     double fall_load = 0;
 };
 
-Item grid_item(const GateCondition& gate, const std::vector<double>& slews, const std::vector<double>& loads);
+// each output edge's load against its own axis
+Item grid_item(const GateCondition& gate, const std::vector<double>& slews, const std::vector<double>& rise_loads,
+               const std::vector<double>& fall_loads);
 
 struct CaseGrid {
     std::vector<Item> items;

@@ -99,20 +99,20 @@ void describe(std::vector<std::string>& lines, const std::string& prefix, const 
 
 TableFigure table_figure(const write::ArcModel& arc, const measure::ConditionPoints& direct, bool on_grid)
 {
-    write::Lookup lookup(arc.index_1, arc.index_2, direct.slew, direct.load);
+    write::ArcAt at = write::arc_at(arc, direct.slew, direct.load_rise, direct.load_fall);
     struct Entry {
         const char* name;
-        const write::Values* table;
+        double model;
         double direct;
     };
-    const Entry entries[] = {{"settled_rise", &arc.settled_rise, direct.rise.settled_delay},
-                             {"settled_fall", &arc.settled_fall, direct.fall.settled_delay},
-                             {"slew_rise", &arc.slew_rise, direct.rise.output_slew},
-                             {"slew_fall", &arc.slew_fall, direct.fall.output_slew}};
+    const Entry entries[] = {{"settled_rise", at.settled_rise, direct.rise.settled_delay},
+                             {"settled_fall", at.settled_fall, direct.fall.settled_delay},
+                             {"slew_rise", at.slew_rise, direct.rise.output_slew},
+                             {"slew_fall", at.slew_fall, direct.fall.output_slew}};
     TableFigure worst;
     double worst_share = -1;
     for (const Entry& entry : entries) {
-        double error = std::abs(lookup(*entry.table) - entry.direct);
+        double error = std::abs(entry.model - entry.direct);
         double bound = on_grid ? table_bound_ps : fit::delay_bound(entry.direct);
         if (!std::isfinite(error))
             throw Error(std::string(entry.name) + " of " + arc.pin + " is not a finite number");

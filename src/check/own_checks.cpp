@@ -113,38 +113,61 @@ std::vector<Item> delay_step_items(const measure::Setup& settled_setup, const me
     // the narrowest surviving pulse of each direction at each arc's heaviest condition
     measure::Setup setup = settled_setup;
     setup.max_step = config.delay_functions.max_step;
+    std::map<std::string, std::vector<measure::PinLoad>> pins =
+        write::read_pin_loads(setup.build / "delayfn" / "pins" / (setup.corner.name + ".json"));
     std::vector<measure::DelayPlan> plans;
     std::vector<session::Job> jobs;
     std::vector<std::string> names;
+    plans.reserve(config.delay_functions.cells.size());
     for (const std::string& cell : config.delay_functions.cells) {
-        plans.push_back(measure::plan_delay_function(setup, cell, config.delay_functions));
-        const measure::DelayPlan& plan = plans.back();
         measure::CellPoints points = write::read_points(setup.build / "delayfn" / "points" / setup.corner.name / (cell + ".json"));
-        for (const measure::ArcPoints& arc : points.arcs) {
-            std::size_t index = plan.cell.arcs.size();
-            for (std::size_t a = 0; a < plan.cell.arcs.size(); ++a) {
-                if (plan.cell.arcs[a].arc.pin == arc.arc.pin && plan.cell.arcs[a].arc.when == arc.arc.when)
-                    index = a;
-            }
-            if (index == plan.cell.arcs.size())
-                throw Error(cell + ": the points file holds an arc of " + arc.arc.pin + " that the cell lacks");
-            const measure::ConditionPoints& heaviest = arc.at(arc.slews.size() - 1, arc.loads.size() - 1);
 
-            measure::PulseBench bench{heaviest.shapers, heaviest.input_capacitance, heaviest.load};
-            for (const measure::DirectionPoints* direction : {&heaviest.rise, &heaviest.fall}) {
+        // the testbench of each arc's heaviest condition, as the points file records it
+        measure::CellPlan cell_plan = measure::plan_cell(setup, cell, {});
+        std::vector<measure::ArcContext> contexts;
+        std::vector<const measure::ConditionPoints*> heaviest;
+        for (const measure::ArcPlan& planned : cell_plan.arcs) {
+            const measure::ArcPoints* found = nullptr;
+            for (const measure::ArcPoints& arc : points.arcs) {
+                if (arc.arc.pin == planned.arc.pin && arc.arc.when == planned.arc.when)
+                    found = &arc;
+            }
+            if (!found)
+                throw Error(cell + ": the points file holds no arc of " + planned.arc.pin);
+            heaviest.push_back(&found->at(found->slews.size() - 1, found->loads.size() - 1));
+            contexts.push_back({measure::parse_cell_pin(heaviest.back()->driver), measure::parse_cell_pin(found->receiver)});
+        }
+        plans.push_back(measure::plan_delay_function(setup, cell, config.delay_functions, contexts, pins));
+        const measure::DelayPlan& plan = plans.back();
+
+        for (std::size_t index = 0; index < plan.cell.arcs.size(); ++index) {
+            const measure::ConditionPoints& condition = *heaviest[index];
+            const measure::ArcBench& arc_bench = plan.benches[index];
+            measure::PulseBench bench;
+            bench.rung = {arc_bench.drivers.size(), condition.pre_drivers, condition.drivers};
+            for (std::size_t d = 0; d < arc_bench.drivers.size(); ++d) {
+                if (arc_bench.drivers[d].name() == condition.driver)
+                    bench.rung.driver = d;
+            }
+            bench.input_capacitance = condition.input_capacitance;
+            bench.receivers = condition.receivers;
+            bench.top_up = condition.top_up;
+            int sense = measure::source_sense(plan, arc_bench, bench.rung);
+            std::string arc_name = cell + "/" + plan.cell.arcs[index].arc.pin;
+            for (const measure::DirectionPoints* direction : {&condition.rise, &condition.fall}) {
                 double window = direction->input_lag + direction->waveform.back() + measure::tail_steps * setup.max_step;
                 measure::Layout layout = measure::lay_out(measure::SegmentKind::pulse, direction->polarity,
                                                           direction->bracket_high, window, setup.corner.vdd,
-                                                          {setup.max_step, setup.max_step / finer});
+                                                          {setup.max_step, setup.max_step / finer}, sense);
                 for (double step : {setup.max_step, setup.max_step / finer}) {
-                    session::Job job = measure::pulse_job(setup, plan, plan.cell.arcs[index], bench, layout, step,
-                                                          cell + "/" + arc.arc.pin + " narrowest " + direction->edge +
-                                                              " survivor");
+                    session::Job job = measure::pulse_job(setup, plan, index, bench, layout, step,
+                                                          arc_name + " narrowest " + direction->edge + " survivor");
                     job.use_cache = false;
                     jobs.push_back(job);
                 }
             }
-            names.push_back("steps:delayfn/" + cell + "/" + arc.arc.pin + (arc.arc.when.empty() ? "" : "[" + arc.arc.when + "]"));
+            const kit::Arc& arc = plan.cell.arcs[index].arc;
+            names.push_back("steps:delayfn/" + cell + "/" + arc.pin + (arc.when.empty() ? "" : "[" + arc.when + "]"));
         }
     }
 

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cstdio>
+#include <limits>
 #include <set>
 #include <sstream>
 
@@ -396,21 +397,17 @@ int sense_of(const std::string& sense, const std::string& where)
 
 class FileReference : public PairReference {
 public:
-    FileReference(std::unique_ptr<fit::Channel> rise, std::unique_ptr<fit::Channel> fall, double edge_rise, double edge_fall)
-        : rise_(std::move(rise)), fall_(std::move(fall)), edge_rise_(edge_rise), edge_fall_(edge_fall)
+    FileReference(std::unique_ptr<fit::Channel> channel, double edge_rise, double edge_fall)
+        : channel_(std::move(channel)), edge_rise_(edge_rise), edge_fall_(edge_fall)
     {
     }
 
-    std::optional<double> delay(int direction, double time) const override
-    {
-        return (direction > 0 ? rise_ : fall_)->delay(direction, time);
-    }
+    std::optional<double> delay(int direction, double time) const override { return channel_->delay(direction, time); }
 
     double edge(int direction) const override { return direction > 0 ? edge_rise_ : edge_fall_; }
 
 private:
-    std::unique_ptr<fit::Channel> rise_;
-    std::unique_ptr<fit::Channel> fall_;
+    std::unique_ptr<fit::Channel> channel_;
     double edge_rise_;
     double edge_fall_;
 };
@@ -520,16 +517,13 @@ std::vector<CircuitGate> circuit_gates(const Circuit& circuit, const std::vector
 
 GateReference written_reference(const write::ArcModel& arc, const GateOperation& operation)
 {
-    write::ArcAt rise = write::arc_at(arc, operation.slew, operation.rise_load);
-    write::ArcAt fall = write::arc_at(arc, operation.slew, operation.fall_load);
+    write::ArcAt at = write::arc_at(arc, operation.slew, operation.rise_load, operation.fall_load);
     GateReference result;
     result.source = "written channel";
     result.family = arc.family;
-    result.settled_rise = rise.settled_rise;
-    result.settled_fall = fall.settled_fall;
-    result.reference = std::make_shared<FileReference>(write::family_channel(rise, arc.family),
-                                                       write::family_channel(fall, arc.family), rise.edge_rise,
-                                                       fall.edge_fall);
+    result.settled_rise = at.settled_rise;
+    result.settled_fall = at.settled_fall;
+    result.reference = std::make_shared<FileReference>(write::family_channel(at, arc.family), at.edge_rise, at.edge_fall);
     return result;
 }
 
@@ -852,6 +846,45 @@ std::vector<CaseResult> run_circuits(const measure::Setup& setup, const measure:
         pair_gates(circuits[i], operation, setup.build, config.corner.name, results[i]);
     find_stage_edges(circuits, settings, pool, results);
     return results;
+}
+
+check::Item pair_item(const std::string& case_name, const GateResult& gate)
+{
+    const PairComparison& comparison = gate.comparison;
+    check::Item item;
+    item.key = "circuits:" + case_name + "/" + gate.gate.operation.instance + "/pairs";
+    item.bound = pair_bound;
+    item.unit = "ps";
+    int pairs = comparison.below.count + comparison.above.count;
+    std::string figures;
+    for (const ErrorFigures* range : {&comparison.below, &comparison.above}) {
+        if (range->count > 0)
+            item.figure = std::max(item.figure, std::abs(range->worst));
+        figures += (figures.empty() ? "T < 5 ps: " : "; T >= 5 ps: ") + std::to_string(range->count) + " pairs" +
+                   (range->count > 0 ? ", worst " + number(range->worst) + " ps at T " + number(range->worst_time) : "");
+    }
+    item.note = gate.gate.operation.cell + "/" + gate.gate.operation.pin + " against the " + gate.source + "; " + figures;
+    if (comparison.reference_cancels > 0) {
+        item.figure = std::numeric_limits<double>::infinity();
+        item.note += "; the reference cancels " + std::to_string(comparison.reference_cancels) +
+                     " pulses that the gate passes";
+    }
+    if (pairs == 0) {
+        item.figure = std::numeric_limits<double>::infinity();
+        item.note += "; no pair to judge";
+    }
+    item.pass = item.figure <= item.bound;
+    return item;
+}
+
+std::vector<check::Item> pair_items(const std::vector<CaseResult>& cases)
+{
+    std::vector<check::Item> items;
+    for (const CaseResult& result : cases) {
+        for (const GateResult& gate : result.gates)
+            items.push_back(pair_item(result.name, gate));
+    }
+    return items;
 }
 
 std::string crossings_csv(const CaseResult& result)

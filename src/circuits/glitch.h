@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "check/judge.h"
 #include "circuits/operating.h"
 #include "circuits/pairs.h"
 #include "circuits/reference.h"
@@ -192,6 +193,14 @@ struct CaseResult {
 
 std::vector<CaseResult> run_circuits(const measure::Setup& setup, const measure::Config& config,
                                      const std::filesystem::path& executable);
+
+// a gate's pairs stay within this of its reference at every T
+constexpr double pair_bound = 2.0;
+
+// one item a gate, circuits:CASE/GATE/pairs: its worst pair error over both T ranges, or a miss where the reference
+// cancels a pulse that the gate passes or where the gate has no pair to judge
+check::Item pair_item(const std::string& case_name, const GateResult& gate);
+std::vector<check::Item> pair_items(const std::vector<CaseResult>& cases);
 
 std::string crossings_csv(const CaseResult& result);
 std::string pairs_csv(const CaseResult& result);

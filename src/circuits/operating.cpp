@@ -11,14 +11,104 @@ namespace cuvol::circuits {
 
 namespace fs = std::filesystem;
 
-CaseOperation operate_cases(const measure::Setup& setup, const std::vector<std::string>& cells,
-                            const std::map<std::string, std::vector<measure::PinLoad>>& pins, const fs::path& cases,
-                            const fs::path& executable)
+std::vector<Circuit> prepare_cases(const measure::Setup& setup, const fs::path& cases)
 {
     std::vector<Circuit> prepared;
     for (const Case& source : read_cases(cases))
         prepared.push_back(prepare_circuit(setup, source));
-    return operate_circuits(setup, cells, pins, prepared, executable);
+    return prepared;
+}
+
+CaseOperation operate_cases(const measure::Setup& setup, const std::vector<std::string>& cells,
+                            const std::map<std::string, std::vector<measure::PinLoad>>& pins, const fs::path& cases,
+                            const fs::path& executable)
+{
+    return operate_circuits(setup, cells, pins, prepare_cases(setup, cases), executable);
+}
+
+namespace {
+
+using Tally = std::map<std::string, std::pair<int, measure::CellPin>>;
+
+void count(Tally& tally, const measure::CellPin& pin)
+{
+    auto& entry = tally[pin.name()];
+    ++entry.first;
+    entry.second = pin;
+}
+
+// the most frequent entry, the first by name among equals
+const measure::CellPin* most_frequent(const Tally& tally)
+{
+    const std::pair<int, measure::CellPin>* best = nullptr;
+    for (const auto& [name, entry] : tally) {
+        if (!best || entry.first > best->first)
+            best = &entry;
+    }
+    return best ? &best->second : nullptr;
+}
+
+// the input of a driving gate that switches: its first pin on a net that is not tied
+measure::CellPin switching_input(const Circuit& circuit, const Pin& driver)
+{
+    for (const Instance& instance : circuit.source.module.instances) {
+        if (instance.name != driver.instance)
+            continue;
+        const kit::KitCell& cell = circuit.cells.at(instance.cell);
+        for (const Connection& connection : instance.connections) {
+            if (connection.pin != cell.output && connection.net != tied_low && connection.net != tied_high)
+                return {instance.cell, connection.pin};
+        }
+        throw Error("case " + circuit.source.name + ": " + instance.name + " drives a net with no switching input");
+    }
+    throw Error("case " + circuit.source.name + ": no instance " + driver.instance);
+}
+
+}
+
+std::vector<measure::ArcContext> arc_contexts(const std::vector<Circuit>& circuits, const measure::CellPlan& cell)
+{
+    std::map<std::string, Tally> drivers;
+    std::map<std::string, Tally> receivers;
+    Tally cell_drivers;
+    Tally cell_receivers;
+    for (const Circuit& circuit : circuits) {
+        for (const Net& net : circuit.view.nets) {
+            for (const Pin& gate : net.receivers) {
+                if (gate.load || gate.cell != cell.cell)
+                    continue;
+                if (!net.primary_input) {
+                    measure::CellPin driver = switching_input(circuit, net.driver);
+                    count(drivers[gate.pin], driver);
+                    count(cell_drivers, driver);
+                }
+                for (const Net& output : circuit.view.nets) {
+                    if (output.primary_input || output.driver.instance != gate.instance)
+                        continue;
+                    for (const Pin& fanout : output.receivers) {
+                        count(receivers[gate.pin], {fanout.cell, fanout.pin});
+                        count(cell_receivers, {fanout.cell, fanout.pin});
+                    }
+                }
+            }
+        }
+    }
+
+    measure::CellPin inverter{"INVx2_" + cell.cell.substr(cell.cell.find('_') + 1), "A"};
+    auto choose = [&](const std::map<std::string, Tally>& by_pin, const Tally& by_cell, const std::string& pin) {
+        auto found = by_pin.find(pin);
+        if (found != by_pin.end()) {
+            if (const measure::CellPin* best = most_frequent(found->second))
+                return *best;
+        }
+        if (const measure::CellPin* best = most_frequent(by_cell))
+            return *best;
+        return inverter;
+    };
+    std::vector<measure::ArcContext> contexts;
+    for (const measure::ArcPlan& arc : cell.arcs)
+        contexts.push_back({choose(drivers, cell_drivers, arc.arc.pin), choose(receivers, cell_receivers, arc.arc.pin)});
+    return contexts;
 }
 
 CaseOperation operate_circuits(const measure::Setup& setup, const std::vector<std::string>& cells,

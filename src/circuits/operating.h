@@ -38,6 +38,13 @@ CaseOperation operate_circuits(const measure::Setup& setup, const std::vector<st
                                const std::map<std::string, std::vector<measure::PinLoad>>& pins,
                                const std::vector<Circuit>& circuits, const std::filesystem::path& executable);
 
+std::vector<Circuit> prepare_cases(const measure::Setup& setup, const std::filesystem::path& cases);
+
+// for each arc of the cell, the cell and pin that most often drive its gates in the cases and the pin that their
+// outputs most often drive; the cell's other gates stand in for a pin that no gate uses, and INVx2 A of the
+// flavour for a cell that no case uses
+std::vector<measure::ArcContext> arc_contexts(const std::vector<Circuit>& circuits, const measure::CellPlan& cell);
+
 // the median slew and load of the gates of a cell's pin, or of the cell's gates where no gate uses the pin
 measure::OffGridCondition most_used(const std::vector<GateOperation>& gates, const std::string& cell,
                                     const std::string& pin);

@@ -111,9 +111,15 @@ Config read_config(const std::filesystem::path& path)
         delay.driver_slew = required<double>(root["delayfn"]["driver_slew_ps"], "delayfn.driver_slew_ps");
         delay.slews = increasing(number_list(root["delayfn"]["slews_ps"], "delayfn.slews_ps"), "delayfn.slews_ps");
         for (const std::string& cell : delay.cells) {
-            std::string where = "delayfn.loads_ff." + cell;
-            delay.loads[cell] = increasing(number_list(root["delayfn"]["loads_ff"][cell], where), where);
+            std::string where = "delayfn.load_receivers." + cell;
+            delay.load_receivers[cell] = increasing(number_list(root["delayfn"]["load_receivers"][cell], where), where);
+            if (delay.load_receivers[cell].front() < 1)
+                throw Error("configuration list " + where + " starts below one receiver");
         }
+        int64_t whole = required<int64_t>(root["delayfn"]["whole_receivers"], "delayfn.whole_receivers");
+        if (whole < 1 || whole > 64)
+            throw Error("delayfn.whole_receivers must be a whole number from 1 to 64");
+        delay.whole_receivers = static_cast<int>(whole);
         if (root["delayfn"]["held_out_seed"]) {
             int64_t seed = required<int64_t>(root["delayfn"]["held_out_seed"], "delayfn.held_out_seed");
             if (seed < 0 || seed > 2147483647)

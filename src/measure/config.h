@@ -28,7 +28,10 @@ struct DelayFunctionConfig {
     double max_step = 0;
     double driver_slew = 0;
     std::vector<double> slews;
-    std::map<std::string, std::vector<double>> loads;
+    // the load axis of each cell in receivers of the pin that its fanout in the cases uses
+    std::map<std::string, std::vector<double>> load_receivers;
+    // receivers that a testbench builds; the rest of a load is a capacitor
+    int whole_receivers = 1;
     // seed of the held-out widths; another value draws a fresh held-out set for the same training points
     unsigned held_out_seed = 2;
 };

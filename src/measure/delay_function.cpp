@@ -39,8 +39,7 @@ bool off_grids(const std::vector<double>& corners, const std::vector<double>& st
 // corners of the source relative to a segment's start, as (time, level in units of VDD)
 std::vector<std::pair<double, double>> shape(SegmentKind kind, int polarity, double width)
 {
-    // the source is inverted by the shaping stage, so a positive pulse at the DUT is a low pulse here
-    double base = polarity > 0 ? 1.0 : 0.0;
+    double base = polarity > 0 ? 0.0 : 1.0;
     double away = 1.0 - base;
     if (kind == SegmentKind::step)
         return {{0, base}, {source_ramp, away}};
@@ -70,12 +69,15 @@ const std::vector<double> waveform_levels = {0.01, 0.02, 0.03, 0.05, 0.075, 0.1,
                                              0.3,  0.35, 0.4,  0.45, 0.5,   0.55, 0.6,  0.65, 0.7,
                                              0.75, 0.8,  0.85, 0.9,  0.925, 0.95, 0.97, 0.98, 0.99};
 
-Layout lay_out(SegmentKind kind, int polarity, double width, double window, double vdd, const std::vector<double>& steps)
+Layout lay_out(SegmentKind kind, int polarity, double width, double window, double vdd, const std::vector<double>& steps,
+               int source_sense)
 {
     if (kind == SegmentKind::pulse && !(width > 0))
         throw Error("pulse width " + deck_number(width) + " ps is not positive");
     if (polarity != 1 && polarity != -1)
         throw Error("a segment's polarity must be +1 or -1");
+    if (source_sense != 1 && source_sense != -1)
+        throw Error("the stages before the DUT must invert the source (-1) or not (+1)");
     double last_step = steps.empty() ? 0 : *std::max_element(steps.begin(), steps.end());
     if (!(window >= tail_steps * last_step) || !std::isfinite(window))
         throw Error("a window of " + deck_number(window) + " ps after the source's last turn is shorter than " +
@@ -86,7 +88,8 @@ Layout lay_out(SegmentKind kind, int polarity, double width, double window, doub
     segment.kind = kind;
     segment.polarity = polarity;
     segment.width = kind == SegmentKind::step ? 0 : width;
-    std::vector<std::pair<double, double>> corners = shape(kind, polarity, width);
+    layout.source_sense = source_sense;
+    std::vector<std::pair<double, double>> corners = shape(kind, polarity * source_sense, width);
     bool placed = false;
     for (double offset : start_offsets) {
         double start = std::ceil(lead_in) + offset;
@@ -188,20 +191,25 @@ RunMeasure measure_run(const Layout& layout, const Thresholds& levels, const std
             return incomplete("the input has not crossed");
         if (out.empty())
             return incomplete("the output has not crossed");
-        if (!input_lower.first(in_first, from, to) || !input_upper.first(in_first, from, to))
-            return incomplete("the input has not reached both slew thresholds");
-        if (!output_lower.first(out_first, from, to) || !output_upper.first(out_first, from, to))
-            return incomplete("the output has not reached both slew thresholds");
-
+        // a strong driver kicks the DUT input towards its near threshold before the swing, so the near
+        // threshold takes its last crossing ahead of VDD/2 and the far one its first after it
+        auto slew_of = [&](const session::Trace& lower, const session::Trace& upper, int direction, double middle) {
+            const session::Trace& near = direction > 0 ? lower : upper;
+            const session::Trace& far = direction > 0 ? upper : lower;
+            const session::Crossing* start = near.last(direction, from, middle);
+            const session::Crossing* end = far.first(direction, middle, to);
+            return start && end ? (end->time - start->time) * levels.derate : -1.0;
+        };
         StepMeasure& step = measure.step;
+        step.input_slew = slew_of(input_lower, input_upper, in_first, in[0]->time);
+        if (step.input_slew < 0)
+            return incomplete("the input has not reached both slew thresholds");
+        step.output_slew = slew_of(output_lower, output_upper, out_first, out[0]->time);
+        if (step.output_slew < 0)
+            return incomplete("the output has not reached both slew thresholds");
         step.input_direction = in_first;
         step.lag = in[0]->time - segment.start;
         step.delay = out[0]->time - in[0]->time;
-        step.input_slew =
-            std::abs(input_upper.first(in_first, from, to)->time - input_lower.first(in_first, from, to)->time) * levels.derate;
-        step.output_slew =
-            std::abs(output_upper.first(out_first, from, to)->time - output_lower.first(out_first, from, to)->time) *
-            levels.derate;
 
         // levels before the threshold take their last crossing ahead of it, later levels their first
         // after it, so a kick the wrong way at the start or a slow tail still gives one time a level
@@ -351,8 +359,10 @@ void EdgeSearch::take(const std::vector<Probe>& probes)
     // a survivor narrower than a cancelled pulse is numerical noise at the edge; it is counted, and the
     // bracket keeps the widest cancelled pulse and the narrowest survivor above it
     for (const Probe& probe : probes) {
-        if (!probe.survived)
-            low_ = std::max(low_, probe.width);
+        if (!probe.survived && probe.width > low_) {
+            low_ = probe.width;
+            low_reached_ = probe.reached;
+        }
     }
     survivors_.clear();
     for (const Probe& probe : sorted) {
@@ -380,6 +390,9 @@ void EdgeSearch::take(const std::vector<Probe>& probes)
     }
     span_ = (high_ - low_) * slope;
     done_ = span_ < search_span_limit;
+    if (done_ && !low_reached_)
+        throw Error("the widest cancelled pulse, " + deck_number(low_) + " ps at the source, never crossed VDD/2 at the "
+                    "DUT input: the driver cancels pulses that the DUT would pass, so the edge is the driver's");
     if (!done_ && runs_ >= search_run_limit)
         throw Error("cancellation edge not within " + deck_number(search_span_limit) + " ps in T after " +
                     std::to_string(runs_) + " rounds (bracket " + deck_number(low_) + " to " + deck_number(high_) +
@@ -446,26 +459,121 @@ OffGridCondition last_cell_centre(const std::vector<double>& slews, const std::v
     return centre;
 }
 
-DelayPlan plan_delay_function(const Setup& setup, const std::string& cell, const DelayFunctionConfig& config)
+CellPin parse_cell_pin(const std::string& text)
+{
+    std::size_t slash = text.find('/');
+    if (slash == std::string::npos || slash == 0 || slash + 1 == text.size() || text.find('/', slash + 1) != std::string::npos)
+        throw Error("'" + text + "' is not CELL/PIN");
+    return {text.substr(0, slash), text.substr(slash + 1)};
+}
+
+Stage plan_stage(const Setup& setup, const CellPin& cell_pin)
+{
+    Stage stage;
+    stage.cell = plan_cell(setup, cell_pin.cell, {});
+    stage.pin = cell_pin.pin;
+    bool found = false;
+    for (const ArcPlan& arc : stage.cell.arcs) {
+        if (arc.arc.pin == cell_pin.pin && !found) {
+            stage.arc = arc.arc;
+            found = true;
+        }
+    }
+    if (!found)
+        throw Error(cell_pin.name() + " has no timing arc, so it can neither drive nor load a testbench");
+    if (stage.arc.sense == "positive_unate")
+        stage.sense = 1;
+    else if (stage.arc.sense == "negative_unate")
+        stage.sense = -1;
+    else
+        throw Error(cell_pin.name() + ": its first arc has no single sense");
+    return stage;
+}
+
+DelayPlan plan_delay_function(const Setup& setup, const std::string& cell, const DelayFunctionConfig& config,
+                              const std::vector<ArcContext>& contexts,
+                              const std::map<std::string, std::vector<PinLoad>>& pins)
 {
     DelayPlan plan;
     plan.cell = plan_cell(setup, cell, {});
-    kit::CellName name = kit::parse_cell_name(setup.kit, cell);
-    plan.shaper = "INVx2_" + cell.substr(cell.find('_') + 1);
-    kit::CellName shaper = kit::parse_cell_name(setup.kit, plan.shaper);
-    if (shaper.flavour != name.flavour)
-        throw Error(cell + ": its shaping stage " + plan.shaper + " is of another flavour");
-    plan.shaper_netlist = kit::write_netlist(kit::spice_netlist(setup.location, setup.kit, name.flavour), plan.shaper,
-                                             setup.build / "netlists");
-    plan.shaper_ports = subckt_ports(read_text(plan.shaper_netlist), plan.shaper);
+    std::string inverter = "INVx2_" + cell.substr(cell.find('_') + 1);
+    if (kit::parse_cell_name(setup.kit, inverter).flavour != kit::parse_cell_name(setup.kit, cell).flavour)
+        throw Error(cell + ": its pre-driver " + inverter + " is of another flavour");
+    plan.pre_driver = plan_stage(setup, {inverter, "A"});
+    if (plan.pre_driver.sense != -1)
+        throw Error(inverter + " does not invert");
+    if (contexts.size() != plan.cell.arcs.size())
+        throw Error(cell + ": " + std::to_string(contexts.size()) + " testbench contexts for " +
+                    std::to_string(plan.cell.arcs.size()) + " arcs");
+
     plan.slews = config.slews;
-    auto loads = config.loads.find(cell);
-    if (loads == config.loads.end())
-        throw Error(cell + " has no load grid for its delay functions");
-    plan.loads = loads->second;
-    plan.off_grid.assign(plan.cell.arcs.size(), {last_cell_centre(plan.slews, plan.loads)});
+    auto counts = config.load_receivers.find(cell);
+    if (counts == config.load_receivers.end())
+        throw Error(cell + " has no load grid for its delay functions (delayfn.load_receivers)");
+    plan.load_receivers = counts->second;
+    if (plan.load_receivers.empty() || plan.load_receivers.front() < 1 - 1e-9)
+        throw Error(cell + ": its lightest load is " + deck_number(plan.load_receivers.empty() ? 0 : plan.load_receivers.front()) +
+                    " receivers, below one receiver");
+    plan.whole_receivers = config.whole_receivers;
     plan.held_out_seed = config.held_out_seed;
+
+    for (const ArcContext& context : contexts) {
+        ArcBench bench;
+        bench.drivers.push_back(plan_stage(setup, context.driver));
+        if (context.driver.cell != inverter)
+            bench.drivers.push_back(plan_stage(setup, {inverter, "A"}));
+        bench.receiver = plan_stage(setup, context.receiver);
+        bool found = false;
+        auto loads = pins.find(context.receiver.cell);
+        if (loads != pins.end()) {
+            for (const PinLoad& load : loads->second) {
+                if (load.pin == context.receiver.pin) {
+                    bench.receiver_load = load;
+                    found = true;
+                }
+            }
+        }
+        if (!found)
+            throw Error(cell + ": no delay-equivalent load of its receiver " + context.receiver.name());
+        double receiver = (bench.receiver_load.rise + bench.receiver_load.fall) / 2;
+        for (double count : plan.load_receivers)
+            bench.loads.push_back(count * receiver);
+        plan.benches.push_back(bench);
+        plan.off_grid.push_back({last_cell_centre(plan.slews, bench.loads)});
+    }
     return plan;
+}
+
+std::vector<Rung> driver_rungs(const ArcBench& bench)
+{
+    // each rung doubles the pre-drivers, which keeps the drivers' own input fast as they are added
+    static const int pre_drivers[] = {1, 2, 4, 8};
+    static const int drivers[] = {1, 2, 3, 4};
+    std::vector<Rung> rungs;
+    for (std::size_t d = 0; d < bench.drivers.size(); ++d) {
+        for (std::size_t i = 0; i < 4; ++i)
+            rungs.push_back({d, pre_drivers[i], drivers[i]});
+    }
+    return rungs;
+}
+
+LoadMakeup load_makeup(const PinLoad& receiver, double load, int whole_receivers)
+{
+    if (!(receiver.rise > 0) || !(receiver.fall > 0))
+        throw Error("receiver pin " + receiver.pin + " has no positive delay-equivalent load");
+    if (whole_receivers < 1)
+        throw Error("a testbench needs one whole receiver at least");
+    double single = (receiver.rise + receiver.fall) / 2;
+    double count = load / single;
+    if (!std::isfinite(count) || count < 1 - 1e-9)
+        throw Error("a load of " + deck_number(load) + " fF lies below one receiver of pin " + receiver.pin + " (" +
+                    deck_number(single) + " fF)");
+    LoadMakeup makeup;
+    makeup.receivers = std::min(whole_receivers, static_cast<int>(std::floor(count + 1e-9)));
+    makeup.top_up = std::max(0.0, load - makeup.receivers * single);
+    makeup.rise = makeup.receivers * receiver.rise + makeup.top_up;
+    makeup.fall = makeup.receivers * receiver.fall + makeup.top_up;
+    return makeup;
 }
 
 OnlyCondition parse_only(const std::string& text, const std::vector<std::string>& cells)
@@ -526,21 +634,24 @@ ConditionChoice choose_condition(const DelayPlan& plan, const OnlyCondition& onl
                     ", and --only takes a pin with one arc");
     choice.arc = arcs.front();
 
+    // the load is written in receivers, as the configuration writes the grid
+    const std::vector<double>& counts = plan.load_receivers;
+    const std::vector<double>& loads = plan.benches.at(choice.arc).loads;
     auto same = [](double a, double b) { return std::abs(a - b) <= 1e-9 * std::max(1.0, std::abs(b)); };
     std::string known;
     for (std::size_t s = 0; s < plan.slews.size(); ++s) {
-        for (std::size_t l = 0; l < plan.loads.size(); ++l) {
-            known += " " + deck_number(plan.slews[s]) + "x" + deck_number(plan.loads[l]);
-            if (same(only.slew, plan.slews[s]) && same(only.load, plan.loads[l])) {
+        for (std::size_t l = 0; l < counts.size(); ++l) {
+            known += " " + deck_number(plan.slews[s]) + "x" + deck_number(counts[l]);
+            if (same(only.slew, plan.slews[s]) && same(only.load, counts[l])) {
                 choice.slew_index = s;
                 choice.load_index = l;
                 choice.slew = plan.slews[s];
-                choice.load = plan.loads[l];
+                choice.load = loads[l];
                 return choice;
             }
         }
     }
-    OffGridCondition centre = last_cell_centre(plan.slews, plan.loads);
+    OffGridCondition centre = last_cell_centre(plan.slews, counts);
     known += " " + deck_number(centre.slew) + "x" + deck_number(centre.load);
     if (same(only.slew, centre.slew) && same(only.load, centre.load)) {
         // the centre is the first off-grid condition of the arc, with the tag it has there
@@ -548,25 +659,65 @@ ConditionChoice choose_condition(const DelayPlan& plan, const OnlyCondition& onl
         choice.load_index = 0;
         choice.role = centre.role;
         choice.slew = centre.slew;
-        choice.load = centre.load;
+        choice.load = last_cell_centre(plan.slews, loads).load;
         return choice;
     }
     throw Error(only.cell + "/" + only.pin + " has no condition " + deck_number(only.slew) + "x" +
-                deck_number(only.load) + "; --only takes a grid condition or the centre of the last cell:" + known);
+                deck_number(only.load) + "; --only takes a grid condition or the centre of the last cell, with the "
+                "load in receivers:" + known);
 }
 
-session::Job pulse_job(const Setup& setup, const DelayPlan& plan, const ArcPlan& arc, const PulseBench& bench,
+namespace {
+
+std::string stage_line(const std::string& name, const Stage& stage, const std::string& input, const std::string& output)
+{
+    std::map<std::string, std::string> nodes = {{"VDD", "supply"}, {"VSS", "ground"}};
+    for (const auto& [pin, level] : stage.arc.side)
+        nodes[pin] = level ? "supply" : "ground";
+    nodes[stage.pin] = input;
+    nodes[stage.cell.kit_cell.output] = output;
+    return name + " " + port_nodes(stage.cell.ports, nodes, stage.cell.cell) + " " + stage.cell.cell + "\n";
+}
+
+}
+
+int source_sense(const DelayPlan& plan, const ArcBench& bench, const Rung& rung)
+{
+    return plan.pre_driver.sense * bench.drivers.at(rung.driver).sense;
+}
+
+session::Job pulse_job(const Setup& setup, const DelayPlan& plan, std::size_t arc_index, const PulseBench& bench,
                        const Layout& layout, double max_step, const std::string& label)
 {
     double vdd = setup.corner.vdd;
-    if (bench.shapers < 1)
-        throw Error(label + ": a testbench needs one shaping stage at least");
+    if (arc_index >= plan.cell.arcs.size() || arc_index >= plan.benches.size())
+        throw Error(label + ": " + plan.cell.cell + " has no arc " + std::to_string(arc_index));
+    const ArcPlan& arc = plan.cell.arcs[arc_index];
+    const ArcBench& context = plan.benches[arc_index];
+    if (bench.rung.driver >= context.drivers.size() || bench.rung.pre_drivers < 1 || bench.rung.drivers < 1)
+        throw Error(label + ": a testbench needs one pre-driver and one driver at least");
+    if (bench.receivers < 1)
+        throw Error(label + ": a testbench needs one receiver at least, and a load below it is refused");
+    if (!(bench.top_up >= 0) || !(bench.input_capacitance >= 0))
+        throw Error(label + ": a capacitor of the testbench is negative");
+    const Stage& driver = context.drivers[bench.rung.driver];
+    if (layout.source_sense != source_sense(plan, context, bench.rung))
+        throw Error(label + ": the run's source is laid out for stages of the other sense");
 
-    std::map<std::string, std::string> shaper_nodes = {{"A", "source"}, {"Y", "drive"}, {"VDD", "supply"}, {"VSS", "ground"}};
-    std::string shaper_ports = port_nodes(plan.shaper_ports, shaper_nodes, plan.shaper);
-    std::string shaping;
-    for (int i = 1; i <= bench.shapers; ++i)
-        shaping += "xshape" + std::to_string(i) + " " + shaper_ports + " " + plan.shaper + "\n";
+    std::string pre_driving;
+    for (int i = 1; i <= bench.rung.pre_drivers; ++i)
+        pre_driving += stage_line("xpre" + std::to_string(i), plan.pre_driver, "source", "pre");
+    std::string driving;
+    for (int i = 1; i <= bench.rung.drivers; ++i)
+        driving += stage_line("xdriver" + std::to_string(i), driver, "pre", "drive");
+
+    // every receiver drives one more input of its own cell, whose output is open, as in a circuit
+    std::string receiving;
+    for (int i = 1; i <= bench.receivers; ++i) {
+        std::string own = std::to_string(i);
+        receiving += stage_line("xreceiver" + own, context.receiver, "out", "receiver" + own);
+        receiving += stage_line("xload" + own, context.receiver, "receiver" + own, "load" + own);
+    }
 
     std::map<std::string, std::string> nodes;
     std::string sides;
@@ -580,31 +731,49 @@ session::Job pulse_job(const Setup& setup, const DelayPlan& plan, const ArcPlan&
     nodes["VSS"] = "ground";
     std::string ports = port_nodes(plan.cell.ports, nodes, plan.cell.cell);
 
-    std::set<std::string> netlists = {fs::absolute(plan.cell.netlist).string(), fs::absolute(plan.shaper_netlist).string()};
+    std::set<std::string> netlists;
+    for (const CellPlan* used : {&plan.cell, &plan.pre_driver.cell, &driver.cell, &context.receiver.cell})
+        netlists.insert(fs::absolute(used->netlist).string());
     std::string includes;
     for (const std::string& netlist : netlists)
         includes += ".include \"" + netlist + "\"\n";
 
     // the operating point starts from the rails that the segment starts at; from nothing it takes
-    // dynamic gmin stepping, about 240 Newton iterations, which is more than a short run's transient
+    // dynamic gmin stepping, about 250 Newton iterations, which is more than a short run's transient
     const Segment& segment = layout.segment;
     double input = segment.polarity > 0 ? 0.0 : vdd;
+    double pre = driver.sense > 0 ? input : vdd - input;
+    double source = vdd - pre;
     double output = first_output(-segment.polarity, arc.arc.sense) > 0 ? vdd : 0.0;
-    std::string nodeset = ".nodeset v(source)=" + deck_number(vdd - input) + " v(drive)=" + deck_number(input) +
-                          " v(out)=" + deck_number(output);
+    std::string nodeset = ".nodeset v(source)=" + deck_number(source) + " v(pre)=" + deck_number(pre) +
+                          " v(drive)=" + deck_number(input) + " v(out)=" + deck_number(output);
+
+    // without the receivers' outputs the operating point falls back on gmin stepping, about 250 iterations
+    auto through = [&](double level, const Stage& stage) { return stage.sense > 0 ? level : vdd - level; };
+    double received = through(output, context.receiver);
+    for (int i = 1; i <= bench.receivers; ++i) {
+        nodeset += " v(receiver" + std::to_string(i) + ")=" + deck_number(received) + " v(load" + std::to_string(i) +
+                   ")=" + deck_number(through(received, context.receiver));
+    }
 
     std::string deck = session::fill_deck(session::read_deck(setup.root / "decks" / "delay_function.sp"),
                                           {{"cell", plan.cell.cell},
                                            {"pin", arc.arc.pin},
-                                           {"shapers", std::to_string(bench.shapers)},
-                                           {"shaper", plan.shaper},
+                                           {"pre_drivers", std::to_string(bench.rung.pre_drivers)},
+                                           {"pre_driver", plan.pre_driver.name()},
+                                           {"drivers", std::to_string(bench.rung.drivers)},
+                                           {"driver", driver.name()},
+                                           {"receivers", std::to_string(bench.receivers)},
+                                           {"receiver", context.receiver.name()},
                                            {"models", kit::model_card(setup.location, setup.kit, setup.corner.process).string()},
                                            {"netlists", includes},
                                            {"temperature", deck_number(setup.corner.temperature)},
                                            {"vdd", deck_number(vdd)},
-                                           {"shaping", shaping},
+                                           {"pre_driving", pre_driving},
+                                           {"driving", driving},
                                            {"sides", sides},
                                            {"ports", ports},
+                                           {"receiving", receiving},
                                            {"nodeset", nodeset}});
 
     Thresholds levels = thresholds(plan.cell.kit_cell.header);
@@ -612,7 +781,7 @@ session::Job pulse_job(const Setup& setup, const DelayPlan& plan, const ArcPlan&
     job.label = label;
     job.deck = deck;
     job.alters = {{"cin", deck_number(bench.input_capacitance * 1e-15)},
-                  {"cload", deck_number(bench.load * 1e-15)},
+                  {"cload", deck_number(bench.top_up * 1e-15)},
                   {"@vsource[pwl]", layout.pwl}};
     job.step = max_step;
     job.stop = layout.stop;

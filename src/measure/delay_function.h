@@ -26,6 +26,7 @@ struct Segment {
 
 struct Layout {
     Segment segment;
+    int source_sense = 1;
     std::string pwl;
     double stop = 0;
     std::vector<double> marks;
@@ -35,8 +36,10 @@ constexpr double source_ramp = 1.0;
 constexpr double lead_in = 1.0;
 constexpr int tail_steps = 20;
 
-// one pulse or step from the operating point, ending a window after the source's last turn
-Layout lay_out(SegmentKind kind, int polarity, double width, double window, double vdd, const std::vector<double>& steps);
+// one pulse or step from the operating point, ending a window after the source's last turn; the source moves
+// the other way where the stages between it and the DUT invert (source_sense -1)
+Layout lay_out(SegmentKind kind, int polarity, double width, double window, double vdd, const std::vector<double>& steps,
+               int source_sense);
 
 struct Thresholds {
     double vdd = 0;
@@ -106,6 +109,8 @@ Selection select(const std::vector<double>& settled, const std::vector<double>& 
 
 struct Probe {
     double width = 0;
+    // the pulse crossed VDD/2 at the DUT input; a driver that cancels it hides the DUT's own edge
+    bool reached = true;
     bool survived = false;
     double time = 0;
     double output_width = 0;
@@ -141,6 +146,7 @@ private:
     int runs_ = 0;
     bool done_ = false;
     Probe edge_;
+    bool low_reached_ = true;
     std::vector<Probe> survivors_;
     int noise_ = 0;
 };
@@ -187,8 +193,15 @@ struct ConditionPoints {
     std::string role = "grid";
     double slew = 0;
     double load = 0;
-    int shapers = 0;
+    // the receivers' delay-equivalent sums plus the top-up capacitor, for each output edge
+    double load_rise = 0;
+    double load_fall = 0;
+    std::string driver;
+    int pre_drivers = 0;
+    int drivers = 0;
     double input_capacitance = 0;
+    int receivers = 0;
+    double top_up = 0;
     double input_rise_slew = 0;
     double input_fall_slew = 0;
     DirectionPoints rise;
@@ -203,12 +216,29 @@ struct ConditionPoints {
 
 struct ArcPoints {
     kit::Arc arc;
+    std::string receiver;
     std::vector<double> slews;
     std::vector<double> loads;
     std::vector<ConditionPoints> conditions;
     std::vector<ConditionPoints> off_grid;
 
     const ConditionPoints& at(std::size_t slew, std::size_t load) const;
+};
+
+struct CellPin {
+    std::string cell;
+    std::string pin;
+
+    std::string name() const { return cell + "/" + pin; }
+};
+
+// CELL/PIN, as a points file writes it
+CellPin parse_cell_pin(const std::string& text);
+
+// the cell and pin that drive an arc's input in the cases, and the pin that its output drives there
+struct ArcContext {
+    CellPin driver;
+    CellPin receiver;
 };
 
 struct PinLoad {
@@ -229,7 +259,8 @@ struct CellPoints {
     double vdd = 0;
     double temperature = 0;
     double max_step = 0;
-    std::string shaper;
+    std::string pre_driver;
+    int whole_receivers = 0;
     unsigned held_out_seed = 0;
     std::vector<PinLoad> pins;
     std::vector<ArcPoints> arcs;
@@ -244,26 +275,73 @@ struct OffGridCondition {
 // the centre of the grid's last cell
 OffGridCondition last_cell_centre(const std::vector<double>& slews, const std::vector<double>& loads);
 
+// a cell placed around the DUT, switched through one pin with its other inputs at that pin's first arc
+struct Stage {
+    CellPlan cell;
+    std::string pin;
+    kit::Arc arc;
+    int sense = -1;
+
+    std::string name() const { return cell.cell + "/" + pin; }
+};
+
+Stage plan_stage(const Setup& setup, const CellPin& cell_pin);
+
+// the cells that drive and load one arc in its testbench
+struct ArcBench {
+    // the cases' driving cell first, then INVx2 of the flavour where that differs
+    std::vector<Stage> drivers;
+    Stage receiver;
+    PinLoad receiver_load;
+    std::vector<double> loads;
+};
+
 struct DelayPlan {
     CellPlan cell;
-    std::string shaper;
-    std::filesystem::path shaper_netlist;
-    std::vector<std::string> shaper_ports;
+    Stage pre_driver;
+    std::vector<ArcBench> benches;
     std::vector<double> slews;
-    std::vector<double> loads;
+    std::vector<double> load_receivers;
+    int whole_receivers = 1;
     std::vector<std::vector<OffGridCondition>> off_grid;
     unsigned held_out_seed = 0;
 };
 
-DelayPlan plan_delay_function(const Setup& setup, const std::string& cell, const DelayFunctionConfig& config);
+// the driver and receiver of each arc of the cell, with the pin loads that name its load axis
+DelayPlan plan_delay_function(const Setup& setup, const std::string& cell, const DelayFunctionConfig& config,
+                              const std::vector<ArcContext>& contexts,
+                              const std::map<std::string, std::vector<PinLoad>>& pins);
 
-struct PulseBench {
-    int shapers = 1;
-    double input_capacitance = 0;
-    double load = 0;
+// pre-driver and driver counts, each rung of a driver faster than the one before
+struct Rung {
+    std::size_t driver = 0;
+    int pre_drivers = 1;
+    int drivers = 1;
 };
 
-session::Job pulse_job(const Setup& setup, const DelayPlan& plan, const ArcPlan& arc, const PulseBench& bench,
+std::vector<Rung> driver_rungs(const ArcBench& bench);
+
+struct PulseBench {
+    Rung rung;
+    double input_capacitance = 0;
+    int receivers = 1;
+    double top_up = 0;
+};
+
+// whole receivers up to the limit, and a capacitor for the rest of the load
+struct LoadMakeup {
+    int receivers = 0;
+    double top_up = 0;
+    double rise = 0;
+    double fall = 0;
+};
+
+LoadMakeup load_makeup(const PinLoad& receiver, double load, int whole_receivers);
+
+// the sense from the source to the DUT input: the pre-driver's times the driver's
+int source_sense(const DelayPlan& plan, const ArcBench& bench, const Rung& rung);
+
+session::Job pulse_job(const Setup& setup, const DelayPlan& plan, std::size_t arc, const PulseBench& bench,
                        const Layout& layout, double max_step, const std::string& label);
 
 // a cell's points without its pin loads and arcs

@@ -13,11 +13,10 @@ namespace cuvol::measure {
 namespace {
 
 constexpr double slew_tolerance = 0.01;
-constexpr int most_shapers = 8;
 constexpr int calibration_limit = 12;
 constexpr double unsettled_share = 0.005;
 
-// slope of the input slew against the added capacitor for one shaping INVx2, a first guess only
+// slope of the input slew against the added capacitor for one driving INVx2, a first guess only
 constexpr double slew_per_femtofarad = 3.5;
 
 std::string number(double value)
@@ -98,12 +97,19 @@ class ConditionRun {
 public:
     ConditionRun(const Setup& setup, const DelayPlan& plan, std::size_t arc, const std::string& role, double slew,
                  double load, unsigned tag)
-        : setup_(setup), plan_(plan), arc_(arc), tag_(tag)
+        : setup_(setup), plan_(plan), arc_(arc), tag_(tag), rungs_(driver_rungs(plan.benches.at(arc)))
     {
         points_.role = role;
         points_.slew = slew;
         points_.load = load;
-        bench_.load = load;
+        LoadMakeup makeup = load_makeup(plan.benches[arc].receiver_load, load, plan.whole_receivers);
+        bench_.receivers = makeup.receivers;
+        bench_.top_up = makeup.top_up;
+        bench_.rung = rungs_.front();
+        points_.receivers = makeup.receivers;
+        points_.top_up = makeup.top_up;
+        points_.load_rise = makeup.rise;
+        points_.load_fall = makeup.fall;
         levels_ = thresholds(plan.cell.kit_cell.header);
         sides_[0].polarity = 1;
         sides_[1].polarity = -1;
@@ -130,11 +136,12 @@ public:
             Wanted& run = wanted_[i];
             if (run.done)
                 continue;
-            run.layout = lay_out(run.kind, run.polarity, run.width, run.window, setup_.corner.vdd, {max_step, max_step / 10});
+            run.layout = lay_out(run.kind, run.polarity, run.width, run.window, setup_.corner.vdd, {max_step, max_step / 10},
+                                 source_sense(plan_, plan_.benches[arc_], bench_.rung));
             std::string what = run.kind == SegmentKind::step
                                    ? std::string(run.polarity > 0 ? "rising" : "falling") + " step"
                                    : std::string(run.polarity > 0 ? "positive" : "negative") + " pulse " + number(run.width) + " ps";
-            jobs.push_back(pulse_job(setup_, plan_, arc(), bench_, run.layout, max_step,
+            jobs.push_back(pulse_job(setup_, plan_, arc_, bench_, run.layout, max_step,
                                      name() + " " + what + (run.doubled ? " (window doubled)" : "")));
 
             // a repeat runs its whole doubled window, so that a stop rule met too soon cannot end it again
@@ -304,8 +311,9 @@ private:
     void calibrate()
     {
         ++points_.calibration_runs;
-        if (points_.calibration_runs > calibration_limit)
-            throw Error("input slew not calibrated within " + std::to_string(calibration_limit) + " rounds");
+        int limit = calibration_limit + static_cast<int>(rungs_.size());
+        if (points_.calibration_runs > limit)
+            throw Error("input slew not calibrated within " + std::to_string(limit) + " rounds");
         double rise = 0;
         double fall = 0;
         double rise_reach = 0;
@@ -325,18 +333,23 @@ private:
         double target = points_.slew;
         double tail = tail_steps * setup_.max_step;
 
+        // the fewest pre-drivers and drivers that are fast enough, then a capacitor for the rest
         if (bench_.input_capacitance == 0 && slew > target * (1 + slew_tolerance)) {
-            if (bench_.shapers >= most_shapers)
-                throw Error(std::to_string(most_shapers) + " shaping stages give " + number(slew) +
+            if (rung_ + 1 >= rungs_.size())
+                throw Error("the fastest driver, " + std::to_string(bench_.rung.pre_drivers) + " " +
+                            plan_.pre_driver.name() + " into " + std::to_string(bench_.rung.drivers) + " " +
+                            plan_.benches[arc_].drivers[bench_.rung.driver].name() + ", gives " + number(slew) +
                             " ps, slower than the condition");
-            ++bench_.shapers;
+            bench_.rung = rungs_[++rung_];
             samples_.clear();
             want_steps(2 * rise_reach + tail, 2 * fall_reach + tail);
             return;
         }
         samples_.push_back({bench_.input_capacitance, slew});
         if (std::abs(slew - target) <= slew_tolerance * target) {
-            points_.shapers = bench_.shapers;
+            points_.driver = plan_.benches[arc_].drivers[bench_.rung.driver].name();
+            points_.pre_drivers = bench_.rung.pre_drivers;
+            points_.drivers = bench_.rung.drivers;
             points_.input_capacitance = bench_.input_capacitance;
             points_.input_rise_slew = rise;
             points_.input_fall_slew = fall;
@@ -345,7 +358,7 @@ private:
             return;
         }
 
-        double slope = slew_per_femtofarad / bench_.shapers;
+        double slope = slew_per_femtofarad / bench_.rung.drivers;
         if (samples_.size() >= 2) {
             const auto& a = samples_[samples_.size() - 2];
             const auto& b = samples_.back();
@@ -398,6 +411,7 @@ private:
         for (const PulseMeasure& pulse : pulses) {
             Probe probe;
             probe.width = pulse.width;
+            probe.reached = pulse.input_crossed;
             probe.survived = pulse.survived;
             probe.time = pulse.time;
             probe.output_width = pulse.output_width;
@@ -537,6 +551,8 @@ private:
     unsigned tag_;
     Phase phase_ = Phase::calibrate;
     Thresholds levels_;
+    std::vector<Rung> rungs_;
+    std::size_t rung_ = 0;
     PulseBench bench_;
     ConditionPoints points_;
     std::vector<std::pair<double, double>> samples_;
@@ -594,7 +610,8 @@ CellPoints cell_points(const Setup& setup, const DelayPlan& plan)
     cell.vdd = setup.corner.vdd;
     cell.temperature = setup.corner.temperature;
     cell.max_step = setup.max_step;
-    cell.shaper = plan.shaper;
+    cell.pre_driver = plan.pre_driver.name();
+    cell.whole_receivers = plan.whole_receivers;
     cell.held_out_seed = plan.held_out_seed;
     return cell;
 }
@@ -621,22 +638,24 @@ std::vector<CellPoints> extract_cells(const Setup& setup, const std::vector<Dela
         cell.pins = found->second;
 
         for (std::size_t a = 0; a < plan.cell.arcs.size(); ++a) {
+            const std::vector<double>& loads = plan.benches.at(a).loads;
             ArcPoints arc;
             arc.arc = plan.cell.arcs[a].arc;
+            arc.receiver = plan.benches[a].receiver.name();
             arc.slews = plan.slews;
-            arc.loads = plan.loads;
+            arc.loads = loads;
             cell.arcs.push_back(arc);
 
             // the heaviest and the lightest condition go first
-            std::vector<std::pair<std::size_t, std::size_t>> order = {{plan.slews.size() - 1, plan.loads.size() - 1}, {0, 0}};
+            std::vector<std::pair<std::size_t, std::size_t>> order = {{plan.slews.size() - 1, loads.size() - 1}, {0, 0}};
             for (std::size_t s = 0; s < plan.slews.size(); ++s) {
-                for (std::size_t l = 0; l < plan.loads.size(); ++l) {
+                for (std::size_t l = 0; l < loads.size(); ++l) {
                     if (std::find(order.begin(), order.end(), std::make_pair(s, l)) == order.end())
                         order.push_back({s, l});
                 }
             }
             for (const auto& [s, l] : order) {
-                runs.push_back(std::make_unique<ConditionRun>(setup, plan, a, "grid", plan.slews[s], plan.loads[l],
+                runs.push_back(std::make_unique<ConditionRun>(setup, plan, a, "grid", plan.slews[s], loads[l],
                                                               condition_tag(c, a, s, l)));
                 owners.push_back({c, a, true});
             }

@@ -115,8 +115,9 @@ int Engine::on_char(const std::string& text)
     transcript_ += '\n';
     std::string line = lower(text);
 
-    // the halt that ends a run at its stop rule is reported as a pause
-    if (stopped_early_ && line.find("pause requested") != std::string::npos)
+    // a run that met its stop rule already holds every sample it keeps, and the halt that ends it is reported as a
+    // pause, or as a convergence failure where it lands inside a Newton iteration
+    if (stopped_early_)
         return 0;
     static const char* patterns[] = {"error", "timestep too small", "singular matrix", "doanalyses"};
     for (const char* pattern : patterns) {

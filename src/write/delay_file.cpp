@@ -70,6 +70,18 @@ ArcModel arc_from_json(const Reader& read, const json& item, const std::string& 
     arc.index_2 = read.axis(item, "index_2", where);
     std::size_t rows = arc.index_1.size();
     std::size_t columns = arc.index_2.size();
+
+    // each output edge has its own load axis, and index_2 is their mean
+    arc.load_rise = read.numbers(read.at(item, "load_rise", where), where + ".load_rise", columns, "loads (index_2)");
+    arc.load_fall = read.numbers(read.at(item, "load_fall", where), where + ".load_fall", columns, "loads (index_2)");
+    if (!increasing(arc.load_rise) || !increasing(arc.load_fall) || !(arc.load_rise.front() > 0) ||
+        !(arc.load_fall.front() > 0))
+        read.fail(where + ".load_rise and load_fall are not positive and strictly increasing");
+    for (std::size_t l = 0; l < columns; ++l) {
+        if (std::abs((arc.load_rise[l] + arc.load_fall[l]) / 2 - arc.index_2[l]) > 1e-6)
+            read.fail(where + ".load_rise and load_fall at index_2 " + format("%g", arc.index_2[l]) +
+                      " do not average to it");
+    }
     for (auto [key, table] : {std::pair{"settled_rise", &arc.settled_rise}, {"settled_fall", &arc.settled_fall},
                               {"slew_rise", &arc.slew_rise}, {"slew_fall", &arc.slew_fall},
                               {"delay_pure", &arc.delay_pure}, {"tau_rise", &arc.tau_rise},
@@ -183,6 +195,8 @@ nlohmann::json delay_file_json(const DelayFile& file)
                                 {"family", arc.family},
                                 {"index_1", arc.index_1},
                                 {"index_2", arc.index_2},
+                                {"load_rise", arc.load_rise},
+                                {"load_fall", arc.load_fall},
                                 {"settled_rise", arc.settled_rise},
                                 {"settled_fall", arc.settled_fall},
                                 {"slew_rise", arc.slew_rise},
@@ -263,10 +277,11 @@ double outside_share(double value, const std::vector<double>& axis)
     return std::max({0.0, (axis.front() - value) / span, (value - axis.back()) / span});
 }
 
-Lookup::Lookup(const std::vector<double>& index_1, const std::vector<double>& index_2, double slew, double load)
+Lookup::Lookup(const std::vector<double>& index_1, const std::vector<double>& index_2, double slew, double load,
+               const char* load_axis)
 {
     place(index_1, slew, "index_1", row_, along_1_);
-    place(index_2, load, "index_2", column_, along_2_);
+    place(index_2, load, load_axis, column_, along_2_);
 }
 
 double Lookup::operator()(const Values& table) const
@@ -297,24 +312,27 @@ std::vector<double> Lookup::operator()(const std::vector<std::vector<std::vector
     return times;
 }
 
-ArcAt arc_at(const ArcModel& arc, double slew, double load)
+ArcAt arc_at(const ArcModel& arc, double slew, double rise_load, double fall_load)
 {
-    Lookup look(arc.index_1, arc.index_2, slew, load);
+    // each edge's tables on its own load axis, and the tables that both edges share on their mean
+    Lookup rise(arc.index_1, arc.load_rise, slew, rise_load, "load_rise");
+    Lookup fall(arc.index_1, arc.load_fall, slew, fall_load, "load_fall");
+    Lookup both(arc.index_1, arc.index_2, slew, (rise_load + fall_load) / 2);
     ArcAt at;
-    at.settled_rise = look(arc.settled_rise);
-    at.settled_fall = look(arc.settled_fall);
-    at.slew_rise = look(arc.slew_rise);
-    at.slew_fall = look(arc.slew_fall);
-    at.delay_pure = look(arc.delay_pure);
-    at.exp = {look(arc.tau_rise), look(arc.tau_fall), look(arc.exp_delay_pure)};
-    at.waveform_rise = {arc.waveform_levels, look(arc.waveform_rise)};
-    at.waveform_fall = {arc.waveform_levels, look(arc.waveform_fall)};
-    at.waveform_delay_pure = look(arc.waveform_delay_pure);
-    at.fitted_rise = {arc.fitted_levels, look(arc.fitted_rise)};
-    at.fitted_fall = {arc.fitted_levels, look(arc.fitted_fall)};
-    at.fitted_delay_pure = look(arc.fitted_delay_pure);
-    at.edge_rise = look(arc.edge_rise);
-    at.edge_fall = look(arc.edge_fall);
+    at.settled_rise = rise(arc.settled_rise);
+    at.settled_fall = fall(arc.settled_fall);
+    at.slew_rise = rise(arc.slew_rise);
+    at.slew_fall = fall(arc.slew_fall);
+    at.delay_pure = both(arc.delay_pure);
+    at.exp = {rise(arc.tau_rise), fall(arc.tau_fall), both(arc.exp_delay_pure)};
+    at.waveform_rise = {arc.waveform_levels, rise(arc.waveform_rise)};
+    at.waveform_fall = {arc.waveform_levels, fall(arc.waveform_fall)};
+    at.waveform_delay_pure = both(arc.waveform_delay_pure);
+    at.fitted_rise = {arc.fitted_levels, rise(arc.fitted_rise)};
+    at.fitted_fall = {arc.fitted_levels, fall(arc.fitted_fall)};
+    at.fitted_delay_pure = both(arc.fitted_delay_pure);
+    at.edge_rise = rise(arc.edge_rise);
+    at.edge_fall = fall(arc.edge_fall);
     return at;
 }
 

@@ -11,7 +11,7 @@
 
 namespace cuvol::write {
 
-constexpr const char* delay_file_format = "cuvol-delayfn 1";
+constexpr const char* delay_file_format = "cuvol-delayfn 2";
 
 // the channel families that an arc can be written with, in order of preference
 extern const std::vector<std::string> families;
@@ -30,6 +30,9 @@ struct ArcModel {
     std::string family;
     std::vector<double> index_1;
     std::vector<double> index_2;
+    // the delay-equivalent load of each index_2 column for a rising and a falling output
+    std::vector<double> load_rise;
+    std::vector<double> load_fall;
     Values settled_rise;
     Values settled_fall;
     Values slew_rise;
@@ -83,7 +86,8 @@ double outside_share(double value, const std::vector<double>& axis);
 // bilinear weights of a condition on an arc's grid
 class Lookup {
 public:
-    Lookup(const std::vector<double>& index_1, const std::vector<double>& index_2, double slew, double load);
+    Lookup(const std::vector<double>& index_1, const std::vector<double>& index_2, double slew, double load,
+           const char* load_axis = "index_2");
 
     double operator()(const Values& table) const;
     std::vector<double> operator()(const std::vector<std::vector<std::vector<double>>>& tables) const;
@@ -113,6 +117,7 @@ struct ArcAt {
     double edge_fall = 0;
 };
 
-ArcAt arc_at(const ArcModel& arc, double slew, double load);
+// the rising edge is read on load_rise, the falling edge on load_fall, and what both edges share on their mean
+ArcAt arc_at(const ArcModel& arc, double slew, double rise_load, double fall_load);
 
 }

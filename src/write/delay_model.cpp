@@ -110,7 +110,7 @@ FamilyVerdict judge_family(const ArcModel& model, const std::string& family, con
 {
     FamilyVerdict verdict;
     try {
-        std::unique_ptr<fit::Channel> channel = family_channel(arc_at(model, direct.slew, direct.load), family);
+        std::unique_ptr<fit::Channel> channel = family_channel(arc_at(model, direct.slew, direct.load_rise, direct.load_fall), family);
         verdict.figures = fit::judge_channel(*channel, direct_of(direct.rise), direct_of(direct.fall));
         verdict.judged = true;
         verdict.pass = fit::passes(verdict.figures);
@@ -163,6 +163,19 @@ DelayModels model_cell(const measure::CellPoints& points, const measure::Corner&
         model.index_2 = arc.loads;
         std::size_t rows = arc.slews.size();
         std::size_t columns = arc.loads.size();
+
+        // every slew of a load column is built with the same receivers and capacitor
+        for (std::size_t l = 0; l < columns; ++l) {
+            const measure::ConditionPoints& first = arc.at(0, l);
+            for (std::size_t s = 1; s < rows; ++s) {
+                const measure::ConditionPoints& other = arc.at(s, l);
+                if (std::abs(other.load_rise - first.load_rise) > 1e-9 || std::abs(other.load_fall - first.load_fall) > 1e-9)
+                    throw Error(points.cell + "/" + verdict.name + ": the load column " + format("%g", arc.loads[l]) +
+                                " fF has other rise and fall loads at " + format("%g", arc.slews[s]) + " ps");
+            }
+            model.load_rise.push_back(first.load_rise);
+            model.load_fall.push_back(first.load_fall);
+        }
         for (Values* table : {&model.settled_rise, &model.settled_fall, &model.slew_rise, &model.slew_fall,
                              &model.delay_pure, &model.tau_rise, &model.tau_fall, &model.exp_delay_pure,
                              &model.waveform_delay_pure, &model.fitted_delay_pure, &model.edge_rise, &model.edge_fall})
@@ -332,7 +345,7 @@ std::string delay_model_report(const std::string& config, const std::vector<meas
         for (const std::vector<ConditionVerdict>* list : {&arc.grid, &arc.off_grid}) {
             for (const ConditionVerdict& condition : *list) {
                 const measure::ConditionPoints& p = *condition.points;
-                double pure = arc_at(arc.model, p.slew, p.load).fitted_delay_pure;
+                double pure = arc_at(arc.model, p.slew, p.load_rise, p.load_fall).fitted_delay_pure;
                 out << "| " << cell << " | " << arc.name << " | " << label(p) << " | " << held_out(condition.exp) << " | "
                     << held_out(condition.waveform) << " | " << held_out(condition.fitted) << " | "
                     << format("%.3f", pure) << " | " << format("%.3f", p.rise.edge_time) << " | "
@@ -385,12 +398,12 @@ std::string delay_model_report(const std::string& config, const std::vector<meas
             return;
         for (const ConditionVerdict& condition : arc.off_grid) {
             const measure::ConditionPoints& p = *condition.points;
-            Lookup lookup(arc.model.index_1, arc.model.index_2, p.slew, p.load);
+            ArcAt at = arc_at(arc.model, p.slew, p.load_rise, p.load_fall);
             out << "| " << cell << " | " << arc.name << " | " << label(p) << " | "
-                << format("%+.3f", lookup(arc.model.settled_rise) - p.rise.settled_delay) << " | "
-                << format("%+.3f", lookup(arc.model.settled_fall) - p.fall.settled_delay) << " | "
-                << format("%+.3f", lookup(arc.model.slew_rise) - p.rise.output_slew) << " | "
-                << format("%+.3f", lookup(arc.model.slew_fall) - p.fall.output_slew) << " |\n";
+                << format("%+.3f", at.settled_rise - p.rise.settled_delay) << " | "
+                << format("%+.3f", at.settled_fall - p.fall.settled_delay) << " | "
+                << format("%+.3f", at.slew_rise - p.rise.output_slew) << " | "
+                << format("%+.3f", at.slew_fall - p.fall.output_slew) << " |\n";
         }
     });
 

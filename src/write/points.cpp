@@ -53,8 +53,14 @@ json condition_json(const measure::ConditionPoints& condition)
     return {{"role", condition.role},
             {"slew", condition.slew},
             {"load", condition.load},
-            {"shapers", condition.shapers},
+            {"load_rise", condition.load_rise},
+            {"load_fall", condition.load_fall},
+            {"driver", condition.driver},
+            {"pre_drivers", condition.pre_drivers},
+            {"drivers", condition.drivers},
             {"input_capacitance", condition.input_capacitance},
+            {"receivers", condition.receivers},
+            {"top_up", condition.top_up},
             {"input_rise_slew", condition.input_rise_slew},
             {"input_fall_slew", condition.input_fall_slew},
             {"calibration_runs", condition.calibration_runs},
@@ -158,8 +164,22 @@ public:
         condition.slew = real(entry, "slew", place);
         condition.load = real(entry, "load", place);
         std::string where = place + " condition " + format("%g", condition.slew) + "/" + format("%g", condition.load);
-        condition.shapers = integer(entry, "shapers", where);
+        condition.load_rise = real(entry, "load_rise", where);
+        condition.load_fall = real(entry, "load_fall", where);
+        condition.driver = text(entry, "driver", where);
+        condition.pre_drivers = integer(entry, "pre_drivers", where);
+        condition.drivers = integer(entry, "drivers", where);
         condition.input_capacitance = real(entry, "input_capacitance", where);
+        condition.receivers = integer(entry, "receivers", where);
+        condition.top_up = real(entry, "top_up", where);
+        if (condition.pre_drivers < 1 || condition.drivers < 1 || condition.receivers < 1)
+            fail(where + " has no pre-driver, driver or receiver");
+        if (!(condition.input_capacitance >= 0) || !(condition.top_up >= 0))
+            fail(where + " has a negative capacitor");
+        if (!(condition.load_rise > 0) || !(condition.load_fall > 0) ||
+            std::abs((condition.load_rise + condition.load_fall) / 2 - condition.load) > 1e-6)
+            fail(where + ": its rise and fall loads " + format("%g", condition.load_rise) + " and " +
+                 format("%g", condition.load_fall) + " fF do not average to its load");
         condition.input_rise_slew = real(entry, "input_rise_slew", where);
         condition.input_fall_slew = real(entry, "input_fall_slew", where);
         condition.calibration_runs = integer(entry, "calibration_runs", where);
@@ -243,7 +263,8 @@ nlohmann::json points_json(const measure::CellPoints& cell)
     data["threshold"] = 0.5;
     data["units"] = {{"time", "1ps"}, {"capacitance", "1ff"}};
     data["max_step"] = cell.max_step;
-    data["shaper"] = cell.shaper;
+    data["pre_driver"] = cell.pre_driver;
+    data["whole_receivers"] = cell.whole_receivers;
     data["held_out_seed"] = cell.held_out_seed;
 
     data["pins"] = pins_json(cell.pins);
@@ -254,6 +275,7 @@ nlohmann::json points_json(const measure::CellPoints& cell)
         item["pin"] = arc.arc.pin;
         item["when"] = arc.arc.when;
         item["timing_sense"] = arc.arc.sense;
+        item["receiver"] = arc.receiver;
         item["side"] = json::object();
         for (const auto& [pin, level] : arc.arc.side)
             item["side"][pin] = level ? 1 : 0;
@@ -286,7 +308,10 @@ measure::CellPoints points_from_json(const nlohmann::json& data, const std::stri
     if (read.real(data, "threshold", "file") != 0.5)
         read.fail("threshold is not 0.5");
     cell.max_step = read.real(data, "max_step", "file");
-    cell.shaper = read.text(data, "shaper", "file");
+    cell.pre_driver = read.text(data, "pre_driver", "file");
+    cell.whole_receivers = read.integer(data, "whole_receivers", "file");
+    if (cell.whole_receivers < 1)
+        read.fail("whole_receivers is below one");
     int seed = read.integer(data, "held_out_seed", "file");
     if (seed < 0)
         read.fail("held_out_seed is negative");
@@ -300,6 +325,7 @@ measure::CellPoints points_from_json(const nlohmann::json& data, const std::stri
         std::string place = "arcs." + arc.arc.pin;
         arc.arc.when = read.text(item, "when", place);
         arc.arc.sense = read.text(item, "timing_sense", place);
+        arc.receiver = read.text(item, "receiver", place);
         for (const auto& [pin, level] : read.at(item, "side", place).items()) {
             if (!level.is_number_integer() || (level.get<int>() != 0 && level.get<int>() != 1))
                 read.fail(place + ".side." + pin + " is not 0 or 1");
@@ -382,7 +408,10 @@ std::string points_report(const std::string& config, const measure::Corner& corn
     out << "Written by `cuvol delayfn --config " << config << "` at corner " << corner.name << " ("
         << format("%g", corner.vdd) << " V, " << format("%g", corner.temperature) << " C) with " << workers
         << " workers in " << format("%.1f", wall_seconds) << " s. Times are in ps and loads in fF. "
-        << "Each condition's input slew is the mean of its measured rising and falling input slews.\n\n";
+        << "Each condition's input slew is the mean of its measured rising and falling input slews. A load is the "
+           "delay-equivalent sum of its receivers plus the top-up capacitor, given for each output edge beside its "
+           "mean. Each testbench builds at most " << (cells.empty() ? 0 : cells.front().whole_receivers)
+        << " receivers of a load.\n\n";
 
     out << "## Delay-equivalent pin loads\n\n";
     out << "| cell | pin | rise (fF) | fall (fF) | full-swing rise (fF) | full-swing fall (fF) | runs |\n";
@@ -396,19 +425,21 @@ std::string points_report(const std::string& config, const measure::Corner& corn
     }
 
     auto row = [&](const measure::CellPoints& cell, const measure::ArcPoints& arc, const measure::ConditionPoints& c) {
-        out << "| " << cell.cell << " | " << arc.arc.pin << " | " << format("%g", c.slew) << " | " << format("%g", c.load)
-            << " | " << format("%.2f", c.input_rise_slew) << " / " << format("%.2f", c.input_fall_slew) << " | "
-            << c.shapers << ", " << format("%.3f", c.input_capacitance) << " | ";
+        out << "| " << cell.cell << " | " << arc.arc.pin << " | " << format("%g", c.slew) << " | " << format("%.3f", c.load)
+            << " | " << format("%.3f", c.load_rise) << " / " << format("%.3f", c.load_fall) << " | "
+            << format("%.2f", c.input_rise_slew) << " / " << format("%.2f", c.input_fall_slew) << " | " << c.pre_drivers
+            << " into " << c.drivers << " " << c.driver << ", " << format("%.3f", c.input_capacitance) << " | "
+            << c.receivers << ", " << format("%.3f", c.top_up) << " | ";
         for (const measure::DirectionPoints* d : {&c.rise, &c.fall}) {
             out << format("%.3f", d->settled_delay) << " | " << format("%.3f", d->minimum_delay) << " | "
                 << format("%.3f", d->edge_time) << " | " << d->training.size() << "/" << d->held_out.size() << " | ";
         }
         out << c.runs << " | " << c.doubled << " | " << c.time_points << " | " << format("%.1f", c.seconds) << " |\n";
     };
-    std::string header = "| cell | pin | slew | load | input rise / fall slew | shapers, added C (fF) | "
-                         "δ∞↑ | δmin↑ | T_edge↑ | points↑ | δ∞↓ | δmin↓ | T_edge↓ | points↓ | runs | doubled | "
-                         "time points | core-s |\n"
-                         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    std::string header = "| cell | pin | slew | load | load ↑ / ↓ | input rise / fall slew | pre-drivers into drivers, "
+                         "input C (fF) | receivers, top-up C (fF) | δ∞↑ | δmin↑ | T_edge↑ | points↑ | δ∞↓ | δmin↓ | "
+                         "T_edge↓ | points↓ | runs | doubled | time points | core-s |\n"
+                         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
 
     int runs = 0;
     int doubled = 0;

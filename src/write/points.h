@@ -12,13 +12,13 @@
 
 namespace cuvol::write {
 
-constexpr const char* points_format = "cuvol-delayfn-points 2";
+constexpr const char* points_format = "cuvol-delayfn-points 3";
 
 nlohmann::json points_json(const measure::CellPoints& cell);
 measure::CellPoints points_from_json(const nlohmann::json& data, const std::string& source);
 measure::CellPoints read_points(const std::filesystem::path& path);
 
-constexpr const char* condition_format = "cuvol-delayfn-condition 1";
+constexpr const char* condition_format = "cuvol-delayfn-condition 2";
 
 // one condition measured alone, with every run it made and its testbench deck
 nlohmann::json condition_runs_json(const measure::CellPoints& cell, const kit::Arc& arc, const measure::ConditionRuns& runs,

@@ -13,10 +13,11 @@ kit is copied: the kit's Liberty supplies only its header, its index grids and e
 | command | does |
 |---|---|
 | `make library` | installs what is missing, builds, sweeps the device tables, characterises the cells of `config/ci.toml` (or `CONFIG=...`), measures their delay-function points and fits them; writes `build/devices/DEVICE.json`, `build/lib/tt/CELL.lib`, `build/delayfn/points/tt/CELL.json`, the delay-function files `build/delayfn/tt/CELL.json` and the reports `build/reports/devices.md`, `settled.md`, `delayfn_points.md` and `delayfn.md` |
-| `make check` | `make library`, then the unit tests (and the benchmark's own, in Python), `cuvol check workers`, `cuvol check steps`, `cuvol check devices`, `cuvol check cases`, `cuvol check delayfn`, `cuvol circuits`, `bench/delayfn_points` and `signoff run signoff/cuvol.toml`; prints `signoff/pending` |
-| `cuvol delayfn --only CELL/PIN/SLEWxLOAD` | measures one delay-function arc at one grid condition, or the centre of its last cell, alone; writes `build/delayfn/only/tt/CELL_PIN_SLEWxLOAD.json` with every run it made |
+| `make check` | `make library`, then the unit tests (and the benchmark's own, in Python), `cuvol check workers`, `cuvol check steps`, `cuvol check devices`, `cuvol check cases`, `cuvol check delayfn`, `cuvol circuits`, the whole-receiver repeat of one heavy condition, `bench/delayfn_points` and `signoff run signoff/cuvol.toml`; prints `signoff/pending` |
+| `cuvol delayfn --only CELL/PIN/SLEWxLOAD` | measures one delay-function arc at one grid condition, or the centre of its last cell, alone, with the load in receivers; writes `build/delayfn/only/tt/CELL_PIN_SLEWxLOAD.json` with every run it made |
+| `cuvol delayfn --only ... --whole-receivers N` | the same with up to N whole receivers in place of the top-up capacitor, held against the same condition of the whole extraction in `build/reports/whole_receivers.md` |
 | `bench/delayfn_points` | times one condition of INVx2_R by cuvol from an empty cache against the ngspice program run once per point on the same testbench, on one core; writes `build/reports/bench_delayfn.md`. Its figures gate nothing |
-| `cuvol circuits` | runs the glitch trains of the cases in `circuits.cases` at transistor level and holds the (T, δ) pairs of every measured gate against the delay-function file; writes `build/circuits/CASE.csv`, `build/circuits/CASE_pairs.csv` and `build/reports/circuits.md` |
+| `cuvol circuits` | runs the glitch trains of the cases in `circuits.cases` at transistor level and holds the (T, δ) pairs of every measured gate against the delay-function file, within 2 ps; writes `build/circuits/CASE.csv`, `build/circuits/CASE_pairs.csv` and `build/reports/circuits.md` |
 | `make fault`, `make fault-check` | used by signoff's planted faults: build the patched copy into `fault/` and judge its delay-function writer on the sample's points, beside the clean build's figures, and on synthetic points |
 
 `make check` is the test command, and `.ci/run` runs it on a clean clone with an empty HOME. Set `CUVOL_JOBS` to

@@ -165,6 +165,24 @@ TEST(EdgeSearch, SurvivorBelowACancelledWidthIsCountedAsNoise)
     }
 }
 
+TEST(EdgeSearch, EdgeOfADriverThatCancelsFirstFails)
+{
+    // every pulse below the edge dies in the driver and never crosses VDD/2 at the DUT, which passes the rest
+    SyntheticGate gate{5.3};
+    auto behind_a_driver = [&](double width) {
+        measure::Probe probe = gate(width);
+        probe.reached = probe.survived;
+        return probe;
+    };
+    measure::EdgeSearch edge_search(30.0);
+    std::string message = error_of([&] { search(edge_search, behind_a_driver); });
+    EXPECT_TRUE(contains(message, "the edge is the driver's")) << message;
+
+    // the same search converges where the cancelled pulses reached the DUT
+    measure::EdgeSearch reached(30.0);
+    EXPECT_LE(search(reached, gate), measure::search_run_limit);
+}
+
 TEST(EdgeSearch, WrongNumberOfPulsesFails)
 {
     measure::EdgeSearch edge_search(8.0);
@@ -579,6 +597,19 @@ TEST(RunMeasure, SettledStepOfAnInverter)
     ASSERT_EQ(step.waveform.size(), measure::waveform_levels.size());
     for (std::size_t i = 0; i < measure::waveform_levels.size(); ++i)
         EXPECT_NEAR(step.waveform[i], 3 + (measure::waveform_levels[i] - 0.5) * 1.5, 1e-6) << measure::waveform_levels[i];
+}
+
+TEST(RunMeasure, KickTowardsTheNearThresholdBeforeTheSwingIsNotItsStart)
+{
+    // strong drivers couple the source's edge into the DUT input through their Miller capacitance
+    StepCase c = rising_step();
+    double start = c.input[1].first;
+    c.input = {{0, 0}, {start - 0.8, 0}, {start - 0.6, 0.15}, {start - 0.4, 0}, {start, 0}, {start + 0.8, 1}};
+    measure::RunMeasure measure =
+        measure::measure_run(c.layout, unit_levels(), "negative_unate", run_result(c.layout, c.input, c.output));
+    ASSERT_TRUE(measure.complete) << measure.shortfall;
+    EXPECT_NEAR(measure.step.input_slew, 0.64, 1e-6);
+    EXPECT_NEAR(measure.step.delay, 3.0, 1e-6);
 }
 
 TEST(RunMeasure, StepShortOfItsLastLevelIsIncomplete)

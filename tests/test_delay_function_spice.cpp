@@ -760,6 +760,19 @@ TEST(DelayFunctionDeck, BuildsEveryReceiverAndTopsUpOnlyAboveTheLastWholeOne)
                             EXPECT_TRUE(contains(job.deck, source + "\n")) << stages << ": side input " << pin;
                         }
 
+                        // the nodeset starts every receiver and its loaded copy at its own rail; a positive pulse
+                        // starts with the DUT input low
+                        double output = plan.cell.arcs[a].arc.sense == "negative_unate" ? setup.corner.vdd : 0.0;
+                        double received = context.receiver.sense > 0 ? output : setup.corner.vdd - output;
+                        double copied = context.receiver.sense > 0 ? received : setup.corner.vdd - received;
+                        EXPECT_TRUE(contains(job.deck, " v(drive)=0 v(out)=" + number(output))) << stages;
+                        for (int k = 1; k <= makeup.receivers; ++k) {
+                            std::string own = std::to_string(k);
+                            EXPECT_TRUE(contains(job.deck, " v(receiver" + own + ")=" + number(received) + " v(load" + own +
+                                                               ")=" + number(copied)))
+                                << stages;
+                        }
+
                         // capacitors
                         EXPECT_NEAR(altered(job, "cin"), input_capacitance * 1e-15, 1e-24) << stages;
                         double top_up = altered(job, "cload");

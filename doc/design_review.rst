@@ -1,12 +1,14 @@
 Design review
 =============
 
-Six sets of failing cases were raised against the design. The first came from real ASAP7 R cells run through
+Seven sets of failing cases were raised against the design. The first came from real ASAP7 R cells run through
 ngspice 45, the second from reading the design and the specification alone, the third from building the
 delay-function extraction, the fourth from fitting its points, including one case (V4) of a later review of the
 fitted family, the fifth from the cases' glitch runs at transistor level, with two cases (W4, W5) of a review
-of the testbench in a circuit's context, and the sixth from sizing the delay-function runs to their pulses. Each row gives the failing case, its severity, the fix, and the test or run that covers
-it. Where the part is not built yet, the row says so and names its row in ``signoff/pending``.
+of the testbench in a circuit's context, the sixth from sizing the delay-function runs to their pulses, and the
+seventh from that review's other cases (W1 to W3) and from building the testbench in a circuit's context. Each row
+gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet,
+the row says so and names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -420,3 +422,107 @@ row says otherwise. P1 was raised by a review that timed one condition of the ea
        was reached, so the output must come back after the input's second crossing. A repeat runs its whole
        doubled window with no stop rule.
      - ``Session.StopRuleCountsInOrderAndInItsDirection``; ``RunMeasure.ExtremeAtTheWindowsEndIsRepeatedWithADoubledWindow``.
+
+Testbench in a circuit's context
+--------------------------------
+
+W1 to W3 were raised by the review of the testbench in a circuit's context, which read the design and ran the
+ngspice program. The other rows come from building the testbench and from its run in ``.ci/run`` on a clean clone
+of commit ``0e4ed05``, unless a row says otherwise. The design itself is in the manual, Delay functions, Testbench
+and Load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Receivers cannot build the grid loads: one INVx2_R input is 0.808 and 0.819 fF, so a 0.8 fF point falls below
+       one receiver and reads from a capacitor alone, the load that the probe disproved; four receivers give 3.233
+       and 3.277 fF, 2% off 3.3 fF; and a NAND2xp33_R pin loads the two edges 17% apart (0.230 and 0.274 fF).
+     - Grid loads that the testbench cannot build
+     - The load axis is counted in receivers from one (``delayfn.load_receivers``). A testbench builds whole
+       receivers up to ``delayfn.whole_receivers`` and tops up with a capacitor above the last. Each condition
+       stores the load of each output edge, and the delay-function file, ``cuvol check cases`` and the circuits'
+       reference look each edge up on its own axis.
+     - ``DelayFunctionDeck.*``, ``LoadMakeup.*``, ``CaseGrid.EachEdgeIsHeldToItsOwnAxis``,
+       ``DelayFileArcAt.WaveformLevelByLevel``, ``GlitchReference.WrittenChannelTakesEachEdgeAtItsOwnLoad``;
+       ``cuvol check cases`` holds all 17 R gates on the first load line.
+   * - W2
+     - One INVx2 pre-driver cannot give the fastest slews (7.31, 5.81, 6.20, 6.92, 8.66 and 10.56 ps for 1, 2, 3,
+       4, 6 and 8 drivers), and NOR2xp33_R is driven by a NAND2xp33_R in the NAND2/NOR2 chain, not by an INVx2 with a
+       capacitor on its input.
+     - Conditions that the testbench cannot reach, or reaches with the wrong input shape
+     - Pre-drivers and drivers step together through rungs of 1 into 1, 2 into 2, 4 into 3 and 8 into 4, first of
+       the cases' driving cell and then of INVx2. The NAND2xp33_R rungs reach 7.32 ps at best into NOR2xp33_R (in the
+       ngspice program), so NOR2xp33_R takes INVx2 drivers at 3 ps and NAND2xp33_R drivers at 8.7 and 25 ps.
+     - ``DriverRungs.EachDriversRungsInTurnWithPreDriversDoubling``; the testbench columns of
+       ``build/reports/delayfn_points.md``.
+   * - W3
+     - A loaded receiver costs 0.58 to 0.70 ms a time point and four cost 1.49 to 1.59 ms, against 0.16 to 0.25 ms
+       for a capacitor; scaled, the delay functions alone would take about 42 minutes on two cores.
+     - CI budget
+     - Runs are sized to their pulses (previous section). CI builds one receiver and a top-up capacitor, the
+       release configuration whole receivers, and ``make check`` repeats INVx2_R A at 25 ps and four receivers with
+       four whole receivers. There the whole receivers gave settled delays 0.32 and 0.36 ps longer, output slews
+       7.3 and 6.7 ps longer and edges 0.50 and 0.80 ps later, and the fitted channel of the top-up condition missed
+       the whole-receiver points by up to 3.37 ps, so the top-up capacitor does not stand in for receivers at
+       heavy loads. This stands in ``signoff/pending`` as ``brief:whole-receivers``.
+     - CI's stage times on two cores in the results; ``build/reports/whole_receivers.md``;
+       ``WholeReceivers.*``.
+   * - T1
+     - The halt that ends a run at its stop rule was reported as ``doAnalyses: Too many iterations without
+       convergence`` on the new testbench, where it landed inside a Newton iteration, and every calibration step of
+       INVx2_R A at 8.7 ps and one receiver failed, also when repeated at 0.97 times the step.
+     - Every condition failed
+     - Nothing that ngspice prints after a run has passed its stop time is an error of the run, because every sample
+       that it keeps lies before that time.
+     - ``Session.ErrorAfterAMetStopRuleIsNoFailure``, whose source fails from 42 ps on, a few steps after the stop;
+       with the earlier rule it failed 10 runs of 10.
+   * - T2
+     - Eight pre-drivers into four drivers couple the source's edge into the DUT input through the drivers' Miller
+       capacitance, which lifted it above its 10% threshold (0.07 V) and back before it swung. In the ngspice
+       program, slews from the first crossings of the thresholds gave INVx2_R's input 7.69 ps rising where it rose in
+       3.23 ps, and −189.7 ps falling.
+     - Wrong input slews and a calibration that cannot converge at 3 ps
+     - A slew runs from the last crossing of the near threshold before VDD/2 to the first crossing of the far one
+       after it.
+     - ``RunMeasure.KickTowardsTheNearThresholdBeforeTheSwingIsNotItsStart``.
+   * - T3
+     - With the receivers' outputs left out of the nodeset the operating point fell back on dynamic gmin stepping:
+       247 to 253 Newton iterations in the ngspice program on INVx2_R with one receiver, against 6 with them.
+     - Run time: more than a short run's transient
+     - The nodeset sets every receiver's output and its loaded copy's output at its rail.
+     - ``DelayFunctionDeck.BuildsEveryReceiverAndTopsUpOnlyAboveTheLastWholeOne``.
+   * - T4
+     - A driver that cancels a pulse before the DUT sees it would let the search report the driver's edge as the
+       DUT's, since the DUT cancels every pulse that never reaches it.
+     - A wrong edge with no sign of it
+     - A search fails when the widest cancelled pulse of its bracket never crossed VDD/2 at the DUT's input. No
+       search of the CI sample failed on it.
+     - ``EdgeSearch.EdgeOfADriverThatCancelsFirstFails``.
+   * - T5
+     - At INVx2_R A's cases condition (7.48 ps, one receiver) the measured rising edge, −0.689 ps, lies 0.071 ps
+       below the fixed point that the fitted channel interpolates from the grid (−0.619 ps), so the channel cancels a
+       held-out pulse that the gate passes, and the arc is left out of the file. With the linear load (``make check`` on
+       ``f947f00``) the same stretch was 0.213 ps wide but held no held-out point.
+     - An arc left out of the file
+     - None here: the edge is measured at a step that does not hold it (the ``steps:`` rows), and the channel
+       keeps it between grid points only where the grid is dense enough. Both are the subject of the next step of
+       the build order.
+     - ``delayfn:INVx2_ASAP7_75t_R/A`` in ``signoff/pending``; the held-out table of ``build/reports/delayfn.md``.
+   * - T6
+     - Inside a chain a runt input delays a gate's first output crossing beyond its settled delay by an amount set
+       by the runt's own width, which a causal channel cannot know when it schedules that edge: 1.68 and 1.82 ps at
+       ``inv_chain_r`` g5, 3.79 and 2.98 ps at ``nand_nor_chain_r`` g4. No testbench removes it.
+     - Transition counts that the replayer cannot match on some cases
+     - The stage-edge table reports it. With the new testbench the stages' measured edges lie within 0.034 ps of
+       the reference's edge, so the window that it opens is the runt's first edge alone. A listed circuits miss is
+       to record its clean figures per net, and ``inv_chain_clear_r`` keeps its pulses out of the window.
+     - The stage-edge table of ``build/reports/circuits.md``. The replayer and its judgement are not built
+       (``brief:replayer``, ``brief:circuits``).
+

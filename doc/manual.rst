@@ -260,8 +260,11 @@ top-up capacitor. They differ because one pin loads the two edges differently (N
 output and 0.274 fF for a falling one). The load of a condition, and ``index_2``, is their mean. The delay-function
 file keeps both per-edge axes, and every reader looks each edge up on its own.
 
-CI builds one receiver and tops the load up with the capacitor (``whole_receivers = 1``), and the release
-configuration builds up to eight. ``make check`` measures INVx2_R A at 25 ps and four receivers both ways and writes
+The top-up capacitor adds the same linear load to both edges. It matches the settled delay of the receivers that
+it replaces, but not their slew or their partial swings, so CI's heavy conditions describe a fanout of one receiver
+and a capacitor rather than of several receivers (results, Testbench in a circuit's context). CI builds one receiver
+and tops the load up with the capacitor (``whole_receivers = 1``), and the release configuration builds up to
+eight. ``make check`` measures INVx2_R A at 25 ps and four receivers both ways and writes
 the difference to ``build/reports/whole_receivers.md`` (see One condition).
 
 Conditions

@@ -16,7 +16,7 @@ transistor level come from ``.ci/run`` on a clean clone of commit ``c8afd4a``, o
 and their benchmark come from ``.ci/run`` on a clean clone of commit ``e418b48``, on 2026-12-20, with
 ``CUVOL_JOBS=2`` on two cores, read from ``build/reports/delayfn_points.md``, ``build/reports/bench_delayfn.md``
 and the points files of that run, and compared with the points and delay-function files of the ``.ci/run`` of
-commit ``4f02371``.
+commit ``4f02371``. The section on the testbench in a circuit's context names its own runs.
 
 Settled tables against ngspice
 ------------------------------
@@ -661,6 +661,653 @@ pulses left output pulses of 0.19 to 0.31 ps, so their measured T still carries 
 above the channel's edge. In the replayer's frame the stages cancel up to +1.1 to +3.0 ps, because the first output
 edge of a pulse near the edge comes 1.7 to 3.8 ps after the settled delay.
 
+Testbench in a circuit's context
+--------------------------------
+
+The delay functions are now measured with the DUT behind pre-drivers and drivers and in front of real loaded
+receivers. The figures of this section come from ``.ci/run`` on a clean clone of commit ``0e4ed05``, on 2026-12-21,
+with ``CUVOL_JOBS=2`` on two cores, read from ``build/reports/delayfn_points.md``, ``delayfn.md``, ``circuits.md``,
+``whole_receivers.md`` and the points files of that run. The figures of the earlier testbench (one or more shaping
+INVx2 and a linear load) come from ``make check`` on a clean clone of commit ``f947f00`` with ``CUVOL_JOBS=4`` on
+eight cores, and the column "linear load, cases condition" of the pairs below from ``cuvol circuits`` of that commit
+on a copy of its build from which INVx2_R's delay-function file was removed, so that its gates, as now, are held
+against the fitted channel of their cases condition. The tables were compared by a script outside the repository.
+
+Every gate of the three R cases sits on the first load line of its arc, one receiver of the pin that it drives:
+INVx2_R A for INVx2_R, NAND2xp33_R B (0.218 and 0.241 fF) for NOR2xp33_R pin A and NAND2xp33_R A (0.230 and
+0.274 fF) for pin B. The calibration took 8 INVx2_R pre-drivers into 4 INVx2_R drivers for INVx2_R at 3 ps, 4 into 3
+for NOR2xp33_R at 3 ps, and one into one at 25 ps and at every off-grid condition. At 8.7 ps INVx2_R took one into
+one, NOR2xp33_R pin A 4 NAND2xp33_R into 3 and pin B 2 into 2. ``cuvol check cases`` held all 17 gates inside their
+grids, each edge on its own axis.
+
+Pairs of the cases' gates, worst error and, in brackets, rms, in ps (reference less gate):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - T < 5 ps: linear load, written channel
+     - linear load, cases condition
+     - receivers, cases condition
+     - T ≥ 5 ps: linear load, written channel
+     - linear load, cases condition
+     - receivers, cases condition
+   * - ``inv_chain_r`` g1
+     - 1.292 (1.095)
+     - 0.660 (0.519)
+     - −0.864 (0.580)
+     - 1.270 (0.512)
+     - 0.649 (0.195)
+     - −0.401 (0.122)
+   * - ``inv_chain_r`` g2
+     - 1.243 (1.132)
+     - 1.073 (0.994)
+     - −0.089 (0.051)
+     - 0.971 (0.269)
+     - 0.948 (0.258)
+     - 0.258 (0.084)
+   * - ``inv_chain_r`` g3
+     - 1.211 (1.009)
+     - 1.100 (0.929)
+     - 0.064 (0.039)
+     - 1.134 (0.346)
+     - 1.035 (0.299)
+     - 0.383 (0.117)
+   * - ``inv_chain_r`` g4
+     - 1.306 (1.037)
+     - 1.195 (0.964)
+     - 0.100 (0.060)
+     - 1.097 (0.359)
+     - 0.973 (0.300)
+     - 0.399 (0.120)
+   * - ``inv_chain_r`` g5
+     - 1.313 (1.252)
+     - 1.199 (1.176)
+     - 0.110 (0.083)
+     - 1.223 (0.399)
+     - 1.107 (0.343)
+     - 0.319 (0.113)
+   * - ``inv_chain_r`` g6
+     - 1.332 (1.082)
+     - 1.220 (1.007)
+     - 0.125 (0.087)
+     - 1.074 (0.358)
+     - 0.943 (0.301)
+     - 0.328 (0.116)
+   * - ``inv_chain_r`` g7
+     - 1.286 (1.221)
+     - 1.170 (1.122)
+     - 0.111 (0.087)
+     - 0.751 (0.299)
+     - 0.689 (0.243)
+     - 0.290 (0.108)
+   * - ``inv_chain_clear_r`` g1
+     - –
+     - –
+     - –
+     - 0.571 (0.380)
+     - 0.066 (0.022)
+     - −0.086 (0.029)
+   * - ``inv_chain_clear_r`` g2
+     - –
+     - –
+     - –
+     - 0.146 (0.047)
+     - 0.114 (0.035)
+     - −0.063 (0.022)
+   * - ``inv_chain_clear_r`` g3
+     - –
+     - –
+     - –
+     - 0.203 (0.092)
+     - 0.110 (0.039)
+     - −0.061 (0.021)
+   * - ``inv_chain_clear_r`` g4
+     - –
+     - –
+     - –
+     - 0.202 (0.111)
+     - 0.126 (0.040)
+     - −0.061 (0.021)
+   * - ``inv_chain_clear_r`` g5
+     - –
+     - –
+     - –
+     - 0.234 (0.111)
+     - 0.116 (0.041)
+     - −0.064 (0.022)
+   * - ``inv_chain_clear_r`` g6
+     - –
+     - –
+     - –
+     - 0.204 (0.110)
+     - 0.116 (0.039)
+     - −0.075 (0.029)
+   * - ``inv_chain_clear_r`` g7
+     - –
+     - –
+     - –
+     - 0.289 (0.119)
+     - 0.173 (0.055)
+     - −0.044 (0.015)
+   * - ``nand_nor_chain_r`` g2 (cases condition in every column)
+     - 1.497 (1.497)
+     - 1.497 (1.497)
+     - −0.121 (0.121)
+     - 2.400 (0.721)
+     - 2.400 (0.721)
+     - 0.213 (0.088)
+   * - ``nand_nor_chain_r`` g4 (written channel in every column)
+     - –
+     - –
+     - –
+     - 1.313 (0.458)
+     - 1.313 (0.458)
+     - 0.493 (0.212)
+   * - ``nand_nor_chain_r`` g6 (cases condition in every column)
+     - 0.730 (0.730)
+     - 0.730 (0.730)
+     - 0.589 (0.589)
+     - 2.442 (0.740)
+     - 2.442 (0.740)
+     - −0.558 (0.176)
+
+On the same reference, the cases condition, the INVx2_R stages g2 to g7 of ``inv_chain_r`` went from 1.07 to
+1.22 ps to 0.06 to 0.13 ps at T below 5 ps, and from 0.69 to 1.11 ps to 0.26 to 0.40 ps at 5 ps or more. g1, driven
+straight from the case's 5 ps ramp, is the one INVx2_R gate whose error grew in magnitude at small T (0.66 to
+−0.86 ps), because the testbench now gives its input a gate's shape. NOR2xp33_R pin A came from 2.40 and 2.44 ps to
+0.21 and 0.56 ps, and pin B's written channel from 1.31 to 0.49 ps. Every gate is within the 2 ps of its
+``circuits:`` item, so no gate stands in ``signoff/pending``.
+
+The stage edges of the cases moved onto the reference's edge. Measured T less the reference's edge, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage and edge
+     - Linear load, written channel
+     - Receivers, cases condition or written channel
+   * - ``inv_chain_r`` g5, fall
+     - 0.171
+     - 0.007
+   * - ``inv_chain_r`` g5, rise
+     - 0.000
+     - −0.034
+   * - ``nand_nor_chain_r`` g4, fall
+     - 0.583
+     - −0.015
+   * - ``nand_nor_chain_r`` g4, rise
+     - 0.021
+     - −0.006
+
+The window in the replayer's frame stays: 4 of the 9 pulses that the stages of ``inv_chain_r`` cancel lie in it, as
+before, and 1 of 6 in ``nand_nor_chain_r`` (2 before), the nearest 1.13 and 0.79 ps above the reference's edge.
+``inv_chain_clear_r`` keeps its 4 cancelled pulses out of it, the nearest 1.32 ps below. The window comes from the
+first output edge of a runt, which lies beyond the settled delay by 1.68 and 1.82 ps at g5 and 3.79 and 2.98 ps at
+g4, unchanged: it belongs to the chain, not to the testbench.
+
+Every condition, before and now, in ps. Held-out figures are shares of the bound with the error in brackets. The
+loads now run over one, two and four receivers; at 3 ps and the heaviest load, where the capacitor dominates both
+testbenches, the settled delays of INVx2_R agree within 0.11 ps. NOR2xp33_R pin A is not judged in either run, because its
+rising delay does not settle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Condition, before
+     - Condition, now
+     - δ∞↑
+     - δ∞↓
+     - T_edge↑
+     - T_edge↓
+     - exp held-out
+     - waveform held-out
+     - fitted held-out
+   * - INVx2_R A
+     - 3 ps, 0.2 fF
+     - 3 ps, 0.814 fF
+     - 3.105, 4.625
+     - 3.119, 4.418
+     - −0.680, −0.701
+     - −0.379, −0.560
+     - 0.35 (0.69), 0.20 (0.39)
+     - 0.48 (0.97), 0.41 (0.81)
+     - 0.01 (0.01), 0.04 (0.08)
+   * - INVx2_R A
+     - 3 ps, 0.8 fF
+     - 3 ps, 1.63 fF
+     - 4.665, 6.489
+     - 4.508, 5.991
+     - −0.665, −0.608
+     - −0.571, −0.439
+     - 0.44 (0.88), 0.28 (0.55)
+     - 0.44 (0.89), 0.58 (1.16)
+     - 0.06 (0.12), 0.04 (0.08)
+   * - INVx2_R A
+     - 3 ps, 3.3 fF
+     - 3 ps, 3.25 fF
+     - 9.948, 9.933
+     - 8.980, 8.874
+     - −0.670, −0.674
+     - −0.637, −0.630
+     - 0.58 (1.17), 0.40 (0.79)
+     - 0.58 (1.15), 0.56 (1.12)
+     - 0.14 (0.28), 0.07 (0.14)
+   * - INVx2_R A
+     - 8.7 ps, 0.2 fF
+     - 8.7 ps, 0.814 fF
+     - 3.979, 5.830
+     - 4.085, 5.832
+     - −0.809, −0.596
+     - −0.643, −0.453
+     - 0.31 (0.62), 0.29 (0.58)
+     - 0.47 (0.93), 0.50 (1.00)
+     - 0.07 (0.13), 0.04 (0.08)
+   * - INVx2_R A
+     - 8.7 ps, 0.8 fF
+     - 8.7 ps, 1.63 fF
+     - 5.831, 8.016
+     - 5.880, 7.863
+     - −0.739, −0.741
+     - −0.582, −0.495
+     - 0.58 (1.16), 0.38 (0.76)
+     - 0.50 (1.01), 0.65 (1.30)
+     - 0.09 (0.19), 0.09 (0.19)
+   * - INVx2_R A
+     - 8.7 ps, 3.3 fF
+     - 8.7 ps, 3.25 fF
+     - 11.783, 11.720
+     - 11.306, 11.147
+     - −0.780, −0.845
+     - −0.774, −0.496
+     - 0.87 (1.74), 0.67 (1.34)
+     - 0.79 (1.58), 0.80 (1.61)
+     - 0.07 (0.15), 0.06 (0.13)
+   * - INVx2_R A
+     - 25 ps, 0.2 fF
+     - 25 ps, 0.814 fF
+     - 6.317, 9.010
+     - 6.314, 9.101
+     - −1.009, −0.508
+     - −0.667, −0.340
+     - 0.40 (0.80), 0.47 (0.94)
+     - 0.28 (0.57), 0.68 (1.36)
+     - 0.11 (0.22), 0.08 (0.16)
+   * - INVx2_R A
+     - 25 ps, 0.8 fF
+     - 25 ps, 1.63 fF
+     - 8.894, 11.698
+     - 8.968, 11.797
+     - −0.940, −0.720
+     - −0.656, −0.455
+     - 0.70 (1.40), 0.72 (1.45)
+     - 0.49 (0.98), 0.81 (1.63)
+     - 0.10 (0.19), 0.10 (0.21)
+   * - INVx2_R A
+     - 25 ps, 3.3 fF
+     - 25 ps, 3.25 fF
+     - 16.160, 16.132
+     - 16.170, 16.112
+     - −1.020, −0.703
+     - −0.592, −0.473
+     - 1.34 (2.68), 1.19 (2.37)
+     - 1.00 (2.01), 1.04 (2.09)
+     - 0.04 (0.08), 0.04 (0.09)
+   * - INVx2_R A
+     - last cell centre 16.9 ps, 2.05 fF
+     - last cell centre 16.9 ps, 2.44 fF
+     - 11.040, 12.076
+     - 11.064, 12.015
+     - −0.921, −0.627
+     - −0.615, −0.414
+     - 1.02 (2.04), 0.81 (1.61)
+     - 0.94 (1.88), 0.94 (1.88)
+     - 0.27 (0.53), 0.19 (0.38)
+   * - INVx2_R A
+     - cases 7.48 ps, 0.814 fF
+     - cases 7.48 ps, 0.814 fF
+     - 5.613, 5.573
+     - 5.640, 5.544
+     - −0.937, −0.689
+     - −0.599, −0.417
+     - 0.58 (1.15), 0.27 (0.54)
+     - 0.52 (1.04), 0.60 (1.21)
+     - 0.10 (0.21), inf (inf)
+   * - NOR2xp33_R A
+     - 3 ps, 0.2 fF
+     - 3 ps, 0.23 fF
+     - 8.228, 8.492
+     - 8.250, 8.736
+     - −1.198, −1.105
+     - −1.069, −0.848
+     - not judged
+     - not judged
+     - not judged
+   * - NOR2xp33_R A
+     - 3 ps, 0.5 fF
+     - 3 ps, 0.459 fF
+     - 11.838, 11.327
+     - 11.394, 11.193
+     - −1.159, −1.278
+     - −1.026, −0.949
+     - not judged
+     - not judged
+     - not judged
+   * - NOR2xp33_R A
+     - 3 ps, 1.1 fF
+     - 3 ps, 0.919 fF
+     - 19.002, 16.892
+     - 17.579, 15.993
+     - −1.398, −1.185
+     - −1.012, −1.042
+     - not judged
+     - not judged
+     - not judged
+   * - NOR2xp33_R A
+     - 8.7 ps, 0.2 fF
+     - 8.7 ps, 0.23 fF
+     - 9.579, 9.752
+     - 10.354, 10.996
+     - −1.150, −1.167
+     - −1.414, −1.177
+     - not judged
+     - not judged
+     - not judged
+   * - NOR2xp33_R A
+     - 8.7 ps, 0.5 fF
+     - 8.7 ps, 0.459 fF
+     - 13.298, 12.653
+     - 13.697, 13.593
+     - −1.354, −1.142
+     - −1.302, −1.326
+     - not judged
+     - not judged
+     - not judged
+   * - NOR2xp33_R A
+     - 8.7 ps, 1.1 fF
+     - 8.7 ps, 0.919 fF
+     - 20.533, 18.270
+     - 20.007, 18.523
+     - −1.376, −1.416
+     - −1.432, −1.230
+     - not judged
+     - not judged
+     - not judged
+   * - NOR2xp33_R A
+     - 25 ps, 0.2 fF
+     - 25 ps, 0.23 fF
+     - 12.477, 12.619
+     - 15.093, 16.084
+     - −0.985, −0.727
+     - −1.822, −1.441
+     - not judged
+     - not judged
+     - not judged
+   * - NOR2xp33_R A
+     - 25 ps, 0.5 fF
+     - 25 ps, 0.459 fF
+     - 16.646, 15.896
+     - 19.293, 19.352
+     - −0.934, −0.806
+     - −1.887, −1.691
+     - not judged
+     - not judged
+     - not judged
+   * - NOR2xp33_R A
+     - 25 ps, 1.1 fF
+     - 25 ps, 0.919 fF
+     - 24.275, 21.933
+     - 26.507, 25.114
+     - −1.133, −1.053
+     - −1.960, −1.714
+     - not judged
+     - not judged
+     - not judged
+   * - NOR2xp33_R A
+     - last cell centre 16.9 ps, 0.8 fF
+     - last cell centre 16.9 ps, 0.689 fF
+     - 18.829, 17.442
+     - 20.134, 19.382
+     - −1.213, −1.032
+     - −1.758, −1.383
+     - not judged
+     - not judged
+     - not judged
+   * - NOR2xp33_R A
+     - cases 13.4 ps, 0.23 fF
+     - cases 13.4 ps, 0.23 fF
+     - 10.920, 10.808
+     - 12.268, 12.605
+     - −1.277, −1.088
+     - −1.334, −1.244
+     - not judged
+     - not judged
+     - not judged
+   * - NOR2xp33_R B
+     - 3 ps, 0.2 fF
+     - 3 ps, 0.252 fF
+     - 8.202, 8.585
+     - 7.797, 8.482
+     - −1.015, −1.091
+     - −0.986, −0.701
+     - 0.55 (1.10), 0.56 (1.12)
+     - 0.82 (1.63), 0.92 (1.85)
+     - 0.05 (0.11), 0.06 (0.11)
+   * - NOR2xp33_R B
+     - 3 ps, 0.5 fF
+     - 3 ps, 0.503 fF
+     - 11.886, 11.741
+     - 11.026, 11.185
+     - −1.159, −1.077
+     - −0.889, −0.735
+     - 0.75 (1.51), 0.71 (1.43)
+     - 0.83 (1.66), 0.96 (1.93)
+     - 0.40 (0.80), 0.14 (0.27)
+   * - NOR2xp33_R B
+     - 3 ps, 1.1 fF
+     - 3 ps, 1.01 fF
+     - 19.073, 17.863
+     - 17.212, 16.405
+     - −1.096, −1.161
+     - −0.852, −0.827
+     - 0.91 (1.81), 0.84 (1.67)
+     - 0.87 (1.73), 0.74 (1.48)
+     - 0.18 (0.37), 0.17 (0.35)
+   * - NOR2xp33_R B
+     - 8.7 ps, 0.2 fF
+     - 8.7 ps, 0.252 fF
+     - 9.403, 9.986
+     - 9.588, 10.737
+     - −1.073, −1.117
+     - −1.248, −0.937
+     - 0.66 (1.32), 0.75 (1.51)
+     - 0.97 (1.94), 1.18 (2.36)
+     - 0.09 (0.19), 0.07 (0.15)
+   * - NOR2xp33_R B
+     - 8.7 ps, 0.5 fF
+     - 8.7 ps, 0.503 fF
+     - 13.286, 13.334
+     - 13.147, 13.718
+     - −1.200, −1.009
+     - −1.328, −0.977
+     - 0.91 (1.83), 0.90 (1.80)
+     - 1.22 (2.44), 1.22 (2.43)
+     - 0.06 (0.12), 0.11 (0.22)
+   * - NOR2xp33_R B
+     - 8.7 ps, 1.1 fF
+     - 8.7 ps, 1.01 fF
+     - 20.624, 19.610
+     - 19.580, 19.168
+     - −1.133, −1.056
+     - −1.312, −0.847
+     - 1.16 (2.33), 1.09 (2.18)
+     - 1.31 (2.62), 1.53 (3.05)
+     - 0.12 (0.24), 0.09 (0.18)
+   * - NOR2xp33_R B
+     - 25 ps, 0.2 fF
+     - 25 ps, 0.252 fF
+     - 12.561, 12.629
+     - 13.623, 14.857
+     - −1.025, −0.881
+     - −1.665, −0.586
+     - 1.00 (2.00), 1.13 (2.25)
+     - 1.26 (2.52), 1.49 (2.99)
+     - 0.29 (0.59), 0.07 (0.15)
+   * - NOR2xp33_R B
+     - 25 ps, 0.5 fF
+     - 25 ps, 0.503 fF
+     - 17.195, 16.646
+     - 18.236, 18.812
+     - −0.916, −1.048
+     - −1.693, −0.714
+     - 1.52 (3.05), 1.28 (2.56)
+     - 1.65 (3.31), 1.62 (3.24)
+     - 0.24 (0.48), 0.15 (0.29)
+   * - NOR2xp33_R B
+     - 25 ps, 1.1 fF
+     - 25 ps, 1.01 fF
+     - 25.181, 23.712
+     - 25.786, 25.514
+     - −0.984, −1.052
+     - −1.656, −0.818
+     - 2.06 (4.12), 1.86 (3.72)
+     - 2.16 (4.32), 2.12 (4.25)
+     - 0.26 (0.51), 0.17 (0.34)
+   * - NOR2xp33_R B
+     - last cell centre 16.9 ps, 0.8 fF
+     - last cell centre 16.9 ps, 0.755 fF
+     - 19.223, 18.478
+     - 19.475, 19.655
+     - −1.126, −1.079
+     - −1.407, −0.923
+     - 1.48 (2.96), 1.39 (2.79)
+     - 1.77 (3.55), 1.85 (3.70)
+     - 0.25 (0.50), 0.29 (0.57)
+   * - NOR2xp33_R B
+     - cases 14.5 ps, 0.252 fF
+     - cases 14.5 ps, 0.252 fF
+     - 11.397, 10.957
+     - 11.926, 12.388
+     - −1.152, −0.985
+     - −1.489, −0.749
+     - 0.96 (1.92), 0.89 (1.77)
+     - 1.31 (2.61), 1.30 (2.60)
+     - 0.14 (0.27), 0.11 (0.23)
+
+At 8.7 ps, where the old linear load of 0.8 fF and one receiver (0.814 fF) are nearly the same load, the settled
+delays of INVx2_R agree within 0.05 ps (5.831 and 5.880 before, 5.830 and 5.832 now), while the edges moved from
+−0.739 and −0.582 ps to −0.596 and −0.453 ps. So the receiver changes the delay function near its edge, where a
+glitch does not complete the receiver's own switching, far more than its settled delay.
+
+INVx2_R A is left out of the file now. At its cases condition the measured rising edge, −0.689 ps, lies 0.071 ps
+below the fixed point that the fitted channel interpolates from the grid, −0.619 ps, so the channel cancels a
+held-out pulse that the gate passes. The exp and waveform families miss at 25 ps and four receivers (2.37 and
+2.09 ps against 2 ps). Its row in ``signoff/pending`` says so. NOR2xp33_R pin B is written with the fitted family,
+worst held-out error 0.29 of its bound (0.57 ps, last cell centre).
+
+Whole receivers at one heavy condition
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI builds one receiver and a top-up capacitor. ``make check`` repeats INVx2_R A at 25 ps and four receivers with
+four whole receivers (``build/reports/whole_receivers.md``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - One receiver and 2.441 fF
+     - Four receivers
+     - Difference
+   * - Load of a rising and a falling output (fF)
+     - 3.249, 3.260
+     - 3.233, 3.277
+     - −0.016, +0.016
+   * - δ∞↑, δ∞↓
+     - 16.132, 16.112
+     - 16.455, 16.472
+     - +0.324, +0.360
+   * - Output slew ↑, ↓
+     - 22.095, 18.990
+     - 29.406, 25.699
+     - +7.311, +6.710
+   * - T_edge↑, T_edge↓
+     - −0.703, −0.473
+     - −0.207, +0.328
+     - +0.495, +0.802
+   * - Accepted time points
+     - 37,313
+     - 42,913
+     - +5,600
+
+The fitted channel of the top-up condition misses the 52 points of the whole-receiver run by up to 3.37 ps at T of
+12.1 ps on the falling output, against a bound of 2 ps. The capacitor matches the receivers' settled delay at 50%
+by construction, but three receivers that switch with the output slow its tail, and a glitch that they only partly
+follow cancels later. CI's heavy conditions therefore describe one receiver and a capacitor, not a fanout of four.
+The release configuration builds whole receivers and has not been run. ``brief:whole-receivers`` keeps this open.
+
+Second simulations
+~~~~~~~~~~~~~~~~~~
+
+``DelayFunctionSpice.TrainingPointMatchesTheProgramOnAnOwnDeck`` writes its own deck of INVx2_R at 3 ps and four
+receivers' load (8 pre-drivers into 4 drivers, 0.130 fF at the input, one receiver and 2.441 fF), runs the widths of
+the first training points at least 2 ps above each edge in the ngspice program and measures T and δ with
+``.meas``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Direction
+     - Points file T, δ
+     - Program T, δ
+   * - rise
+     - 1.80822, 3.82786
+     - 1.8082, 3.8279
+   * - fall
+     - 1.72224, 3.07800
+     - 1.7223, 3.0780
+
+The two directions' δ lie 0.75 ps apart. ``SettledDelayMatchesTheProgramOnTheSameDeck`` gave NOR2xp33_R pin A's
+settled falling and rising delays behind one NAND2xp33_R driver, 1.3 fF at the input and a two-receiver load, as
+24.3051 and 18.5151 ps in both the session and the program.
+
+Cost
+~~~~
+
+The delay-function stage of ``.ci/run`` took 942 s on two cores, against 306 s on commit ``f947f00``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Runs, before and now
+     - Accepted time points, before and now
+     - Seconds in ngspice, before and now
+     - A condition, before and now
+   * - INVx2_R A
+     - 1,471, 1,424
+     - 234,814, 273,740
+     - 108.0, 331.2
+     - 6.9 to 14.4, 16.2 to 52.4
+   * - NOR2xp33_R A
+     - 1,554, 1,640
+     - 787,515, 847,135
+     - 224.1, 1,010.6
+     - 10.1 to 30.6, 44.6 to 155.0
+   * - NOR2xp33_R B
+     - 1,466, 1,594
+     - 336,414, 388,252
+     - 124.2, 495.4
+     - 6.8 to 16.0, 29.4 to 64.7
+
+A time point costs 1.2 to 1.3 ms now against 0.28 to 0.46 ms. The costliest conditions are those at 3 ps, with 8
+pre-drivers into 4 drivers for INVx2_R (38.9 to 52.4 s), and those of NOR2xp33_R pin A, whose training runs to
+pulses of 1 to 5 ns. Eight runs of the 4,658 were repeated with a doubled window. ``bench/delayfn_points`` on INVx2_R
+A at 8.7 ps and one receiver gave cuvol 18.46 core-seconds for 18,538 time points against 18.29 for the ngspice
+program once per point (ratio 1.01, target 0.5) and 11.04 for the decks cut after their last crossing (time points
+1.13 times theirs, target 1.5). The condition took 6.57 core-seconds on the earlier testbench.
+
+
 Run time
 --------
 
@@ -714,3 +1361,11 @@ unit tests 84 s, ``cuvol circuits`` 360 s and ``signoff run`` 53 s. On commit ``
 characterisation 22 s, delay functions 278 s, unit tests 106 s (310 tests) and 20 writer tests, ``cuvol check
 workers`` 6 s, ``cuvol check steps`` 5 s, ``cuvol check devices`` 1 s, ``cuvol check cases`` 2 s, ``cuvol check
 delayfn`` under 1 s, ``cuvol circuits`` 397 s, ``bench/delayfn_points`` 65 s and ``signoff run`` 78 s.
+
+On commit ``0e4ed05``, with the testbench in a circuit's context, ``.ci/run`` took 5 s to install and 2431 s for
+``make check`` on two cores: build 581 s, characterisation 19 s, delay functions 942 s (33 conditions, 4,658 runs,
+1,837 core-seconds in ngspice), unit tests 146 s (324 tests) and 23 writer tests, ``cuvol check workers`` 7 s,
+``cuvol check steps`` 13 s, ``cuvol check cases`` 2 s, ``cuvol check delayfn`` under 1 s, ``cuvol circuits`` 435 s,
+the whole-receiver repeat 45 s, ``bench/delayfn_points`` 151 s and ``signoff run`` 88 s, of which 84 s were the two
+faults. The run ended in SIGNOFF PASS.
+

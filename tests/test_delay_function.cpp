@@ -757,6 +757,54 @@ TEST(DriverRungs, EachDriversRungsInTurnWithPreDriversDoubling)
     EXPECT_TRUE(measure::driver_rungs(measure::ArcBench{}).empty());
 }
 
+TEST(RecordedBench, DriverAndCountsAsThePointsRecordThem)
+{
+    measure::DelayPlan plan;
+    plan.cell.cell = "NOR2xp33_ASAP7_75t_R";
+    plan.benches.resize(1);
+    for (const char* cell : {"NAND2xp33_ASAP7_75t_R", "INVx2_ASAP7_75t_R"}) {
+        measure::Stage stage;
+        stage.cell.cell = cell;
+        stage.pin = "A";
+        plan.benches[0].drivers.push_back(stage);
+    }
+    measure::ConditionPoints condition;
+    condition.driver = "INVx2_ASAP7_75t_R/A";
+    condition.pre_drivers = 4;
+    condition.drivers = 3;
+    condition.input_capacitance = 0.27;
+    condition.receivers = 1;
+    condition.top_up = 0.69;
+    measure::PulseBench bench = measure::recorded_bench(plan, 0, condition);
+    EXPECT_EQ(bench.rung.driver, 1u);
+    EXPECT_EQ(bench.rung.pre_drivers, 4);
+    EXPECT_EQ(bench.rung.drivers, 3);
+    EXPECT_DOUBLE_EQ(bench.input_capacitance, 0.27);
+    EXPECT_EQ(bench.receivers, 1);
+    EXPECT_DOUBLE_EQ(bench.top_up, 0.69);
+
+    measure::ArcPoints arc;
+    arc.receiver = "NAND2xp33_ASAP7_75t_R/B";
+    measure::ArcContext context = measure::recorded_context(arc, condition);
+    EXPECT_EQ(context.driver.name(), "INVx2_ASAP7_75t_R/A");
+    EXPECT_EQ(context.receiver.name(), "NAND2xp33_ASAP7_75t_R/B");
+
+    condition.driver = "NOR2xp33_ASAP7_75t_R/A";
+    std::string message = error_of([&] { measure::recorded_bench(plan, 0, condition); });
+    EXPECT_TRUE(contains(message, "no driver NOR2xp33_ASAP7_75t_R/A")) << message;
+}
+
+TEST(PinLoadLookup, FindsThePinOfItsCellOrNone)
+{
+    std::map<std::string, std::vector<measure::PinLoad>> pins = {
+        {"NAND2xp33_ASAP7_75t_R", {{"A", 0.230, 0.274, 0.33, 0.33, 5, 4, 9}, {"B", 0.218, 0.241, 0.35, 0.35, 5, 4, 9}}}};
+    const measure::PinLoad* found = measure::find_pin_load(pins, {"NAND2xp33_ASAP7_75t_R", "B"});
+    ASSERT_NE(found, nullptr);
+    EXPECT_DOUBLE_EQ(found->fall, 0.241);
+    EXPECT_EQ(measure::find_pin_load(pins, {"NAND2xp33_ASAP7_75t_R", "C"}), nullptr);
+    EXPECT_EQ(measure::find_pin_load(pins, {"INVx2_ASAP7_75t_R", "A"}), nullptr);
+}
+
 TEST(CellPin, ReadsCellSlashPinAndRefusesTheRest)
 {
     measure::CellPin pin = measure::parse_cell_pin("NAND2xp33_ASAP7_75t_R/B");
@@ -832,6 +880,20 @@ TEST(PointsFile, WrittenPointsReadBack)
     EXPECT_EQ(back.arcs[0].receiver, "INVx2_ASAP7_75t_R/A");
     EXPECT_EQ(back.whole_receivers, 1);
     EXPECT_DOUBLE_EQ(back.pins[0].fall, 0.82);
+}
+
+TEST(PointsFile, EachEdgeHasOneLoadAColumnAtEverySlew)
+{
+    measure::ArcPoints arc = small_points().arcs[0];
+    EXPECT_EQ(arc.loads_of(1), std::vector<double>({0.815 - 0.0055, 3.26 - 0.0055}));
+    EXPECT_EQ(arc.loads_of(-1), std::vector<double>({0.815 + 0.0055, 3.26 + 0.0055}));
+    for (measure::ConditionPoints& condition : arc.conditions) {
+        if (condition.slew == 25 && condition.load == 3.26)
+            condition.load_fall += 0.01;
+    }
+    EXPECT_NO_THROW(arc.loads_of(1));
+    std::string message = error_of([&] { arc.loads_of(-1); });
+    EXPECT_TRUE(contains(message, "other fall loads at 25 ps")) << message;
 }
 
 TEST(PointsFile, GarbledFilesFail)

@@ -39,8 +39,8 @@ std::map<std::string, std::vector<measure::PinLoad>> extracted_pins(const measur
     return write::read_pin_loads(extraction_folder() / "pins" / (config.corner.name + ".json"));
 }
 
-// each arc's receiver from the points file, and the driver that the given condition of the chosen arc used; the
-// other arcs take the driver of their first condition
+// each arc's receiver and driver as the points file records them: the given condition's for the chosen arc, the first
+// condition's for the others
 std::vector<measure::ArcContext> recorded_contexts(const measure::CellPoints& cell, std::size_t arc,
                                                    const measure::ConditionPoints& condition)
 {
@@ -49,28 +49,9 @@ std::vector<measure::ArcContext> recorded_contexts(const measure::CellPoints& ce
         const measure::ArcPoints& points = cell.arcs[a];
         if (points.conditions.empty())
             throw std::runtime_error(cell.cell + "/" + points.arc.pin + " has no condition");
-        const std::string& driver = a == arc ? condition.driver : points.conditions.front().driver;
-        contexts.push_back({measure::parse_cell_pin(driver), measure::parse_cell_pin(points.receiver)});
+        contexts.push_back(measure::recorded_context(points, a == arc ? condition : points.conditions.front()));
     }
     return contexts;
-}
-
-// the testbench of a condition, as its points record it
-measure::PulseBench recorded_bench(const measure::DelayPlan& plan, std::size_t arc, const measure::ConditionPoints& condition)
-{
-    const measure::ArcBench& context = plan.benches.at(arc);
-    measure::PulseBench bench;
-    bench.rung = {context.drivers.size(), condition.pre_drivers, condition.drivers};
-    for (std::size_t d = 0; d < context.drivers.size(); ++d) {
-        if (context.drivers[d].name() == condition.driver)
-            bench.rung.driver = d;
-    }
-    if (bench.rung.driver == context.drivers.size())
-        throw std::runtime_error(plan.cell.cell + " has no driver " + condition.driver + " in its testbench");
-    bench.input_capacitance = condition.input_capacitance;
-    bench.receivers = condition.receivers;
-    bench.top_up = condition.top_up;
-    return bench;
 }
 
 void expect_same_arcs(const measure::DelayPlan& plan, const measure::CellPoints& cell)
@@ -310,7 +291,7 @@ TEST(DelayFunctionSpice, TimeConstantsAgreeWithSettledEdgesOfTheProgram)
     ASSERT_NO_FATAL_FAILURE(expect_same_arcs(plan, cell));
     const measure::ArcPlan& arc = plan.cell.arcs.at(chosen_arc);
     ASSERT_EQ(arc.arc.sense, "negative_unate");
-    measure::PulseBench bench = recorded_bench(plan, chosen_arc, *chosen);
+    measure::PulseBench bench = measure::recorded_bench(plan, chosen_arc, *chosen);
     std::vector<StepRun> runs =
         step_runs(setup, plan, chosen_arc, bench, 4 * (chosen->rise.waveform.back() + chosen->fall.waveform.back()));
     std::vector<double> settled;
@@ -334,33 +315,57 @@ TEST(DelayFunctionSpice, TimeConstantsAgreeWithSettledEdgesOfTheProgram)
     EXPECT_EQ(at.exp.tau_rise > at.exp.tau_fall, settled_rise > settled_fall);
 }
 
+// INVx2_R's condition whose settled edges differ most, its first training points 2 ps above each edge, and the
+// testbench that the points file records for it
+struct InverterPoints {
+    measure::CellPoints cell;
+    const measure::ConditionPoints* chosen = nullptr;
+    const measure::Point* rise = nullptr;
+    const measure::Point* fall = nullptr;
+    measure::DelayPlan plan;
+    measure::PulseBench bench;
+};
+
+void read_inverter_points(const measure::Config& config, measure::Setup& setup, InverterPoints& read)
+{
+    const std::string name = "INVx2_ASAP7_75t_R";
+    fs::path file = extraction_folder() / "points" / config.corner.name / (name + ".json");
+    ASSERT_TRUE(fs::exists(file)) << file << " is missing; make library writes it";
+    read.cell = write::read_points(file);
+    ASSERT_EQ(read.cell.arcs.size(), 1u);
+
+    read.chosen = widest_apart(read.cell.arcs.front().conditions);
+    ASSERT_NE(read.chosen, nullptr);
+    read.rise = moderate_point(read.chosen->rise);
+    read.fall = moderate_point(read.chosen->fall);
+    ASSERT_NE(read.rise, nullptr);
+    ASSERT_NE(read.fall, nullptr);
+
+    setup.max_step = read.cell.max_step;
+    read.plan = measure::plan_delay_function(setup, name, config.delay_functions,
+                                             recorded_contexts(read.cell, 0, *read.chosen), extracted_pins(config));
+    ASSERT_NO_FATAL_FAILURE(expect_same_arcs(read.plan, read.cell));
+    read.bench = measure::recorded_bench(read.plan, 0, *read.chosen);
+}
+
 // a training point of each output edge of INVx2_R, from the points file and from the ngspice program on one pulse
 TEST(DelayFunctionSpice, TrainingPointsMatchTheProgramOnOnePulse)
 {
     measure::Config config = measure::read_config(fs::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
-    const std::string name = "INVx2_ASAP7_75t_R";
-    fs::path file = extraction_folder() / "points" / config.corner.name / (name + ".json");
-    ASSERT_TRUE(fs::exists(file)) << file << " is missing; make library writes it";
-    measure::CellPoints cell = write::read_points(file);
-    ASSERT_EQ(cell.arcs.size(), 1u);
-    const measure::ArcPoints& points = cell.arcs.front();
-
-    const measure::ConditionPoints* chosen = widest_apart(points.conditions);
-    ASSERT_NE(chosen, nullptr);
-    const measure::Point* rise = moderate_point(chosen->rise);
-    const measure::Point* fall = moderate_point(chosen->fall);
-    ASSERT_NE(rise, nullptr);
-    ASSERT_NE(fall, nullptr);
-    ASSERT_GT(std::abs(rise->delay - fall->delay), 0.1) << "the edges are too close to tell a swap";
-
     ScratchFolder folder;
     measure::Setup setup = delay_setup(folder.path() / "build");
-    setup.max_step = cell.max_step;
-    measure::DelayPlan plan = measure::plan_delay_function(setup, name, config.delay_functions,
-                                                           recorded_contexts(cell, 0, *chosen), extracted_pins(config));
-    ASSERT_NO_FATAL_FAILURE(expect_same_arcs(plan, cell));
+    InverterPoints read;
+    ASSERT_NO_FATAL_FAILURE(read_inverter_points(config, setup, read));
+    const std::string& name = read.cell.cell;
+    const measure::CellPoints& cell = read.cell;
+    const measure::ArcPoints& points = cell.arcs.front();
+    const measure::ConditionPoints* chosen = read.chosen;
+    const measure::Point* rise = read.rise;
+    const measure::Point* fall = read.fall;
+    ASSERT_GT(std::abs(rise->delay - fall->delay), 0.1) << "the edges are too close to tell a swap";
+    const measure::DelayPlan& plan = read.plan;
     const measure::ArcPlan& arc = plan.cell.arcs.front();
-    measure::PulseBench bench = recorded_bench(plan, 0, *chosen);
+    const measure::PulseBench& bench = read.bench;
     int sense = measure::source_sense(plan, plan.benches.front(), bench.rung);
     double middle = cell.vdd / 2;
 
@@ -491,29 +496,20 @@ std::vector<double> pwl_numbers(const std::string& pwl)
 TEST(DelayFunctionSpice, TrainingPointMatchesTheProgramOnAnOwnDeck)
 {
     measure::Config config = measure::read_config(fs::path(CUVOL_SOURCE_DIR) / "config" / "ci.toml");
-    const std::string name = "INVx2_ASAP7_75t_R";
-    fs::path file = extraction_folder() / "points" / config.corner.name / (name + ".json");
-    ASSERT_TRUE(fs::exists(file)) << file << " is missing; make library writes it";
-    measure::CellPoints cell = write::read_points(file);
-    ASSERT_EQ(cell.arcs.size(), 1u);
-    const measure::ArcPoints& points = cell.arcs.front();
-
-    const measure::ConditionPoints* chosen = widest_apart(points.conditions);
-    ASSERT_NE(chosen, nullptr);
-    const measure::Point* rise = moderate_point(chosen->rise);
-    const measure::Point* fall = moderate_point(chosen->fall);
-    ASSERT_NE(rise, nullptr);
-    ASSERT_NE(fall, nullptr);
-
     ScratchFolder folder;
     measure::Setup setup = delay_setup(folder.path() / "build");
-    setup.max_step = cell.max_step;
-    measure::DelayPlan plan = measure::plan_delay_function(setup, name, config.delay_functions,
-                                                           recorded_contexts(cell, 0, *chosen), extracted_pins(config));
-    ASSERT_NO_FATAL_FAILURE(expect_same_arcs(plan, cell));
+    InverterPoints read;
+    ASSERT_NO_FATAL_FAILURE(read_inverter_points(config, setup, read));
+    const std::string& name = read.cell.cell;
+    const measure::CellPoints& cell = read.cell;
+    const measure::ArcPoints& points = cell.arcs.front();
+    const measure::ConditionPoints* chosen = read.chosen;
+    const measure::Point* rise = read.rise;
+    const measure::Point* fall = read.fall;
+    const measure::DelayPlan& plan = read.plan;
     const measure::ArcPlan& arc = plan.cell.arcs.front();
     const measure::ArcBench& context = plan.benches.front();
-    measure::PulseBench bench = recorded_bench(plan, 0, *chosen);
+    const measure::PulseBench& bench = read.bench;
     const measure::Stage& driver = context.drivers.at(bench.rung.driver);
     int sense = measure::source_sense(plan, context, bench.rung);
     double vdd = setup.corner.vdd;

@@ -59,13 +59,7 @@ CaseGrid case_grid_items(const measure::Setup& settled_setup, const measure::Con
         gate.slew = operated.slew;
         gate.rise_load = operated.rise_load;
         gate.fall_load = operated.fall_load;
-        std::vector<double> rise_loads;
-        std::vector<double> fall_loads;
-        for (std::size_t l = 0; l < arc->loads.size(); ++l) {
-            rise_loads.push_back(arc->at(0, l).load_rise);
-            fall_loads.push_back(arc->at(0, l).load_fall);
-        }
-        grid.items.push_back(grid_item(gate, arc->slews, rise_loads, fall_loads));
+        grid.items.push_back(grid_item(gate, arc->slews, arc->loads_of(1), arc->loads_of(-1)));
     }
     grid.not_measured = operation.not_measured;
     return grid;

@@ -135,24 +135,15 @@ std::vector<Item> delay_step_items(const measure::Setup& settled_setup, const me
             if (!found)
                 throw Error(cell + ": the points file holds no arc of " + planned.arc.pin);
             heaviest.push_back(&found->at(found->slews.size() - 1, found->loads.size() - 1));
-            contexts.push_back({measure::parse_cell_pin(heaviest.back()->driver), measure::parse_cell_pin(found->receiver)});
+            contexts.push_back(measure::recorded_context(*found, *heaviest.back()));
         }
         plans.push_back(measure::plan_delay_function(setup, cell, config.delay_functions, contexts, pins));
         const measure::DelayPlan& plan = plans.back();
 
         for (std::size_t index = 0; index < plan.cell.arcs.size(); ++index) {
             const measure::ConditionPoints& condition = *heaviest[index];
-            const measure::ArcBench& arc_bench = plan.benches[index];
-            measure::PulseBench bench;
-            bench.rung = {arc_bench.drivers.size(), condition.pre_drivers, condition.drivers};
-            for (std::size_t d = 0; d < arc_bench.drivers.size(); ++d) {
-                if (arc_bench.drivers[d].name() == condition.driver)
-                    bench.rung.driver = d;
-            }
-            bench.input_capacitance = condition.input_capacitance;
-            bench.receivers = condition.receivers;
-            bench.top_up = condition.top_up;
-            int sense = measure::source_sense(plan, arc_bench, bench.rung);
+            measure::PulseBench bench = measure::recorded_bench(plan, index, condition);
+            int sense = measure::source_sense(plan, plan.benches[index], bench.rung);
             std::string arc_name = cell + "/" + plan.cell.arcs[index].arc.pin;
             for (const measure::DirectionPoints* direction : {&condition.rise, &condition.fall}) {
                 double window = direction->input_lag + direction->waveform.back() + measure::tail_steps * setup.max_step;

@@ -118,13 +118,8 @@ CaseOperation operate_circuits(const measure::Setup& setup, const std::vector<st
     std::vector<SettledMeasure> settled = settled_runs(setup, prepared, executable);
 
     auto pin_load = [&](const Pin& pin) {
-        auto cell = pins.find(pin.cell);
-        if (cell != pins.end()) {
-            for (const measure::PinLoad& load : cell->second) {
-                if (load.pin == pin.pin)
-                    return load;
-            }
-        }
+        if (const measure::PinLoad* load = measure::find_pin_load(pins, {pin.cell, pin.pin}))
+            return *load;
         throw Error("no delay-equivalent load of " + pin.cell + " pin " + pin.pin + " (it drives a measured cell's net)");
     };
 

@@ -448,6 +448,34 @@ const ConditionPoints& ArcPoints::at(std::size_t slew, std::size_t load) const
                 deck_number(loads.at(load)) + " fF");
 }
 
+std::vector<double> ArcPoints::loads_of(int edge) const
+{
+    std::vector<double> axis;
+    for (std::size_t l = 0; l < loads.size(); ++l) {
+        double first = edge > 0 ? at(0, l).load_rise : at(0, l).load_fall;
+        for (std::size_t s = 1; s < slews.size(); ++s) {
+            double other = edge > 0 ? at(s, l).load_rise : at(s, l).load_fall;
+            if (std::abs(other - first) > 1e-9)
+                throw Error("arc " + arc.pin + ": the load column " + deck_number(loads[l]) + " fF has other " +
+                            (edge > 0 ? "rise" : "fall") + " loads at " + deck_number(slews[s]) + " ps");
+        }
+        axis.push_back(first);
+    }
+    return axis;
+}
+
+const PinLoad* find_pin_load(const std::map<std::string, std::vector<PinLoad>>& pins, const CellPin& pin)
+{
+    auto cell = pins.find(pin.cell);
+    if (cell == pins.end())
+        return nullptr;
+    for (const PinLoad& load : cell->second) {
+        if (load.pin == pin.pin)
+            return &load;
+    }
+    return nullptr;
+}
+
 OffGridCondition last_cell_centre(const std::vector<double>& slews, const std::vector<double>& loads)
 {
     if (slews.size() < 2 || loads.size() < 2)
@@ -523,18 +551,10 @@ DelayPlan plan_delay_function(const Setup& setup, const std::string& cell, const
         if (context.driver.cell != inverter)
             bench.drivers.push_back(plan_stage(setup, {inverter, "A"}));
         bench.receiver = plan_stage(setup, context.receiver);
-        bool found = false;
-        auto loads = pins.find(context.receiver.cell);
-        if (loads != pins.end()) {
-            for (const PinLoad& load : loads->second) {
-                if (load.pin == context.receiver.pin) {
-                    bench.receiver_load = load;
-                    found = true;
-                }
-            }
-        }
-        if (!found)
+        const PinLoad* load = find_pin_load(pins, context.receiver);
+        if (!load)
             throw Error(cell + ": no delay-equivalent load of its receiver " + context.receiver.name());
+        bench.receiver_load = *load;
         double receiver = (bench.receiver_load.rise + bench.receiver_load.fall) / 2;
         for (double count : plan.load_receivers)
             bench.loads.push_back(count * receiver);
@@ -679,6 +699,28 @@ std::string stage_line(const std::string& name, const Stage& stage, const std::s
     return name + " " + port_nodes(stage.cell.ports, nodes, stage.cell.cell) + " " + stage.cell.cell + "\n";
 }
 
+}
+
+ArcContext recorded_context(const ArcPoints& arc, const ConditionPoints& condition)
+{
+    return {parse_cell_pin(condition.driver), parse_cell_pin(arc.receiver)};
+}
+
+PulseBench recorded_bench(const DelayPlan& plan, std::size_t arc, const ConditionPoints& condition)
+{
+    const ArcBench& context = plan.benches.at(arc);
+    PulseBench bench;
+    bench.rung = {context.drivers.size(), condition.pre_drivers, condition.drivers};
+    for (std::size_t d = 0; d < context.drivers.size(); ++d) {
+        if (context.drivers[d].name() == condition.driver)
+            bench.rung.driver = d;
+    }
+    if (bench.rung.driver == context.drivers.size())
+        throw Error(plan.cell.cell + " has no driver " + condition.driver + " in its testbench");
+    bench.input_capacitance = condition.input_capacitance;
+    bench.receivers = condition.receivers;
+    bench.top_up = condition.top_up;
+    return bench;
 }
 
 int source_sense(const DelayPlan& plan, const ArcBench& bench, const Rung& rung)

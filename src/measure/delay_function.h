@@ -223,6 +223,9 @@ struct ArcPoints {
     std::vector<ConditionPoints> off_grid;
 
     const ConditionPoints& at(std::size_t slew, std::size_t load) const;
+
+    // the load of each grid column for a rising and for a falling output, the same at every slew
+    std::vector<double> loads_of(int edge) const;
 };
 
 struct CellPin {
@@ -251,6 +254,9 @@ struct PinLoad {
     double driver_fall_delay = 0;
     int runs = 0;
 };
+
+// the pin's loads among the measured cells, or none
+const PinLoad* find_pin_load(const std::map<std::string, std::vector<PinLoad>>& pins, const CellPin& pin);
 
 struct CellPoints {
     std::string cell;
@@ -327,6 +333,10 @@ struct PulseBench {
     int receivers = 1;
     double top_up = 0;
 };
+
+// the driver and receiver that a condition of an arc was measured with, and its testbench on a plan of them
+ArcContext recorded_context(const ArcPoints& arc, const ConditionPoints& condition);
+PulseBench recorded_bench(const DelayPlan& plan, std::size_t arc, const ConditionPoints& condition);
 
 // whole receivers up to the limit, and a capacitor for the rest of the load
 struct LoadMakeup {

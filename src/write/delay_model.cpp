@@ -164,17 +164,11 @@ DelayModels model_cell(const measure::CellPoints& points, const measure::Corner&
         std::size_t rows = arc.slews.size();
         std::size_t columns = arc.loads.size();
 
-        // every slew of a load column is built with the same receivers and capacitor
-        for (std::size_t l = 0; l < columns; ++l) {
-            const measure::ConditionPoints& first = arc.at(0, l);
-            for (std::size_t s = 1; s < rows; ++s) {
-                const measure::ConditionPoints& other = arc.at(s, l);
-                if (std::abs(other.load_rise - first.load_rise) > 1e-9 || std::abs(other.load_fall - first.load_fall) > 1e-9)
-                    throw Error(points.cell + "/" + verdict.name + ": the load column " + format("%g", arc.loads[l]) +
-                                " fF has other rise and fall loads at " + format("%g", arc.slews[s]) + " ps");
-            }
-            model.load_rise.push_back(first.load_rise);
-            model.load_fall.push_back(first.load_fall);
+        try {
+            model.load_rise = arc.loads_of(1);
+            model.load_fall = arc.loads_of(-1);
+        } catch (const Error& failure) {
+            throw Error(points.cell + ": " + failure.what());
         }
         for (Values* table : {&model.settled_rise, &model.settled_fall, &model.slew_rise, &model.slew_fall,
                              &model.delay_pure, &model.tau_rise, &model.tau_fall, &model.exp_delay_pure,

@@ -11,6 +11,9 @@
 
 namespace cuvol::write {
 
+namespace {
+
+// the grid condition of the points that the whole-receiver condition repeats
 const measure::ConditionPoints& repeated_condition(const measure::ArcPoints& arc, const measure::ConditionPoints& whole)
 {
     for (const measure::ConditionPoints& condition : arc.conditions) {
@@ -19,6 +22,8 @@ const measure::ConditionPoints& repeated_condition(const measure::ArcPoints& arc
     }
     throw Error("the points of " + arc.arc.pin + " hold no grid condition at " + format("%g", whole.slew) + " ps and " +
                 format("%g", whole.load) + " fF to compare with");
+}
+
 }
 
 ReceiverComparison compare_receivers(const std::string& cell, const measure::ArcPoints& arc,

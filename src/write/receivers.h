@@ -25,9 +25,6 @@ struct ReceiverComparison {
     int points = 0;
 };
 
-// the grid condition of the points that the whole-receiver condition repeats
-const measure::ConditionPoints& repeated_condition(const measure::ArcPoints& arc, const measure::ConditionPoints& whole);
-
 ReceiverComparison compare_receivers(const std::string& cell, const measure::ArcPoints& arc,
                                      const measure::ConditionPoints& whole, const ArcModel* written);
 

@@ -111,10 +111,12 @@ and the output drives a capacitor. One run gives both output edges.
    * - Slew
      - 10% to 90% of the output, times ``slew_derate_from_library``
 
-Pin capacitance is the charge drawn through the pin's source over a full rise, and over a full fall, divided by
-VDD, at the first slew and load of the pin's first arc. ``capacitance`` is the mean of the two. Most of that charge
-is Miller charge that flows after the input has crossed VDD/2, so an NLDM stage that drives the pin through this
-capacitance is slower than one that drives the real gate.
+Pin capacitance is the charge drawn through the pin's source over a full rise, and over a full fall, divided by VDD,
+at the first slew and load of the pin's first arc. ``capacitance`` is the mean of the two. Most of that charge is
+Miller charge that flows after the input has crossed VDD/2, so an NLDM stage that drives the pin through this
+capacitance is slower than one that drives the real gate, enough that a review's run of OpenSTA on the written
+INVx2_R Liberty timed a five-stage INVx2_R chain at fanout one more than 10% slower than its transistor-level run
+behind input ramps of 80 ps and slower.
 
 Liberty
 -------
@@ -460,12 +462,12 @@ Any delay function that rises from δ_p at T = −δ_p to its settled value is p
 switching waveforms, because δ↑ reads only the lower halves of the rising and falling waveforms and δ↓ only their
 upper halves. The fitted family builds that pair from the points.
 
-Its pure delay is δ_p = −min(T_edge↑, T_edge↓), so that the channel passes every pulse that the gate passes in
-either direction. Each direction's delay function is the monotone piecewise-cubic interpolant (Fritsch–Carlson, from
-Boost.Math's ``pchip``) through the anchor (−δ_p, δ_p) and the training points. Each point is held at the running
-maximum of the points before it and at most at δ∞. The last training point, the first within 0.05 ps of the settled
-delay, is taken at δ∞, and the function stays at δ∞ beyond it. Boost's interpolant needs four knots, so the family
-needs three training points in each direction.
+Its pure delay is δ_p = −min(T_edge↑, T_edge↓), so that, with T measured from the gate's own first output edge, the
+channel passes every pulse that the gate passes in either direction. Each direction's delay function is the monotone
+piecewise-cubic interpolant (Fritsch–Carlson, from Boost.Math's ``pchip``) through the anchor (−δ_p, δ_p) and the
+training points. Each point is held at the running maximum of the points before it and at most at δ∞. The last
+training point, the first within 0.05 ps of the settled delay, is taken at δ∞, and the function stays at δ∞ beyond
+it. Boost's interpolant needs four knots, so the family needs three training points in each direction.
 
 With a = δ∞↑ − δ_p and b = δ∞↓ − δ_p, the rising waveform rises in a straight line to ½ at time a and the falling
 waveform falls in a straight line to ½ at time b, counted from the start of the switch. The other halves follow
@@ -479,9 +481,11 @@ A level step is 0.005 (δ∞ − δ_p) of delay, so the tables, read as the read
 within that: 0.02 ps for δ∞ − δ_p of 4 ps, 0.1 ps for 20 ps. Where a direction's data lie below δ_p just above its
 own edge, the running maximum holds its delay at δ_p, and the constructed waveform sits at ½ for that stretch.
 
-Between the two measured edges the channel keeps pulses that the gate cancels: for the direction whose edge lies
-later, at T from −δ_p up to that edge. Both measured edges are written into the file beside δ_p, so that the
-replayer can count the transitions that fall in this window.
+In measured T, between the two measured edges the channel keeps pulses that the gate cancels: for the direction whose
+edge lies later, at T from −δ_p up to that edge. A replay places the first output edge at δ∞ instead, so where the
+gate's first edge comes early, as behind the strong drivers of the fastest slews, the replayed channel can cancel a
+pulse that the gate passes. Both measured edges are written into the file beside δ_p, so that the replayer can count
+the transitions that fall in this window.
 
 Judgement
 ~~~~~~~~~

@@ -495,9 +495,9 @@ from the previous output level and skips its input-limited start (design review 
 waveform explains INVx2_R and NOR2xp33_R within the held-out bound only at light loads and fast inputs, and the
 written arcs carry the delay functions as measured.
 
-The window between the two measured edges, in which the fitted channel keeps pulses that the gate cancels, is
-0.007 to 0.428 ps wide for INVx2_R A, always on the falling output, and 0.030 to 0.777 ps for NOR2xp33_R B, on the
-falling output at 3 ps and on the rising output at 8.7 and 25 ps. Read from the file at the cases' conditions it
+The window between the two measured edges, in which the fitted channel keeps pulses that the gate cancels in measured
+T, is 0.007 to 0.428 ps wide for INVx2_R A, always on the falling output, and 0.030 to 0.777 ps for NOR2xp33_R B, on
+the falling output at 3 ps and on the rising output at 8.7 and 25 ps. Read from the file at the cases' conditions it
 runs up to 0.123 ps above δ_p for INVx2_R (7.48 ps, 0.81 fF) and 0.255 ps for NOR2xp33_R B (14.5 ps, 0.25 fF). There
 the other measured edge lies 0.215 ps (INVx2_R) and 0.083 ps (NOR2xp33_R B) below the interpolated −δ_p, so a pulse
 in that stretch, which the gate passes, is cancelled by the channel. No held-out point fell there: the worst fitted

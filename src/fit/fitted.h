@@ -36,8 +36,8 @@ private:
     Interpolant interpolant_;
 };
 
-// the earlier of the two measured edges is the channel's fixed point, so the channel passes every pulse that
-// the gate passes in either direction
+// the earlier of the two measured edges is the channel's fixed point, so in measured T the channel passes every
+// pulse that the gate passes in either direction
 double fitted_delay_pure(double rise_edge, double fall_edge);
 
 struct FittedFit : FitResult {

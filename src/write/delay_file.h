@@ -50,7 +50,7 @@ struct ArcModel {
     std::vector<std::vector<std::vector<double>>> fitted_rise;
     std::vector<std::vector<std::vector<double>>> fitted_fall;
     Values fitted_delay_pure;
-    // measured cancellation edges; between them the fitted channel keeps pulses that the gate cancels
+    // measured cancellation edges; between them, in measured T, the fitted channel keeps pulses that the gate cancels
     Values edge_rise;
     Values edge_fall;
     double worst_error = 0;

@@ -527,8 +527,8 @@ and Load.
        (``brief:replayer``, ``brief:circuits``).
 
    * - T7
-     - A review of the documents: OpenSTA on the INVx2_R Liberty timed a five-stage chain over 10% slow at 80 ps
+     - Review of the documents: OpenSTA on the INVx2_R Liberty timed a five-stage chain over 10% slow at 80 ps
        ramps; a replay cancels pulses that NOR2xp33_R B passes at 3 ps.
      - Overstated documents
      - The manual says so.
-     - ``brief:timed-paths``
+     - ``brief:timed-paths``, ``brief:replayer``

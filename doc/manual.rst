@@ -482,10 +482,10 @@ within that: 0.02 ps for δ∞ − δ_p of 4 ps, 0.1 ps for 20 ps. Where a direc
 own edge, the running maximum holds its delay at δ_p, and the constructed waveform sits at ½ for that stretch.
 
 In measured T, between the two measured edges the channel keeps pulses that the gate cancels: for the direction whose
-edge lies later, at T from −δ_p up to that edge. A replay places the first output edge at δ∞ instead, so where the
-gate's first edge comes early, as behind the strong drivers of the fastest slews, the replayed channel can cancel a
-pulse that the gate passes. Both measured edges are written into the file beside δ_p, so that the replayer can count
-the transitions that fall in this window.
+edge lies later, at T from −δ_p up to that edge. Both measured edges are written into the file beside δ_p, so that
+the replayer can count the transitions that fall in this window. A replay places the first output edge at δ∞ instead,
+so where the gate's first edge comes early, as behind the strong drivers of the fastest slews, the replayed channel
+can cancel a pulse that the gate passes.
 
 Judgement
 ~~~~~~~~~
